@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# Makefile: FOLIO library build, sign-off and tests
+# ----------------------------------------------------------------------------
+
+PYTHON  := .venv/bin/python
+VENV    := .venv/installed
+BUILD   := build
+DRIVERS := OUTDRV_S
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: library gds views g0-check sizing signoff test clean
+
+library: gds g0-check signoff
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Layouts and views
+# ----------------------------------------------------------------------------
+
+gds: $(VENV)
+	$(PYTHON) -m folio.driver $(BUILD)/gds --lef $(BUILD)/lef $(DRIVERS)
+
+# copy rebuilt abstracts over the committed ones, after a layout change
+views: gds
+	cp $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(DRIVERS))) lef/
+
+g0-check: $(VENV)
+	$(PYTHON) -m folio.driver.g0check $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds $(BUILD)/gds/$(cell).g0.json)
+
+sizing: $(VENV)
+	$(PYTHON) benches/sizing/run_sizing.py
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+
+signoff:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/folio.toml
+
+test: $(VENV)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf $(BUILD)

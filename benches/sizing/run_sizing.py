@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run_sizing.py: OUTDRV_S sizing run and result table
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from folio.kit import Kit, KitError  # noqa: E402
+
+DECK      = ROOT / "benches/sizing/outdrv_16ma.sp"
+RESULT    = ROOT / "benches/sizing/outdrv_16ma.result"
+RUN_DIR   = ROOT / "build/sizing"
+COMMAND   = ".venv/bin/python benches/sizing/run_sizing.py"
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+TIMEOUT   = 300
+
+CLASS_CURRENT = 16.0
+MARGIN        = 1.15
+TARGET        = CLASS_CURRENT * MARGIN
+FINGER_PITCH  = 1.87
+GUARD_RINGS   = 6.0
+SLICE_LIMIT   = 60.0
+
+DEVICES  = ("nmos", "pmos")
+KIND     = {"nmos": "sink", "pmos": "source"}
+FIGURE   = re.compile(r"^(sweep|chosen)\s+(tt|ss)\s+(nmos|pmos)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+SECTION  = re.compile(r"^\[(.+)\]$")
+SWEEP    = "{device} {kind} current at tt, mA"
+SMALLEST = "smallest N per finger width"
+CHOSEN   = "recommended"
+SMALLEST_COLUMNS = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA"]
+CHOSEN_COLUMNS   = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA", "ss_mA"]
+
+
+class SizingError(Exception):
+    """The run failed, or a log or result file cannot be read."""
+
+
+def slice_width(fingers):
+    return FINGER_PITCH * fingers + GUARD_RINGS
+
+
+def number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise SizingError(f"{where}: {text!r} is not a number") from None
+
+
+def count(text, where):
+    value = number(text, where)
+    if value != int(value) or value < 2 or int(value) % 2:
+        raise SizingError(f"{where}: finger count {text!r} is not an even number of 2 or more")
+    return int(value)
+
+
+# ----------------------------------------------------------------------------
+# ngspice run
+# ----------------------------------------------------------------------------
+
+def run_deck(deck=DECK, run_dir=RUN_DIR):
+    """Run the deck in run_dir and return its log text."""
+    try:
+        kit = Kit()
+    except KitError as error:
+        raise SizingError(str(error)) from None
+    spiceinit = kit.path / SPICEINIT
+    if not spiceinit.is_file():
+        raise SizingError(f"{spiceinit} not found")
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice not found on PATH")
+
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, run_dir / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name, OMP_NUM_THREADS="1")
+    try:
+        process = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=environment,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                 timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice did not finish within {TIMEOUT} s") from None
+    log = run_dir / (deck.stem + ".log")
+    log.write_text(process.stdout)
+
+    if process.returncode != 0:
+        raise SizingError(f"ngspice exited with {process.returncode}, see {log}")
+    errors = [line for line in process.stdout.splitlines() if "error" in line.lower()]
+    if errors:
+        raise SizingError(f"ngspice reported {errors[0].strip()!r}, see {log}")
+    return process.stdout
+
+
+def parse_log(text):
+    """Figures of the log as {(kind, corner, device, w, N): (W, current_mA)}."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        kind, corner, device, w, fingers, width, current = match.groups()
+        where = f"log line {line.strip()!r}"
+        key = (kind, corner, device, number(w, where), count(fingers, where))
+        figures[key] = (number(width, where), number(current, where))
+    if not figures:
+        raise SizingError("ngspice printed no figure")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# size choice
+# ----------------------------------------------------------------------------
+
+def sweep_table(figures, device):
+    """{w: {N: current_mA}} of the typical sweep for one device."""
+    table = {}
+    for (kind, corner, name, w, fingers), (_, current) in figures.items():
+        if kind == "sweep" and corner == "tt" and name == device:
+            table.setdefault(w, {})[fingers] = current
+    if not table:
+        raise SizingError(f"no {device} sweep in the log")
+    if len({tuple(sorted(currents)) for currents in table.values()}) != 1:
+        raise SizingError(f"{device} sweep is incomplete")
+    return table
+
+
+def smallest_sizes(table):
+    """[(w, N, current_mA)] with the smallest N that meets the target, per w."""
+    sizes = []
+    for w, currents in sorted(table.items()):
+        meeting = [fingers for fingers, current in currents.items() if current >= TARGET]
+        if not meeting:
+            raise SizingError(f"w = {w:g} um never reaches {TARGET:.2f} mA, extend the sweep")
+        fingers = min(meeting)
+        sizes.append((w, fingers, currents[fingers]))
+    return sizes
+
+
+def recommend(sizes):
+    """The narrow-enough (w, N, current_mA) of smallest W, then fewest fingers."""
+    narrow = [size for size in sizes if slice_width(size[1]) < SLICE_LIMIT]
+    if not narrow:
+        raise SizingError(f"no size fits a {SLICE_LIMIT:g} um slice")
+    return min(narrow, key=lambda size: (size[0] * size[1], size[1]))
+
+
+# ----------------------------------------------------------------------------
+# result file
+# ----------------------------------------------------------------------------
+
+def header(columns):
+    return f"{columns[0]:<8}" + "".join(f"{column:>10}" for column in columns[1:])
+
+
+def format_result(tables, smallest, chosen):
+    lines = [
+        f"# Generated by `{COMMAND}` from benches/sizing/outdrv_16ma.sp. Do not edit.",
+        "",
+        "OUTDRV_S schematic sizing of sg13_hv_nmos and sg13_hv_pmos at L = 0.6 um,",
+        "with the drain and source area and perimeter of the drawn fingers.",
+        "tt is mos_tt at 25 C with Vds = Vgs = 3.3 V, ss is mos_ss at 125 C with 3.0 V.",
+        f"The target is {TARGET:.2f} mA at tt, the {CLASS_CURRENT:.1f} mA class plus "
+        f"{round((MARGIN - 1) * 100)} % for the extracted netlist.",
+        f"The slice is {FINGER_PITCH} um x N plus {GUARD_RINGS:g} um of guard rings wide, "
+        f"limit {SLICE_LIMIT:g} um.",
+    ]
+
+    for device in DEVICES:
+        table = tables[device]
+        widths = sorted(table)
+        lines += ["", f"[{SWEEP.format(device=device, kind=KIND[device])}]",
+                  "N   " + "".join(f"{f'w={w:g}':>10}" for w in widths)]
+        for fingers in sorted(table[widths[0]]):
+            lines.append(f"{fingers:<4}" + "".join(f"{table[w][fingers]:>10.3f}" for w in widths))
+
+    lines += ["", f"[{SMALLEST}]", header(SMALLEST_COLUMNS)]
+    for device in DEVICES:
+        for w, fingers, current in smallest[device]:
+            lines.append(f"{device:<8}{w:>10g}{fingers:>10}{w * fingers:>10g}"
+                         f"{slice_width(fingers):>10.2f}{current:>10.3f}")
+
+    lines += ["", f"[{CHOSEN}]", header(CHOSEN_COLUMNS)]
+    for device in DEVICES:
+        w, fingers, typical, slow = chosen[device]
+        lines.append(f"{device:<8}{w:>10g}{fingers:>10}{w * fingers:>10g}"
+                     f"{slice_width(fingers):>10.2f}{typical:>10.3f}{slow:>10.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_result(text):
+    """Tables of a result file: {"sweep": {device: {w: {N: mA}}}, "smallest": [...],
+    "recommended": {device: {column: value}}}."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# Generated by"):
+        raise SizingError("result: first line does not say how it was generated")
+
+    sections, name = {}, None
+    for line_number, line in enumerate(lines[1:], start=2):
+        match = SECTION.match(line.strip())
+        if match:
+            name = match.group(1)
+            if name in sections:
+                raise SizingError(f"result line {line_number}: section [{name}] repeated")
+            sections[name] = []
+        elif name is not None and line.strip():
+            sections[name].append((line_number, line.split()))
+
+    result = {"sweep": {}, "smallest": [], "recommended": {}}
+    for device in DEVICES:
+        rows = sections.get(SWEEP.format(device=device, kind=KIND[device]))
+        if not rows:
+            raise SizingError(f"result: no {device} sweep")
+        (_, header), body = rows[0], rows[1:]
+        if header[0] != "N" or not all(column.startswith("w=") for column in header[1:]):
+            raise SizingError(f"result: {device} sweep header {' '.join(header)!r}")
+        widths = [number(column[2:], f"result {device} sweep header") for column in header[1:]]
+        table = {w: {} for w in widths}
+        for line_number, fields in body:
+            where = f"result line {line_number}"
+            if len(fields) != len(header):
+                raise SizingError(f"{where}: {len(fields)} fields, expected {len(header)}")
+            fingers = count(fields[0], where)
+            for w, field in zip(widths, fields[1:]):
+                table[w][fingers] = number(field, where)
+        if not body:
+            raise SizingError(f"result: {device} sweep has no rows")
+        result["sweep"][device] = table
+
+    for key, name, columns in (("smallest", SMALLEST, SMALLEST_COLUMNS),
+                               ("recommended", CHOSEN, CHOSEN_COLUMNS)):
+        rows = sections.get(name)
+        if not rows or rows[0][1] != columns:
+            raise SizingError(f"result: section [{name}] missing or without its header")
+        for line_number, fields in rows[1:]:
+            where = f"result line {line_number}"
+            if len(fields) != len(columns) or fields[0] not in DEVICES:
+                raise SizingError(f"{where}: not a {name} row")
+            row = {"device": fields[0], "N": count(fields[2], where)}
+            for column, field in zip(columns[1:], fields[1:]):
+                if column != "N":
+                    row[column] = number(field, where)
+            if abs(row["w_um"] * row["N"] - row["W_um"]) > 1e-6:
+                raise SizingError(f"{where}: W is not w x N")
+            swept = result["sweep"][row["device"]].get(row["w_um"], {}).get(row["N"])
+            if swept is None or abs(swept - row["tt_mA"]) > 1e-3:
+                raise SizingError(f"{where}: tt current differs from the sweep")
+            if key == "smallest":
+                result[key].append(row)
+            elif row["device"] in result[key]:
+                raise SizingError(f"{where}: second recommendation for {row['device']}")
+            else:
+                result[key][row["device"]] = row
+
+    missing = set(DEVICES) - set(result["recommended"])
+    if missing:
+        raise SizingError(f"result: no recommendation for {', '.join(sorted(missing))}")
+    return result
+
+
+# ----------------------------------------------------------------------------
+# main
+# ----------------------------------------------------------------------------
+
+def size(log):
+    """Result text from a log, checked against the sizes the deck chose."""
+    figures = parse_log(log)
+    tables, smallest, chosen = {}, {}, {}
+    for device in DEVICES:
+        tables[device] = sweep_table(figures, device)
+        smallest[device] = smallest_sizes(tables[device])
+        w, fingers, typical = recommend(smallest[device])
+
+        # the deck holds the chosen sizes for its slow-corner run
+        ran = {(key[3], key[4]) for key in figures if key[0] == "chosen" and key[2] == device}
+        if ran != {(w, fingers)}:
+            raise SizingError(f"deck chose {device} (w, N) {sorted(ran)}, the sweep recommends "
+                              f"({w:g}, {fingers}): update the chosen sizes in {DECK.name}")
+        slow = figures.get(("chosen", "ss", device, w, fingers))
+        if slow is None:
+            raise SizingError(f"no ss figure for {device}")
+        chosen[device] = (w, fingers, typical, slow[1])
+    return format_result(tables, smallest, chosen)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the OUTDRV_S sizing deck.")
+    parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
+    parser.add_argument("--output", type=Path, default=RESULT)
+    arguments = parser.parse_args(argv)
+
+    try:
+        text = size(run_deck(DECK, arguments.run_dir))
+        result = parse_result(text)
+    except SizingError as error:
+        print(f"run_sizing: {error}", file=sys.stderr)
+        return 1
+
+    arguments.output.write_text(text)
+    for device, row in result["recommended"].items():
+        print(f"{device}: w = {row['w_um']:g} um, N = {row['N']}, W = {row['W_um']:g} um, "
+              f"tt {row['tt_mA']:.3f} mA, ss {row['ss_mA']:.3f} mA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

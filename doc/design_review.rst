@@ -1,0 +1,99 @@
+FOLIO design review
+===================
+
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, and F1 onwards were found while building the library. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+
+1 Findings
+----------
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - pSD copied from lclayout's P diffusion has no enclosure, so every logic cell fails pSD.c, pSD.c1, pSD.i and pSD.i1, and a tap left without pSD becomes N+.
+     - high
+     - A klayout.db pass after lclayout draws pSD and ThickGateOx, with the N-to-P spacing raised in the tech file.
+     - Not covered yet. The logic cells (PREDRV, INV_X4) are not built (library:cell:PREDRV, library:cell:INV_X4).
+   * - R2
+     - A contact column on the butted source and island junction of OUTDRV_T breaks Cnt.g1, Cnt.g2 and pSD.j1. A column on each side hides the deleted-island fault.
+     - high
+     - Island contacts wholly inside the island, uncontacted source strips of at least 0.40 um, LVS of the intact cell before the fault is planted.
+     - Not covered yet. OUTDRV_T is not built (library:cell:OUTDRV_T, library:fault:island_deleted).
+   * - R3
+     - A shrunk d only adds margin to G0 > d + L + S, so the rule alone cannot catch it.
+     - high
+     - The as-drawn G0 check (folio/driver/g0check.py) measures d, L, S and G0 of every slice and requires each to equal its request on the 5 nm grid. The generator refuses d below 1.0 um.
+     - tests/test_g0check.py (d 5 nm off, d at 0.5 um), tests/test_slice.py (ballast floor), and the [[fault]] entries g0_cut and d_shrink_g0 of every signoff run. The AD/PD half waits for the area model (library:fault:d_shrink_adpd).
+   * - R4
+     - A one-site gap in a routed row leaves 0.48 um of NWell and ThickGateOx space, below NW.b and TGO.e.
+     - high
+     - Fillers and placement without one-site gaps.
+     - Not covered yet. The fillers and the routed block are not built (library:cell:FILL2, library:cell:FILL4, library:block:padctl).
+   * - R5
+     - The class names cannot be slow-corner or VOL limits. The kit defines a class at tt with the pad at the far rail.
+     - high
+     - OUTDRV_S is sized at tt, 25 C, Vds = Vgs = 3.3 V, to 16.0 mA plus 15 % for extraction.
+     - benches/sizing/outdrv_16ma.sp and tests/test_sizing.py for the schematic. The drive bench on the extracted netlist is not built yet (library:bench:drive).
+   * - R6
+     - Eq. 4 names CJ, CJSW and CJGATE, but the hv devices are PSP with JUNCAP2 parameters, and a whole-driver AC bench includes overlap capacitance.
+     - medium
+     - JUNCAP2 parameters with the corner factor, compared per device type with and without the junction.
+     - Not covered yet (library:area:drain_cap).
+   * - R7
+     - The kit pad cell cannot run on the drivers' bench, and its outline holds diodes and a level shifter.
+     - medium
+     - A bench of its own and the clamp devices' area for the comparison.
+     - Not covered yet (library:bench:kit_drive, library:datasheet:ids_per_area).
+   * - R8
+     - lclayout's minimum-area fix runs z3 without a limit.
+     - medium
+     - Count limits and a fallback on exhaustion.
+     - Not covered yet. The logic cells are not built.
+   * - R9
+     - With the outline fixed at the pad width, OUTDRV_S and OUTDRV_T have the same area.
+     - medium
+     - Each slice is its own child cell of the driver, so its box can be read apart from the outline.
+     - Slice boxes are given in the README. The area report is not built yet (library:area:model).
+   * - R10
+     - The LEF macro is sg13g2_IOPadOut16mA, OUTDRV claims no abutment in the ring, and Verilog was missing from [[rebuilt]].
+     - low
+     - folio/kit.py reads the SIZE of sg13g2_IOPadOut16mA. [[rebuilt]] holds the LEF now, and takes Verilog when it is written.
+     - tests/test_kit.py (80 x 180 um), the rebuilt check of every signoff run.
+   * - C1
+     - In OUTDRV_T the outer sources are served only by island contacts, at least 0.49 um from the gate, so G0 > d + L + S with S at 0.11 um passes a G0 that is too small by up to 0.38 um.
+     - high
+     - The as-drawn G0 check takes, for every gate, the distance from its drain contact to the nearest contact in the source diffusion beside it, island contacts included, and requires the smallest G0 to exceed the largest such sum. OUTDRV_T's default G0 must be set from it when the cell is built.
+     - tests/test_g0check.py (a source served at 0.49 um fails with G0 = 1.75 um and passes with 2.10 um). OUTDRV_T's G0 is open (library:cell:OUTDRV_T).
+   * - C2
+     - The PAD capacitance bench is held only to its own limit, so a Liberty writer that writes twice the capacitance passes.
+     - medium
+     - The bench must average the AC capacitance over PAD bias from 0 to VDD and fail when it differs from each Liberty file's PAD capacitance by more than 5 %.
+     - Not covered yet (library:bench:pad_cap).
+   * - C3
+     - FILL2 and FILL4 make only even widths, so a legal gap of 3, 5 or 7 sites cannot be filled.
+     - medium
+     - A FILL3 cell, and a test of filler placement on gaps of 2 to 7 sites.
+     - Not covered yet (library:cell:FILL3).
+   * - F1
+     - signoff accepts a pending row under the configuration's name (folio) only for one of its own checks, so the plan's key folio:lclayout:CELL is refused with SIGNOFF ERROR.
+     - low
+     - The project's own rows use the name library (library:lclayout:CELL for a fallback cell).
+     - Every signoff run reads signoff/pending.
+   * - F2
+     - The kit's rule table has no Mn.c1 (Metal2 endcap enclosure of Via1).
+     - low
+     - The generator takes Vn.c1, which has the same 0.05 um value in the layout rules.
+     - signoff drc on OUTDRV_S.
+   * - F3
+     - The supply current of each slice reaches its pin through the Metal1 guard ring band and a few Metal2 straps. Current density is not a signoff check, and no own check has been written.
+     - medium
+     - None yet. The inner ring band is widened into G1 to about 1.3 um.
+     - Not covered.

@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# cells.py: driver cell table
+# ----------------------------------------------------------------------------
+
+from folio.driver.slice import SliceSpec
+
+# 16 mA class, fingers only
+OUTDRV_S = {
+    "nmos": SliceSpec("nmos", W=42.0, w=7.0, d=1.0, S=0.11, G0=2.0, G1=1.24, L=0.6),
+    "pmos": SliceSpec("pmos", W=126.0, w=7.0, d=1.0, S=0.11, G0=2.0, G1=1.24, L=0.6),
+}
+
+DRIVERS = {"OUTDRV_S": OUTDRV_S}

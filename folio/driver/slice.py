@@ -1,0 +1,337 @@
+# ----------------------------------------------------------------------------
+# slice.py: straight-finger output transistor slice
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from folio.kit import LAYERS
+
+DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# Drain ballast: the generator refuses a drain contact closer to the gate.
+BALLAST_FLOOR = 1.0
+
+NM = 1000
+
+
+class RuleError(ValueError):
+    """A slice request breaks a kit rule, the ballast floor or the G0 rule."""
+
+
+def nm(value):
+    return int(round(value * NM))
+
+
+def um(value):
+    return value / NM
+
+
+@dataclass
+class SliceSpec:
+    device: str
+    W: float
+    w: float
+    d: float
+    S: float
+    G0: float
+    G1: float
+    L: float
+    group: int = None
+
+    @property
+    def fingers(self):
+        return int(round(self.W / self.w))
+
+    @property
+    def model(self):
+        return DEVICES[self.device]
+
+
+# ----------------------------------------------------------------------------
+# Rule values
+# ----------------------------------------------------------------------------
+
+class Rules:
+    """Kit rule values in nm, read once through folio.kit."""
+
+    NAMES = ("grid", "Act.a", "Act.b", "Gat.a3", "Gat.a4", "Gat.c", "Gat.d",
+             "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
+             "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1",
+             "NW.e1", "NW.f1", "NBL.a", "TGO.a",
+             "M1.a", "M1.b", "M1.e", "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
+             "Mn.a", "Mn.b", "Vn.c1")
+
+    def __init__(self, kit):
+        self.values = {name: nm(kit.rule(name)) for name in self.NAMES}
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def check_spec(spec, kit):
+    rules = Rules(kit)
+    grid = rules["grid"]
+
+    if spec.device not in DEVICES:
+        raise RuleError(f"device {spec.device!r}: expected one of {', '.join(DEVICES)}")
+
+    for name in ("W", "w", "d", "S", "G0", "G1", "L"):
+        value = getattr(spec, name)
+        if value <= 0 or nm(value) % grid or abs(nm(value) - value * NM) > 1e-6:
+            raise RuleError(f"grid: {name} = {value} um is not a positive multiple of "
+                            f"the {um(grid)} um grid")
+
+    ratio = spec.W / spec.w
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise RuleError(f"finger count: W = {spec.W} um is not a multiple of w = {spec.w} um")
+    if spec.fingers < 2 or spec.fingers % 2:
+        raise RuleError(f"finger count: N = W/w = {spec.fingers} must be even, "
+                        "so that both outer diffusions are sources")
+
+    length_rule = "Gat.a3" if spec.device == "nmos" else "Gat.a4"
+    if nm(spec.L) < rules[length_rule]:
+        raise RuleError(f"{length_rule}: L = {spec.L} um is below the {spec.model} minimum "
+                        f"of {um(rules[length_rule])} um")
+
+    finger_min = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+    if nm(spec.w) < finger_min:
+        raise RuleError(f"Cnt.c: w = {spec.w} um cannot hold a {um(rules['Cnt.a'])} um "
+                        f"contact with {um(rules['Cnt.c'])} um of Activ on each side "
+                        f"({um(finger_min)} um)")
+
+    if nm(spec.d) < nm(BALLAST_FLOOR):
+        raise RuleError(f"ballast floor: d = {spec.d} um is below {BALLAST_FLOOR} um")
+
+    if nm(spec.S) < rules["Cnt.f"]:
+        raise RuleError(f"Cnt.f: S = {spec.S} um is below the contact to gate space "
+                        f"of {um(rules['Cnt.f'])} um")
+
+    ring_min = rules["NW.e1"] + rules["NW.f1"]
+    if nm(spec.G1) < ring_min:
+        raise RuleError(f"NW.e1 + NW.f1: G1 = {spec.G1} um is below {um(ring_min)} um, "
+                        "the NWell enclosure of the ntap ring plus its space to the ptap ring")
+
+    reach = nm(spec.d) + nm(spec.L) + nm(spec.S)
+    if nm(spec.G0) <= reach:
+        raise RuleError(f"G0 rule: G0 = {spec.G0} um must exceed d + L + S = {um(reach):.3f} um")
+
+    if spec.group is not None:
+        raise RuleError(f"group = {spec.group}: tap islands are not drawn by this generator yet")
+
+    return rules
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def _snap_down(value, grid):
+    return (value // grid) * grid
+
+
+def _column(low, high, size, space, grid):
+    """Cut positions (lower edges) centred in [low, high]."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    start = low + _snap_down((high - low - used) // 2, grid)
+    return [start + i * (size + space) for i in range(count)]
+
+
+@dataclass
+class SliceGeometry:
+    """Coordinates in nm, in the slice cell."""
+    box: db.Box = None
+    activ: db.Box = None
+    gates: list = field(default_factory=list)
+    drains: list = field(default_factory=list)
+    sources: list = field(default_factory=list)
+    inner_ring: db.Box = None      # outer edge of the inner ring Activ
+    inner_ring_m1: tuple = None    # (inner box, outer box) of its Metal1 band
+    outer_ring: db.Box = None
+    outer_ring_m1: tuple = None
+    comb_m1: db.Box = None
+    comb_vias: list = field(default_factory=list)
+    drain_m2: db.Box = None
+
+
+class SliceDrawer:
+    def __init__(self, spec, kit):
+        self.spec = spec
+        self.rules = check_spec(spec, kit)
+
+    def _box(self, cell, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        cell.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def _region(self, cell, layer, region):
+        cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
+    def _ring(self, cell, layer, inner, outer):
+        self._region(cell, layer, db.Region(outer) - db.Region(inner))
+
+    def _ring_contacts(self, cell, outer, inner):
+        r = self.rules
+        size, space, enclosure, grid = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"], r["grid"]
+        width = inner.left - outer.left
+        offset = (width - size) // 2
+        offset = _snap_down(offset, grid)
+        cuts = []
+        for x in _column(outer.left + enclosure, outer.right - enclosure, size, space, grid):
+            cuts.append((x, outer.bottom + offset))
+            cuts.append((x, outer.top - offset - size))
+        low = outer.bottom + offset + size + space
+        high = outer.top - offset - size - space
+        for y in _column(low, high, size, space, grid):
+            cuts.append((outer.left + offset, y))
+            cuts.append((outer.right - offset - size, y))
+        for x, y in cuts:
+            self._box(cell, "Cont", x, y, x + size, y + size)
+
+    def draw(self, layout, cell):
+        self.layout = layout
+        s, r = self.spec, self.rules
+        grid = r["grid"]
+        c, cs, ce = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
+        L, w, d, S = nm(s.L), nm(s.w), nm(s.d), nm(s.S)
+        G0, G1 = nm(s.G0), nm(s.G1)
+        m1 = max(r["M1.a"], c)
+        m1_enclosure = r["V1.c1"]          # Metal1 over every cut, all four sides
+        geometry = SliceGeometry()
+        pmos = s.device == "pmos"
+
+        # finger diffusion, gates, drains and sources along x
+        outer_source = S + c + ce
+        x = outer_source
+        geometry.sources.append((0, outer_source, ce))
+        for finger in range(s.fingers):
+            geometry.gates.append((x, x + L))
+            x += L
+            if finger % 2 == 0:
+                geometry.drains.append((x, x + 2 * d + c, x + d))
+                x += 2 * d + c
+            elif finger < s.fingers - 1:
+                geometry.sources.append((x, x + 2 * S + c, x + S))
+                x += 2 * S + c
+            else:
+                geometry.sources.append((x, x + outer_source, x + S))
+                x += outer_source
+        width = x
+        geometry.activ = db.Box(0, 0, width, w)
+        self._box(cell, "Activ", 0, 0, width, w)
+
+        # contact columns
+        rows = _column(ce, w - ce, c, cs, grid)
+        column_low = rows[0] - m1_enclosure
+        column_high = rows[-1] + c + m1_enclosure
+        for _, _, cx in geometry.drains + geometry.sources:
+            for y in rows:
+                self._box(cell, "Cont", cx, y, cx + c, y + c)
+
+        # gate comb above the fingers
+        comb_gap = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"],
+                       r["M1.b"] + 2 * m1_enclosure - ce - r["Cnt.d"])
+        comb_gap = -(-comb_gap // grid) * grid
+        comb_low = w + comb_gap
+        comb_high = comb_low + c + 2 * r["Cnt.d"]
+        for x1, x2 in geometry.gates:
+            self._box(cell, "GatPoly", x1, -r["Gat.c"], x2, comb_high)
+        self._box(cell, "GatPoly", geometry.gates[0][0], comb_low, geometry.gates[-1][1], comb_high)
+        comb_cuts = []
+        for x1, x2 in geometry.gates:
+            cx = x1 + _snap_down((x2 - x1 - c) // 2, grid)
+            comb_cuts.append(cx)
+            self._box(cell, "Cont", cx, comb_low + r["Cnt.d"], cx + c, comb_low + r["Cnt.d"] + c)
+        geometry.comb_m1 = db.Box(comb_cuts[0] - m1_enclosure, comb_low + r["Cnt.d"] - m1_enclosure,
+                                  comb_cuts[-1] + c + m1_enclosure,
+                                  comb_low + r["Cnt.d"] + c + m1_enclosure)
+        self._box(cell, "Metal1", *_edges(geometry.comb_m1))
+
+        # inner ring
+        ring_width = c + 2 * ce
+        if pmos:
+            psd_side = r["pSD.c"]
+            space_x = max(r["Act.b"], psd_side + max(r["pSD.d1"], r["Cnt.g1"] - ce))
+        else:
+            space_x = max(r["Act.b"], r["pSD.d"] + r["pSD.c1"])
+        space_x = -(-space_x // grid) * grid
+        inner_hole = db.Box(-space_x, -G0, width + space_x, w + G0)
+        inner_edge = inner_hole.enlarged(ring_width, ring_width)
+        geometry.inner_ring = inner_edge
+        self._ring(cell, "Activ", inner_hole, inner_edge)
+        self._ring_contacts(cell, inner_edge, inner_hole)
+
+        # outer ring
+        outer_hole = inner_edge.enlarged(G1, G1)
+        outer_edge = outer_hole.enlarged(ring_width, ring_width)
+        geometry.outer_ring = outer_edge
+        self._ring(cell, "Activ", outer_hole, outer_edge)
+        self._ring_contacts(cell, outer_edge, outer_hole)
+
+        # ring Metal1: the inner band widens into G1 to carry the source current
+        trim = ce - m1_enclosure
+        inner_m1_hole = inner_hole.enlarged(trim, trim)
+        outer_m1_hole = outer_hole.enlarged(trim, trim)
+        wide_space = r["M1.e"]
+        inner_m1_edge = outer_m1_hole.enlarged(-wide_space, -wide_space)
+        outer_m1_edge = outer_edge.enlarged(-trim, -trim)
+        geometry.inner_ring_m1 = (inner_m1_hole, inner_m1_edge)
+        geometry.outer_ring_m1 = (outer_m1_hole, outer_m1_edge)
+        self._ring(cell, "Metal1", inner_m1_hole, inner_m1_edge)
+        self._ring(cell, "Metal1", outer_m1_hole, outer_m1_edge)
+
+        # source straps to the inner ring below the fingers
+        for _, _, cx in geometry.sources:
+            self._box(cell, "Metal1", cx - m1_enclosure, inner_m1_hole.bottom - m1,
+                      cx + c + m1_enclosure, column_high)
+
+        # drain straps, vias and the drain Metal2
+        via, via_space = r["V1.a"], r["V1.b"]
+        via_rows = _column(column_low + r["V1.c1"], column_high - r["V1.c1"], via, via_space, grid)
+        for _, _, cx in geometry.drains:
+            self._box(cell, "Metal1", cx - m1_enclosure, column_low, cx + c + m1_enclosure, column_high)
+            vx = cx + c // 2 - via // 2
+            vx = _snap_down(vx, grid)
+            for y in via_rows:
+                self._box(cell, "Via1", vx, y, vx + via, y + via)
+        first, last = geometry.drains[0][2], geometry.drains[-1][2]
+        # the rule table has no Mn.c1, so the Metal2 end over Via1 takes Vn.c1 (same value)
+        geometry.drain_m2 = db.Box(first - m1_enclosure, via_rows[0] - r["Vn.c1"],
+                                   last + c + m1_enclosure, via_rows[-1] + via + r["Vn.c1"])
+        self._box(cell, "Metal2", *_edges(geometry.drain_m2))
+
+        # implants and wells
+        if pmos:
+            psd_y = max(r["pSD.c"], r["pSD.i1"])
+            top = max(w + psd_y, comb_high + r["Cnt.d"])
+            self._box(cell, "pSD", -psd_side, -psd_y, width + psd_side, top)
+            self._region(cell, "pSD", db.Region(outer_edge.enlarged(r["pSD.c1"], r["pSD.c1"]))
+                         - db.Region(outer_hole.enlarged(-r["pSD.c1"], -r["pSD.c1"])))
+            well = inner_edge.enlarged(r["NW.e1"], r["NW.e1"])
+            self._box(cell, "NWell", *_edges(well))
+        else:
+            grow = max(r["pSD.c1"], r["Cnt.g2"] - ce)
+            self._region(cell, "pSD", db.Region(inner_edge.enlarged(grow, grow))
+                         - db.Region(inner_hole.enlarged(-grow, -grow)))
+            well_outer = outer_edge.enlarged(r["NW.e1"], r["NW.e1"])
+            well_inner = outer_hole.enlarged(-r["NW.e1"], -r["NW.e1"])
+            if (well_outer.width() - well_inner.width()) // 2 < r["NBL.a"]:
+                raise RuleError("NBL.a: the NWell of the outer ntap ring is narrower than "
+                                f"{um(r['NBL.a'])} um")
+            self._ring(cell, "NWell", well_inner, well_outer)
+
+        geometry.comb_vias = comb_cuts
+        geometry.box = cell.bbox()
+        return geometry
+
+
+def _edges(box):
+    return box.left, box.bottom, box.right, box.top

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# kit.py: reader of process kit facts
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+from pathlib import Path
+
+DEFAULT_KIT = "ihp-sg13g2"
+
+RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+
+# GDS layer numbers (layer, datatype) of the kit's layer table
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2":      (10, 0),
+    "Metal2.pin":  (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary":  (189, 4),
+}
+
+
+class KitError(Exception):
+    """A kit file, key or macro is missing or cannot be read."""
+
+
+def pdk_root(root=None):
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set and no PDK root was given")
+    return Path(root)
+
+
+class Kit:
+    def __init__(self, name=DEFAULT_KIT, root=None):
+        self.name = name
+        self.root = pdk_root(root)
+        self.path = self.root / name
+        if not self.path.is_dir():
+            raise KitError(f"kit {name!r} not found under {self.root}")
+        self._rules = None
+        self._macros = {}
+
+    # ------------------------------------------------------------------------
+    # rule table
+    # ------------------------------------------------------------------------
+
+    def _file(self, relative):
+        path = self.path / relative
+        if not path.is_file():
+            raise KitError(f"kit {self.name!r}: file {path} not found")
+        return path
+
+    @property
+    def rules(self):
+        if self._rules is None:
+            path = self._file(RULE_TABLE)
+            try:
+                table = json.loads(path.read_text())
+            except (json.JSONDecodeError, UnicodeDecodeError) as error:
+                raise KitError(f"{path}: not a readable rule table ({error})") from None
+            if not isinstance(table, dict) or not isinstance(table.get("drc_rules"), dict):
+                raise KitError(f"{path}: no drc_rules table")
+            self._rules = table["drc_rules"]
+        return self._rules
+
+    def rule(self, name):
+        """Rule value by its deck name, as 'Cnt.a' or 'Cnt_a'."""
+        key = name.replace(".", "_")
+        if key not in self.rules:
+            raise KitError(f"kit {self.name!r}: rule {name} not in {RULE_TABLE}")
+        value = self.rules[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise KitError(f"kit {self.name!r}: rule {name} is not a number ({value!r})")
+        return float(value)
+
+    @property
+    def grid(self):
+        return self.rule("grid")
+
+    # ------------------------------------------------------------------------
+    # pad cell abstract
+    # ------------------------------------------------------------------------
+
+    def macro_size(self, macro, lef=IO_LEF):
+        """(width, height) in um from the SIZE line of a LEF macro."""
+        if (macro, lef) in self._macros:
+            return self._macros[(macro, lef)]
+        path = self._file(lef)
+        text = path.read_text(errors="replace")
+        block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
+                          text, re.S | re.M)
+        if not block:
+            raise KitError(f"{path}: macro {macro} not found")
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1), re.M)
+        if not size:
+            raise KitError(f"{path}: macro {macro} has no readable SIZE")
+        result = (float(size.group(1)), float(size.group(2)))
+        self._macros[(macro, lef)] = result
+        return result

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# test_slice.py: slice input checks and driver fit
+# ----------------------------------------------------------------------------
+
+from dataclasses import replace
+
+import pytest
+
+from folio.kit import Kit
+from folio.driver.outdrv import Driver
+from folio.driver.slice import RuleError, SliceSpec, check_spec, nm
+
+KIT = Kit()
+
+NMOS = SliceSpec("nmos", W=8.0, w=2.0, d=1.0, S=0.11, G0=2.0, G1=1.24, L=0.6)
+PMOS = replace(NMOS, device="pmos")
+
+
+def passes(spec):
+    check_spec(spec, KIT)
+
+
+def fails(spec, rule):
+    with pytest.raises(RuleError, match=rule):
+        check_spec(spec, KIT)
+
+
+# ----------------------------------------------------------------------------
+# Kit rules and the paper's rules, just inside and just past
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device, rule, inside, past", [
+    ("nmos", "Gat.a3", 0.45, 0.445),
+    ("pmos", "Gat.a4", 0.40, 0.395),
+])
+def test_gate_length(device, rule, inside, past):
+    spec = replace(NMOS, device=device)
+    passes(replace(spec, L=inside, G0=2.0))
+    fails(replace(spec, L=past), rule)
+
+
+def test_finger_width_holds_a_contact():
+    passes(replace(NMOS, w=0.30, W=0.60))
+    fails(replace(NMOS, w=0.295, W=0.59), "Cnt.c")
+
+
+def test_ballast_floor():
+    passes(replace(NMOS, d=1.0))
+    fails(replace(NMOS, d=0.995), "ballast floor")
+
+
+def test_source_contact_space():
+    passes(replace(NMOS, S=0.11))
+    fails(replace(NMOS, S=0.105), "Cnt.f")
+
+
+def test_guard_ring_spacing():
+    passes(replace(NMOS, G1=1.24))
+    fails(replace(NMOS, G1=1.235), r"NW.e1 \+ NW.f1")
+
+
+def test_g0_rule():
+    passes(replace(NMOS, G0=1.715))
+    fails(replace(NMOS, G0=1.71), "G0 rule")
+    fails(replace(NMOS, d=1.5, G0=2.205), "G0 rule")
+
+
+def test_grid():
+    passes(replace(NMOS, S=0.115))
+    fails(replace(NMOS, S=0.112), "grid")
+    fails(replace(NMOS, G0=-2.0), "grid")
+
+
+def test_finger_count():
+    passes(replace(NMOS, W=4.0))
+    fails(replace(NMOS, W=2.0), "even")
+    fails(replace(NMOS, W=6.0), "even")
+    fails(replace(NMOS, W=8.005), "multiple of w")
+
+
+def test_unknown_device():
+    fails(replace(NMOS, device="npn"), "device")
+
+
+def test_islands_not_drawn_yet():
+    fails(replace(NMOS, group=2), "tap islands")
+
+
+# ----------------------------------------------------------------------------
+# Fit in the pad cell
+# ----------------------------------------------------------------------------
+
+# twelve fingers leave room for the PAD trunk and the supply straps
+FIT_NMOS = replace(NMOS, W=24.0)
+FIT_PMOS = replace(PMOS, W=24.0)
+
+def slice_width(spec):
+    """Drawn width of a slice, from the driver that holds it."""
+    driver = Driver("FIT", spec, FIT_PMOS, KIT)
+    driver.build()
+    return driver.placed["nmos"].width()
+
+
+def test_width_fit():
+    wide = replace(NMOS, W=72.0)
+    spare = nm(80.0) - slice_width(wide)
+    assert spare > 0 and spare % 10 == 0
+    inside = replace(wide, G1=round(wide.G1 + spare / 2000, 3))
+    assert slice_width(inside) == nm(80.0)
+    past = replace(inside, G1=round(inside.G1 + 0.005, 3))
+    with pytest.raises(RuleError, match="wide"):
+        Driver("FIT", past, FIT_PMOS, KIT).build()
+
+
+def test_height_fit():
+    driver = Driver("FIT", FIT_NMOS, FIT_PMOS, KIT)
+    driver.build()
+    spare = nm(180.0) - driver.outline.height()
+    assert spare > 0 and spare % 10 == 0
+    tall = replace(FIT_PMOS, G0=round(PMOS.G0 + spare / 2000, 3))
+    driver = Driver("FIT", FIT_NMOS, tall, KIT)
+    driver.build()
+    assert driver.outline.height() == nm(180.0)
+    with pytest.raises(RuleError, match="height"):
+        Driver("FIT", FIT_NMOS, replace(tall, G0=round(tall.G0 + 0.005, 3)), KIT).build()
+
+
+def test_outline_is_the_pad_width():
+    driver = Driver("FIT", FIT_NMOS, FIT_PMOS, KIT)
+    driver.build()
+    assert driver.outline.width() == nm(KIT.macro_size("sg13g2_IOPadOut16mA")[0])
