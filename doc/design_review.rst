@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, and F1 onwards were found while building the library. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, and V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -96,4 +96,54 @@ The findings are listed in the table below.
      - The supply current of each slice reaches its pin through the Metal1 guard ring band and a few Metal2 straps. Current density is not a signoff check, and no own check has been written.
      - medium
      - None yet. The inner ring band is widened into G1 to about 1.3 um.
-     - Not covered.
+     - Not covered (library:driver:current_density).
+   * - F4
+     - The plan places every pin at the slice top. The kit pad cell has its pad pin at the bottom edge and its core pins at the top.
+     - low
+     - PAD is on Metal2 at the bottom edge, and PG, NG, VDD and VSS at the top edge. The NMOS slice is mirrored so that its comb faces PAD.
+     - signoff lef and lvs on OUTDRV_S.
+   * - V1
+     - The G0 check took drains and sources by position alone. A slice wired with PAD on its sources (0.11 um from the gate) and its supply on its drains passed the G0 check, drc and lvs, because source and drain are interchangeable in LVS.
+     - high
+     - The G0 check follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source.
+     - tests/test_g0check.py (PAD on sources, a slice without PAD wiring, no PAD label), and the [[fault]] pad_on_sources of every signoff run.
+   * - V2
+     - The generator accepted slices that break LU.a (fingers 45 um wide) and Slt.c (a drain Metal2 wider than 30 um both ways). The kit deck caught them only at the end.
+     - medium
+     - The generator refuses them, with LU.a or LU.b from the centre of the fingers to the inner ring and Slt.c on the drain Metal2.
+     - tests/test_slice.py, just inside and just past each limit.
+   * - V3
+     - The G0 check saw only the Activ of the slice cell, so Activ drawn in the top cell inside the G0 gap passed.
+     - medium
+     - The check takes Activ from the flattened top cell, moved into slice coordinates, and requires each slice to be placed once.
+     - tests/test_g0check.py (a square in the top cell 0.6 um from a drain, a slice placed twice).
+   * - V4
+     - Finger widths from 0.30 to 0.63 um passed the input checks and then stopped the generator, because no Via1 fits the drain strap.
+     - medium
+     - The generator refuses them under V1.a.
+     - tests/test_slice.py (w 0.64 um passes, 0.635 um fails).
+   * - V5
+     - Folding was replaced by a refusal with no pending row, the height refusal gave no area, and current density (F3) had no pending row.
+     - medium
+     - Pending rows library:driver:folding and library:driver:current_density. The height refusal gives the slice area.
+     - signoff/pending, printed by every CI run.
+   * - V6
+     - The G0 check did not hold measured d to the ballast floor and did not measure w.
+     - low
+     - Both are checked on every gate.
+     - tests/test_g0check.py (d 0.995 um, w 5 nm off its request).
+   * - V7
+     - The largest d + L + S and the nearest contact were tested in one order only.
+     - low
+     - Mirrored island slices and an island with two contact columns.
+     - tests/test_g0check.py.
+   * - V8
+     - The Metal2 space in the driver assembly and the slice width in the sizing script were typed in.
+     - low
+     - The assembly reads Mn.f. The sizing script takes the slice width from the generator and the limit from the pad cell.
+     - tests/test_sizing.py.
+   * - V9
+     - The driver cells are listed in the Makefile, in folio/driver/cells.py and in signoff/folio.toml. A cell missing from the last is built but never signed off.
+     - low
+     - A test compares the three lists.
+     - tests/test_cell_lists.py.

@@ -52,13 +52,17 @@ def draw_ring(shapes, left, bottom, right, top):
 
 
 def draw_slice(layout, cell, fingers=2, w=2.0, L=0.6, d=1.0, S=0.11, G0=2.0, G0_bottom=None,
-               lengths=None, island=None, gates=True, drain_contacts=True, ring="closed"):
-    layer = {name: layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly", "Cont", "pSD")}
+               lengths=None, island=None, island_columns=1, gates=True, drain_contacts=True,
+               ring="closed", pad="drains", mirrored=False):
+    layer = {name: layout.layer(*LAYERS[name])
+             for name in ("Activ", "GatPoly", "Cont", "pSD", "Metal1", "Via1", "Metal2")}
     activ, poly, cont = (cell.shapes(layer[name]) for name in ("Activ", "GatPoly", "Cont"))
     lengths = lengths or [L] * fingers
     G0_bottom = G0 if G0_bottom is None else G0_bottom
+    columns = {"drains": [], "sources": []}
 
-    def column(left):
+    def column(left, kind="sources"):
+        columns[kind].append(left)
         y = ENCLOSURE
         while y + CONTACT <= w - ENCLOSURE + 1e-9:
             cont.insert(box(left, y, left + CONTACT, y + CONTACT))
@@ -67,10 +71,11 @@ def draw_slice(layout, cell, fingers=2, w=2.0, L=0.6, d=1.0, S=0.11, G0=2.0, G0_
     # outer source, or a strip butted to a tap island
     x = 0.0
     if island:
-        island_left = -island - CONTACT - ENCLOSURE
+        island_left = -island - CONTACT - ENCLOSURE - PITCH * (island_columns - 1)
         activ.insert(box(island_left, -0.2, -island + ENCLOSURE, w + 0.2))
         cell.shapes(layer["pSD"]).insert(box(island_left, -0.2, -island + ENCLOSURE, w + 0.2))
-        column(-island - CONTACT)
+        for number in range(island_columns):
+            column(-island - CONTACT - PITCH * number)
         left_end = island_left
     else:
         column(-S - CONTACT)
@@ -86,7 +91,7 @@ def draw_slice(layout, cell, fingers=2, w=2.0, L=0.6, d=1.0, S=0.11, G0=2.0, G0_
             right_end = x + S + CONTACT + ENCLOSURE
         elif index % 2 == 0:
             if drain_contacts:
-                column(x + d)
+                column(x + d, "drains")
             x += 2 * d + CONTACT
         else:
             column(x + S)
@@ -100,9 +105,22 @@ def draw_slice(layout, cell, fingers=2, w=2.0, L=0.6, d=1.0, S=0.11, G0=2.0, G0_
         poly.insert(box(gate_left[0], w + COMB[0], gate_left[-1] + lengths[-1], w + COMB[1]))
         cont.insert(box(gate_left[0], w + 0.37, gate_left[0] + CONTACT, w + 0.53))
 
+    # PAD wiring: Metal1 and one Via1 on each chosen column, Metal2 across the cell
+    if pad:
+        for left in columns[pad]:
+            cell.shapes(layer["Metal1"]).insert(box(left - 0.05, 0.02, left + CONTACT + 0.05, w - 0.02))
+            centre = left + CONTACT / 2
+            cell.shapes(layer["Via1"]).insert(box(centre - 0.095, w / 2 - 0.095, centre + 0.095, w / 2 + 0.095))
+        cell.shapes(layer["Metal2"]).insert(box(-20.0, w / 2 - 0.2, 40.0, w / 2 + 0.2))
+
     # guard rings
-    if ring == "none":
-        return
+    if ring != "none":
+        draw_rings(activ, cont, w, G0, G0_bottom, left_end, right_end, ring)
+    if mirrored:
+        cell.transform(db.Trans(db.Trans.M90))
+
+
+def draw_rings(activ, cont, w, G0, G0_bottom, left_end, right_end, ring):
     inner = (left_end - SIDE, -G0_bottom, right_end + SIDE, w + G0)
     if ring == "open":
         activ.insert(box(inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[1]))
@@ -121,11 +139,15 @@ def write_case(folder, slices, requests=None, top=TOP):
     layout.dbu = 0.001
     parent = layout.create_cell(top)
     entries = {}
+    labels = parent.shapes(layout.layer(*LAYERS["Metal2.text"]))
     for position, (name, geometry) in enumerate(slices.items()):
         if geometry is not None:
             cell = layout.create_cell(name)
             draw_slice(layout, cell, **geometry)
             parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(60.0 * position), 0)))
+            if geometry.get("pad", "drains"):
+                centre = geometry.get("w", 2.0) / 2
+                labels.insert(db.Text("PAD", db.Trans(nm(60.0 * position - 10.0), nm(centre))))
         kind = "pmos" if "__pmos" in name else "nmos"
         entries[name] = dict(NOMINAL, device=f"sg13_hv_{kind}", S_served=[])
         if geometry is not None and "fingers" in geometry:
@@ -139,7 +161,7 @@ def write_case(folder, slices, requests=None, top=TOP):
     gds = folder / f"{top}.gds"
     layout.write(str(gds))
     request = folder / f"{top}.g0.json"
-    request.write_text(json.dumps({"cell": top, "grid": 0.005, "slices": entries}))
+    request.write_text(json.dumps({"cell": top, "grid": 0.005, "pad": "PAD", "slices": entries}))
     return gds, request
 
 
@@ -261,6 +283,79 @@ def test_island_source_passes_wide_g0(tmp_path):
     assert result.passed, result.failures
     assert (result.minimum["S"], result.maximum["S"]) == pytest.approx((0.11, 0.49))
     assert result.maximum["d+L+S"] == pytest.approx(2.09)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_island_worst_gate_on_either_side(tmp_path, mirrored):
+    slices = {NMOS: {"fingers": 4, "island": 0.49, "G0": 1.75, "mirrored": mirrored}}
+    result = run(tmp_path, slices, {NMOS: {"fingers": 4, "G0": 1.75, "S_served": [0.49]}})[NMOS]
+    assert result.failures == ["G0 1.750 um not above d + L + S = 2.090 um"]
+    assert result.maximum["d+L+S"] == pytest.approx(2.09)
+    assert result.minimum["d+L+S"] == pytest.approx(1.71)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_nearest_island_column_serves(tmp_path, mirrored):
+    slices = {NMOS: {"island": 0.49, "island_columns": 2, "G0": 2.1, "mirrored": mirrored}}
+    result = run(tmp_path, slices, {NMOS: {"G0": 2.1, "S_served": [0.49]}})[NMOS]
+    assert result.passed, result.failures
+    assert result.maximum["S"] == pytest.approx(0.49)
+
+
+# ----------------------------------------------------------------------------
+# PAD net, ballast floor and finger width
+# ----------------------------------------------------------------------------
+
+def test_pad_on_sources_fails(tmp_path):
+    result = run(tmp_path, {NMOS: {"fingers": 4, "pad": "sources"}})[NMOS]
+    text = messages(result)
+    assert "drain 0 not on the PAD net" in text
+    assert "source 0 on the PAD net, where the drains belong" in text
+    assert "source 2 on the PAD net, where the drains belong" in text
+
+
+def test_slice_without_pad_wiring_fails(tmp_path):
+    results = run(tmp_path, {NMOS: {}, PMOS: {"pad": None}})
+    assert results[NMOS].passed
+    assert "drain 0 not on the PAD net" in messages(results[PMOS])
+
+
+def test_missing_pad_label_fails(tmp_path):
+    with pytest.raises(G0CheckError, match="no PAD label"):
+        run(tmp_path, {NMOS: {"pad": None}})
+
+
+def test_d_below_ballast_floor_fails(tmp_path):
+    result = run(tmp_path, {NMOS: {"d": 0.995}}, {NMOS: {"d": 0.995}})[NMOS]
+    assert "d 0.995 um at gate 0, below the ballast floor of 1.0 um" in messages(result)
+    assert run(tmp_path, {NMOS: {}}, {NMOS: {"d": 1.0}})[NMOS].passed
+
+
+def test_w_off_request_fails(tmp_path):
+    result = run(tmp_path, {NMOS: {}}, {NMOS: {"w": 2.005}})[NMOS]
+    assert "w 2.000 um at gate 0, request 2.005 um" in messages(result)
+
+
+def test_activ_outside_the_slice_cell_counts(tmp_path):
+    gds, request = write_case(tmp_path, {NMOS: {}})
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(TOP)
+    # a tap square in the top cell, 0.6 um above drain 0
+    top.shapes(layout.layer(*LAYERS["Activ"])).insert(box(0.7, 2.6, 1.2, 3.1))
+    layout.write(str(gds))
+    result = check(gds, request)[0]
+    assert "Activ other than the inner ring lies 0.600 um from it" in messages(result)
+
+
+def test_slice_placed_twice_fails(tmp_path):
+    gds, request = write_case(tmp_path, {NMOS: {}})
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(TOP)
+    top.insert(db.CellInstArray(layout.cell(NMOS).cell_index(), db.Trans(nm(0.0), nm(40.0))))
+    layout.write(str(gds))
+    assert check(gds, request)[0].failures == ["slice placed 2 times, not once"]
 
 
 # ----------------------------------------------------------------------------
@@ -419,3 +514,12 @@ def test_command_line(tmp_path):
     assert f"FAIL layout {missing} not found" in failed.stdout.splitlines()
 
     assert command(gds).returncode == 2
+
+
+def test_request_without_pad_net_fails(tmp_path):
+    gds, request = write_case(tmp_path, {NMOS: {}})
+    content = json.loads(request.read_text())
+    del content["pad"]
+    request.write_text(json.dumps(content))
+    with pytest.raises(G0CheckError, match="no pad net name"):
+        check(gds, request)

@@ -5,12 +5,17 @@
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from folio.driver.cells import OUTDRV_S
+from folio.driver.slice import RuleError, SliceDrawer, SliceSpec
+from folio.kit import Kit
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/sizing/run_sizing.py"
+KIT    = Kit()
+LIMIT  = 80000
 
 specification = importlib.util.spec_from_file_location("run_sizing", SCRIPT)
 run_sizing = importlib.util.module_from_spec(specification)
@@ -20,6 +25,20 @@ specification.loader.exec_module(run_sizing)
 @pytest.fixture(scope="module")
 def text():
     return run_sizing.RESULT.read_text()
+
+
+def draw(device, w, fingers):
+    """Slice width in nm from the generator itself."""
+    cell = OUTDRV_S[device]
+    spec = SliceSpec(device, W=w * fingers, w=w, d=cell.d, S=cell.S, G0=cell.G0, G1=cell.G1,
+                     L=cell.L)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return SliceDrawer(spec, KIT).draw(layout, layout.create_cell("SLICE")).box.width()
+
+
+def sizes(*rows):
+    return [run_sizing.Size(w, fingers, 20.0, slice) for w, fingers, slice in rows]
 
 
 # ----------------------------------------------------------------------------
@@ -41,19 +60,87 @@ def test_cell_table_takes_the_recommended_sizes(text):
 
 
 def test_recommended_sizes_meet_class_with_margin(text):
+    pad = KIT.macro_size("sg13g2_IOPadOut16mA")[0]
     for device, row in run_sizing.parse_result(text)["recommended"].items():
         assert row["tt_mA"] >= 16.0 * 1.15, device
-        assert row["slice_um"] < 60.0, device
+        assert row["slice_um"] < pad, device
         assert row["N"] % 2 == 0, device
+
+
+def test_slice_widths_are_drawn_widths(text):
+    result = run_sizing.parse_result(text)
+
+    rows = result["smallest"] + list(result["recommended"].values())
+    for row in rows:
+        where = f"{row['device']} w = {row['w_um']:g}, N = {row['N']}"
+        if row["slice_um"] is None:
+            with pytest.raises(RuleError):
+                draw(row["device"], row["w_um"], row["N"])
+        else:
+            assert round(row["slice_um"] * 1000) == draw(row["device"], row["w_um"], row["N"]), where
 
 
 def test_recommended_sizes_are_smallest(text):
     result = run_sizing.parse_result(text)
 
     for device, row in result["recommended"].items():
-        sizes = run_sizing.smallest_sizes(result["sweep"][device])
-        w, fingers, _ = run_sizing.recommend(sizes)
-        assert (row["w_um"], row["N"]) == (w, fingers)
+        smallest = run_sizing.smallest_sizes(result["sweep"][device])
+        best = run_sizing.recommend(run_sizing.measure(device, smallest, KIT),
+                                    run_sizing.pad_width(KIT))
+        assert (row["w_um"], row["N"]) == (best.w, best.fingers)
+
+
+# ----------------------------------------------------------------------------
+# slice limit
+# ----------------------------------------------------------------------------
+
+def test_limit_is_pad_cell_width():
+    assert run_sizing.pad_width(KIT) == LIMIT
+
+
+def test_slice_at_limit_does_not_fit():
+    best = run_sizing.recommend(sizes((6, 6, LIMIT - 1), (5, 6, LIMIT)), LIMIT)
+    assert (best.w, best.fingers) == (6, 6)
+
+    with pytest.raises(run_sizing.SizingError, match="no size fits"):
+        run_sizing.recommend(sizes((5, 6, LIMIT)), LIMIT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_channel_width_wins_in_either_order(order):
+    best = run_sizing.recommend(sizes((7, 6, 17000), (6, 8, 21000))[::order], LIMIT)
+    assert (best.w, best.fingers) == (7, 6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewer_fingers_break_a_tie_in_either_order(order):
+    best = run_sizing.recommend(sizes((6, 8, 21000), (8, 6, 18000))[::order], LIMIT)
+    assert (best.w, best.fingers) == (8, 6)
+
+
+def test_refused_slice_does_not_fit():
+    measured = run_sizing.measure("nmos", sizes((0.29, 2, None), (7, 6, None)), KIT)
+
+    assert measured[0].slice is None and "Cnt.c" in measured[0].refusal
+    assert measured[1].slice == draw("nmos", 7, 6)
+    assert run_sizing.recommend(measured, LIMIT) is measured[1]
+    with pytest.raises(run_sizing.SizingError, match="no size fits"):
+        run_sizing.recommend(measured[:1], LIMIT)
+
+
+def test_unmeasured_slice_fails():
+    with pytest.raises(run_sizing.SizingError, match="no slice width"):
+        run_sizing.recommend(sizes((7, 6, None)), LIMIT)
+
+
+def test_missing_pad_cell_fails():
+    with pytest.raises(run_sizing.SizingError, match="nopad"):
+        run_sizing.pad_width(KIT, "nopad")
+
+
+def test_missing_kit_fails():
+    with pytest.raises(run_sizing.SizingError, match="nokit"):
+        run_sizing.open_kit("nokit")
 
 
 # ----------------------------------------------------------------------------
@@ -88,14 +175,41 @@ def garble_odd_fingers(text):
     return text.replace("\n2        3.634", "\n3        3.634")
 
 
+def garble_slice(text):
+    return text.replace("38.120", "38.1x0")
+
+
+def garble_refused_without_reason(text):
+    return text.replace("28.080", "refused", 1)
+
+
+def garble_refused_recommendation(text):
+    head, tail = text.split("[recommended]")
+    return head + "[recommended]" + tail.replace("16.860", "refused")
+
+
+def garble_unknown_section(text):
+    return text + "\n[remarks]\nnmos 4 12 looks fine\n"
+
+
 @pytest.mark.parametrize("garble", [garble_header, garble_number, garble_truncate, garble_width,
-                                    garble_current, garble_odd_fingers])
+                                    garble_current, garble_odd_fingers, garble_slice,
+                                    garble_refused_without_reason, garble_refused_recommendation,
+                                    garble_unknown_section])
 def test_garbled_result_fails(text, garble):
     garbled = garble(text)
     assert garbled != text
 
     with pytest.raises(run_sizing.SizingError):
         run_sizing.parse_result(garbled)
+
+
+def test_refused_size_with_its_reason_parses(text):
+    refused = text.replace("28.080", "refused", 1)
+    refused += f"\n[{run_sizing.REFUSED}]\nnmos             4        12  LU.b: too far\n"
+
+    rows = run_sizing.parse_result(refused)["smallest"]
+    assert [row["slice_um"] for row in rows if row["device"] == "nmos"][0] is None
 
 
 def test_empty_log_fails():
@@ -119,5 +233,6 @@ def test_fresh_run_matches_result(text, tmp_path):
     for device, row in committed["recommended"].items():
         assert fresh["recommended"][device]["N"] == row["N"]
         assert fresh["recommended"][device]["w_um"] == row["w_um"]
+        assert fresh["recommended"][device]["slice_um"] == row["slice_um"]
         assert fresh["recommended"][device]["tt_mA"] == pytest.approx(row["tt_mA"], rel=1e-3)
         assert fresh["recommended"][device]["ss_mA"] == pytest.approx(row["ss_mA"], rel=1e-3)

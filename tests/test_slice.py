@@ -4,11 +4,12 @@
 
 from dataclasses import replace
 
+import klayout.db as db
 import pytest
 
 from folio.kit import Kit
 from folio.driver.outdrv import Driver
-from folio.driver.slice import RuleError, SliceSpec, check_spec, nm
+from folio.driver.slice import RuleError, SliceDrawer, SliceSpec, Rules, check_spec, finger_span, nm
 
 KIT = Kit()
 
@@ -40,8 +41,29 @@ def test_gate_length(device, rule, inside, past):
 
 
 def test_finger_width_holds_a_contact():
-    passes(replace(NMOS, w=0.30, W=0.60))
     fails(replace(NMOS, w=0.295, W=0.59), "Cnt.c")
+    with pytest.raises(RuleError) as error:
+        check_spec(replace(NMOS, w=0.30, W=0.60), KIT)
+    assert "Cnt.c" not in str(error.value)
+
+
+def test_finger_width_holds_a_via():
+    passes(replace(NMOS, w=0.64, W=1.28))
+    fails(replace(NMOS, w=0.635, W=1.27), "V1.a")
+
+
+@pytest.mark.parametrize("device, rule", [("nmos", "LU.b"), ("pmos", "LU.a")])
+def test_latch_up_reach(device, rule):
+    # w/2 + G0 = 20.0 um is the shorter way out of a 24-finger row
+    spec = replace(NMOS, device=device, w=30.0, W=720.0, G0=5.0)
+    passes(spec)
+    fails(replace(spec, G0=5.005), rule)
+
+
+def test_drain_strap_without_slits():
+    # one more contact row takes the strap from 29.84 um to 30.18 um
+    passes(replace(NMOS, w=30.215, W=604.3))
+    fails(replace(NMOS, w=30.22, W=604.4), "Slt.c")
 
 
 def test_ballast_floor():
@@ -84,6 +106,14 @@ def test_unknown_device():
 
 def test_islands_not_drawn_yet():
     fails(replace(NMOS, group=2), "tap islands")
+
+
+@pytest.mark.parametrize("spec", [NMOS, replace(PMOS, W=36.0, w=3.0, d=1.5, S=0.2, G0=2.5)])
+def test_planned_span_is_drawn(spec):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    geometry = SliceDrawer(spec, KIT).draw(layout, layout.create_cell("SPAN"))
+    assert geometry.activ.width() == finger_span(spec, Rules(KIT))
 
 
 # ----------------------------------------------------------------------------

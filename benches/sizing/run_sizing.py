@@ -9,12 +9,17 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from folio.kit import Kit, KitError  # noqa: E402
+from folio.driver.cells import OUTDRV_S  # noqa: E402
+from folio.driver.slice import RuleError, SliceDrawer, SliceSpec, nm  # noqa: E402
+from folio.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
 
 DECK      = ROOT / "benches/sizing/outdrv_16ma.sp"
 RESULT    = ROOT / "benches/sizing/outdrv_16ma.result"
@@ -26,9 +31,7 @@ TIMEOUT   = 300
 CLASS_CURRENT = 16.0
 MARGIN        = 1.15
 TARGET        = CLASS_CURRENT * MARGIN
-FINGER_PITCH  = 1.87
-GUARD_RINGS   = 6.0
-SLICE_LIMIT   = 60.0
+PAD_CELL      = "sg13g2_IOPadOut16mA"
 
 DEVICES  = ("nmos", "pmos")
 KIND     = {"nmos": "sink", "pmos": "source"}
@@ -37,6 +40,7 @@ SECTION  = re.compile(r"^\[(.+)\]$")
 SWEEP    = "{device} {kind} current at tt, mA"
 SMALLEST = "smallest N per finger width"
 CHOSEN   = "recommended"
+REFUSED  = "refused by the slice generator"
 SMALLEST_COLUMNS = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA"]
 CHOSEN_COLUMNS   = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA", "ss_mA"]
 
@@ -45,8 +49,13 @@ class SizingError(Exception):
     """The run failed, or a log or result file cannot be read."""
 
 
-def slice_width(fingers):
-    return FINGER_PITCH * fingers + GUARD_RINGS
+@dataclass
+class Size:
+    w: float
+    fingers: int
+    current: float
+    slice: int = None       # drawn width in nm, None when refused
+    refusal: str = None
 
 
 def number(text, where):
@@ -64,15 +73,53 @@ def count(text, where):
 
 
 # ----------------------------------------------------------------------------
+# kit and slice generator
+# ----------------------------------------------------------------------------
+
+def open_kit(name=DEFAULT_KIT):
+    try:
+        return Kit(name)
+    except KitError as error:
+        raise SizingError(str(error)) from None
+
+
+def pad_width(kit, cell=PAD_CELL):
+    """Width of the kit pad cell in nm, the limit of a slice."""
+    try:
+        return nm(kit.macro_size(cell)[0])
+    except KitError as error:
+        raise SizingError(str(error)) from None
+
+
+def drawn_width(device, w, fingers, kit):
+    """Slice width in nm, drawn with the OUTDRV_S spacings. RuleError if refused."""
+    cell = OUTDRV_S[device]
+    spec = SliceSpec(device, W=w * fingers, w=w, d=cell.d, S=cell.S, G0=cell.G0, G1=cell.G1,
+                     L=cell.L)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    try:
+        geometry = SliceDrawer(spec, kit).draw(layout, layout.create_cell("SLICE"))
+    except KitError as error:
+        raise SizingError(str(error)) from None
+    return geometry.box.width()
+
+
+def measure(device, sizes, kit):
+    for size in sizes:
+        try:
+            size.slice = drawn_width(device, size.w, size.fingers, kit)
+        except RuleError as error:
+            size.refusal = " ".join(str(error).split())
+    return sizes
+
+
+# ----------------------------------------------------------------------------
 # ngspice run
 # ----------------------------------------------------------------------------
 
-def run_deck(deck=DECK, run_dir=RUN_DIR):
+def run_deck(kit, deck=DECK, run_dir=RUN_DIR):
     """Run the deck in run_dir and return its log text."""
-    try:
-        kit = Kit()
-    except KitError as error:
-        raise SizingError(str(error)) from None
     spiceinit = kit.path / SPICEINIT
     if not spiceinit.is_file():
         raise SizingError(f"{spiceinit} not found")
@@ -133,23 +180,26 @@ def sweep_table(figures, device):
 
 
 def smallest_sizes(table):
-    """[(w, N, current_mA)] with the smallest N that meets the target, per w."""
+    """Sizes with the smallest N that meets the target, one per w."""
     sizes = []
     for w, currents in sorted(table.items()):
         meeting = [fingers for fingers, current in currents.items() if current >= TARGET]
         if not meeting:
             raise SizingError(f"w = {w:g} um never reaches {TARGET:.2f} mA, extend the sweep")
         fingers = min(meeting)
-        sizes.append((w, fingers, currents[fingers]))
+        sizes.append(Size(w, fingers, currents[fingers]))
     return sizes
 
 
-def recommend(sizes):
-    """The narrow-enough (w, N, current_mA) of smallest W, then fewest fingers."""
-    narrow = [size for size in sizes if slice_width(size[1]) < SLICE_LIMIT]
+def recommend(sizes, limit):
+    """The drawn size narrower than limit (nm) of smallest W, then fewest fingers."""
+    for size in sizes:
+        if size.slice is None and size.refusal is None:
+            raise SizingError(f"w = {size.w:g} um, N = {size.fingers} has no slice width")
+    narrow = [size for size in sizes if size.slice is not None and size.slice < limit]
     if not narrow:
-        raise SizingError(f"no size fits a {SLICE_LIMIT:g} um slice")
-    return min(narrow, key=lambda size: (size[0] * size[1], size[1]))
+        raise SizingError(f"no size fits a {limit / 1000:g} um slice")
+    return min(narrow, key=lambda size: (size.w * size.fingers, size.fingers))
 
 
 # ----------------------------------------------------------------------------
@@ -160,7 +210,11 @@ def header(columns):
     return f"{columns[0]:<8}" + "".join(f"{column:>10}" for column in columns[1:])
 
 
-def format_result(tables, smallest, chosen):
+def slice_text(size):
+    return "refused" if size.slice is None else f"{size.slice / 1000:.3f}"
+
+
+def format_result(tables, smallest, chosen, limit):
     lines = [
         f"# Generated by `{COMMAND}` from benches/sizing/outdrv_16ma.sp. Do not edit.",
         "",
@@ -169,8 +223,8 @@ def format_result(tables, smallest, chosen):
         "tt is mos_tt at 25 C with Vds = Vgs = 3.3 V, ss is mos_ss at 125 C with 3.0 V.",
         f"The target is {TARGET:.2f} mA at tt, the {CLASS_CURRENT:.1f} mA class plus "
         f"{round((MARGIN - 1) * 100)} % for the extracted netlist.",
-        f"The slice is {FINGER_PITCH} um x N plus {GUARD_RINGS:g} um of guard rings wide, "
-        f"limit {SLICE_LIMIT:g} um.",
+        "The slice width is drawn by folio/driver/slice.py with d, S, G0, G1 and L of OUTDRV_S.",
+        f"It must stay below {limit / 1000:g} um, the width of {PAD_CELL}.",
     ]
 
     for device in DEVICES:
@@ -183,21 +237,27 @@ def format_result(tables, smallest, chosen):
 
     lines += ["", f"[{SMALLEST}]", header(SMALLEST_COLUMNS)]
     for device in DEVICES:
-        for w, fingers, current in smallest[device]:
-            lines.append(f"{device:<8}{w:>10g}{fingers:>10}{w * fingers:>10g}"
-                         f"{slice_width(fingers):>10.2f}{current:>10.3f}")
+        for size in smallest[device]:
+            lines.append(f"{device:<8}{size.w:>10g}{size.fingers:>10}{size.w * size.fingers:>10g}"
+                         f"{slice_text(size):>10}{size.current:>10.3f}")
 
     lines += ["", f"[{CHOSEN}]", header(CHOSEN_COLUMNS)]
     for device in DEVICES:
-        w, fingers, typical, slow = chosen[device]
-        lines.append(f"{device:<8}{w:>10g}{fingers:>10}{w * fingers:>10g}"
-                     f"{slice_width(fingers):>10.2f}{typical:>10.3f}{slow:>10.3f}")
+        size, slow = chosen[device]
+        lines.append(f"{device:<8}{size.w:>10g}{size.fingers:>10}{size.w * size.fingers:>10g}"
+                     f"{slice_text(size):>10}{size.current:>10.3f}{slow:>10.3f}")
+
+    refused = [(device, size) for device in DEVICES for size in smallest[device] if size.refusal]
+    if refused:
+        lines += ["", f"[{REFUSED}]"]
+        for device, size in refused:
+            lines.append(f"{device:<8}{size.w:>10g}{size.fingers:>10}  {size.refusal}")
     return "\n".join(lines) + "\n"
 
 
 def parse_result(text):
     """Tables of a result file: {"sweep": {device: {w: {N: mA}}}, "smallest": [...],
-    "recommended": {device: {column: value}}}."""
+    "recommended": {device: {column: value}}}. A refused slice_um is None."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("# Generated by"):
         raise SizingError("result: first line does not say how it was generated")
@@ -212,6 +272,11 @@ def parse_result(text):
             sections[name] = []
         elif name is not None and line.strip():
             sections[name].append((line_number, line.split()))
+
+    known = {SWEEP.format(device=device, kind=KIND[device]) for device in DEVICES}
+    unknown = set(sections) - known - {SMALLEST, CHOSEN, REFUSED}
+    if unknown:
+        raise SizingError(f"result: unknown section [{sorted(unknown)[0]}]")
 
     result = {"sweep": {}, "smallest": [], "recommended": {}}
     for device in DEVICES:
@@ -245,7 +310,9 @@ def parse_result(text):
                 raise SizingError(f"{where}: not a {name} row")
             row = {"device": fields[0], "N": count(fields[2], where)}
             for column, field in zip(columns[1:], fields[1:]):
-                if column != "N":
+                if column == "slice_um" and field == "refused" and key == "smallest":
+                    row[column] = None
+                elif column != "N":
                     row[column] = number(field, where)
             if abs(row["w_um"] * row["N"] - row["W_um"]) > 1e-6:
                 raise SizingError(f"{where}: W is not w x N")
@@ -262,6 +329,18 @@ def parse_result(text):
     missing = set(DEVICES) - set(result["recommended"])
     if missing:
         raise SizingError(f"result: no recommendation for {', '.join(sorted(missing))}")
+
+    # every refused size carries its reason
+    reasons = set()
+    for line_number, fields in sections.get(REFUSED, []):
+        where = f"result line {line_number}"
+        if len(fields) < 4 or fields[0] not in DEVICES:
+            raise SizingError(f"{where}: not a {REFUSED} row")
+        reasons.add((fields[0], number(fields[1], where), count(fields[2], where)))
+    refused = {(row["device"], row["w_um"], row["N"])
+               for row in result["smallest"] if row["slice_um"] is None}
+    if reasons != refused:
+        raise SizingError("result: refused sizes and their reasons differ")
     return result
 
 
@@ -269,14 +348,16 @@ def parse_result(text):
 # main
 # ----------------------------------------------------------------------------
 
-def size(log):
+def size(log, kit):
     """Result text from a log, checked against the sizes the deck chose."""
     figures = parse_log(log)
+    limit = pad_width(kit)
     tables, smallest, chosen = {}, {}, {}
     for device in DEVICES:
         tables[device] = sweep_table(figures, device)
-        smallest[device] = smallest_sizes(tables[device])
-        w, fingers, typical = recommend(smallest[device])
+        smallest[device] = measure(device, smallest_sizes(tables[device]), kit)
+        best = recommend(smallest[device], limit)
+        w, fingers = best.w, best.fingers
 
         # the deck holds the chosen sizes for its slow-corner run
         ran = {(key[3], key[4]) for key in figures if key[0] == "chosen" and key[2] == device}
@@ -286,8 +367,8 @@ def size(log):
         slow = figures.get(("chosen", "ss", device, w, fingers))
         if slow is None:
             raise SizingError(f"no ss figure for {device}")
-        chosen[device] = (w, fingers, typical, slow[1])
-    return format_result(tables, smallest, chosen)
+        chosen[device] = (best, slow[1])
+    return format_result(tables, smallest, chosen, limit)
 
 
 def main(argv=None):
@@ -297,7 +378,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        text = size(run_deck(DECK, arguments.run_dir))
+        kit = open_kit()
+        text = size(run_deck(kit, DECK, arguments.run_dir), kit)
         result = parse_result(text)
     except SizingError as error:
         print(f"run_sizing: {error}", file=sys.stderr)

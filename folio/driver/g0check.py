@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from folio.kit import LAYERS
+from folio.driver.slice import BALLAST_FLOOR
 
 SLICE_NAME = re.compile(r"__(nmos|pmos)\d+$")
 DEVICES    = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -63,6 +64,8 @@ def _request_problem(request):
         return "no cell name"
     if not _length(request.get("grid")):
         return "no positive grid"
+    if not isinstance(request.get("pad"), str) or not request["pad"]:
+        return "no pad net name"
     slices = request.get("slices")
     if not isinstance(slices, dict) or not slices:
         return "no slices"
@@ -175,6 +178,58 @@ def _end_gaps(region, box):
 
 
 # ----------------------------------------------------------------------------
+# pad net
+# ----------------------------------------------------------------------------
+
+def _pad_pieces(layout, top, label, path):
+    """Diffusion pieces wired to the labelled Metal2 net, in top coordinates."""
+    index = layout.find_layer(*LAYERS["Metal2.text"])
+    points = []
+    if index is not None:
+        texts = top.begin_shapes_rec(index)
+        while not texts.at_end():
+            shape = texts.shape()
+            if shape.is_text() and shape.text.string == label:
+                points.append(texts.trans() * shape.text.trans.disp.to_p())
+            texts.next()
+    if not points:
+        raise G0CheckError(f"layout {path}: no {label} label on Metal2 in {top.name}")
+
+    metal2 = _region(layout, top, "Metal2").merged()
+    via1 = _region(layout, top, "Via1")
+    metal1 = _region(layout, top, "Metal1").merged()
+    contacts = _region(layout, top, "Cont")
+    pieces = (_region(layout, top, "Activ") - _region(layout, top, "GatPoly")).merged()
+
+    net = {"metal2": metal2.interacting(db.Region([db.Box(point, point).enlarged(1, 1) for point in points]))}
+    net["metal1"] = db.Region()
+    net["pieces"] = db.Region()
+
+    # flood through Via1, Metal1 and Cont until the net stops growing
+    for _ in range(metal2.count() + metal1.count() + pieces.count() + 1):
+        size = sum(region.count() for region in net.values())
+        net["metal1"] = metal1.interacting(via1.interacting(net["metal2"])) \
+            + metal1.interacting(contacts.interacting(net["pieces"]))
+        net["metal1"] = net["metal1"].merged()
+        net["pieces"] = pieces.interacting(contacts.interacting(net["metal1"]))
+        net["metal2"] = (net["metal2"] + metal2.interacting(via1.interacting(net["metal1"]))).merged()
+        if sum(region.count() for region in net.values()) == size:
+            return net["pieces"]
+    raise G0CheckError(f"layout {path}: the {label} net did not settle")
+
+
+def _placement(layout, top, cell):
+    """Transformations of every placement of a slice cell under the top cell."""
+    found = []
+    instances = db.RecursiveInstanceIterator(layout, top)
+    while not instances.at_end():
+        if instances.inst_cell().cell_index() == cell.cell_index():
+            found.append(instances.trans() * instances.inst_trans())
+        instances.next()
+    return found
+
+
+# ----------------------------------------------------------------------------
 # slice measurement
 # ----------------------------------------------------------------------------
 
@@ -182,7 +237,7 @@ def _steps(value, grid):
     return math.floor(value / grid + 0.5)
 
 
-def measure(layout, cell, entry, grid):
+def measure(layout, cell, entry, grid, pad, surroundings):
     kind = SLICE_NAME.search(cell.name).group(1)
     result = SliceResult(cell.name, entry["device"])
     failures = result.failures
@@ -225,6 +280,8 @@ def measure(layout, cell, entry, grid):
             failures.append(f"L of gate {index} not measurable, the gate is not a rectangle")
         elif not same(box.width(), entry["L"]):
             failures.append(f"L {um(box.width()):.3f} um at gate {index}, request {entry['L']:.3f} um")
+        if gate.is_box() and not same(box.height(), entry["w"]):
+            failures.append(f"w {um(box.height()):.3f} um at gate {index}, request {entry['w']:.3f} um")
 
     # source and drain pieces
     if len(pieces) != len(gates) + 1:
@@ -234,6 +291,13 @@ def measure(layout, cell, entry, grid):
     if problem:
         failures.append(problem)
         return result
+    for position, index in enumerate(order):
+        on_pad = not db.Region(pieces[index]).overlapping(pad).is_empty()
+        if position % 2 and not on_pad:
+            failures.append(f"drain {position // 2} not on the {entry['pad_net']} net")
+        if on_pad and not position % 2:
+            failures.append(f"source {position // 2} on the {entry['pad_net']} net, "
+                            "where the drains belong")
     contacts_in = [[part.bbox() for part in contacts.inside(db.Region(pieces[index])).each()]
                    for index in order]
     for position, found in enumerate(contacts_in):
@@ -257,6 +321,9 @@ def measure(layout, cell, entry, grid):
         result.values["d+L+S"].append(um(totals[-1]))
         if not same(drain, entry["d"]):
             failures.append(f"d {um(drain):.3f} um at gate {index}, request {entry['d']:.3f} um")
+        if um(drain) < BALLAST_FLOOR:
+            failures.append(f"d {um(drain):.3f} um at gate {index}, below the ballast floor "
+                            f"of {BALLAST_FLOOR} um")
         if not any(same(source, value) for value in accepted):
             failures.append(f"S {um(source):.3f} um at gate {index}, request {accepted_text}")
 
@@ -265,7 +332,7 @@ def measure(layout, cell, entry, grid):
     if ring is None:
         failures.append("G0 not measurable, no closed guard ring around the fingers")
         return result
-    others = activ.not_overlapping(poly)
+    others = surroundings.not_overlapping(poly)
     gaps = []
     for number, index in enumerate(order[1::2]):
         box = pieces[index].bbox()
@@ -302,13 +369,24 @@ def check(gds_path, request_path):
     if not slices:
         raise G0CheckError(f"layout {gds_path}: no slice cells under {request['cell']}")
 
+    pad = _pad_pieces(layout, top, request["pad"], gds_path)
+    activ = _region(layout, top, "Activ").merged()
+
     results = []
     for cell in slices:
         entry = request["slices"].get(cell.name)
         if entry is None:
             results.append(SliceResult(cell.name, failures=[f"slice in {gds_path} has no request"]))
-        else:
-            results.append(measure(layout, cell, entry, request["grid"]))
+            continue
+        placements = _placement(layout, top, cell)
+        if len(placements) != 1:
+            results.append(SliceResult(cell.name, entry["device"],
+                                       failures=[f"slice placed {len(placements)} times, not once"]))
+            continue
+        back = placements[0].inverted()
+        entry = dict(entry, pad_net=request["pad"])
+        results.append(measure(layout, cell, entry, request["grid"],
+                               pad.transformed(back), activ.transformed(back)))
     drawn = {cell.name for cell in slices}
     for name in sorted(set(request["slices"]) - drawn):
         results.append(SliceResult(name, request["slices"][name]["device"],

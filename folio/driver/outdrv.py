@@ -25,7 +25,6 @@ PAD_WIRE = 4000
 SUPPLY_WIRE = 2000
 PIN_DEPTH = 1000
 EDGE_MARGIN = 500
-WIDE_SPACE = 600          # Mn.f, kept between every pair of Metal2 nets
 
 
 class Driver:
@@ -104,8 +103,10 @@ class Driver:
         gap = max(r["NW.f1"], 0)
         needed = EDGE_MARGIN + nbox.height() + gap + pbox.height() + EDGE_MARGIN
         if needed > self.height:
+            area = sum(um(box.width()) * um(box.height()) for box in (nbox, pbox))
             raise RuleError(f"{self.name}: the slices need {um(needed):.3f} um of height, more "
-                            f"than the {um(self.height):.3f} um of {self.pad}")
+                            f"than the {um(self.height):.3f} um of {self.pad} "
+                            f"(slice area {area:.1f} um2)")
         ntrans = db.Trans(db.Trans.M0, self._snap((self.width - nbox.width()) // 2) - nbox.left,
                           EDGE_MARGIN + nbox.top)
         placed_n = nbox.transformed(ntrans)
@@ -128,6 +129,9 @@ class Driver:
 
     def _route(self, geometry, ntrans, ptrans):
         r = self.rules
+
+        # every pair of Metal2 nets is kept at the space of lines over 10 um
+        wide_space = r["Mn.f"]
         via = r["V1.a"]
         n, p = geometry["nmos"], geometry["pmos"]
 
@@ -146,7 +150,7 @@ class Driver:
         # NG: left along the comb, then up the left side
         pdrain = p.drain_m2.transformed(ptrans)
         ndrain = n.drain_m2.transformed(ntrans)
-        trunk_right = min(ncut.left, pcut.left) - WIDE_SPACE
+        trunk_right = min(ncut.left, pcut.left) - wide_space
         trunk = db.Box(trunk_right - GATE_WIRE, ncut.center().y - GATE_WIRE // 2,
                        trunk_right, self.outline.top)
         if trunk.left < 0:
@@ -160,7 +164,7 @@ class Driver:
                                pcut.left - r["Vn.c1"] + GATE_WIRE, self.outline.top))
 
         # PAD: the NMOS drain strap down to the pad edge, up to the PMOS strap
-        left = max(ndrain.left, pdrain.left, ncut.right + WIDE_SPACE)
+        left = max(ndrain.left, pdrain.left, ncut.right + wide_space)
         right = min(ndrain.right, pdrain.right)
         if right - left < PAD_WIRE:
             raise RuleError(f"{self.name}: the drain straps overlap by {um(right - left):.3f} um, "
@@ -185,14 +189,14 @@ class Driver:
         p_inner_top = band(p.inner_ring_m1, ptrans, "top")
         p_outer_top = band(p.outer_ring_m1, ptrans, "top")
 
-        low = max(n_inner_top.left, p_inner_bottom.left, trunk.right + WIDE_SPACE)
+        low = max(n_inner_top.left, p_inner_bottom.left, trunk.right + wide_space)
         high = min(n_inner_top.right, p_inner_bottom.right)
-        step = SUPPLY_WIRE + WIDE_SPACE
+        step = SUPPLY_WIRE + wide_space
         x, nets = low, ["VSS", "VDD"]
         placed = 0
         while x + SUPPLY_WIRE <= high:
-            if x + SUPPLY_WIRE + WIDE_SPACE > pad_left and x < pad_right + WIDE_SPACE:
-                x = pad_right + WIDE_SPACE
+            if x + SUPPLY_WIRE + wide_space > pad_left and x < pad_right + wide_space:
+                x = pad_right + wide_space
                 continue
             net = nets[placed % 2]
             if net == "VSS":
@@ -209,8 +213,8 @@ class Driver:
             raise RuleError(f"{self.name}: no room for VDD and VSS straps between the slices")
 
         # supply pins from the PMOS rings to the core edge
-        x_vdd = max(pcut.left - r["Vn.c1"] + GATE_WIRE + WIDE_SPACE, p_inner_top.left)
-        x_vss = x_vdd + SUPPLY_WIRE + WIDE_SPACE
+        x_vdd = max(pcut.left - r["Vn.c1"] + GATE_WIRE + wide_space, p_inner_top.left)
+        x_vss = x_vdd + SUPPLY_WIRE + wide_space
         self._vias(db.Box(x_vdd, p_inner_top.bottom, x_vdd + SUPPLY_WIRE, p_inner_top.top))
         self._pin("VDD", db.Box(x_vdd, p_inner_top.bottom, x_vdd + SUPPLY_WIRE, self.outline.top))
         self._vias(db.Box(x_vss, p_outer_top.bottom, x_vss + SUPPLY_WIRE, p_outer_top.top))
@@ -227,7 +231,7 @@ class Driver:
             entry.pop("group")
             entry.update(device=spec.model, fingers=spec.fingers, S_served=[])
             slices[f"{self.name}__{kind}0"] = entry
-        return {"cell": self.name, "grid": um(self.rules["grid"]), "slices": slices}
+        return {"cell": self.name, "grid": um(self.rules["grid"]), "pad": "PAD", "slices": slices}
 
     def write(self, folder):
         folder = Path(folder)

@@ -60,9 +60,9 @@ class Rules:
     NAMES = ("grid", "Act.a", "Act.b", "Gat.a3", "Gat.a4", "Gat.c", "Gat.d",
              "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
              "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1",
-             "NW.e1", "NW.f1", "NBL.a", "TGO.a",
+             "NW.e1", "NW.f1", "NBL.a", "TGO.a", "LU.a", "LU.b", "Slt.c",
              "M1.a", "M1.b", "M1.e", "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
-             "Mn.a", "Mn.b", "Vn.c1")
+             "Mn.a", "Mn.b", "Mn.f", "Vn.c1")
 
     def __init__(self, kit):
         self.values = {name: nm(kit.rule(name)) for name in self.NAMES}
@@ -125,7 +125,47 @@ def check_spec(spec, kit):
     if spec.group is not None:
         raise RuleError(f"group = {spec.group}: tap islands are not drawn by this generator yet")
 
+    # drain strap must hold a Via1 with its Metal1 ends
+    rows = _column(rules["Cnt.c"], nm(spec.w) - rules["Cnt.c"], rules["Cnt.a"], rules["Cnt.b"], grid)
+    strap = len(rows) * rules["Cnt.a"] + (len(rows) - 1) * rules["Cnt.b"] + 2 * rules["V1.c1"]
+    if strap - 2 * rules["V1.c1"] < rules["V1.a"]:
+        raise RuleError(f"V1.a: w = {spec.w} um gives a {um(strap):.3f} um drain strap, too short "
+                        f"for a {um(rules['V1.a'])} um Via1 with {um(rules['V1.c1'])} um of "
+                        "Metal1 at each end")
+
+    # latch-up: the centre of the fingers to the inner ring
+    span = finger_span(spec, rules)
+    tie = "LU.a" if spec.device == "pmos" else "LU.b"
+    reach = min(span // 2 + ring_space(spec.device, rules), nm(spec.w) // 2 + nm(spec.G0))
+    if reach > rules[tie]:
+        raise RuleError(f"{tie}: the centre of the fingers lies {um(reach):.3f} um from the "
+                        f"inner ring, more than {um(rules[tie])} um")
+
+    # a drain strap wider than Slt.c both ways would need slits
+    drains = (span - 2 * (nm(spec.S) + rules["Cnt.a"] + rules["Cnt.c"] + nm(spec.L) + nm(spec.d))
+              + 2 * rules["V1.c1"])
+    if min(drains, strap) > rules["Slt.c"]:
+        raise RuleError(f"Slt.c: the drain Metal2 would be {um(drains):.3f} by {um(strap):.3f} um, "
+                        f"wider than {um(rules['Slt.c'])} um both ways without slits")
+
     return rules
+
+
+def finger_span(spec, rules):
+    """Width of the finger diffusion in nm, outer source to outer source."""
+    c, ce = rules["Cnt.a"], rules["Cnt.c"]
+    half = spec.fingers // 2
+    return (2 * (nm(spec.S) + c + ce) + spec.fingers * nm(spec.L)
+            + half * (2 * nm(spec.d) + c) + (half - 1) * (2 * nm(spec.S) + c))
+
+
+def ring_space(device, rules):
+    """Space from the finger diffusion to the inner ring Activ, in nm."""
+    if device == "pmos":
+        space = max(rules["Act.b"], rules["pSD.c"] + max(rules["pSD.d1"], rules["Cnt.g1"] - rules["Cnt.c"]))
+    else:
+        space = max(rules["Act.b"], rules["pSD.d"] + rules["pSD.c1"])
+    return -(-space // rules["grid"]) * rules["grid"]
 
 
 # ----------------------------------------------------------------------------
@@ -257,12 +297,7 @@ class SliceDrawer:
 
         # inner ring
         ring_width = c + 2 * ce
-        if pmos:
-            psd_side = r["pSD.c"]
-            space_x = max(r["Act.b"], psd_side + max(r["pSD.d1"], r["Cnt.g1"] - ce))
-        else:
-            space_x = max(r["Act.b"], r["pSD.d"] + r["pSD.c1"])
-        space_x = -(-space_x // grid) * grid
+        space_x = ring_space(s.device, r)
         inner_hole = db.Box(-space_x, -G0, width + space_x, w + G0)
         inner_edge = inner_hole.enlarged(ring_width, ring_width)
         geometry.inner_ring = inner_edge
@@ -312,7 +347,7 @@ class SliceDrawer:
         if pmos:
             psd_y = max(r["pSD.c"], r["pSD.i1"])
             top = max(w + psd_y, comb_high + r["Cnt.d"])
-            self._box(cell, "pSD", -psd_side, -psd_y, width + psd_side, top)
+            self._box(cell, "pSD", -r["pSD.c"], -psd_y, width + r["pSD.c"], top)
             self._region(cell, "pSD", db.Region(outer_edge.enlarged(r["pSD.c1"], r["pSD.c1"]))
                          - db.Region(outer_hole.enlarged(-r["pSD.c1"], -r["pSD.c1"])))
             well = inner_edge.enlarged(r["NW.e1"], r["NW.e1"])

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# test_cell_lists.py: driver cell lists agree
+# ----------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from folio.driver.cells import DRIVERS
+
+ROOT     = Path(__file__).resolve().parents[1]
+MAKEFILE = ROOT / "Makefile"
+SIGNOFF  = ROOT / "signoff/folio.toml"
+
+ASSIGNMENT = re.compile(r"^DRIVERS\s*([:?+]?=)(.*)$")
+
+
+class CellListError(Exception):
+    """A cell list cannot be read, or the lists disagree."""
+
+
+# ----------------------------------------------------------------------------
+# readers
+# ----------------------------------------------------------------------------
+
+def makefile_drivers(text):
+    # join continued lines first, so a list split over lines is read whole
+    lines = text.replace("\\\n", " ").splitlines()
+    found = [match for match in map(ASSIGNMENT.match, lines) if match]
+    if len(found) != 1 or found[0].group(1) not in (":=", "="):
+        raise CellListError(f"Makefile: expected one plain DRIVERS assignment, found {len(found)}")
+
+    names = found[0].group(2).split("#")[0].split()
+    if any("$" in name for name in names):
+        raise CellListError("Makefile: DRIVERS refers to another variable")
+    return names
+
+
+def signoff_drivers(text):
+    config = tomllib.loads(text)
+    library = config.get("library", {}).get("cells")
+    if not isinstance(library, list):
+        raise CellListError("folio.toml: no [library] cells list")
+
+    names = []
+    for entry in config.get("cell", []):
+        if not isinstance(entry.get("name"), str) or not isinstance(entry.get("row", True), bool):
+            raise CellListError(f"folio.toml: [[cell]] entry {entry!r} has no name or a bad row")
+        if entry.get("row", True):
+            continue
+        if entry["name"] not in library:
+            raise CellListError(f"folio.toml: {entry['name']} is not in [library] cells")
+        names.append(entry["name"])
+    return names
+
+
+def same_cells(lists):
+    """Raise unless every list names the same cells, each once."""
+    for source, names in lists.items():
+        if not names:
+            raise CellListError(f"{source}: no driver cell")
+        if len(set(names)) != len(names):
+            raise CellListError(f"{source}: a cell is listed twice in {names}")
+
+    everything = set().union(*map(set, lists.values()))
+    for source, names in lists.items():
+        missing = everything - set(names)
+        if missing:
+            raise CellListError(f"{source}: {', '.join(sorted(missing))} missing")
+
+
+# ----------------------------------------------------------------------------
+# project lists
+# ----------------------------------------------------------------------------
+
+def test_driver_lists_agree():
+    same_cells({
+        "Makefile": makefile_drivers(MAKEFILE.read_text()),
+        "folio/driver/cells.py": list(DRIVERS),
+        "signoff/folio.toml": signoff_drivers(SIGNOFF.read_text()),
+    })
+
+
+# ----------------------------------------------------------------------------
+# made-up lists
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [
+    (["OUTDRV_S", "OUTDRV_M"], ["OUTDRV_S"]),
+    (["OUTDRV_S"], ["OUTDRV_S", "OUTDRV_M"]),
+    (["OUTDRV_S"], ["OUTDRV_M"]),
+    (["OUTDRV_M"], ["OUTDRV_S"]),
+])
+def test_unequal_lists_fail(first, second):
+    with pytest.raises(CellListError, match="OUTDRV_M missing|OUTDRV_S missing"):
+        same_cells({"first": first, "second": second})
+
+
+def test_equal_lists_in_any_order_pass():
+    same_cells({"first": ["OUTDRV_S", "OUTDRV_M"], "second": ["OUTDRV_M", "OUTDRV_S"]})
+
+
+@pytest.mark.parametrize("names", [[], ["OUTDRV_S", "OUTDRV_S"]])
+def test_empty_or_repeated_list_fails(names):
+    with pytest.raises(CellListError):
+        same_cells({"first": names, "second": ["OUTDRV_S"]})
+
+
+# ----------------------------------------------------------------------------
+# readers on made-up files
+# ----------------------------------------------------------------------------
+
+def test_makefile_list_over_two_lines():
+    assert makefile_drivers("DRIVERS := OUTDRV_S \\\n           OUTDRV_M\n") == ["OUTDRV_S", "OUTDRV_M"]
+
+
+@pytest.mark.parametrize("text", [
+    "PYTHON := python3\n",
+    "DRIVERS := OUTDRV_S\nDRIVERS += OUTDRV_M\n",
+    "DRIVERS := $(CELLS)\n",
+])
+def test_unreadable_makefile_list_fails(text):
+    with pytest.raises(CellListError):
+        makefile_drivers(text)
+
+
+def test_signoff_list_skips_row_cells():
+    text = ('[library]\ncells = ["OUTDRV_S", "INV_X1"]\n'
+            '[[cell]]\nname = "OUTDRV_S"\nrow = false\n'
+            '[[cell]]\nname = "INV_X1"\nrow = true\n')
+    assert signoff_drivers(text) == ["OUTDRV_S"]
+
+
+@pytest.mark.parametrize("text", [
+    '[[cell]]\nname = "OUTDRV_S"\nrow = false\n',
+    '[library]\ncells = ["OUTDRV_S"]\n[[cell]]\nname = "OUTDRV_M"\nrow = false\n',
+    '[library]\ncells = ["OUTDRV_S"]\n[[cell]]\nname = "OUTDRV_S"\nrow = "false"\n',
+    '[library]\ncells = ["OUTDRV_S"]\n[[cell]]\nrow = false\n',
+])
+def test_unreadable_signoff_list_fails(text):
+    with pytest.raises(CellListError):
+        signoff_drivers(text)
+
+
+def test_garbled_signoff_file_fails():
+    with pytest.raises(tomllib.TOMLDecodeError):
+        signoff_drivers('[library\ncells = ["OUTDRV_S"]\n')

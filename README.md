@@ -28,7 +28,22 @@ PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies 
 
 ## 2 Checks of the project's own
 
-The slice generator refuses any request that breaks a kit rule it touches, the 1.0 um ballast floor on d, or the paper's rule G0 > d + L + S, with a message naming the rule and the values. After drawing, `make g0-check` measures d, L, S and G0 of every slice on the GDS, requires each to equal its request on the 5 nm grid, and requires the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source.
+The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
+
+| limit | applies to |
+|---|---|
+| grid | every length on the 5 nm grid |
+| Gat.a3, Gat.a4 | L of sg13_hv_nmos, sg13_hv_pmos |
+| Cnt.c, V1.a | w holds a contact and a Via1 on the drain strap |
+| Cnt.f | S |
+| NW.e1 + NW.f1 | G1 |
+| LU.a, LU.b | centre of the fingers to the inner ring |
+| Slt.c | drain Metal2 without slits |
+| ballast floor | d of at least 1.0 um |
+| G0 rule | G0 > d + L + S |
+| pad cell | slices within the width and height of the kit pad cell |
+
+After drawing, `make g0-check` measures every slice on the GDS. It follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source. It requires w, L, d, S and G0 to equal their requests on the 5 nm grid, d to hold the ballast floor, and the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source.
 
 ## 3 Tools
 
