@@ -336,25 +336,27 @@ def test_w_off_request_fails(tmp_path):
     assert "w 2.000 um at gate 0, request 2.005 um" in messages(result)
 
 
-def test_activ_outside_the_slice_cell_counts(tmp_path):
-    gds, request = write_case(tmp_path, {NMOS: {}})
+def edit_top(gds, change):
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(TOP)
-    # a tap square in the top cell, 0.6 um above drain 0
-    top.shapes(layout.layer(*LAYERS["Activ"])).insert(box(0.7, 2.6, 1.2, 3.1))
+    change(layout, layout.cell(TOP))
     layout.write(str(gds))
+
+
+def test_activ_outside_the_slice_cell_counts(tmp_path):
+    gds, request = write_case(tmp_path, {NMOS: {}})
+
+    # a tap square in the top cell, 0.6 um above drain 0
+    edit_top(gds, lambda layout, top: top.shapes(layout.layer(*LAYERS["Activ"])).insert(
+        box(0.7, 2.6, 1.2, 3.1)))
     result = check(gds, request)[0]
     assert "Activ other than the inner ring lies 0.600 um from it" in messages(result)
 
 
 def test_slice_placed_twice_fails(tmp_path):
     gds, request = write_case(tmp_path, {NMOS: {}})
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(TOP)
-    top.insert(db.CellInstArray(layout.cell(NMOS).cell_index(), db.Trans(nm(0.0), nm(40.0))))
-    layout.write(str(gds))
+    edit_top(gds, lambda layout, top: top.insert(
+        db.CellInstArray(layout.cell(NMOS).cell_index(), db.Trans(nm(0.0), nm(40.0)))))
     assert check(gds, request)[0].failures == ["slice placed 2 times, not once"]
 
 

@@ -61,9 +61,9 @@ def test_latch_up_reach(device, rule):
 
 
 def test_drain_strap_without_slits():
-    # one more contact row takes the strap from 29.84 um to 30.18 um
-    passes(replace(NMOS, w=30.215, W=604.3))
-    fails(replace(NMOS, w=30.22, W=604.4), "Slt.c")
+    # the 74th Via1 row takes the drain Metal2 from 29.81 um to 30.22 um
+    passes(replace(NMOS, w=30.555, W=611.1))
+    fails(replace(NMOS, w=30.56, W=611.2), "Slt.c")
 
 
 def test_ballast_floor():

@@ -126,12 +126,13 @@ def check_spec(spec, kit):
         raise RuleError(f"group = {spec.group}: tap islands are not drawn by this generator yet")
 
     # drain strap must hold a Via1 with its Metal1 ends
-    rows = _column(rules["Cnt.c"], nm(spec.w) - rules["Cnt.c"], rules["Cnt.a"], rules["Cnt.b"], grid)
-    strap = len(rows) * rules["Cnt.a"] + (len(rows) - 1) * rules["Cnt.b"] + 2 * rules["V1.c1"]
-    if strap - 2 * rules["V1.c1"] < rules["V1.a"]:
+    rows, vias = drain_rows(nm(spec.w), rules)
+    if not vias:
+        strap = rows[-1] + rules["Cnt.a"] - rows[0] + 2 * rules["V1.c1"]
         raise RuleError(f"V1.a: w = {spec.w} um gives a {um(strap):.3f} um drain strap, too short "
                         f"for a {um(rules['V1.a'])} um Via1 with {um(rules['V1.c1'])} um of "
                         "Metal1 at each end")
+    strap = vias[-1] + rules["V1.a"] - vias[0] + 2 * rules["Vn.c1"]
 
     # latch-up: the centre of the fingers to the inner ring
     span = finger_span(spec, rules)
@@ -149,6 +150,16 @@ def check_spec(spec, kit):
                         f"wider than {um(rules['Slt.c'])} um both ways without slits")
 
     return rules
+
+
+def drain_rows(width, rules):
+    """Lower edges of the contact rows and the Via1 rows of a finger, in nm."""
+    grid, enclosure = rules["grid"], rules["V1.c1"]
+    rows = _column(rules["Cnt.c"], width - rules["Cnt.c"], rules["Cnt.a"], rules["Cnt.b"], grid)
+    if not rows:
+        return rows, []
+    low, high = rows[0] - enclosure, rows[-1] + rules["Cnt.a"] + enclosure
+    return rows, _column(low + enclosure, high - enclosure, rules["V1.a"], rules["V1.b"], grid)
 
 
 def finger_span(spec, rules):
@@ -240,7 +251,7 @@ class SliceDrawer:
         self.layout = layout
         s, r = self.spec, self.rules
         grid = r["grid"]
-        c, cs, ce = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
+        c, ce = r["Cnt.a"], r["Cnt.c"]
         L, w, d, S = nm(s.L), nm(s.w), nm(s.d), nm(s.S)
         G0, G1 = nm(s.G0), nm(s.G1)
         m1 = max(r["M1.a"], c)
@@ -269,7 +280,7 @@ class SliceDrawer:
         self._box(cell, "Activ", 0, 0, width, w)
 
         # contact columns
-        rows = _column(ce, w - ce, c, cs, grid)
+        rows, via_rows = drain_rows(w, r)
         column_low = rows[0] - m1_enclosure
         column_high = rows[-1] + c + m1_enclosure
         for _, _, cx in geometry.drains + geometry.sources:
@@ -329,8 +340,7 @@ class SliceDrawer:
                       cx + c + m1_enclosure, column_high)
 
         # drain straps, vias and the drain Metal2
-        via, via_space = r["V1.a"], r["V1.b"]
-        via_rows = _column(column_low + r["V1.c1"], column_high - r["V1.c1"], via, via_space, grid)
+        via = r["V1.a"]
         for _, _, cx in geometry.drains:
             self._box(cell, "Metal1", cx - m1_enclosure, column_low, cx + c + m1_enclosure, column_high)
             vx = cx + c // 2 - via // 2
