@@ -6,13 +6,13 @@ FOLIO is a library of 3.3 V output drivers and thick-oxide predriver logic for t
 
 A driver is two slices stacked in an outline as wide as the kit pad cell of its class, read from the sg13g2_io LEF. The NMOS slice lies at the pad edge, mirrored so that its gate comb faces the PAD pin. The PMOS slice lies above it, with its comb at the core edge. Each slice has N even gate fingers, sources at both outer ends, an inner guard ring tied to its source supply and an outer ring of the other type. ThickGateOx covers both slices.
 
-The cells built so far are listed in the table below.
+The cells built so far are listed in the table below, with the outline and slice boxes of the GDS that `make gds` builds.
 
 | cell | class | NMOS (w x N) | PMOS (w x N) | outline | slice boxes (NMOS, PMOS) |
 |---|---|---|---|---|---|
 | OUTDRV_S | 16 mA, fingers only | 7 um x 6 | 7 um x 18 | 80.00 x 32.28 um | 16.86 x 15.92 um, 38.12 x 14.74 um |
 
-Both slices use L = 0.6 um, d = 1.0 um, S = 0.11 um, G0 = 2.0 um and G1 = 1.24 um. The sizes come from the schematic sizing deck benches/sizing/outdrv_16ma.sp, whose result (benches/sizing/outdrv_16ma.result) asks for 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction.
+Both slices use L = 0.6 um, d = 1.0 um, S = 0.11 um, G0 = 2.0 um and G1 = 1.24 um. The sizes come from the schematic sizing deck benches/sizing/outdrv_16ma.sp (`make sizing`), which picks the least W that gives 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction. Its result file, benches/sizing/outdrv_16ma.result, gives 19.21 mA sink and 18.88 mA source at tt, 25 C and Vds = Vgs = 3.3 V, and 11.38 mA and 11.15 mA at ss, 125 C and 3.0 V.
 
 The driver ports are listed in the next table. PAD is on Metal2 at the bottom edge, the other pins at the top edge.
 
