@@ -100,7 +100,7 @@ class Driver:
                 raise RuleError(f"{self.name}: the {kind} slice is {um(box.width()):.3f} um wide, "
                                 f"more than the {um(self.width):.3f} um of {self.pad} "
                                 f"(slice area {um(box.width()) * um(box.height()):.1f} um2)")
-        gap = max(r["NW.f1"], 0)
+        gap = r["NW.f1"]
         needed = EDGE_MARGIN + nbox.height() + gap + pbox.height() + EDGE_MARGIN
         if needed > self.height:
             area = sum(um(box.width()) * um(box.height()) for box in (nbox, pbox))
