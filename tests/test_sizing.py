@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +18,9 @@ ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/sizing/run_sizing.py"
 KIT    = Kit()
 LIMIT  = 80000
+CASE   = ROOT / "tests/cases/sizing/iteration_limit.sp"
+NEEDED = 165
+BOUND  = ".options itl1=100 gminsteps=0 srcsteps=0"
 
 specification = importlib.util.spec_from_file_location("run_sizing", SCRIPT)
 run_sizing = importlib.util.module_from_spec(specification)
@@ -215,6 +220,93 @@ def test_refused_size_with_its_reason_parses(text):
 def test_empty_log_fails():
     with pytest.raises(run_sizing.SizingError, match="no figure"):
         run_sizing.parse_log("ngspice-45 done\n")
+
+
+# ----------------------------------------------------------------------------
+# iteration bound
+# ----------------------------------------------------------------------------
+
+def limited(tmp_path, limit):
+    """The case deck with its itl1 set to limit."""
+    text, found = re.subn(r"itl1=\d+", f"itl1={limit}", CASE.read_text())
+    assert found == 1
+    deck = tmp_path / CASE.name
+    deck.write_text(text)
+    return deck
+
+
+def fake_ngspice(monkeypatch, returncode, stdout):
+    """Replace the ngspice process; returns the keyword arguments of each call."""
+    calls = []
+
+    def run(command, **keywords):
+        calls.append(keywords)
+        return subprocess.CompletedProcess(command, returncode, stdout=stdout)
+
+    monkeypatch.setattr(run_sizing.subprocess, "run", run)
+    return calls
+
+
+def test_sizing_deck_bounds_every_operating_point():
+    lines = [line.strip() for line in run_sizing.DECK.read_text().splitlines()]
+
+    assert BOUND in lines
+    assert f'echo "{BOUND}" >> slow.cir' in lines
+    assert "optran 1 0 0 0 1u 0" in lines
+
+
+def test_op_past_iteration_limit_fails(tmp_path):
+    with pytest.raises(run_sizing.SizingError, match="Too many iterations without convergence"):
+        run_sizing.run_deck(KIT, limited(tmp_path, NEEDED - 1), tmp_path / "run")
+
+
+def test_op_at_iteration_limit_converges(tmp_path):
+    log = run_sizing.run_deck(KIT, limited(tmp_path, NEEDED), tmp_path / "run")
+
+    points = dict(re.findall(r"^junction (\d) (\S+)$", log, re.MULTILINE))
+    assert set(points) == {"5", "3"}
+    assert float(points["5"]) == pytest.approx(0.86997, rel=1e-4)
+    assert float(points["3"]) == pytest.approx(0.85306, rel=1e-4)
+
+
+def test_run_past_iteration_limit_exits_with_1(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "outdrv_16ma.result"
+    monkeypatch.setattr(run_sizing, "DECK", limited(tmp_path, NEEDED - 1))
+
+    assert run_sizing.main(["--run-dir", str(tmp_path / "run"), "--output", str(output)]) == 1
+    assert "Too many iterations without convergence" in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: Too many iterations without convergence",
+    'doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-22: trouble with node "padn"',
+    "Note: Transient op started",
+    "Note: Starting dynamic gmin stepping",
+    "Note: Starting source stepping",
+    "op simulation(s) aborted",
+    "Warning from checkvalid: vector i(vsink) is not available or has zero length.",
+    'Error: RHS "i(vsink)" invalid',
+])
+def test_failure_line_fails_a_clean_exit(tmp_path, monkeypatch, line):
+    fake_ngspice(monkeypatch, 0, f"sweep tt nmos 4 2 8 3.634\n{line}\n")
+
+    with pytest.raises(run_sizing.SizingError, match=re.escape(repr(line))):
+        run_sizing.run_deck(KIT, CASE, tmp_path)
+
+
+def test_exit_code_without_failure_line_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, 1, "sweep tt nmos 4 2 8 3.634\n")
+
+    with pytest.raises(run_sizing.SizingError, match="exited with 1"):
+        run_sizing.run_deck(KIT, CASE, tmp_path)
+
+
+def test_ngspice_runs_without_time_out(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, 0, "sweep tt nmos 4 2 8 3.634\n")
+
+    assert run_sizing.run_deck(KIT, CASE, tmp_path) == "sweep tt nmos 4 2 8 3.634\n"
+    assert len(calls) == 1 and "timeout" not in calls[0]
 
 
 # ----------------------------------------------------------------------------

@@ -6,6 +6,11 @@ OUTDRV_S 16 mA output device sizing at tt and ss
 .lib cornerMOShv.lib mos_tt
 .temp 25
 
+* iteration bound of each operating point
+* ngspice raises an itl1 below 100 to 100. Gmin and source stepping are off,
+* so a point that does not converge within itl1 fails instead of stepping on.
+.options itl1=100 gminsteps=0 srcsteps=0
+
 * drawn slice geometry, um
 .param length     = 0.6
 .param drain_gap  = 1.0
@@ -44,6 +49,10 @@ VSOURCE padp 0 0
 
 .control
 set num_threads = 1
+
+* Transient op is the last op fallback and runs on time steps outside itl1.
+* A zero step size turns it off for the session, the slow circuit included.
+optran 1 0 0 0 1u 0
 
 * chosen sizes, finger width in um and finger count
 set nmos_w = 7
@@ -100,7 +109,8 @@ echo "chosen tt pmos $pmos_w $pmos_n $&pmos_width $&source"
 * The slow corner needs the mos_ss library section, which cannot be swapped
 * in a loaded circuit. A second circuit is written and sourced instead. Its
 * device geometry is copied from the typical circuit, so the formulas above
-* stay the only ones. Braces would be expanded by the echo command.
+* stay the only ones. Braces would be expanded by the echo command. Options
+* belong to a circuit, so the second one repeats the iteration bound.
 set nmos_total = "$&nmos_width"
 set pmos_total = "$&pmos_width"
 let nmos_channel = @n.xmn.nsg13_hv_nmos[w]
@@ -118,6 +128,7 @@ let pmos_ps = @n.xmp.nsg13_hv_pmos[ps]
 echo "* OUTDRV_S chosen sizes at the slow corner" > slow.cir
 echo ".lib cornerMOShv.lib mos_ss" >> slow.cir
 echo ".temp 125" >> slow.cir
+echo ".options itl1=100 gminsteps=0 srcsteps=0" >> slow.cir
 echo "VDD vdd 0 3.0" >> slow.cir
 echo "XMN padn vdd 0 0 sg13_hv_nmos w=$&nmos_channel l=$&nmos_length ng=$nmos_n ad=$&nmos_ad pd=$&nmos_pd as=$&nmos_as ps=$&nmos_ps" >> slow.cir
 echo "VSINK padn 0 3.0" >> slow.cir

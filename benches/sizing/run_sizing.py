@@ -26,7 +26,6 @@ RESULT    = ROOT / "benches/sizing/outdrv_16ma.result"
 RUN_DIR   = ROOT / "build/sizing"
 COMMAND   = ".venv/bin/python benches/sizing/run_sizing.py"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
-TIMEOUT   = 300
 
 CLASS_CURRENT = 16.0
 MARGIN        = 1.15
@@ -43,6 +42,11 @@ CHOSEN   = "recommended"
 REFUSED  = "refused by the slice generator"
 SMALLEST_COLUMNS = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA"]
 CHOSEN_COLUMNS   = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA", "ss_mA"]
+
+# ngspice failure lines, most telling first. The deck turns gmin stepping, source
+# stepping and transient op off, so a note of any of them means an unbounded op.
+FAILURES = ("without convergence", "no convergence", "iteration limit", "timestep too small",
+            "transient op", "gmin step", "source step", "failed", "aborted", "error", "warning")
 
 
 class SizingError(Exception):
@@ -118,6 +122,16 @@ def measure(device, sizes, kit):
 # ngspice run
 # ----------------------------------------------------------------------------
 
+def failure(text):
+    """The log line that best names an ngspice failure, None for a clean run."""
+    lines = [line.strip() for line in text.splitlines()]
+    for pattern in FAILURES:
+        for line in lines:
+            if pattern in line.lower():
+                return line
+    return None
+
+
 def run_deck(kit, deck=DECK, run_dir=RUN_DIR):
     """Run the deck in run_dir and return its log text."""
     spiceinit = kit.path / SPICEINIT
@@ -129,20 +143,17 @@ def run_deck(kit, deck=DECK, run_dir=RUN_DIR):
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, run_dir / ".spiceinit")
     environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name, OMP_NUM_THREADS="1")
-    try:
-        process = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=environment,
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                 timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"ngspice did not finish within {TIMEOUT} s") from None
+    process = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=environment,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = run_dir / (deck.stem + ".log")
     log.write_text(process.stdout)
 
+    # A failed op inside a control loop still ends with exit code 0.
+    line = failure(process.stdout)
+    if line is not None:
+        raise SizingError(f"ngspice reported {line!r}, see {log}")
     if process.returncode != 0:
         raise SizingError(f"ngspice exited with {process.returncode}, see {log}")
-    errors = [line for line in process.stdout.splitlines() if "error" in line.lower()]
-    if errors:
-        raise SizingError(f"ngspice reported {errors[0].strip()!r}, see {log}")
     return process.stdout
 
 
