@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
-DRIVERS := OUTDRV_S
+DRIVERS := OUTDRV_S OUTDRV_T
 
 export PDK_ROOT ?= /opt/pdk
 

@@ -9,7 +9,8 @@ import pytest
 
 from folio.kit import Kit
 from folio.driver.outdrv import Driver
-from folio.driver.slice import RuleError, SliceDrawer, SliceSpec, Rules, check_spec, finger_span, nm
+from folio.driver.slice import (RuleError, SliceDrawer, SliceSpec, Rules, check_spec, finger_span, nm,
+                                row_plan)
 
 KIT = Kit()
 
@@ -104,11 +105,60 @@ def test_unknown_device():
     fails(replace(NMOS, device="npn"), "device")
 
 
-def test_islands_not_drawn_yet():
-    fails(replace(NMOS, group=2), "tap islands")
+# ----------------------------------------------------------------------------
+# Tap islands
+# ----------------------------------------------------------------------------
+
+ISLANDS = replace(NMOS, group=2, G0=2.1)
 
 
-@pytest.mark.parametrize("spec", [NMOS, replace(PMOS, W=36.0, w=3.0, d=1.5, S=0.2, G0=2.5)])
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_island_g0_rule(device):
+    # the island contact serves the source at 0.40 + 0.09 um from the gate
+    spec = replace(ISLANDS, device=device)
+    passes(replace(spec, G0=2.095))
+    fails(replace(spec, G0=2.09), "G0 rule: .* island contact = 2.090 um")
+
+
+def test_island_group_size():
+    passes(replace(ISLANDS, W=16.0, group=4))
+    fails(replace(ISLANDS, W=16.0, group=8), "no place for a tap island")
+    fails(replace(ISLANDS, W=16.0, group=6), "not whole groups of 6")
+    fails(replace(ISLANDS, W=16.0, group=3), "even count")
+    fails(replace(ISLANDS, W=16.0, group=0), "even count")
+    fails(replace(ISLANDS, W=16.0, group=2.0), "even count")
+
+
+def test_island_implant_area():
+    # 0.34 um of pSD by w + 0.06 um must hold 0.25 um2
+    passes(replace(ISLANDS, w=0.68, W=2.72))
+    fails(replace(ISLANDS, w=0.675, W=2.7), "pSD.k")
+    passes(replace(ISLANDS, device="pmos", w=0.675, W=2.7))
+
+
+@pytest.mark.parametrize("group, islands", [(2, 3), (4, 1)])
+def test_island_plan(group, islands):
+    rules = Rules(KIT)
+    plan = row_plan(replace(ISLANDS, W=16.0, group=group), rules)
+    assert len(plan.islands) == islands
+    assert len(plan.gates) == 8 and len(plan.drains) == 4
+    assert len(plan.sources) == 5 - islands
+    assert plan.served == [490]
+    for left, right, contact in plan.islands:
+        assert right - left == 340 and contact - left == 90
+        # a 0.40 um source strip on each side of the island
+        assert any(gate[1] == left - 400 for gate in plan.gates)
+        assert any(gate[0] == right + 400 for gate in plan.gates)
+
+
+def test_plain_plan_has_no_island():
+    plan = row_plan(NMOS, Rules(KIT))
+    assert plan.islands == [] and plan.served == []
+    assert plan.reach == 1710
+
+
+@pytest.mark.parametrize("spec", [NMOS, replace(PMOS, W=36.0, w=3.0, d=1.5, S=0.2, G0=2.5),
+                                  replace(ISLANDS, device="pmos", W=24.0, group=4)])
 def test_planned_span_is_drawn(spec):
     layout = db.Layout()
     layout.dbu = 0.001

@@ -229,7 +229,8 @@ class Driver:
         for kind, spec in self.specs.items():
             entry = asdict(spec)
             entry.pop("group")
-            entry.update(device=spec.model, fingers=spec.fingers, S_served=[])
+            served = [um(value) for value in self.drawers[kind].plan.served]
+            entry.update(device=spec.model, fingers=spec.fingers, S_served=served)
             slices[f"{self.name}__{kind}0"] = entry
         return {"cell": self.name, "grid": um(self.rules["grid"]), "pad": "PAD", "slices": slices}
 

@@ -2,7 +2,6 @@
 # slice.py: straight-finger output transistor slice
 # ----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -59,7 +58,8 @@ class Rules:
 
     NAMES = ("grid", "Act.a", "Act.b", "Gat.a3", "Gat.a4", "Gat.c", "Gat.d",
              "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-             "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1",
+             "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.e", "pSD.f",
+             "pSD.i1", "pSD.j1", "pSD.k",
              "NW.e1", "NW.f1", "NBL.a", "TGO.a", "LU.a", "LU.b", "Slt.c",
              "M1.a", "M1.b", "M1.e", "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
              "Mn.a", "Mn.b", "Mn.f", "Vn.c1")
@@ -118,12 +118,30 @@ def check_spec(spec, kit):
         raise RuleError(f"NW.e1 + NW.f1: G1 = {spec.G1} um is below {um(ring_min)} um, "
                         "the NWell enclosure of the ntap ring plus its space to the ptap ring")
 
-    reach = nm(spec.d) + nm(spec.L) + nm(spec.S)
-    if nm(spec.G0) <= reach:
-        raise RuleError(f"G0 rule: G0 = {spec.G0} um must exceed d + L + S = {um(reach):.3f} um")
-
     if spec.group is not None:
-        raise RuleError(f"group = {spec.group}: tap islands are not drawn by this generator yet")
+        group = spec.group
+        if isinstance(group, bool) or not isinstance(group, int) or group < 2 or group % 2:
+            raise RuleError(f"group: {group!r} fingers, must be an even count of 2 or more, "
+                            "so that every group ends on sources")
+        if spec.fingers % group:
+            raise RuleError(f"group: N = {spec.fingers} fingers are not whole groups of {group}")
+        if group == spec.fingers:
+            raise RuleError(f"group: one group of all {group} fingers leaves no place for a tap island")
+
+    plan = row_plan(spec, rules)
+    if nm(spec.G0) <= plan.reach:
+        served = "S" if not plan.islands else "island contact"
+        raise RuleError(f"G0 rule: G0 = {spec.G0} um must exceed d + L + {served} = "
+                        f"{um(plan.reach):.3f} um")
+
+    # island implant must meet the minimum pSD area
+    if plan.islands and spec.device == "nmos":
+        island = island_sizes(spec.device, rules)[1]
+        height = nm(spec.w) + 2 * island_implant_end(rules)
+        # pSD.k is an area, so the table value in nm stands for 1000 nm2
+        if island * height < rules["pSD.k"] * NM:
+            raise RuleError(f"pSD.k: the island pSD of {um(island):.3f} by {um(height):.3f} um is "
+                            f"below {um(rules['pSD.k']):.3f} um2")
 
     # drain strap must hold a Via1 with its Metal1 ends
     rows, vias = drain_rows(nm(spec.w), rules)
@@ -134,22 +152,87 @@ def check_spec(spec, kit):
                         "Metal1 at each end")
     strap = vias[-1] + rules["V1.a"] - vias[0] + 2 * rules["Vn.c1"]
 
-    # latch-up: the centre of the fingers to the inner ring
-    span = finger_span(spec, rules)
+    # latch-up: the centre of the fingers to the inner ring, islands not counted
     tie = "LU.a" if spec.device == "pmos" else "LU.b"
-    reach = min(span // 2 + ring_space(spec.device, rules), nm(spec.w) // 2 + nm(spec.G0))
+    reach = min(plan.width // 2 + ring_space(spec.device, rules), nm(spec.w) // 2 + nm(spec.G0))
     if reach > rules[tie]:
         raise RuleError(f"{tie}: the centre of the fingers lies {um(reach):.3f} um from the "
                         f"inner ring, more than {um(rules[tie])} um")
 
     # a drain strap wider than Slt.c both ways would need slits
-    drains = (span - 2 * (nm(spec.S) + rules["Cnt.a"] + rules["Cnt.c"] + nm(spec.L) + nm(spec.d))
-              + 2 * rules["V1.c1"])
+    drains = plan.drains[-1][2] - plan.drains[0][2] + rules["Cnt.a"] + 2 * rules["V1.c1"]
     if min(drains, strap) > rules["Slt.c"]:
         raise RuleError(f"Slt.c: the drain Metal2 would be {um(drains):.3f} by {um(strap):.3f} um, "
                         f"wider than {um(rules['Slt.c'])} um both ways without slits")
 
     return rules
+
+
+# ----------------------------------------------------------------------------
+# Finger row
+# ----------------------------------------------------------------------------
+
+@dataclass
+class RowPlan:
+    """Finger row along x in nm. A source or island is (left, right, contact x)."""
+    gates: list = field(default_factory=list)
+    drains: list = field(default_factory=list)
+    sources: list = field(default_factory=list)
+    islands: list = field(default_factory=list)
+    width: int = 0
+    reach: int = 0
+    served: list = field(default_factory=list)
+
+
+def island_sizes(device, rules):
+    """Source strip, island width and contact inset of a tap island, in nm.
+
+    The strip keeps the implant edge pSD.j1 (NMOS) or pSD.i1 (PMOS) from the gate, and the
+    island holds its contact Cnt.g2 or Cnt.g1 inside that edge."""
+    if device == "nmos":
+        strip, inset, implant = rules["pSD.j1"], rules["Cnt.g2"], max(rules["pSD.e"], rules["pSD.a"])
+    else:
+        strip, inset, implant = rules["pSD.i1"], rules["Cnt.g1"], max(rules["pSD.f"], rules["pSD.b"])
+    island = max(rules["Cnt.a"] + 2 * inset, implant)
+    grid = rules["grid"]
+    return tuple(-(-value // grid) * grid for value in (strip, island, inset))
+
+
+def island_implant_end(rules):
+    """pSD of an NMOS island beyond the finger Activ, in y, nm."""
+    return max(rules["pSD.c1"], rules["Cnt.g2"] - rules["Cnt.c"])
+
+
+def row_plan(spec, rules):
+    c, ce = rules["Cnt.a"], rules["Cnt.c"]
+    L, d, S = nm(spec.L), nm(spec.d), nm(spec.S)
+    group = spec.group or spec.fingers
+    strip, island, inset = island_sizes(spec.device, rules)
+    plan = RowPlan()
+
+    outer = S + c + ce
+    plan.sources.append((0, outer, ce))
+    x = outer
+    for finger in range(spec.fingers):
+        plan.gates.append((x, x + L))
+        x += L
+        if finger % 2 == 0:
+            plan.drains.append((x, x + 2 * d + c, x + d))
+            x += 2 * d + c
+        elif finger == spec.fingers - 1:
+            plan.sources.append((x, x + outer, x + S))
+            x += outer
+        elif (finger + 1) % group == 0:
+            plan.islands.append((x + strip, x + strip + island, x + strip + inset))
+            x += 2 * strip + island
+        else:
+            plan.sources.append((x, x + 2 * S + c, x + S))
+            x += 2 * S + c
+    plan.width = x
+
+    plan.served = [strip + inset] if plan.islands else []
+    plan.reach = d + L + max([S] + plan.served)
+    return plan
 
 
 def drain_rows(width, rules):
@@ -164,10 +247,7 @@ def drain_rows(width, rules):
 
 def finger_span(spec, rules):
     """Width of the finger diffusion in nm, outer source to outer source."""
-    c, ce = rules["Cnt.a"], rules["Cnt.c"]
-    half = spec.fingers // 2
-    return (2 * (nm(spec.S) + c + ce) + spec.fingers * nm(spec.L)
-            + half * (2 * nm(spec.d) + c) + (half - 1) * (2 * nm(spec.S) + c))
+    return row_plan(spec, rules).width
 
 
 def ring_space(device, rules):
@@ -205,6 +285,7 @@ class SliceGeometry:
     gates: list = field(default_factory=list)
     drains: list = field(default_factory=list)
     sources: list = field(default_factory=list)
+    islands: list = field(default_factory=list)
     inner_ring: db.Box = None      # outer edge of the inner ring Activ
     inner_ring_m1: tuple = None    # (inner box, outer box) of its Metal1 band
     outer_ring: db.Box = None
@@ -218,6 +299,7 @@ class SliceDrawer:
     def __init__(self, spec, kit):
         self.spec = spec
         self.rules = check_spec(spec, kit)
+        self.plan = row_plan(spec, self.rules)
 
     def _box(self, cell, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
@@ -252,32 +334,20 @@ class SliceDrawer:
         s, r = self.spec, self.rules
         grid = r["grid"]
         c, ce = r["Cnt.a"], r["Cnt.c"]
-        L, w, d, S = nm(s.L), nm(s.w), nm(s.d), nm(s.S)
-        G0, G1 = nm(s.G0), nm(s.G1)
+        w, G0, G1 = nm(s.w), nm(s.G0), nm(s.G1)
         m1 = max(r["M1.a"], c)
         m1_enclosure = r["V1.c1"]          # Metal1 over every cut, all four sides
         geometry = SliceGeometry()
         pmos = s.device == "pmos"
 
         # finger diffusion, gates, drains and sources along x
-        outer_source = S + c + ce
-        x = outer_source
-        geometry.sources.append((0, outer_source, ce))
-        for finger in range(s.fingers):
-            geometry.gates.append((x, x + L))
-            x += L
-            if finger % 2 == 0:
-                geometry.drains.append((x, x + 2 * d + c, x + d))
-                x += 2 * d + c
-            elif finger < s.fingers - 1:
-                geometry.sources.append((x, x + 2 * S + c, x + S))
-                x += 2 * S + c
-            else:
-                geometry.sources.append((x, x + outer_source, x + S))
-                x += outer_source
-        width = x
+        plan = self.plan
+        geometry.gates, geometry.drains, geometry.sources = plan.gates, plan.drains, plan.sources
+        width = plan.width
         geometry.activ = db.Box(0, 0, width, w)
-        self._box(cell, "Activ", 0, 0, width, w)
+        edges = [0] + [x for left, right, _ in plan.islands for x in (left, right)] + [width]
+        for left, right in zip(edges[::2], edges[1::2]):
+            self._box(cell, "Activ", left, 0, right, w)
 
         # contact columns
         rows, via_rows = drain_rows(w, r)
@@ -339,6 +409,21 @@ class SliceDrawer:
             self._box(cell, "Metal1", cx - m1_enclosure, inner_m1_hole.bottom - m1,
                       cx + c + m1_enclosure, column_high)
 
+        # tap islands: Activ, contacts and a strap to the inner ring, as the sources
+        holes = []
+        for left, right, cx in plan.islands:
+            geometry.islands.append((left, right, cx))
+            self._box(cell, "Activ", left, 0, right, w)
+            for y in rows:
+                self._box(cell, "Cont", cx, y, cx + c, y + c)
+            self._box(cell, "Metal1", cx - m1_enclosure, inner_m1_hole.bottom - m1,
+                      cx + c + m1_enclosure, column_high)
+            if pmos:
+                holes.append((left, right))
+            else:
+                end = island_implant_end(r)
+                self._box(cell, "pSD", left, -end, right, w + end)
+
         # drain straps, vias and the drain Metal2
         via = r["V1.a"]
         for _, _, cx in geometry.drains:
@@ -357,7 +442,11 @@ class SliceDrawer:
         if pmos:
             psd_y = max(r["pSD.c"], r["pSD.i1"])
             top = max(w + psd_y, comb_high + r["Cnt.d"])
-            self._box(cell, "pSD", -r["pSD.c"], -psd_y, width + r["pSD.c"], top)
+            # an ntap island butts the P+ sources, so pSD stops at its edges
+            implant = db.Region(db.Box(-r["pSD.c"], -psd_y, width + r["pSD.c"], top))
+            for left, right in holes:
+                implant -= db.Region(db.Box(left, -psd_y, right, top))
+            self._region(cell, "pSD", implant)
             self._region(cell, "pSD", db.Region(outer_edge.enlarged(r["pSD.c1"], r["pSD.c1"]))
                          - db.Region(outer_hole.enlarged(-r["pSD.c1"], -r["pSD.c1"])))
             well = inner_edge.enlarged(r["NW.e1"], r["NW.e1"])
