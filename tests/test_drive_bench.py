@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# test_drive_bench.py: drive bench reference devices and rows
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from folio.driver.cells import DRIVERS
+
+ROOT    = Path(__file__).resolve().parents[1]
+DECK    = ROOT / "benches/drive.sp"
+SIGNOFF = ROOT / "signoff/folio.toml"
+SIZING  = ROOT / "benches/sizing/run_sizing.py"
+
+REFERENCE = re.compile(r"^XREF_([NP])\s+.*\b(sg13_hv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)\s*$",
+                       re.M)
+DEVICE    = {"N": "nmos", "P": "pmos"}
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return {row["name"]: row for row in tomllib.loads(SIGNOFF.read_text())["spec"]}
+
+
+def references():
+    found = {DEVICE[kind]: (model, float(w), float(l), int(ng))
+             for kind, model, w, l, ng in REFERENCE.findall(DECK.read_text())}
+    assert sorted(found) == ["nmos", "pmos"], "drive.sp has no XREF_N or XREF_P line"
+    return found
+
+
+# ----------------------------------------------------------------------------
+# reference devices
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(DRIVERS))
+def test_reference_is_sized_as_the_driver(name):
+    for kind, (model, w, l, ng) in references().items():
+        spec = DRIVERS[name][kind]
+        assert model == spec.model
+        assert (w, l, ng) == (spec.W, spec.L, spec.fingers), f"{name} {kind}"
+
+
+def test_reference_bound_separates_sink_from_source(rows):
+    # The bound must catch a sink printed as source, so it is held below half the
+    # distance between their schematic currents from the sizing run, at both corners.
+    specification = importlib.util.spec_from_file_location("run_sizing", SIZING)
+    run_sizing = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(run_sizing)
+    chosen = run_sizing.parse_result(run_sizing.RESULT.read_text())["recommended"]
+    sink, source = chosen["nmos"], chosen["pmos"]
+
+    bound = max(max(abs(row["min"]), abs(row["max"]))
+                for name, row in rows.items() if name.endswith("_reference"))
+    for corner in ("tt", "ss"):
+        apart = 100 * abs(sink[f"{corner}_mA"] - source[f"{corner}_mA"]) / sink[f"{corner}_mA"]
+        assert bound < apart / 2, corner
+
+
+# ----------------------------------------------------------------------------
+# rows of every driver
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(DRIVERS))
+def test_every_driver_has_its_drive_rows(name, rows):
+    key = name.split("_")[1].lower()
+    for suffix, figure in (("sink_class", "sink_ma"), ("source_class", "source_ma"),
+                           ("sink_reference", "sink_error_pct"),
+                           ("source_reference", "source_error_pct")):
+        row = rows[f"outdrv_{key}_{suffix}"]
+        assert row["figure"] == f"drive.{key}_{figure}"
+        assert not row.get("stretch", False)
+    for suffix in ("sink_class", "source_class"):
+        assert rows[f"outdrv_{key}_{suffix}"]["min"] == 16.0
+        assert rows[f"outdrv_{key}_{suffix}"]["corners"] == ["tt"]
