@@ -26,7 +26,7 @@ The findings are listed in the table below.
      - A contact column on the butted source and island junction of OUTDRV_T breaks Cnt.g1, Cnt.g2 and pSD.j1. A column on each side hides the deleted-island fault.
      - high
      - Island contacts wholly inside the island, uncontacted source strips of at least 0.40 um, LVS of the intact cell before the fault is planted.
-     - Not covered yet. OUTDRV_T is not built (library:cell:OUTDRV_T, library:fault:island_deleted).
+     - tests/test_slice.py (island sizes and group checks), tests/test_outdrv.py (2 and 8 islands), signoff drc and lvs on OUTDRV_T, and the [[fault]] island_deleted (lvs of OUTDRV_T) of every signoff run.
    * - R3
      - A shrunk d only adds margin to G0 > d + L + S, so the rule alone cannot catch it.
      - high
@@ -40,8 +40,8 @@ The findings are listed in the table below.
    * - R5
      - The class names cannot be slow-corner or VOL limits. The kit defines a class at tt with the pad at the far rail.
      - high
-     - OUTDRV_S is sized at tt, 25 C, Vds = Vgs = 3.3 V, to 16.0 mA plus 15 % for extraction.
-     - benches/sizing/outdrv_16ma.sp and tests/test_sizing.py for the schematic. The drive bench on the extracted netlist is not built yet (library:bench:drive).
+     - OUTDRV_S is sized at tt, 25 C, Vds = Vgs = 3.3 V, to 16.0 mA plus 15 % for extraction. The class rows of the drive bench hold at tt only, and ss, VOL and VOH are printed without a limit until the kit cell is measured on the same bench.
+     - benches/drive.sp on the extracted OUTDRV_S and OUTDRV_T, spec rows outdrv_*_class of every signoff run. The kit cell limit at ss and at VOL is open (library:bench:kit_drive).
    * - R6
      - Eq. 4 names CJ, CJSW and CJGATE, but the hv devices are PSP with JUNCAP2 parameters, and a whole-driver AC bench includes overlap capacitance.
      - medium
@@ -71,7 +71,7 @@ The findings are listed in the table below.
      - In OUTDRV_T the outer sources are served only by island contacts, at least 0.49 um from the gate, so G0 > d + L + S with S at 0.11 um passes a G0 that is too small by up to 0.38 um.
      - high
      - The as-drawn G0 check takes, for every gate, the distance from its drain contact to the nearest contact in the source diffusion beside it, island contacts included, and requires the smallest G0 to exceed the largest such sum. OUTDRV_T's default G0 must be set from it when the cell is built.
-     - tests/test_g0check.py (a source served at 0.49 um fails with G0 = 1.75 um and passes with 2.10 um). OUTDRV_T's G0 is open (library:cell:OUTDRV_T).
+     - tests/test_g0check.py (a source served at 0.49 um fails with G0 = 1.75 um and passes with 2.10 um), tests/test_slice.py (the input check refuses G0 = 2.09 um and takes 2.095 um with islands), and `make g0-check` on OUTDRV_T (G0 2.100 > 2.090 um).
    * - C2
      - The PAD capacitance bench is held only to its own limit, so a Liberty writer that writes twice the capacitance passes.
      - medium
@@ -147,3 +147,18 @@ The findings are listed in the table below.
      - low
      - A test compares the three lists.
      - tests/test_cell_lists.py.
+   * - F5
+     - The planted G0 cut was written as d + L + S less 5 nm. With islands the rule is d + L + 0.49 um, so on OUTDRV_T the same patch would cut G0 by 0.385 um, far below the rule, and no longer test the 5 nm edge.
+     - low
+     - The row plan gives the largest drain contact to serving contact distance (reach), and the patch draws the ring at reach less 5 nm (1.705 um on OUTDRV_S, 2.085 um on OUTDRV_T).
+     - The [[fault]] g0_cut of every signoff run.
+   * - F6
+     - ngspice exits with 0 when a failed operating point inside a control loop is followed by one that converges, and its transient op fallback runs outside itl1. A sizing sweep with a point that did not converge could pass on its exit code alone.
+     - medium
+     - The sizing deck and the drive bench set itl1 = 100 with gmin stepping, source stepping and transient op turned off. run_sizing.py fails on any ngspice failure line, whatever the exit code.
+     - tests/test_sizing.py (a junction deck one iteration past its itl1 fails, at its itl1 converges).
+   * - F7
+     - OUTDRV_S and OUTDRV_T hold the same devices, and the extraction has no wire resistance, so their drive figures are equal. A drive bench that instanced OUTDRV_S in place of OUTDRV_T would pass every drive row.
+     - low
+     - A test requires each condition of the deck to instance its own driver, with its own pad node and gate levels.
+     - tests/test_drive_bench.py.

@@ -61,6 +61,20 @@ def test_reference_bound_separates_sink_from_source(rows):
         assert bound < apart / 2, corner
 
 
+@pytest.mark.parametrize("name", sorted(DRIVERS))
+def test_every_condition_instances_its_own_driver(name):
+    # drive figures of OUTDRV_S and OUTDRV_T are equal, so only the deck tells them apart
+    key = name.split("_")[1].upper()
+    text = DECK.read_text()
+    for condition, gates in (("SINK", "high high"), ("VOL", "high high"),
+                             ("SOURCE", "low  low"), ("VOH", "low  low")):
+        instance = re.search(rf"^X{key}_{condition}\s+(.*)$", text, re.M)
+        assert instance, f"no X{key}_{condition} in drive.sp"
+        nodes = instance.group(1).split()
+        assert nodes[-1] == name and " ".join(nodes[:2]) == " ".join(gates.split())
+        assert nodes[2] == f"{key.lower()}_{condition.lower()}"
+
+
 # ----------------------------------------------------------------------------
 # rows of every driver
 # ----------------------------------------------------------------------------

@@ -11,8 +11,19 @@ The cells built so far are listed in the table below, with the outline and slice
 | cell | class | NMOS (w x N) | PMOS (w x N) | outline | slice boxes (NMOS, PMOS) |
 |---|---|---|---|---|---|
 | OUTDRV_S | 16 mA, fingers only | 7 um x 6 | 7 um x 18 | 80.00 x 32.28 um | 16.86 x 15.92 um, 38.12 x 14.74 um |
+| OUTDRV_T | 16 mA, tap islands | 7 um x 6 | 7 um x 18 | 80.00 x 32.68 um | 18.38 x 16.12 um, 44.20 x 14.94 um |
 
-Both slices use L = 0.6 um, d = 1.0 um, S = 0.11 um, G0 = 2.0 um and G1 = 1.24 um. The sizes come from the schematic sizing deck benches/sizing/outdrv_16ma.sp (`make sizing`), which picks the least W that gives 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction. Its result file, benches/sizing/outdrv_16ma.result, gives 19.21 mA sink and 18.88 mA source at tt, 25 C and Vds = Vgs = 3.3 V, and 11.38 mA and 11.15 mA at ss, 125 C and 3.0 V.
+All slices use L = 0.6 um, d = 1.0 um, S = 0.11 um and G1 = 1.24 um. G0 is 2.0 um in OUTDRV_S and 2.1 um in OUTDRV_T. The sizes come from the schematic sizing deck benches/sizing/outdrv_16ma.sp (`make sizing`), which picks the least W that gives 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction. Its result file, benches/sizing/outdrv_16ma.result, gives 19.21 mA sink and 18.88 mA source at tt, 25 C and Vds = Vgs = 3.3 V, and 11.38 mA and 11.15 mA at ss, 125 C and 3.0 V. Every operating point of the deck is bounded by 100 Newton iterations (itl1), with gmin stepping, source stepping and transient op turned off, so a point that does not converge fails the run.
+
+OUTDRV_T places a tap island after every two fingers, so each drain sits between two islands (2 in the NMOS slice, 8 in the PMOS slice). An island is a ptap1 strip in the NMOS slice and an ntap1 strip in the PMOS slice, butted to the uncontacted source strips of the finger pairs beside it. The silicide joins source and tap, so the island contact serves both sources. The island sizes follow from the kit rules in the table below.
+
+| part | width | rule |
+|---|---|---|
+| source strip, gate to implant edge | 0.40 um | pSD.j1 (NMOS), pSD.i1 (PMOS) |
+| island | 0.34 um | a 0.16 um contact with Cnt.g2 (NMOS) or Cnt.g1 (PMOS) of 0.09 um on each side |
+| island pSD beyond the finger Activ (NMOS) | 0.03 um | pSD.c1 |
+
+An island source is served at 0.40 + 0.09 = 0.49 um from its gate, so the G0 rule asks for G0 above 1.0 + 0.6 + 0.49 = 2.09 um, and OUTDRV_T takes 2.1 um. Over OUTDRV_S, the islands widen the NMOS slice by 9 % and the PMOS slice by 16 %, and the wider G0 adds 0.2 um to the height of each, so the slice areas grow by 10 % and 18 %. OUTDRV_T holds exactly the devices of OUTDRV_S, so its CDL differs only in its name. signoff's LVS takes ptap1 and ntap1 as wires, so an island that is missing shows as two source strips on nets of their own.
 
 The driver ports are listed in the next table. PAD is on Metal2 at the bottom edge, the other pins at the top edge.
 
@@ -26,7 +37,22 @@ The driver ports are listed in the next table. PAD is on Metal2 at the bottom ed
 
 PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies and is excluded from the logic checks.
 
-## 2 Checks of the project's own
+## 2 Drive
+
+benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from the full `signoff run signoff/folio.toml` of 2026-12-22 on commit 5b30427 (build/signoff/folio/spec/table.md). Both drivers give the same currents to five digits, because they hold the same devices and the extraction has no wire resistance.
+
+| figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C |
+|---|---|---|
+| sink at Vds = Vgs = VDD | 19.21 mA | 11.38 mA |
+| source at Vds = Vgs = VDD | 18.88 mA | 11.15 mA |
+| sink at VOL = 0.4 V | 8.07 mA | 4.92 mA |
+| source at VOH = VDD - 0.4 V | 6.52 mA | 4.14 mA |
+
+The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit will be the kit cell of the same class on the same kind of bench, which is not built yet (library:bench:kit_drive). Until then those figures are stretch rows, printed without a limit.
+
+The deck also simulates one bare multi-finger device of each type with the drivers' W, outside any cell, which signoff notes as kit devices in no layout. Each driver's pad current must lie within 0.5 % of that device at both corners. The sink current departs from it by -0.016 % at tt. Sink and source lie 1.7 % apart at tt and 2.0 % at ss, so a bench that exchanges them fails that row, as the planted fault drive_swap shows.
+
+## 3 Checks of the project's own
 
 The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
 
@@ -37,19 +63,31 @@ The slice generator refuses a request that breaks one of the limits below, with 
 | Cnt.c, V1.a | w holds a contact and a Via1 on the drain strap |
 | Cnt.f | S |
 | NW.e1 + NW.f1 | G1 |
-| LU.a, LU.b | centre of the fingers to the inner ring |
+| LU.a, LU.b | centre of the fingers to the inner ring, islands not counted |
 | Slt.c | drain Metal2 without slits |
 | ballast floor | d of at least 1.0 um |
-| G0 rule | G0 > d + L + S |
+| G0 rule | G0 > d + L + S, or d + L + 0.49 um where an island serves the source |
+| group | an even number of fingers of 2 or more, dividing N into two or more groups |
+| pSD.k | island pSD of an NMOS slice (0.34 um by w + 0.06 um) |
 | pad cell | slices within the width and height of the kit pad cell |
 
 After drawing, `make g0-check` measures every slice on the GDS. It follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source. It requires w, L, d, S and G0 to equal their requests on the 5 nm grid, d to hold the ballast floor, and the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source.
 
-## 3 Tools
+Each planted fault of the table below is a patch on a copy of the project, which signoff's faults check applies and rebuilds. Each patch says in its first lines that it is a deliberate test bug.
+
+| fault | patch | must fail |
+|---|---|---|
+| g0_cut | the NMOS inner ring 5 nm inside the G0 rule | `make g0-check` |
+| d_shrink_g0 | NMOS drain contacts at d = 0.5 um | `make g0-check` |
+| pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
+| island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
+| drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
+
+## 4 Tools
 
 The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile.
 
-## 4 Use
+## 5 Use
 
 Both commands set up .venv on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
 
@@ -58,6 +96,6 @@ Both commands set up .venv on a fresh machine before they run. The first builds 
 
 `make library` builds the driver GDS under build/gds and the LEF under build/lef, runs the as-drawn G0 check, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck. .ci/run installs, runs the tests, builds and signs off.
 
-## 5 Open items
+## 6 Open items
 
 Every cell, bench and fault of the specification that is not built yet, and every check that does not pass yet, stands as a row in signoff/pending. Rows keyed `folio:` are read by the sign-off. Rows keyed `library:` are the project's own list of parts not yet built, because the sign-off accepts a row under the configuration's name only for one of its own checks. No release is cut while the list holds a row.
