@@ -46,12 +46,17 @@ VT_VOH    t_voh    0 {vdd - 0.4}
 * Reference devices
 * ----------------------------------------------------------------------------
 
-* One multi-finger device of each type, sized as both drivers, outside any
-* cell. The extraction has no wire resistance, so a driver must match it.
-XREF_N    ref_n high 0   0   sg13_hv_nmos w=42u  l=0.6u ng=6
-XREF_P    ref_p low  vdd vdd sg13_hv_pmos w=126u l=0.6u ng=18
-VREF_N    ref_n 0 {vdd}
-VREF_P    ref_p 0 0
+* One multi-finger device of each type per pad bias, sized as both drivers,
+* outside any cell. The extraction has no wire resistance, so a driver must
+* match it.
+XREF_N    ref_n   high 0   0   sg13_hv_nmos w=42u  l=0.6u ng=6
+XREF_VOL  ref_vol high 0   0   sg13_hv_nmos w=42u  l=0.6u ng=6
+XREF_P    ref_p   low  vdd vdd sg13_hv_pmos w=126u l=0.6u ng=18
+XREF_VOH  ref_voh low  vdd vdd sg13_hv_pmos w=126u l=0.6u ng=18
+VREF_N    ref_n   0 {vdd}
+VREF_VOL  ref_vol 0 0.4
+VREF_P    ref_p   0 0
+VREF_VOH  ref_voh 0 {vdd - 0.4}
 
 .control
 set num_threads = 1
@@ -69,17 +74,24 @@ let t_source_ma    = i(vt_source)*1e3
 let t_source_voh_ma = i(vt_voh)*1e3
 let ref_sink_ma    = -i(vref_n)*1e3
 let ref_source_ma  = i(vref_p)*1e3
+let ref_vol_ma     = -i(vref_vol)*1e3
+let ref_voh_ma     = i(vref_voh)*1e3
 
 * departure from the reference device in percent
 let s_sink_error_pct   = 100*(s_sink_ma - ref_sink_ma)/ref_sink_ma
 let s_source_error_pct = 100*(s_source_ma - ref_source_ma)/ref_source_ma
 let t_sink_error_pct   = 100*(t_sink_ma - ref_sink_ma)/ref_sink_ma
 let t_source_error_pct = 100*(t_source_ma - ref_source_ma)/ref_source_ma
+let s_vol_error_pct    = 100*(s_sink_vol_ma - ref_vol_ma)/ref_vol_ma
+let s_voh_error_pct    = 100*(s_source_voh_ma - ref_voh_ma)/ref_voh_ma
+let t_vol_error_pct    = 100*(t_sink_vol_ma - ref_vol_ma)/ref_vol_ma
+let t_voh_error_pct    = 100*(t_source_voh_ma - ref_voh_ma)/ref_voh_ma
 
 print s_sink_ma s_source_ma s_sink_vol_ma s_source_voh_ma
 print t_sink_ma t_source_ma t_sink_vol_ma t_source_voh_ma
-print ref_sink_ma ref_source_ma
+print ref_sink_ma ref_source_ma ref_vol_ma ref_voh_ma
 print s_sink_error_pct s_source_error_pct t_sink_error_pct t_source_error_pct
+print s_vol_error_pct s_voh_error_pct t_vol_error_pct t_voh_error_pct
 .endc
 
 .end

@@ -16,9 +16,9 @@ DECK    = ROOT / "benches/drive.sp"
 SIGNOFF = ROOT / "signoff/folio.toml"
 SIZING  = ROOT / "benches/sizing/run_sizing.py"
 
-REFERENCE = re.compile(r"^XREF_([NP])\s+.*\b(sg13_hv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)\s*$",
+REFERENCE = re.compile(r"^XREF_(N|P|VOL|VOH)\s+.*\b(sg13_hv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)\s*$",
                        re.M)
-DEVICE    = {"N": "nmos", "P": "pmos"}
+DEVICE    = {"N": "nmos", "VOL": "nmos", "P": "pmos", "VOH": "pmos"}
 
 
 @pytest.fixture(scope="module")
@@ -27,9 +27,10 @@ def rows():
 
 
 def references():
-    found = {DEVICE[kind]: (model, float(w), float(l), int(ng))
-             for kind, model, w, l, ng in REFERENCE.findall(DECK.read_text())}
-    assert sorted(found) == ["nmos", "pmos"], "drive.sp has no XREF_N or XREF_P line"
+    found = [(DEVICE[kind], (model, float(w), float(l), int(ng)))
+             for kind, model, w, l, ng in REFERENCE.findall(DECK.read_text())]
+    assert sorted(kind for kind, _ in found) == ["nmos", "nmos", "pmos", "pmos"], \
+        "drive.sp lacks one of XREF_N, XREF_VOL, XREF_P and XREF_VOH"
     return found
 
 
@@ -39,10 +40,20 @@ def references():
 
 @pytest.mark.parametrize("name", sorted(DRIVERS))
 def test_reference_is_sized_as_the_driver(name):
-    for kind, (model, w, l, ng) in references().items():
+    for kind, (model, w, l, ng) in references():
         spec = DRIVERS[name][kind]
         assert model == spec.model
         assert (w, l, ng) == (spec.W, spec.L, spec.fingers), f"{name} {kind}"
+
+
+def test_pad_biases():
+    # each driver condition and its bare device hold the pad at the same voltage
+    biases = {"SINK": "{vdd}", "VOL": "0.4", "SOURCE": "0", "VOH": "{vdd - 0.4}",
+              "N": "{vdd}", "P": "0"}
+    sources = re.findall(r"^V(S|T|REF)_(\w+)\s+\S+\s+0\s+(.+?)\s*$", DECK.read_text(), re.M)
+    assert len(sources) == 12
+    for owner, condition, value in sources:
+        assert value == biases[condition], f"V{owner}_{condition}"
 
 
 def test_reference_bound_separates_sink_from_source(rows):
@@ -84,7 +95,9 @@ def test_every_driver_has_its_drive_rows(name, rows):
     key = name.split("_")[1].lower()
     for suffix, figure in (("sink_class", "sink_ma"), ("source_class", "source_ma"),
                            ("sink_reference", "sink_error_pct"),
-                           ("source_reference", "source_error_pct")):
+                           ("source_reference", "source_error_pct"),
+                           ("vol_reference", "vol_error_pct"),
+                           ("voh_reference", "voh_error_pct")):
         row = rows[f"outdrv_{key}_{suffix}"]
         assert row["figure"] == f"drive.{key}_{figure}"
         assert not row.get("stretch", False)
