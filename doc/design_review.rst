@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, and V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, and W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -162,3 +162,23 @@ The findings are listed in the table below.
      - low
      - A test requires each condition of the deck to instance its own driver, with its own pad node and gate levels.
      - tests/test_drive_bench.py.
+   * - W1
+     - The planted exchange of sink and source at the far rail was caught only because the present PMOS and NMOS sizes give currents 1.7 % apart. A bare PMOS of 16 fingers of 8.05 um gave 19.239 mA at tt against 19.211 mA of the NMOS, within the 0.5 % bound, so a future sizing could let the exchange pass.
+     - medium
+     - The reference rows are tightened to 0.1 % (measured departure at most -0.016 %), and bare devices at VOL and VOH are added, where sink and source lie 19 % apart whatever W is. A test keeps the far-rail bound below half the sink and source separation of the sizing run.
+     - Spec rows outdrv_*_vol_reference and outdrv_*_voh_reference, the [[fault]] entries drive_swap and drive_swap_vol, tests/test_drive_bench.py.
+   * - W2
+     - The VOL and VOH figures had no second simulation and no limit, so a wrong pad bias (VOH source at 0.4 V) would pass every row.
+     - low
+     - Bare devices at the same biases with 0.1 % rows, and a test that each driver condition and its bare device hold the pad at the same voltage.
+     - tests/test_drive_bench.py (test_pad_biases), spec rows outdrv_*_vol_reference and outdrv_*_voh_reference.
+   * - W3
+     - NMOS islands drawn without pSD are N+ source diffusion, so the finger groups lose their substrate tie, and the G0 check, drc and lvs all passed such a layout.
+     - low
+     - The G0 check requires a source served from further than S to be served by a contact inside pSD (NMOS) or clear of it (PMOS), with pSD taken from the flattened top cell.
+     - tests/test_g0check.py (NMOS island without pSD in both mirror orders, PMOS island under pSD, pSD in the top cell), the [[fault]] island_implant_dropped.
+   * - W4
+     - With the seconds time-out gone, an ngspice hang that is not a Newton loop would stall the tests and CI until the 60 minute limit, with no message naming the deck.
+     - low
+     - None. The project bounds runs by count, never by seconds, because a wall-clock limit fails a good run on a slow machine. Every analysis of the deck is bounded by itl1, with gmin stepping, source stepping and transient op turned off, and the deck runs a fixed number of points.
+     - Not covered. CI's 60 minute limit is the only stop for a hang of another kind.

@@ -5,6 +5,7 @@
 import json
 import os
 import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -52,7 +53,8 @@ def draw_ring(shapes, left, bottom, right, top):
 
 
 def draw_slice(layout, cell, fingers=2, w=2.0, L=0.6, d=1.0, S=0.11, G0=2.0, G0_bottom=None,
-               lengths=None, island=None, island_columns=1, gates=True, drain_contacts=True,
+               lengths=None, island=None, island_columns=1, island_psd=True, gates=True,
+               drain_contacts=True,
                ring="closed", pad="drains", mirrored=False):
     layer = {name: layout.layer(*LAYERS[name])
              for name in ("Activ", "GatPoly", "Cont", "pSD", "Metal1", "Via1", "Metal2")}
@@ -73,7 +75,8 @@ def draw_slice(layout, cell, fingers=2, w=2.0, L=0.6, d=1.0, S=0.11, G0=2.0, G0_
     if island:
         island_left = -island - CONTACT - ENCLOSURE - PITCH * (island_columns - 1)
         activ.insert(box(island_left, -0.2, -island + ENCLOSURE, w + 0.2))
-        cell.shapes(layer["pSD"]).insert(box(island_left, -0.2, -island + ENCLOSURE, w + 0.2))
+        if island_psd:
+            cell.shapes(layer["pSD"]).insert(box(island_left, -0.2, -island + ENCLOSURE, w + 0.2))
         for number in range(island_columns):
             column(-island - CONTACT - PITCH * number)
         left_end = island_left
@@ -300,6 +303,40 @@ def test_nearest_island_column_serves(tmp_path, mirrored):
     result = run(tmp_path, slices, {NMOS: {"G0": 2.1, "S_served": [0.49]}})[NMOS]
     assert result.passed, result.failures
     assert result.maximum["S"] == pytest.approx(0.49)
+
+
+ISLAND_REQUEST = {"G0": 2.1, "S_served": [0.49]}
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_nmos_island_without_psd_fails(tmp_path, mirrored):
+    slices = {NMOS: {"island": 0.49, "island_psd": False, "G0": 2.1, "mirrored": mirrored}}
+    result = run(tmp_path, slices, {NMOS: ISLAND_REQUEST})[NMOS]
+    # the island serves gate 0, or gate 1 once mirrored
+    assert len(result.failures) == 1
+    assert re.fullmatch(r"S 0\.490 um at gate [01] is served by a contact off ptap1, "
+                        r"so the island beside it is no tap", result.failures[0])
+
+
+@pytest.mark.parametrize("island_psd, passed", [(False, True), (True, False)])
+def test_pmos_island_clear_of_psd(tmp_path, island_psd, passed):
+    slices = {PMOS: {"island": 0.49, "island_psd": island_psd, "G0": 2.1}}
+    result = run(tmp_path, slices, {PMOS: ISLAND_REQUEST})[PMOS]
+    assert result.passed == passed, result.failures
+    if not passed:
+        assert "off ntap1" in messages(result)
+
+
+def test_island_psd_in_the_top_cell_counts(tmp_path):
+    gds, request = write_case(tmp_path, {NMOS: {"island": 0.49, "island_psd": False, "G0": 2.1}},
+                              {NMOS: ISLAND_REQUEST})
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(TOP)
+    top.shapes(layout.layer(*LAYERS["pSD"])).insert(box(-0.9, -0.2, -0.41, 2.2))
+    layout.write(str(gds))
+    results = check(gds, request)
+    assert results[0].passed, results[0].failures
 
 
 # ----------------------------------------------------------------------------

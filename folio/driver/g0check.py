@@ -237,7 +237,15 @@ def _steps(value, grid):
     return math.floor(value / grid + 0.5)
 
 
-def measure(layout, cell, entry, grid, pad, surroundings):
+def _on_tap(contact, implant, kind):
+    """A contact on ptap1 (inside pSD) in an NMOS slice, on ntap1 (clear of pSD) in a PMOS one."""
+    cut = db.Region(contact)
+    if kind == "nmos":
+        return not cut.inside(implant).is_empty()
+    return cut.overlapping(implant).is_empty()
+
+
+def measure(layout, cell, entry, grid, pad, surroundings, implant):
     kind = SLICE_NAME.search(cell.name).group(1)
     result = SliceResult(cell.name, entry["device"])
     failures = result.failures
@@ -309,12 +317,16 @@ def measure(layout, cell, entry, grid, pad, surroundings):
     accepted = [entry["S"]] + list(entry.get("S_served", []))
     accepted_text = " or ".join(f"{value:.3f} um" for value in accepted)
     totals = []
+    tap = "ptap1" if kind == "nmos" else "ntap1"
     for index, box in enumerate(boxes):
-        left = [box.left - contact.right for contact in contacts_in[index]]
-        right = [contact.left - box.right for contact in contacts_in[index + 1]]
+        left = [(box.left - contact.right, contact) for contact in contacts_in[index]]
+        right = [(contact.left - box.right, contact) for contact in contacts_in[index + 1]]
         if not left or not right:
             continue
-        source, drain = (min(left), min(right)) if index % 2 == 0 else (min(right), min(left))
+        nearest_left = min(left, key=lambda pair: pair[0])
+        nearest_right = min(right, key=lambda pair: pair[0])
+        (source, server), (drain, _) = ((nearest_left, nearest_right) if index % 2 == 0
+                                        else (nearest_right, nearest_left))
         result.values["d"].append(um(drain))
         result.values["S"].append(um(source))
         totals.append(drain + box.width() + source)
@@ -326,6 +338,9 @@ def measure(layout, cell, entry, grid, pad, surroundings):
                             f"of {BALLAST_FLOOR} um")
         if not any(same(source, value) for value in accepted):
             failures.append(f"S {um(source):.3f} um at gate {index}, request {accepted_text}")
+        elif not same(source, entry["S"]) and not _on_tap(server, implant, kind):
+            failures.append(f"S {um(source):.3f} um at gate {index} is served by a contact "
+                            f"off {tap}, so the island beside it is no tap")
 
     # G0 at the finger ends
     ring = _inner_ring(activ, poly, fingers)
@@ -371,6 +386,7 @@ def check(gds_path, request_path):
 
     pad = _pad_pieces(layout, top, request["pad"], gds_path)
     activ = _region(layout, top, "Activ").merged()
+    implant = _region(layout, top, "pSD").merged()
 
     results = []
     for cell in slices:
@@ -385,8 +401,8 @@ def check(gds_path, request_path):
             continue
         back = placements[0].inverted()
         entry = dict(entry, pad_net=request["pad"])
-        results.append(measure(layout, cell, entry, request["grid"],
-                               pad.transformed(back), activ.transformed(back)))
+        results.append(measure(layout, cell, entry, request["grid"], pad.transformed(back),
+                               activ.transformed(back), implant.transformed(back)))
     drawn = {cell.name for cell in slices}
     for name in sorted(set(request["slices"]) - drawn):
         results.append(SliceResult(name, request["slices"][name]["device"],

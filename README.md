@@ -50,7 +50,7 @@ benches/drive.sp measures the pad current of each driver on the netlist that `si
 
 The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit will be the kit cell of the same class on the same kind of bench, which is not built yet (library:bench:kit_drive). Until then those figures are stretch rows, printed without a limit.
 
-The deck also simulates one bare multi-finger device of each type with the drivers' W, outside any cell, which signoff notes as kit devices in no layout. Each driver's pad current must lie within 0.5 % of that device at both corners. The sink current departs from it by -0.016 % at tt. Sink and source lie 1.7 % apart at tt and 2.0 % at ss, so a bench that exchanges them fails that row, as the planted fault drive_swap shows.
+The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
 
 ## 3 Checks of the project's own
 
@@ -71,7 +71,7 @@ The slice generator refuses a request that breaks one of the limits below, with 
 | pSD.k | island pSD of an NMOS slice (0.34 um by w + 0.06 um) |
 | pad cell | slices within the width and height of the kit pad cell |
 
-After drawing, `make g0-check` measures every slice on the GDS. It follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source. It requires w, L, d, S and G0 to equal their requests on the 5 nm grid, d to hold the ballast floor, and the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source.
+After drawing, `make g0-check` measures every slice on the GDS. It follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source. It requires w, L, d, S and G0 to equal their requests on the 5 nm grid, d to hold the ballast floor, and the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source. A source served from further than S must be served by a tap contact, inside pSD in an NMOS slice and clear of pSD in a PMOS slice.
 
 Each planted fault of the table below is a patch on a copy of the project, which signoff's faults check applies and rebuilds. Each patch says in its first lines that it is a deliberate test bug.
 
@@ -81,7 +81,9 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | d_shrink_g0 | NMOS drain contacts at d = 0.5 um | `make g0-check` |
 | pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
 | island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
+| island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
+| drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 
 ## 4 Tools
 
