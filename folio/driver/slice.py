@@ -138,7 +138,7 @@ def check_spec(spec, kit):
     if plan.islands and spec.device == "nmos":
         island = island_sizes(spec.device, rules)[1]
         height = nm(spec.w) + 2 * island_implant_end(rules)
-        # pSD.k is an area, so the table value in nm stands for 1000 nm2
+        # pSD.k is an area in um2, held by Rules times 1000, so one more 1000 gives nm2
         if island * height < rules["pSD.k"] * NM:
             raise RuleError(f"pSD.k: the island pSD of {um(island):.3f} by {um(height):.3f} um is "
                             f"below {um(rules['pSD.k']):.3f} um2")
