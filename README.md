@@ -39,7 +39,7 @@ PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies 
 
 ## 2 Drive
 
-benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from the full `signoff run signoff/folio.toml` of 2026-12-22 on commit 5b30427 (build/signoff/folio/spec/table.md). Both drivers give the same currents to five digits, because they hold the same devices and the extraction has no wire resistance.
+benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from the signoff stage of .ci/run on a clean clone of commit 26a5bf3, on 2026-12-22 (build/signoff/folio/spec/values.csv). Both drivers give the same currents to five digits, because they hold the same devices and the extraction has no wire resistance.
 
 | figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C |
 |---|---|---|
