@@ -136,7 +136,8 @@ def check_spec(spec, kit):
 
     # island implant must meet the minimum pSD area
     if plan.islands and spec.device == "nmos":
-        island = island_sizes(spec.device, rules)[1]
+        left, right, _ = plan.islands[0]
+        island = right - left
         height = nm(spec.w) + 2 * island_implant_end(rules)
         # pSD.k is an area in um2, held by Rules times 1000, so one more 1000 gives nm2
         if island * height < rules["pSD.k"] * NM:
@@ -165,7 +166,7 @@ def check_spec(spec, kit):
         raise RuleError(f"Slt.c: the drain Metal2 would be {um(drains):.3f} by {um(strap):.3f} um, "
                         f"wider than {um(rules['Slt.c'])} um both ways without slits")
 
-    return rules
+    return rules, plan
 
 
 # ----------------------------------------------------------------------------
@@ -298,8 +299,7 @@ class SliceGeometry:
 class SliceDrawer:
     def __init__(self, spec, kit):
         self.spec = spec
-        self.rules = check_spec(spec, kit)
-        self.plan = row_plan(spec, self.rules)
+        self.rules, self.plan = check_spec(spec, kit)
 
     def _box(self, cell, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
