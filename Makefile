@@ -9,9 +9,9 @@ DRIVERS := OUTDRV_S OUTDRV_T
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library gds views g0-check sizing signoff test clean
+.PHONY: library gds views g0-check extract area-check drain-cap area-report sizing signoff test clean
 
-library: gds g0-check signoff
+library: gds g0-check area-check drain-cap signoff
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -35,6 +35,19 @@ views: gds
 
 g0-check: $(VENV)
 	$(PYTHON) -m folio.driver.g0check $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds $(BUILD)/gds/$(cell).g0.json)
+
+# netlists of signoff extract, one run per driver so that each keeps its Magic folder
+extract: gds
+	for cell in $(DRIVERS); do signoff extract signoff/folio.toml $$cell || exit 1; done
+
+area-check: extract
+	$(PYTHON) -m folio.area_check $(DRIVERS)
+
+drain-cap: extract
+	$(PYTHON) -m folio.drain_cap $(DRIVERS)
+
+area-report: area-check drain-cap
+	$(PYTHON) -m folio.area_report --out doc/area_report.md
 
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py

@@ -57,7 +57,8 @@ class Kit:
     # rule table
     # ------------------------------------------------------------------------
 
-    def _file(self, relative):
+    def file(self, relative):
+        """Path of a kit file, KitError when it is missing."""
         path = self.path / relative
         if not path.is_file():
             raise KitError(f"kit {self.name!r}: file {path} not found")
@@ -66,7 +67,7 @@ class Kit:
     @property
     def rules(self):
         if self._rules is None:
-            path = self._file(RULE_TABLE)
+            path = self.file(RULE_TABLE)
             try:
                 table = json.loads(path.read_text())
             except (json.JSONDecodeError, UnicodeDecodeError) as error:
@@ -98,7 +99,7 @@ class Kit:
         """(width, height) in um from the SIZE line of a LEF macro."""
         if (macro, lef) in self._macros:
             return self._macros[(macro, lef)]
-        path = self._file(lef)
+        path = self.file(lef)
         text = path.read_text(errors="replace")
         block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
                           text, re.S | re.M)

@@ -12,6 +12,7 @@ import pytest
 
 from folio.driver.cells import OUTDRV_S
 from folio.driver.slice import RuleError, SliceDrawer, SliceSpec
+from folio import ngspice
 from folio.kit import Kit
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -243,7 +244,7 @@ def fake_ngspice(monkeypatch, returncode, stdout):
         calls.append(keywords)
         return subprocess.CompletedProcess(command, returncode, stdout=stdout)
 
-    monkeypatch.setattr(run_sizing.subprocess, "run", run)
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
     return calls
 
 

@@ -4,10 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,13 +16,14 @@ sys.path.insert(0, str(ROOT))
 
 from folio.driver.cells import OUTDRV_S  # noqa: E402
 from folio.driver.slice import RuleError, SliceDrawer, SliceSpec, nm  # noqa: E402
+from folio import ngspice  # noqa: E402
 from folio.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
+from folio.ngspice import SpiceError  # noqa: E402
 
 DECK      = ROOT / "benches/sizing/outdrv_16ma.sp"
 RESULT    = ROOT / "benches/sizing/outdrv_16ma.result"
 RUN_DIR   = ROOT / "build/sizing"
 COMMAND   = ".venv/bin/python benches/sizing/run_sizing.py"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 CLASS_CURRENT = 16.0
 MARGIN        = 1.15
@@ -42,12 +40,6 @@ CHOSEN   = "recommended"
 REFUSED  = "refused by the slice generator"
 SMALLEST_COLUMNS = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA"]
 CHOSEN_COLUMNS   = ["device", "w_um", "N", "W_um", "slice_um", "tt_mA", "ss_mA"]
-
-# ngspice failure lines, most telling first. The deck turns gmin stepping, source
-# stepping and transient op off, so a note of any of them means an unbounded op.
-FAILURES = ("without convergence", "no convergence", "iteration limit", "timestep too small",
-            "transient op", "gmin step", "source step", "failed", "aborted", "error", "warning")
-
 
 class SizingError(Exception):
     """The run failed, or a log or result file cannot be read."""
@@ -122,39 +114,12 @@ def measure(device, sizes, kit):
 # ngspice run
 # ----------------------------------------------------------------------------
 
-def failure(text):
-    """The log line that best names an ngspice failure, None for a clean run."""
-    lines = [line.strip() for line in text.splitlines()]
-    for pattern in FAILURES:
-        for line in lines:
-            if pattern in line.lower():
-                return line
-    return None
-
-
 def run_deck(kit, deck=DECK, run_dir=RUN_DIR):
     """Run the deck in run_dir and return its log text."""
-    spiceinit = kit.path / SPICEINIT
-    if not spiceinit.is_file():
-        raise SizingError(f"{spiceinit} not found")
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice not found on PATH")
-
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, run_dir / ".spiceinit")
-    environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name, OMP_NUM_THREADS="1")
-    process = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = run_dir / (deck.stem + ".log")
-    log.write_text(process.stdout)
-
-    # A failed op inside a control loop still ends with exit code 0.
-    line = failure(process.stdout)
-    if line is not None:
-        raise SizingError(f"ngspice reported {line!r}, see {log}")
-    if process.returncode != 0:
-        raise SizingError(f"ngspice exited with {process.returncode}, see {log}")
-    return process.stdout
+    try:
+        return ngspice.run(kit, deck, run_dir)
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def parse_log(text):
