@@ -6,6 +6,7 @@ PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
 DRIVERS := OUTDRV_S OUTDRV_T
+AREA_REPORT := doc/area_report.md
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -47,7 +48,7 @@ drain-cap: extract
 	$(PYTHON) -m folio.drain_cap $(DRIVERS)
 
 area-report: area-check drain-cap
-	$(PYTHON) -m folio.area_report --out doc/area_report.md
+	$(PYTHON) -m folio.area_report --out $(AREA_REPORT)
 
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py

@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, and W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building, and A1 to A7 from a review of the area model by a third reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -31,7 +31,7 @@ The findings are listed in the table below.
      - A shrunk d only adds margin to G0 > d + L + S, so the rule alone cannot catch it.
      - high
      - The as-drawn G0 check (folio/driver/g0check.py) measures d, L, S and G0 of every slice and requires each to equal its request on the 5 nm grid. The generator refuses d below 1.0 um.
-     - tests/test_g0check.py (d 5 nm off, d at 0.5 um), tests/test_slice.py (ballast floor), and the [[fault]] entries g0_cut and d_shrink_g0 of every signoff run. The AD/PD half waits for the area model (library:fault:d_shrink_adpd).
+     - tests/test_g0check.py (d 5 nm off, d at 0.5 um), tests/test_slice.py (ballast floor), and the [[fault]] entries g0_cut and d_shrink_g0 of every signoff run. The AD/PD half is the [[fault]] d_shrink_adpd (make area-check, AD -46.3 % in each NMOS slice), with a per-slice limit of 1 %.
    * - R4
      - A one-site gap in a routed row leaves 0.48 um of NWell and ThickGateOx space, below NW.b and TGO.e.
      - high
@@ -45,8 +45,8 @@ The findings are listed in the table below.
    * - R6
      - Eq. 4 names CJ, CJSW and CJGATE, but the hv devices are PSP with JUNCAP2 parameters, and a whole-driver AC bench includes overlap capacitance.
      - medium
-     - JUNCAP2 parameters with the corner factor, compared per device type with and without the junction.
-     - Not covered yet (library:area:drain_cap).
+     - JUNCAP2 parameters with the corner factor, read from the kit's model files, compared per device type with and without the junction at 0 V (benches/drain_cap.sp, folio/drain_cap.py). See A1 to A4 for how each term is isolated.
+     - tests/test_area_model.py (hand calculation, reader), tests/test_drain_cap.py (hand slice simulated, limit cases), make drain-cap in CI.
    * - R7
      - The kit pad cell cannot run on the drivers' bench, and its outline holds diodes and a level shifter.
      - medium
@@ -61,7 +61,7 @@ The findings are listed in the table below.
      - With the outline fixed at the pad width, OUTDRV_S and OUTDRV_T have the same area.
      - medium
      - Each slice is its own child cell of the driver, so its box can be read apart from the outline.
-     - Slice boxes are given in the README. The area report is not built yet (library:area:model).
+     - doc/area_report.md, Table 4 (area per unit W from the slice boxes: OUTDRV_T over OUTDRV_S 1.104 NMOS, 1.175 PMOS), tests/test_area_report.py.
    * - R10
      - The LEF macro is sg13g2_IOPadOut16mA, OUTDRV claims no abutment in the ring, and Verilog was missing from [[rebuilt]].
      - low
@@ -182,3 +182,53 @@ The findings are listed in the table below.
      - low
      - None. The project bounds runs by count, never by seconds, because a wall-clock limit fails a good run on a slow machine. Every analysis of the deck is bounded by itl1, with gmin stepping, source stepping and transient op turned off, and the deck runs a fixed number of points.
      - Not covered. CI's 60 minute limit is the only stop for a hang of another kind.
+   * - F8
+     - The written netlist of signoff extract carries no device positions, and Magic writes it in another device order than its .ext file, so devices cannot be placed in slices from the netlist alone.
+     - medium
+     - Each .ext record (with its position) is matched to a netlist device of equal model, nets and geometry, with node names mapped through Magic's own netlist, which keeps the written order. Equal devices are interchangeable. A record or device left unmatched, a device in no slice or in two, and a slice without exactly N devices all fail.
+     - tests/test_extraction.py, tests/test_area_check.py, make area-check in CI.
+   * - F9
+     - The kit's sg13_hv_nmos and sg13_hv_pmos subcircuits replace a zero source area by their own default geometry, so zeroing the junction of a device with PAD on its source would change both of its junctions.
+     - medium
+     - Such a device is turned round (drain and source exchanged with their areas) before AD and PD are set to 0. A probe on OUTDRV_S gave the same PAD capacitance to seven digits with every such device turned round and no junction removed.
+     - tests/test_drain_cap.py (test_pad_on_source_is_turned_round, test_source_without_area_is_refused).
+   * - F10
+     - The bench reads signoff's work folder (build/signoff/folio.extract.CELL/cells/CELL) for Magic's .ext and netlist, a layout that signoff does not document.
+     - low
+     - None. If signoff moves the folder, make area-check fails with the missing file named, and never passes.
+     - tests/test_area_check.py (missing files).
+   * - A1
+     - The junction total was the only limit, and its bottom part is 95 to 98 % of Eq. 4, so an Eq. 4 with cjorsti and cjorgat exchanged, the STI term on PD instead of PD - W, or the gate term doubled all passed.
+     - high
+     - A run with the cjorsti factor doubled isolates the STI-edge part, and the bottom part is what AD = PD = 0 removes less it. Each part and the sum must lie within 5 % of its Eq. 4 term.
+     - tests/test_drain_cap.py (test_each_part_has_the_limit, test_hand_slice_tells_an_exchanged_sidewall_and_gate_term).
+   * - A2
+     - A doubled corner factor that has no effect (a .param placed before the corner library) gave a gate-edge part of 0 and still passed the total.
+     - medium
+     - The per-part limit of A1 fails a part of 0 (-100 %).
+     - tests/test_drain_cap.py (test_doubled_factor_without_effect_fails).
+   * - A3
+     - The model's junction capacitance at 0 V lies above its zero-bias parameter, by (1 + 2k)/(1 + k) with k = (0.1 / (1 - 2^(-1/p)))^2 and p the largest grading coefficient of the three parts. That is 1.0117 for sg13_hv_nmos and 1.0159 for sg13_hv_pmos, and it takes part of the 5 % limit.
+     - low
+     - None, the limit is kept. The measured bottom parts are +1.17 % and +1.59 %, equal to the factor. The NMOS STI-edge part is +3.97 % and its gate-edge part +0.30 %, which fits a gate-edge length about 0.06 um per finger shorter than W with the STI edge longer by the same amount. doc/area_report.md gives each part.
+     - doc/area_report.md, Table 5.
+   * - A4
+     - Eq. 4 splits PD into an STI edge PD - W and a gate edge W as the model does with swjuncap = 3. A kit model with swjuncap = 2 takes the whole PD as STI edge, and the total would still pass.
+     - low
+     - The junction reader refuses a model card whose swjuncap is not 3.
+     - tests/test_area_model.py (test_other_junction_perimeter_convention).
+   * - A5
+     - The report took the commit when it was written, not when the checks ran, and its two inputs were not tied to each other, so it could name a run that did not make its figures.
+     - medium
+     - Both checks record the commit, the tree state and a digest of each netlist. The report names the commit of its inputs and refuses inputs from different runs. CI writes the report to build/area on every landing.
+     - tests/test_area_report.py (test_inputs_of_different_runs_are_refused).
+   * - A6
+     - Rows were removed from signoff/pending while the design review still named them, and the report was not committed.
+     - low
+     - doc/area_report.md is committed with its run, and a test requires every library: key named in this table to stand in signoff/pending.
+     - tests/test_cell_lists.py (test_review_keys_are_pending).
+   * - A7
+     - The parser's own test cases are written in its own reading of Magic's format, and a device with m or nf above 1 would count once.
+     - low
+     - A device with m, nf or ng other than 1 is refused. Magic's real output is read only by make area-check in CI, because extraction output is never committed.
+     - tests/test_extraction.py (test_multiplied_device_is_refused), make area-check in CI.

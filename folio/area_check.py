@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from folio.area_model import ModelError, model_slice
+from folio.area_report import ReportError, percent, stamp
 from folio.driver.cells import DRIVERS
 from folio.extraction import ExtractionError, locate, read_ext, read_netlist
 from folio.kit import Kit, KitError
@@ -141,11 +142,6 @@ def worst(results):
     return result, kind
 
 
-def percent(value):
-    # rounded first, so that a zero error never prints as -0.00
-    return f"{round(100 * value, 2) + 0.0:+6.2f} %"
-
-
 def failures(results, tolerance=TOLERANCE):
     lines = []
     for result in results:
@@ -202,20 +198,21 @@ def main(argv=None):
             cells[cell] = {"inputs": paths,
                            "slices": check_cell(cell, kit, paths["gds"], paths["netlist"],
                                                 paths["work"])}
-    except (CheckError, ExtractionError, KitError, ModelError) as error:
+        run = stamp({cell: entry["inputs"]["netlist"] for cell, entry in cells.items()})
+    except (CheckError, ExtractionError, KitError, ModelError, ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     results = [result for cell in cells.values() for result in cell["slices"]]
     for result in results:
-        print(f"{result.name:18} AD {result.ad_extracted:8.3f} um2 {percent(result.ad_error)}"
-              f"   PD {result.pd_extracted:8.3f} um {percent(result.pd_error)}")
+        print(f"{result.name:18} AD {result.ad_extracted:8.3f} um2 {percent(result.ad_error):>8}"
+              f"   PD {result.pd_extracted:8.3f} um {percent(result.pd_error):>8}")
     slice_, kind = worst(results)
     print(f"worst: {kind} of {slice_.name}, {percent(getattr(slice_, kind.lower() + '_error'))}")
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    report = {"tolerance": TOLERANCE, "cells": {
+    report = {"tolerance": TOLERANCE, "run": run, "cells": {
         cell: {"inputs": entry["inputs"], "slices": [asdict(result) for result in entry["slices"]]}
         for cell, entry in cells.items()}}
     out.write_text(json.dumps(report, indent=2) + "\n")

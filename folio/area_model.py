@@ -47,12 +47,16 @@ def drain_perimeter(spec, c):
     return spec.W + 2 * spec.fingers * (spec.d + c / 2)
 
 
+def drain_capacitance_terms(spec, c, junction):
+    """Bottom, STI-edge and gate-edge terms of Eq. 4 at 0 V, F."""
+    area = drain_area(spec, c) * 1e-12
+    sidewall = (drain_perimeter(spec, c) - spec.W) * 1e-6
+    return junction.bottom * area, junction.sidewall * sidewall, junction.gate * spec.W * 1e-6
+
+
 def drain_capacitance(spec, c, junction):
     """Eq. 4: drain junction capacitance CD at 0 V, F."""
-    area = drain_area(spec, c) * 1e-12
-    gate = spec.W * 1e-6
-    sidewall = (drain_perimeter(spec, c) - spec.W) * 1e-6
-    return junction.bottom * area + junction.gate * gate + junction.sidewall * sidewall
+    return sum(drain_capacitance_terms(spec, c, junction))
 
 
 def island_width(spec, kit):
@@ -138,6 +142,12 @@ def junction(kit, device, corner="mos_tt"):
         raise ModelError(f"device {device!r}: expected one of {', '.join(MODEL_CARDS)}")
     name = MODEL_CARDS[device]
     card = model_card(kit, name)
+
+    # Eq. 4 splits PD as the model does with swjuncap = 3: STI edge PD - W, gate edge W
+    if card.get("swjuncap") is None or not re.fullmatch(NUMBER, card["swjuncap"]) \
+            or float(card["swjuncap"]) != 3:
+        raise ModelError(f"{PARM_LIB}: model {name} has swjuncap = {card.get('swjuncap')}, "
+                         "Eq. 4 is read for 3")
     corners = corner_parameters(kit, corner)
     values, factors = {}, {}
     for key in JUNCTION + ("trj",):

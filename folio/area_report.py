@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import json
 import subprocess
 import sys
@@ -44,10 +45,19 @@ def commit():
     return head, bool(changed.strip())
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
+def digest(path):
+    """Short SHA-256 of a file, to tie a figure to the netlist it came from."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+
+
+def stamp(netlists):
+    """Commit, tree state and netlist digests of a check run, by cell."""
+    head, changed = commit()
+    return {"commit": head, "changed": changed, "date": date.today().isoformat(),
+            "netlists": {cell: digest(path) for cell, path in netlists.items()}}
 
 
 def percent(value):
@@ -55,19 +65,28 @@ def percent(value):
     return f"{round(100 * value, 2) + 0.0:+.2f} %"
 
 
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
 # Sections
 # ----------------------------------------------------------------------------
 
-def run_section(adpd, head, changed, today):
-    state = "with changes to tracked files not yet committed" if changed else "with a clean tree"
+def run_section(adpd):
+    run = adpd["run"]
+    state = ("with changes to tracked files not yet committed" if run["changed"]
+             else "with a clean tree")
     rows = [(cell, f"`{entry['inputs']['netlist']}`", f"`{entry['inputs']['work']}`",
              f"`{entry['inputs']['gds']}`")
             for cell, entry in adpd["cells"].items()]
     return "\n\n".join([
         "## 1 Run",
-        f"Every figure below comes from `make area-report` on commit {head}, {state}, "
-        f"on {today}. It ran `signoff extract` on each driver and read the files of Table 1.",
+        f"Every figure below comes from `make area-report` on commit {run['commit']}, {state}, "
+        f"on {run['date']}. It ran `signoff extract` on each driver and read the files of "
+        "Table 1.",
         "Table 1. Files read per driver",
         table(("cell", "netlist of signoff extract", "Magic work folder (.ext, flat.spice)",
                "layout"), rows)])
@@ -159,15 +178,17 @@ def capacitance_section(drain):
     limit = drain["limit"]
     rows, rest_rows = [], []
     for item in items:
-        rows.append((item["cell"], item["device"], f"{item['pad_bias']:g}",
-                     f"{item['eq4_bottom'] * 1e15:.2f}", f"{item['eq4_sidewall'] * 1e15:.2f}",
-                     f"{item['eq4_gate'] * 1e15:.2f}", f"{item['eq4'] * 1e15:.2f}",
-                     f"{item['area_sidewall'] * 1e15:.2f}", f"{item['gate_edge'] * 1e15:.2f}",
-                     f"{item['junction'] * 1e15:.2f}", percent(item["error"]),
-                     "yes" if abs(item["error"]) <= limit else "**no**"))
-        rest_rows.append((item["cell"], item["device"], f"{item['extracted'] * 1e15:.2f}",
-                          f"{item['junction'] * 1e15:.2f}", f"{item['rest'] * 1e15:.2f}",
-                          f"{item['wiring'] * 1e15:.2f}"))
+        for part, model, simulated in (("bottom", "eq4_bottom", "bottom"),
+                                       ("STI edge", "eq4_sidewall", "sidewall"),
+                                       ("gate edge", "eq4_gate", "gate"),
+                                       ("junction", "eq4", "junction")):
+            error = item["errors"][part]
+            rows.append((item["cell"], item["device"], part, f"{item[model] * 1e15:.3f}",
+                         f"{item[simulated] * 1e15:.3f}", percent(error),
+                         "yes" if abs(error) <= limit else "**no**"))
+        rest_rows.append((item["cell"], item["device"], f"{item['pad_bias']:g}",
+                          f"{item['extracted'] * 1e15:.2f}", f"{item['junction'] * 1e15:.2f}",
+                          f"{item['rest'] * 1e15:.2f}", f"{item['wiring'] * 1e15:.2f}"))
     first = items[0]
     return "\n\n".join([
         "## 5 Drain capacitance",
@@ -176,20 +197,20 @@ def capacitance_section(drain):
         f"netlist, at the {first['corner']} corner and {first['temperature']:g} degC, the "
         "reference temperature of the junction parameters. PAD sits at 0 V across the measured "
         "junction (0 V for the NMOS slice, VDD for the PMOS slice). The cell is simulated as "
-        "extracted and with AD = PD = 0 on the PAD side of every device of the measured type, "
-        "which removes the bottom and STI-edge parts. The kit's model takes the gate-edge "
-        "length from W and not from PD, so that part is measured by a third run with its "
-        "corner factor (cjorgat) doubled. The junction is the sum of the two differences, and "
-        f"its limit against Eq. 4 is {100 * limit:g} %.",
+        "extracted, with AD = PD = 0 on the PAD side of every device of the measured type, and "
+        "as extracted with the corner factor of cjorsti and then of cjorgat doubled. The "
+        "doubled runs give the STI-edge and gate-edge parts, and the bottom part is the "
+        "capacitance that AD = PD = 0 removes less the STI-edge part. The gate-edge part stays "
+        "when AD = PD = 0, because the model takes its length from W. Each part and their sum "
+        f"must lie within {100 * limit:g} % of its term of Eq. 4.",
         "Table 5. Eq. 4 and the simulated junction, fF",
-        table(("cell", "device", "PAD (V)", "Eq. 4 bottom", "Eq. 4 STI edge", "Eq. 4 gate edge",
-               "Eq. 4", "sim. bottom and STI edge", "sim. gate edge", "sim. junction", "error",
+        table(("cell", "device", "part", "Eq. 4", "simulated", "error",
                f"within {100 * limit:g} %"), rows),
         "Table 6 gives what Eq. 4 leaves out. The rest is the gate overlap, the wiring and the "
         "junction of the other slice at its reverse bias. The wiring is the sum of the "
         "extracted capacitors on PAD.",
         "Table 6. PAD capacitance beside Eq. 4, fF",
-        table(("cell", "device", "PAD total", "junction", "rest", "of which wiring"),
+        table(("cell", "device", "PAD (V)", "PAD total", "junction", "rest", "of which wiring"),
               rest_rows)])
 
 
@@ -202,8 +223,17 @@ capacitance of Table 6 are reported and not modelled. The island column of Table
 project's extension of Eq. 1, and the paper gives no figure to compare it with."""
 
 
-def render(adpd, drain, head, changed, today):
-    parts = [FIRST_LINE, "# FOLIO area report", run_section(adpd, head, changed, today),
+def same_run(adpd, drain):
+    """Both inputs must come from one commit, tree state and set of netlists."""
+    keys = ("commit", "changed", "netlists")
+    first, second = ({key: data["run"][key] for key in keys} for data in (adpd, drain))
+    if first != second:
+        raise ReportError(f"the AD/PD check ({first}) and the drain capacitance bench "
+                          f"({second}) come from different runs")
+
+
+def render(adpd, drain):
+    parts = [FIRST_LINE, "# FOLIO area report", run_section(adpd),
              area_section(adpd), drain_section(adpd)]
     per_width = per_width_section(adpd)
     if per_width:
@@ -220,12 +250,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        adpd = load(args.adpd, ("tolerance", "cells"))
-        drain = load(args.drain_cap, ("limit", "deck", "measurements"))
+        adpd = load(args.adpd, ("tolerance", "run", "cells"))
+        drain = load(args.drain_cap, ("limit", "deck", "run", "measurements"))
         if not adpd["cells"] or not drain["measurements"]:
             raise ReportError("no slice or no measurement to report")
-        head, changed = commit()
-        text = render(adpd, drain, head, changed, date.today().isoformat())
+        same_run(adpd, drain)
+        text = render(adpd, drain)
     except (ReportError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,8 +11,8 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from folio import ngspice
-from folio.area_model import ModelError, contact, drain_area, drain_capacitance, \
-    drain_perimeter, junction
+from folio.area_model import ModelError, contact, drain_capacitance_terms, junction
+from folio.area_report import ReportError, percent, stamp
 from folio.driver.cells import DRIVERS
 from folio.extraction import ExtractionError, read_netlist
 from folio.kit import Kit, KitError
@@ -40,26 +40,34 @@ class Measurement:
     temperature: float
     vdd: float
     pad_bias: float
-    eq4: float              # F, and its three terms
-    eq4_bottom: float
+    eq4_bottom: float       # F, the three terms of Eq. 4
     eq4_sidewall: float
     eq4_gate: float
     extracted: float        # PAD capacitance as extracted
     removed: float          # with AD = PD = 0 on the PAD side
-    gate_doubled: float     # as extracted, gate-edge factor doubled
+    sidewall_doubled: float # as extracted, cjorsti factor doubled
+    gate_doubled: float     # as extracted, cjorgat factor doubled
     wiring: float           # netlist capacitance on PAD
 
     @property
-    def area_sidewall(self):
-        return self.extracted - self.removed
+    def eq4(self):
+        return self.eq4_bottom + self.eq4_sidewall + self.eq4_gate
 
     @property
-    def gate_edge(self):
+    def sidewall(self):
+        return self.sidewall_doubled - self.extracted
+
+    @property
+    def bottom(self):
+        return self.extracted - self.removed - self.sidewall
+
+    @property
+    def gate(self):
         return self.gate_doubled - self.extracted
 
     @property
     def junction(self):
-        return self.area_sidewall + self.gate_edge
+        return self.bottom + self.sidewall + self.gate
 
     @property
     def rest(self):
@@ -68,6 +76,13 @@ class Measurement:
     @property
     def error(self):
         return self.junction / self.eq4 - 1
+
+    def errors(self):
+        """Error of the junction and of each term against Eq. 4."""
+        return {"junction": self.error,
+                "bottom": self.bottom / self.eq4_bottom - 1,
+                "STI edge": self.sidewall / self.eq4_sidewall - 1,
+                "gate edge": self.gate / self.eq4_gate - 1}
 
 
 # ----------------------------------------------------------------------------
@@ -189,35 +204,35 @@ def measure(kit, cell, spec, netlist, run_dir, corner="tt", deck=DECK, limits=LI
     cells = "\n\n".join(["* written by folio.drain_cap from the extracted netlist",
                          subcircuit("DUT_EXT", netlist, netlist.devices),
                          subcircuit("DUT_NOJ", netlist, without_junction(netlist, spec.model))])
-    name, value = parameters.factors.get("cjorgat", (None, None))
-    if name is None:
-        raise DrainCapError(f"the {kind} cjorgat has no corner factor to double")
+    runs = [("base", None)]
+    for key, run in (("cjorsti", "sidewall"), ("cjorgat", "gate")):
+        if key not in parameters.factors:
+            raise DrainCapError(f"the {kind} {key} has no corner factor to double")
+        name, value = parameters.factors[key]
+        runs.append((run, (name, 2 * value)))
 
     figures = []
-    for run, factor in (("base", None), ("gate", (name, 2 * value))):
+    for run, factor in runs:
         folder = Path(run_dir) / f"{cell}_{kind}_{run}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(cells + "\n")
         write_setup(folder, process, parameters.trj, vdd, pad_bias, factor)
         figures.append(parse_log(ngspice.run(kit, deck, folder)))
-    (extracted, removed), (doubled, _) = figures
+    (extracted, removed), (sidewall_doubled, _), (gate_doubled, _) = figures
 
-    c = contact(kit)
-    area = drain_area(spec, c) * 1e-12
-    sidewall = (drain_perimeter(spec, c) - spec.W) * 1e-6
-    return Measurement(cell, spec.model, corner, parameters.trj, vdd, pad_bias,
-                       drain_capacitance(spec, c, parameters), parameters.bottom * area,
-                       parameters.sidewall * sidewall, parameters.gate * spec.W * 1e-6,
-                       extracted, removed, doubled, pad_wiring(netlist))
+    terms = drain_capacitance_terms(spec, contact(kit), parameters)
+    return Measurement(cell, spec.model, corner, parameters.trj, vdd, pad_bias, *terms,
+                       extracted, removed, sidewall_doubled, gate_doubled, pad_wiring(netlist))
 
 
 def failures(measurements, limit=LIMIT):
+    """A line for the junction and for each term of Eq. 4 outside the limit."""
     lines = []
     for item in measurements:
-        if abs(item.error) > limit:
-            lines.append(f"{item.cell} {item.device}: junction {item.junction * 1e15:.3f} fF "
-                         f"simulated, {item.eq4 * 1e15:.3f} fF by Eq. 4, "
-                         f"{100 * item.error:+.2f} %, outside {100 * limit:g} %")
+        for part, error in item.errors().items():
+            if abs(error) > limit:
+                lines.append(f"{item.cell} {item.device}: {part} {percent(error)} against Eq. 4, "
+                             f"outside {100 * limit:g} %")
     return lines
 
 
@@ -234,28 +249,32 @@ def main(argv=None):
 
     try:
         kit = Kit(args.kit, args.pdk_root)
-        measurements = []
+        measurements, netlists = [], {}
         for cell in args.cells:
             if cell not in DRIVERS:
                 raise DrainCapError(f"{cell}: not a driver cell ({', '.join(sorted(DRIVERS))})")
-            netlist = read_netlist(args.netlist.format(cell=cell), cell)
+            netlists[cell] = args.netlist.format(cell=cell)
+            netlist = read_netlist(netlists[cell], cell)
             for spec in DRIVERS[cell].values():
                 measurements.append(measure(kit, cell, spec, netlist, args.run_dir, args.corner))
-    except (DrainCapError, ExtractionError, KitError, ModelError, SpiceError) as error:
+        run = stamp(netlists)
+    except (DrainCapError, ExtractionError, KitError, ModelError, ReportError,
+            SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     for item in measurements:
+        errors = "   ".join(f"{part} {percent(error):>8}" for part, error in item.errors().items())
         print(f"{item.cell:9} {item.device:13} Eq. 4 {item.eq4 * 1e15:8.3f} fF   simulated "
-              f"{item.junction * 1e15:8.3f} fF {100 * item.error:+6.2f} %   rest "
-              f"{item.rest * 1e15:7.3f} fF")
+              f"{item.junction * 1e15:8.3f} fF   {errors}")
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"limit": LIMIT, "deck": str(DECK.relative_to(ROOT)),
+    out.write_text(json.dumps({"limit": LIMIT, "deck": str(DECK.relative_to(ROOT)), "run": run,
                                "measurements": [dict(asdict(item), junction=item.junction,
-                                                     area_sidewall=item.area_sidewall,
-                                                     gate_edge=item.gate_edge, rest=item.rest,
+                                                     eq4=item.eq4, bottom=item.bottom,
+                                                     sidewall=item.sidewall, gate=item.gate,
+                                                     rest=item.rest, errors=item.errors(),
                                                      error=item.error)
                                                 for item in measurements]}, indent=2) + "\n")
     lines = failures(measurements)

@@ -11,6 +11,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
          "g": 1e9, "t": 1e12}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
 GEOMETRY = ("w", "l", "ad", "pd", "as", "ps")
+MULTIPLIERS = ("m", "nf", "ng")
 
 # matching of Magic's records with the written netlist, which prints fewer digits
 MATCH_TOLERANCE = 1e-3
@@ -117,6 +118,12 @@ def _instance(words, where):
     missing = [key for key in GEOMETRY if key not in params]
     if missing:
         raise ExtractionError(f"{where}: {words[0]} has no {', '.join(missing)}")
+
+    # a line stands for one finger in every sum, so a multiplier is refused
+    for key in MULTIPLIERS:
+        if key in params and spice_number(params[key], where) != 1:
+            raise ExtractionError(f"{where}: {words[0]} has {key}={params[key]}, "
+                                  "only single devices are read")
     return Device(words[0], positional[1:5], positional[5], params)
 
 

@@ -160,6 +160,13 @@ def test_unterminated_corner_section(fake_kit):
         junction(Kit(root=fake_kit), "nmos")
 
 
+@pytest.mark.parametrize("value", ["2.0", "x"])
+def test_other_junction_perimeter_convention(fake_kit, value):
+    edit(fake_kit, PARM_LIB, "swjuncap      =  3.0", f"swjuncap      =  {value}")
+    with pytest.raises(ModelError, match=f"swjuncap = {value}, Eq. 4 is read for 3"):
+        junction(Kit(root=fake_kit), "nmos")
+
+
 def test_missing_model_card(fake_kit):
     edit(fake_kit, PARM_LIB, ".model sg13g2_hv_pmos_psp ", ".model sg13g2_hv_xmos_psp ")
     with pytest.raises(ModelError, match="sg13g2_hv_pmos_psp not found"):

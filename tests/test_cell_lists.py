@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_cell_lists.py: driver cell lists agree
+# test_cell_lists.py: cell lists and open-item keys agree
 # ----------------------------------------------------------------------------
 
 import re
@@ -147,3 +147,36 @@ def test_unreadable_signoff_list_fails(text):
 def test_garbled_signoff_file_fails():
     with pytest.raises(tomllib.TOMLDecodeError):
         signoff_drivers('[library\ncells = ["OUTDRV_S"]\n')
+
+
+# ----------------------------------------------------------------------------
+# design review
+# ----------------------------------------------------------------------------
+
+REVIEW  = ROOT / "doc/design_review.rst"
+PENDING = ROOT / "signoff/pending"
+
+# CELL stands for any cell name in the key of a fallback cell
+REVIEW_KEY = re.compile(r"\blibrary:[\w:]*\w")
+
+
+def review_keys(text):
+    return sorted({key for key in REVIEW_KEY.findall(text) if not key.endswith(":CELL")})
+
+
+def pending_keys(text):
+    return {line.split()[0] for line in text.splitlines() if line.strip()}
+
+
+def test_review_keys_are_pending():
+    keys = review_keys(REVIEW.read_text())
+
+    assert keys
+    assert [key for key in keys if key not in pending_keys(PENDING.read_text())] == []
+
+
+def test_review_key_missing_from_pending_is_found():
+    text = "Not covered yet (library:area:model, library:cell:PREDRV)."
+
+    assert review_keys(text) == ["library:area:model", "library:cell:PREDRV"]
+    assert "library:area:model" not in pending_keys(PENDING.read_text())

@@ -4,6 +4,7 @@
 
 import os
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ import pytest
 from folio import drain_cap
 from folio.drain_cap import DrainCapError, Measurement, corner_setting, failures, measure, \
     parse_log, without_junction
+from folio.area_model import junction
 from folio.driver.slice import SliceSpec
 from folio.extraction import read_netlist
 from folio.kit import Kit
@@ -29,46 +31,79 @@ def netlist():
     return read_netlist(CASES / "hand_n2.spice", "HAND_N2")
 
 
-def figures(junction):
-    """A measurement whose simulated junction is the given multiple of Eq. 4 (1 F)."""
-    return Measurement("HAND_N2", "sg13_hv_nmos", "tt", 21.0, 3.3, 0.0, 1.0, 0.9, 0.05, 0.05,
-                       extracted=3.0, removed=3.0 - (junction - 0.25), gate_doubled=3.25,
-                       wiring=0.0)
+def figures(bottom=1.0, sidewall=1.0, gate=1.0):
+    """A measurement whose parts are the given multiples of the Eq. 4 terms (0.9, 0.04, 0.06)."""
+    extracted = 3.0
+    return Measurement("HAND_N2", "sg13_hv_nmos", "tt", 21.0, 3.3, 0.0, 0.9, 0.04, 0.06,
+                       extracted=extracted, removed=extracted - 0.9 * bottom - 0.04 * sidewall,
+                       sidewall_doubled=extracted + 0.04 * sidewall,
+                       gate_doubled=extracted + 0.06 * gate, wiring=0.0)
 
 
 # ----------------------------------------------------------------------------
 # second simulation of the hand-calculated slice
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_hand_slice_against_eq4(tmp_path, device):
-    item = measure(KIT, "HAND_N2", hand_spec(device), netlist(), tmp_path)
+@pytest.fixture(scope="module", params=["nmos", "pmos"])
+def hand_measurement(request, tmp_path_factory):
+    return measure(KIT, "HAND_N2", hand_spec(request.param), netlist(),
+                   tmp_path_factory.mktemp(request.param))
 
-    assert abs(item.error) < drain_cap.LIMIT
-    assert item.gate_edge == pytest.approx(item.eq4_gate, rel=0.02, abs=0)
-    assert item.area_sidewall == pytest.approx(item.eq4_bottom + item.eq4_sidewall, rel=0.03, abs=0)
+
+def test_hand_slice_against_eq4(hand_measurement):
+    item = hand_measurement
+
+    assert not failures([item])
     assert item.wiring == pytest.approx(1.5e-15, rel=1e-9, abs=0)
-    assert item.pad_bias == (0.0 if device == "nmos" else item.vdd)
+    assert item.pad_bias == (0.0 if item.device == "sg13_hv_nmos" else item.vdd)
+
+
+def test_hand_slice_tells_an_exchanged_sidewall_and_gate_term(hand_measurement):
+    item = hand_measurement
+    read = junction(KIT, "nmos" if item.device == "sg13_hv_nmos" else "pmos")
+
+    # cjorsti and cjorgat exchanged in Eq. 4 move the junction by less than the limit
+    exchanged = replace(item, eq4_sidewall=item.eq4_sidewall * read.gate / read.sidewall,
+                        eq4_gate=item.eq4_gate * read.sidewall / read.gate)
+
+    assert abs(exchanged.error) < drain_cap.LIMIT
+    assert any("edge" in line for line in failures([exchanged]))
 
 
 # ----------------------------------------------------------------------------
 # limit
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("junction, caught", [(1.0501, True), (0.9499, True), (1.0499, False),
+@pytest.mark.parametrize("multiple, caught", [(1.0501, True), (0.9499, True), (1.0499, False),
                                               (0.9501, False)])
-def test_limit_of_5_percent(junction, caught):
-    item = figures(junction)
+def test_limit_of_5_percent(multiple, caught):
+    item = figures(multiple, multiple, multiple)
 
-    assert item.junction == pytest.approx(junction)
+    assert item.error == pytest.approx(multiple - 1)
     assert bool(failures([item])) == caught
 
 
-def test_every_failing_slice_is_listed():
-    lines = failures([figures(1.2), figures(1.0), figures(0.8)])
+@pytest.mark.parametrize("part, multiples", [("STI edge", (1.0, 1.0501, 1.0)),
+                                             ("gate edge", (1.0, 1.0, 0.9499)),
+                                             ("bottom", (0.9499, 1.0, 1.0))])
+def test_each_part_has_the_limit(part, multiples):
+    lines = failures([figures(*multiples)])
 
-    assert len(lines) == 2
-    assert "+20.00 %" in lines[0] and "-20.00 %" in lines[1]
+    assert len(lines) == 1
+    assert f": {part} " in lines[0]
+
+
+def test_doubled_factor_without_effect_fails():
+    lines = failures([figures(gate=0.0)])
+
+    assert any("gate edge -100.00 %" in line for line in lines)
+
+
+def test_every_failing_slice_is_listed():
+    lines = failures([figures(1.2, 1.2, 1.2), figures(), figures(0.8, 0.8, 0.8)])
+
+    assert sum("junction +20.00 %" in line for line in lines) == 1
+    assert sum("junction -20.00 %" in line for line in lines) == 1
 
 
 # ----------------------------------------------------------------------------

@@ -252,3 +252,15 @@ def test_record_node_in_no_device(tmp_path):
     folder = case(tmp_path, ("flat.ext", '"label3x" "label1x"', '"label9x" "label1x"'))
     with pytest.raises(ExtractionError, match="label9x' of the .ext is in no netlist device"):
         located(folder)
+
+
+@pytest.mark.parametrize("multiplier", ["m=2", "nf=2", "ng=2"])
+def test_multiplied_device_is_refused(tmp_path, multiplier):
+    folder = case(tmp_path, ("SLICES.spice", "pre_layout=0\n", f"pre_layout=0 {multiplier}\n"))
+    with pytest.raises(ExtractionError, match=f"has {multiplier}, only single devices are read"):
+        read_netlist(folder / "SLICES.spice")
+
+
+def test_unit_multiplier_is_read(tmp_path):
+    folder = case(tmp_path, ("SLICES.spice", "pre_layout=0\n", "pre_layout=0 m=1\n"))
+    assert len(read_netlist(folder / "SLICES.spice").devices) == 4

@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# test_area_report.py: area report rendering
+# ----------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from folio import area_report
+from folio.area_report import FIRST_LINE, ReportError, load, render, same_run
+
+
+def slice_entry(name, device, W, box, ad_extracted=45.36, pd_extracted=54.96):
+    left, bottom, right, top = box
+    return {"name": name, "device": device, "W": W, "fingers": 6, "box": list(box),
+            "area_drawn": (right - left) * (top - bottom), "area_eq1": 100.0,
+            "area_eq1_islands": 100.0, "ad_model": 45.36, "ad_extracted": ad_extracted,
+            "pd_model": 54.96, "pd_extracted": pd_extracted, "devices": ["X0"] * 6}
+
+
+def run(commit="abc1234", changed=False):
+    return {"commit": commit, "changed": changed, "date": "2026-12-22",
+            "netlists": {"OUTDRV_S": "0123456789abcdef"}}
+
+
+def adpd(first_error=0.003, second_error=0.008, changed=False):
+    cells = {}
+    for cell, width, error in (("OUTDRV_S", 10.0, first_error), ("OUTDRV_T", 11.0, second_error)):
+        cells[cell] = {"inputs": {"gds": "g", "netlist": "n", "work": "w"}, "slices": [
+            slice_entry(f"{cell}__nmos0", "sg13_hv_nmos", 42.0, (0, 0, width, 20.0),
+                        ad_extracted=45.36 * (1 + error)),
+            slice_entry(f"{cell}__pmos0", "sg13_hv_pmos", 126.0, (0, 30.0, 2 * width, 50.0))]}
+    return {"tolerance": 0.01, "run": run(changed=changed), "cells": cells}
+
+
+def drain_cap():
+    errors = {"junction": 0.015, "bottom": 0.012, "STI edge": 0.04, "gate edge": 0.003}
+    item = {"cell": "OUTDRV_S", "device": "sg13_hv_nmos", "corner": "tt", "temperature": 21.0,
+            "vdd": 3.3, "pad_bias": 0.0, "eq4": 40e-15, "eq4_bottom": 39e-15,
+            "eq4_sidewall": 0.4e-15, "eq4_gate": 0.6e-15, "extracted": 145e-15,
+            "removed": 105e-15, "sidewall_doubled": 145.4e-15, "gate_doubled": 145.6e-15,
+            "wiring": 22e-15, "bottom": 39.6e-15, "sidewall": 0.4e-15, "gate": 0.6e-15,
+            "junction": 40.6e-15, "rest": 104.4e-15, "errors": errors, "error": 0.015}
+    return {"limit": 0.05, "deck": "benches/drain_cap.sp", "run": run(), "measurements": [item]}
+
+
+def test_report_names_its_generator_and_commit():
+    text = render(adpd(), drain_cap())
+
+    assert text.splitlines()[0] == FIRST_LINE
+    assert "on commit abc1234, with a clean tree, on 2026-12-22" in text
+
+
+@pytest.mark.parametrize("errors, name", [((0.003, 0.008), "OUTDRV_T__nmos0"),
+                                          ((0.008, 0.003), "OUTDRV_S__nmos0")])
+def test_largest_error_in_both_orders(errors, name):
+    text = render(adpd(*errors), drain_cap())
+
+    assert f"The largest error is that of AD in {name}, +0.80 %." in text
+
+
+def test_slice_outside_the_limit_is_marked():
+    text = render(adpd(0.0101, 0.0, changed=True), drain_cap())
+
+    assert "| OUTDRV_S__nmos0 | 6 | 45.360 | 45.818 | +1.01 % |" in text
+    assert "**no**" in text
+    assert "with changes to tracked files not yet committed" in text
+
+
+def test_area_per_width_from_slice_boxes():
+    text = render(adpd(), drain_cap())
+
+    # NMOS boxes 10 x 20 and 11 x 20 um for the same W
+    assert "| sg13_hv_nmos | 4.76 | 5.24 | 1.100 |" in text
+
+
+def test_missing_or_garbled_input(tmp_path):
+    with pytest.raises(ReportError, match="not found"):
+        load(tmp_path / "adpd.json", ("cells",))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cells": ')
+    with pytest.raises(ReportError, match="garbled.json"):
+        load(garbled, ("cells",))
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({"cells": {}}))
+    with pytest.raises(ReportError, match="no tolerance"):
+        load(partial, ("tolerance", "cells"))
+
+
+@pytest.mark.parametrize("other", [run(commit="def5678"), run(changed=True),
+                                   dict(run(), netlists={"OUTDRV_S": "fedcba9876543210"})])
+def test_inputs_of_different_runs_are_refused(other):
+    drain = drain_cap()
+    drain["run"] = other
+    with pytest.raises(ReportError, match="come from different runs"):
+        same_run(adpd(), drain)
+
+
+def test_same_run_on_another_date_is_accepted():
+    drain = drain_cap()
+    drain["run"] = dict(run(), date="2026-12-23")
+    same_run(adpd(), drain)
+
+
+def test_main_refuses_an_empty_report(tmp_path, capsys):
+    (tmp_path / "adpd.json").write_text(json.dumps({"tolerance": 0.01, "run": run(), "cells": {}}))
+    (tmp_path / "drain_cap.json").write_text(json.dumps(drain_cap()))
+    out = tmp_path / "report.md"
+
+    assert area_report.main(["--adpd", str(tmp_path / "adpd.json"), "--drain-cap",
+                             str(tmp_path / "drain_cap.json"), "--out", str(out)]) == 1
+    assert "no slice" in capsys.readouterr().err
+    assert not out.exists()
