@@ -52,7 +52,24 @@ The class rows require at least 16.0 mA of sink and of source current at tt only
 
 The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
 
-## 3 Checks of the project's own
+## 3 Area model
+
+folio/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
+
+| slice | Eq. 1 | drawn slice box | AD and PD error | Eq. 4 | simulated junction |
+|---|---|---|---|---|---|
+| OUTDRV_S NMOS | 184.7 | 268.4 | 0.00 %, 0.00 % | 39.84 | 40.31 (+1.18 %) |
+| OUTDRV_S PMOS | 487.2 | 561.9 | 0.00 %, 0.00 % | 115.72 | 117.55 (+1.59 %) |
+| OUTDRV_T NMOS | 187.4 (208.2 with islands) | 296.3 | 0.00 %, 0.00 % | 39.84 | 40.31 (+1.18 %) |
+| OUTDRV_T PMOS | 494.4 (577.6 with islands) | 660.3 | 0.00 %, 0.00 % | 115.72 | 117.55 (+1.59 %) |
+
+Eq. 1 leaves out the ring widths, the NWell of the outer NMOS ring and the gate comb, so it is printed beside the drawn box with no limit. Per unit W, the OUTDRV_T slices take 1.104 times the area of OUTDRV_S for the NMOS, 1.175 times for the PMOS and 1.152 times for both, from the slice boxes and not from the outline.
+
+AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side terminal area and perimeter in the netlist that `signoff extract` writes, within 1 %. That netlist carries no positions, so each device is matched to its record in Magic's .ext file of the same run, and it belongs to the slice whose drawn box holds that record. Every slice must hold exactly N devices.
+
+benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term.
+
+## 4 Checks of the project's own
 
 The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
 
@@ -79,25 +96,26 @@ Each planted fault of the table below is a patch on a copy of the project, which
 |---|---|---|
 | g0_cut | the NMOS inner ring 5 nm inside the G0 rule | `make g0-check` |
 | d_shrink_g0 | NMOS drain contacts at d = 0.5 um | `make g0-check` |
+| d_shrink_adpd | the same patch | `make area-check` (AD -46.3 % and PD -10.9 % in each NMOS slice) |
 | pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
 | island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
 | island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
 | drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 
-## 4 Tools
+## 5 Tools
 
 The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile.
 
-## 5 Use
+## 6 Use
 
 Both commands set up .venv on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
 
     make library
     make test
 
-`make library` builds the driver GDS under build/gds and the LEF under build/lef, runs the as-drawn G0 check, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck. .ci/run installs, runs the tests, builds and signs off.
+`make library` builds the driver GDS under build/gds and the LEF under build/lef, runs the as-drawn G0 check, the AD/PD comparison and the drain capacitance bench, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, and `make area-report` rewrites doc/area_report.md. .ci/run installs, runs the tests, builds, runs the area checks into build/area and signs off.
 
-## 6 Open items
+## 7 Open items
 
 Every cell, bench and fault of the specification that is not built yet, and every check that does not pass yet, stands as a row in signoff/pending. Rows keyed `folio:` are read by the sign-off. Rows keyed `library:` are the project's own list of parts not yet built, because the sign-off accepts a row under the configuration's name only for one of its own checks. No release is cut while the list holds a row.
