@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# post.py: implants, wells, thick oxide and taps after lclayout
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from folio.kit import LAYERS
+from folio.logic.row import row
+
+SCRATCH_PSD = (14, 250)
+PASS_PROPERTY = "folio_post_pass"
+
+
+class PassError(ValueError):
+    """The lclayout cell does not fit the row template."""
+
+
+def _layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def _region(cell, index):
+    # a flat copy, so that clearing the layer later leaves it intact
+    region = db.Region()
+    region.insert(cell.begin_shapes_rec(index))
+    return region
+
+
+def _tap_contacts(template, sites, tap):
+    """One contact centred in each site that lies wholly inside the tap, Cnt.c in."""
+    size, inner = template.contact, tap.enlarged(-template.contact_enclosure,
+                                                 -template.contact_enclosure)
+    contacts = []
+    for site in range(sites):
+        left = site * template.width + (template.width - size) // 2
+        contact = db.Box(left, tap.center().y - size // 2, left + size, tap.center().y + size // 2)
+        if inner.contains(contact.p1) and inner.contains(contact.p2):
+            contacts.append(contact)
+    return contacts
+
+
+def _grow_options(box, need, grid):
+    """Boxes of at least the area need, grown along the box's own length first."""
+    options = []
+    for vertical in (box.height() >= box.width(), box.height() < box.width()):
+        across = box.width() if vertical else box.height()
+        length = -(-need // across)
+        extra = -(-max(0, length - (box.height() if vertical else box.width())) // grid) * grid
+        for low in (extra // 2 // grid * grid, 0, extra):
+            high = extra - low
+            if vertical:
+                options.append(db.Box(box.left, box.bottom - low, box.right, box.top + high))
+            else:
+                options.append(db.Box(box.left - low, box.bottom, box.right + high, box.top))
+    return options
+
+
+def fix_area(layout, cell, name, area, space, limit, grid=5):
+    """Grow every rectangle of the layer that is below the minimum area, keeping space
+    to every other shape and staying inside limit. Returns the number grown."""
+    index = _layer(layout, name)
+    region = _region(cell, index).merged()
+    small = [polygon for polygon in region.each() if polygon.area() < area]
+    grown = 0
+    for polygon in small:
+        if not polygon.is_box():
+            raise PassError(f"{cell.name}: {name} shape {polygon} is below {area} nm2 "
+                            "and not a rectangle")
+        box = polygon.bbox()
+        others = region - db.Region(box)
+        for option in _grow_options(box, area, grid):
+            clear = (others & db.Region(option).sized(space - 1)).is_empty()
+            if clear and limit.contains(option.p1) and limit.contains(option.p2):
+                cell.shapes(index).insert(option)
+                region = (others + db.Region(option)).merged()
+                grown += 1
+                break
+        else:
+            raise PassError(f"{cell.name}: {name} shape {box} is below {area} nm2 and "
+                            "cannot grow without breaking a space rule")
+    return grown
+
+
+def _snap_out(box, grid):
+    return db.Box(box.left // grid * grid, box.bottom // grid * grid,
+                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)
+
+
+def fill_same_net_gaps(layout, cell, spaces, grid=5):
+    """Fill metal gaps below the space rule between shapes that metal and Via1 join into
+    one net. lclayout leaves such gaps where it climbs a layer and comes back. Returns
+    the number of fills."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(_layer(layout, name), name) for name in spaces}
+    via1 = l2n.make_layer(_layer(layout, "Via1"), "via1")
+    for layer in layers.values():
+        l2n.connect(layer)
+        l2n.connect(layer, via1)
+    l2n.extract_netlist()
+
+    filled = 0
+    for name, space in spaces.items():
+        region = _region(cell, _layer(layout, name)).merged()
+        for pair in region.space_check(space).each():
+            # probe 1 nm inside each shape, to the right of its edge
+            nets = [l2n.probe_net(layers[name], edge.shifted(-1).bbox().center())
+                    for edge in (pair.first, pair.second)]
+            if None in nets or nets[0].cluster_id != nets[1].cluster_id:
+                continue
+            cell.shapes(_layer(layout, name)).insert(_snap_out(pair.bbox(), grid))
+            filled += 1
+    return filled
+
+
+def finish(layout, cell, kit=None):
+    """Turn an lclayout cell into a row cell in place. Returns the cell width in sites."""
+    template = row(kit)
+    box = cell.bbox_per_layer(_layer(layout, "prBoundary"))
+    if box.empty() or box.left != 0 or box.bottom != 0 or box.height() != template.height:
+        raise PassError(f"{cell.name}: abutment box {box} is not a row cell of height "
+                        f"{template.height} nm at the origin")
+    if box.width() % template.width:
+        raise PassError(f"{cell.name}: width {box.width()} nm is not a whole number of "
+                        f"{template.width} nm sites")
+    width, sites = box.width(), box.width() // template.width
+    top = template.height
+
+    # P+ marks of lclayout, to be replaced by pSD bands
+    scratch = layout.find_layer(*SCRATCH_PSD)
+    marks = db.Region() if scratch is None else _region(cell, scratch)
+    if scratch is not None:
+        layout.clear_layer(scratch)
+        layout.delete_layer(scratch)
+
+    activ = _region(cell, _layer(layout, "Activ"))
+    high = db.Box(0, template.psd_high[0], width, template.psd_high[1])
+    low = db.Box(0, template.psd_low[0], width, template.psd_low[1])
+    bands = db.Region(high) + db.Region(low)
+    stray = marks - bands
+    if not stray.is_empty():
+        raise PassError(f"{cell.name}: P diffusion at {stray.bbox()} lies outside the pSD bands")
+    nplus = activ - marks
+    if not (nplus & db.Region(high).sized(template.psd_space)).is_empty():
+        raise PassError(f"{cell.name}: N diffusion lies within pSD.d of the PMOS pSD band")
+
+    # tap rows under the rails, as far from the cell edge as the diffusion of lclayout
+    edge = template.edge
+    taps = [db.Box(edge, -template.tap_half, width - edge, template.tap_half),
+            db.Box(edge, top - template.tap_half, width - edge, top + template.tap_half)]
+    shapes = cell.shapes
+    for tap in taps:
+        shapes(_layer(layout, "Activ")).insert(tap)
+        for contact in _tap_contacts(template, sites, tap):
+            shapes(_layer(layout, "Cont")).insert(contact)
+
+    shapes(_layer(layout, "pSD")).insert(bands)
+    overhang = template.well_overhang
+    shapes(_layer(layout, "NWell")).insert(
+        db.Box(-overhang, template.well_bottom, width + overhang, template.well_top))
+    shapes(_layer(layout, "ThickGateOx")).insert(
+        db.Box(0, -template.tgo_margin, width, top + template.tgo_margin))
+
+    # rail pins on Metal1, where lclayout put them on its pin layer
+    rails = [db.Box(0, y - template.rail // 2, width, y + template.rail // 2) for y in (0, top)]
+    metal2 = _region(cell, _layer(layout, "Metal2"))
+    pins2 = _layer(layout, "Metal2.pin")
+    kept = _region(cell, pins2) & metal2
+    shapes(pins2).clear()
+    shapes(pins2).insert(kept)
+    for rail in rails:
+        shapes(_layer(layout, "Metal1")).insert(rail)
+        shapes(_layer(layout, "Metal1.pin")).insert(rail)
+
+    fill_same_net_gaps(layout, cell, {name: space for name, (_, space)
+                                      in template.metal_area.items()})
+
+    # metal areas, which lclayout leaves to a z3 step that is turned off
+    limit = db.Box(0, -template.rail // 2, width, top + template.rail // 2)
+    for name, (area, space) in template.metal_area.items():
+        fix_area(layout, cell, name, area, space, limit)
+
+    # lclayout writes net names as texts on every drawing layer; only pin labels stay
+    labels = {_layer(layout, "Metal1.text"), _layer(layout, "Metal2.text")}
+    for index in layout.layer_indexes():
+        if index not in labels:
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
+
+    cell.set_property(PASS_PROPERTY, "pSD, NWell, ThickGateOx and tap rows")
+    return sites
