@@ -6,11 +6,13 @@ PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
 DRIVERS := OUTDRV_S OUTDRV_T
+LOGIC   := INV_X4 PREDRV
+FILLERS := FILL2 FILL3 FILL4
 AREA_REPORT := doc/area_report.md
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library gds views g0-check extract area-check drain-cap area-report sizing signoff test clean
+.PHONY: library gds views g0-check extract area-check drain-cap area-report predrv-load sizing signoff test clean
 
 library: gds g0-check area-check drain-cap signoff
 
@@ -23,16 +25,26 @@ $(VENV): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+# lclayout in an environment of its own, with the klayout it runs under
+LCVENV := .venv-lclayout/installed
+
+$(LCVENV): requirements-lclayout.txt
+	python3 -m venv .venv-lclayout
+	.venv-lclayout/bin/python -m pip install --quiet -r requirements-lclayout.txt
+	touch $@
+
 # ----------------------------------------------------------------------------
 # Layouts and views
 # ----------------------------------------------------------------------------
 
-gds: $(VENV)
+gds: $(VENV) $(LCVENV)
 	$(PYTHON) -m folio.driver $(BUILD)/gds --lef $(BUILD)/lef $(DRIVERS)
+	$(PYTHON) -m folio.logic $(BUILD)/gds --lef $(BUILD)/lef $(LOGIC)
+	$(PYTHON) -m folio.logic.filler $(BUILD)/gds --lef $(BUILD)/lef $(FILLERS)
 
 # copy rebuilt abstracts over the committed ones, after a layout change
 views: gds
-	cp $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(DRIVERS))) lef/
+	cp $(BUILD)/lef/*.lef lef/
 
 g0-check: $(VENV)
 	$(PYTHON) -m folio.driver.g0check $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds $(BUILD)/gds/$(cell).g0.json)
@@ -50,6 +62,10 @@ drain-cap: extract
 area-report: area-check drain-cap
 	$(PYTHON) -m folio.area_report --out $(AREA_REPORT)
 
+# PREDRV edges into the extracted OUTDRV_S gates, rewrites benches/predrv_load.result
+predrv-load: extract
+	$(PYTHON) -m folio.logic.netlist
+
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py
 
@@ -62,7 +78,7 @@ signoff:
 	@cat signoff/pending
 	signoff run signoff/folio.toml
 
-test: $(VENV)
+test: $(VENV) $(LCVENV)
 	$(PYTHON) -m pytest -q
 
 clean:

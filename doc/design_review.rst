@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building, and A1 to A7 from a review of the area model by a third reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F15 with the logic cells), and A1 to A7 from a review of the area model by a third reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -20,8 +20,8 @@ The findings are listed in the table below.
    * - R1
      - pSD copied from lclayout's P diffusion has no enclosure, so every logic cell fails pSD.c, pSD.c1, pSD.i and pSD.i1, and a tap left without pSD becomes N+.
      - high
-     - A klayout.db pass after lclayout draws pSD and ThickGateOx, with the N-to-P spacing raised in the tech file.
-     - Not covered yet. The logic cells (PREDRV, INV_X4) are not built (library:cell:PREDRV, library:cell:INV_X4).
+     - The pass after lclayout (folio/logic/post.py) takes lclayout's P+ marks from a scratch layer, draws pSD as two bands from edge to edge (over the PMOS row and over the ptap row), NWell and ThickGateOx over the row, and refuses a cell whose P diffusion lies outside the bands or whose N diffusion comes within pSD.d of them. The tech file's N-to-P diffusion spacing is NW.d1 + NW.c1. The kit DRC ran on INV_X4 alone before PREDRV was generated.
+     - tests/test_post.py, and drc, abutment and lvs of INV_X4 and PREDRV in every signoff run.
    * - R2
      - A contact column on the butted source and island junction of OUTDRV_T breaks Cnt.g1, Cnt.g2 and pSD.j1. A column on each side hides the deleted-island fault.
      - high
@@ -35,8 +35,8 @@ The findings are listed in the table below.
    * - R4
      - A one-site gap in a routed row leaves 0.48 um of NWell and ThickGateOx space, below NW.b and TGO.e.
      - high
-     - Fillers and placement without one-site gaps.
-     - Not covered yet. The fillers and the routed block are not built (library:cell:FILL2, library:cell:FILL4, library:block:padctl).
+     - FILL2, FILL3 and FILL4 (folio/logic/filler.py) carry the same NWell, ThickGateOx, tap rows and rails as the logic cells. A one-site gap is refused by the gap filler. The placement of the routed block is not built yet.
+     - tests/test_filler.py (gaps of 2 to 7 sites filled and merged, a one-site gap refused), drc, abutment and lef of the fillers in every signoff run. The placement half waits for the routed block (library:block:padctl).
    * - R5
      - The class names cannot be slow-corner or VOL limits. The kit defines a class at tt with the pad at the far rail.
      - high
@@ -55,8 +55,8 @@ The findings are listed in the table below.
    * - R8
      - lclayout's minimum-area fix runs z3 without a limit.
      - medium
-     - Count limits and a fallback on exhaustion.
-     - Not covered yet. The logic cells are not built.
+     - lclayout runs with 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts (folio/logic/lclayout_run.py). Its minimum-area fix is off, because it returned UNSAT on every cell tried, and the pass after lclayout meets M1.d and Mn.d. A cell falls back to folio/logic/fallback.py when lclayout exhausts a limit, raises, fails its own LVS or logs a failed minimum-area fix, or when the pass refuses it, and a fallback must stand in signoff/pending as library:lclayout:CELL. A log that is neither a clean run nor a known failure stops the build.
+     - tests/test_lclayout_run.py (a recorded log for each cause, garbled and truncated logs), tests/test_fallback.py. In the run of 2026-12-22 both cells were built by lclayout.
    * - R9
      - With the outline fixed at the pad width, OUTDRV_S and OUTDRV_T have the same area.
      - medium
@@ -81,7 +81,7 @@ The findings are listed in the table below.
      - FILL2 and FILL4 make only even widths, so a legal gap of 3, 5 or 7 sites cannot be filled.
      - medium
      - A FILL3 cell, and a test of filler placement on gaps of 2 to 7 sites.
-     - Not covered yet (library:cell:FILL3).
+     - tests/test_filler.py (gaps of 2 to 7 sites, largest filler first), drc and abutment of FILL3 in every signoff run.
    * - F1
      - signoff accepts a pending row under the configuration's name (folio) only for one of its own checks, so the plan's key folio:lclayout:CELL is refused with SIGNOFF ERROR.
      - low
@@ -197,6 +197,31 @@ The findings are listed in the table below.
      - low
      - None. If signoff moves the folder, make area-check fails with the missing file named, and never passes.
      - tests/test_area_check.py (missing files).
+   * - F11
+     - lclayout keeps wires apart by their width but does not see its square via pads, so Metal1 and Metal2 pads of two nets on neighbouring tracks came within M1.b and Mn.b.
+     - high
+     - The tech file's wire widths equal the pad widths (0.30 um Metal1, 0.29 um Metal2), so lclayout's own conflict rule keeps the pads apart.
+     - drc of INV_X4 and PREDRV in every signoff run.
+   * - F12
+     - lclayout leaves Metal1 and Metal2 gaps below the space rule between shapes of one net, where it climbs to Metal2 and comes back.
+     - medium
+     - The pass fills a gap below the space rule when Via1 and metal join both shapes into one net (klayout.db netlist extraction), and leaves gaps between nets to the DRC.
+     - tests/test_post.py (test_same_net_gap_is_filled_and_other_nets_are_left).
+   * - F13
+     - A Metal2 pad on the edge track lay within Mn.b of the pad of the flipped row across the rail, and tap rows cut short of the cell edge left 0.18 um Activ gaps between neighbours and rows. Both failed only in the abutment check.
+     - high
+     - 18 tracks at 0.41 um pitch put the edge tracks 0.295 um inside the cell, inside 0.60 um rails, so an edge pad keeps Mn.b/2 from the edge. Tap rows run the full width in every cell and filler, with NWell, ThickGateOx and the ptap pSD reaching NW.e1, TGO.a and pSD.c1 past the edge.
+     - abutment in every signoff run, tests/test_filler.py.
+   * - F14
+     - lclayout put an NMOS and a PMOS gate contact of one column on the two middle tracks, 0.12 um apart in GatPoly (Gat.b).
+     - medium
+     - The two middle tracks stand one poly head plus Gat.b apart (3.54 and 4.02 um).
+     - drc of PREDRV in every signoff run.
+   * - F15
+     - lclayout converts a finger width as int(offset + w * 1e-6 / db_unit), which truncates, so an NMOS finger of 2.19 um came out as 2189 nm, off the 5 nm grid, and failed lclayout's own LVS.
+     - medium
+     - Finger widths are chosen to convert exactly (2.17 um), and a test checks every width of the lclayout netlists against lclayout's arithmetic for both rows.
+     - tests/test_logic_netlists.py.
    * - A1
      - The junction total was the only limit, and its bottom part is 95 to 98 % of Eq. 4, so an Eq. 4 with cjorsti and cjorgat exchanged, the STI term on PD instead of PD - W, or the gate term doubled all passed.
      - high

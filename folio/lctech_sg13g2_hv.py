@@ -8,7 +8,7 @@ from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
 from folio.kit import LAYERS, Kit
-from folio.logic.row import RAIL_WIDTH, SITE_HEIGHT, SITE_WIDTH, TRACKS, row
+from folio.logic.row import SITE_HEIGHT, SITE_WIDTH, row
 
 _kit = Kit()
 _row = row(_kit)
@@ -64,13 +64,13 @@ unit_cell_width = 2 * SITE_WIDTH
 unit_cell_height = SITE_HEIGHT
 
 routing_grid_pitch_x = unit_cell_width // 2
-routing_grid_pitch_y = unit_cell_height // TRACKS
+routing_grid_pitch_y = _row.pitch
 grid_offset_x = routing_grid_pitch_x
-grid_offset_y = routing_grid_pitch_y // 2
-grid_ys = list(range(grid_offset_y, grid_offset_y + unit_cell_height, routing_grid_pitch_y))
+grid_offset_y = _row.tracks[0]
+grid_ys = list(_row.tracks)
 
 transistor_offset_y = _row.transistor_offset
-power_rail_width = RAIL_WIDTH
+power_rail_width = _row.rail
 power_layer = [l_metal1]
 pin_layer = l_metal2
 

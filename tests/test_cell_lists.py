@@ -14,8 +14,6 @@ ROOT     = Path(__file__).resolve().parents[1]
 MAKEFILE = ROOT / "Makefile"
 SIGNOFF  = ROOT / "signoff/folio.toml"
 
-ASSIGNMENT = re.compile(r"^DRIVERS\s*([:?+]?=)(.*)$")
-
 
 class CellListError(Exception):
     """A cell list cannot be read, or the lists disagree."""
@@ -25,16 +23,17 @@ class CellListError(Exception):
 # readers
 # ----------------------------------------------------------------------------
 
-def makefile_drivers(text):
+def makefile_drivers(text, variable="DRIVERS"):
     # join continued lines first, so a list split over lines is read whole
     lines = text.replace("\\\n", " ").splitlines()
-    found = [match for match in map(ASSIGNMENT.match, lines) if match]
+    pattern = re.compile(rf"^{variable}\s*([:?+]?=)(.*)$")
+    found = [match for match in map(pattern.match, lines) if match]
     if len(found) != 1 or found[0].group(1) not in (":=", "="):
-        raise CellListError(f"Makefile: expected one plain DRIVERS assignment, found {len(found)}")
+        raise CellListError(f"Makefile: expected one plain {variable} assignment, found {len(found)}")
 
     names = found[0].group(2).split("#")[0].split()
     if any("$" in name for name in names):
-        raise CellListError("Makefile: DRIVERS refers to another variable")
+        raise CellListError(f"Makefile: {variable} refers to another variable")
     return names
 
 
@@ -81,6 +80,20 @@ def test_driver_lists_agree():
         "folio/driver/cells.py": list(DRIVERS),
         "signoff/folio.toml": signoff_drivers(SIGNOFF.read_text()),
     })
+
+
+def test_logic_and_filler_lists_agree():
+    from folio.logic.__main__ import CELLS
+    from folio.logic.filler import FILLERS
+
+    text = MAKEFILE.read_text()
+    same_cells({"Makefile": makefile_drivers(text, "LOGIC"), "folio/logic": list(CELLS)})
+    same_cells({"Makefile": makefile_drivers(text, "FILLERS"),
+                "folio/logic/filler.py": list(FILLERS)})
+    library = tomllib.loads(SIGNOFF.read_text())["library"]["cells"]
+    same_cells({"signoff/folio.toml": library,
+                "Makefile": [name for variable in ("DRIVERS", "LOGIC", "FILLERS")
+                             for name in makefile_drivers(text, variable)]})
 
 
 # ----------------------------------------------------------------------------

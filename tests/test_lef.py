@@ -18,6 +18,9 @@ TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 PORTS    = {"PG": ("INPUT", "SIGNAL"), "PAD": ("INOUT", "SIGNAL")}
 SLICE_AT = (500, 200)
 
+ROW_SITE  = lef.Site("FolioHvSite", 480, 7560)
+ROW_PORTS = {"A": ("INPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
 
 # ----------------------------------------------------------------------------
 # test layout
@@ -223,6 +226,215 @@ def test_layer_names_are_the_kit_tech_lef_names():
     declared = set(re.findall(r"^LAYER\s+(\S+)\s*$", text, re.M))
     used = {metal for metal, _, _ in lef.METALS} | set(lef.OBSTRUCTIONS)
     assert used <= declared
+
+
+# ----------------------------------------------------------------------------
+# row cells
+# ----------------------------------------------------------------------------
+
+def row_drawing():
+    """Shapes in nm of a three-site row cell with rails, one Metal2 pin and inner wiring."""
+    width, height = 3 * ROW_SITE.width, ROW_SITE.height
+    rails = [(0, -220, width, 220), (0, height - 220, width, height + 220)]
+    return {
+        "prBoundary": [(0, 0, width, height)],
+        "Metal1":     rails + [(200, 1000, 1240, 1300)],
+        "Metal1.pin": list(rails),
+        "Via1":       [(600, 1055, 790, 1245)],
+        "Metal2":     [(600, 1000, 800, 4000)],
+        "Metal2.pin": [(600, 3000, 800, 4000)],
+        "labels":     [("Metal1.text", "VDD", width // 2, height),
+                       ("Metal1.text", "VSS", width // 2, 0),
+                       ("Metal2.text", "A", 700, 3500)],
+    }
+
+
+def write_row_gds(path, shapes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ROW_X")
+    for name, boxes in shapes.items():
+        if name == "labels":
+            continue
+        for box in boxes:
+            top.shapes(layout.layer(*LAYERS[name])).insert(db.Box(*box))
+    for name, string, x, y in shapes["labels"]:
+        top.shapes(layout.layer(*LAYERS[name])).insert(db.Text(string, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def row_abstract(tmp_path, shapes, ports=ROW_PORTS, macro_class="CORE", site=None):
+    gds = write_row_gds(tmp_path / "row.gds", shapes)
+    return lef.write_lef(gds, "ROW_X", ports, tmp_path / "row.lef", macro_class,
+                         site or ROW_SITE).read_text()
+
+
+def expect_row_error(tmp_path, shapes, pattern, ports=ROW_PORTS, **options):
+    out = tmp_path / "row.lef"
+    with pytest.raises(lef.LefError, match=pattern) as caught:
+        row_abstract(tmp_path, shapes, ports, **options)
+    assert "ROW_X" in str(caught.value) or "site" in str(caught.value)
+    assert not out.exists()
+
+
+def test_row_cell_header(tmp_path):
+    text = row_abstract(tmp_path, row_drawing())
+    assert ("    CLASS CORE ;\n    ORIGIN 0.000 0.000 ;\n    FOREIGN ROW_X 0.000 0.000 ;\n"
+            "    SIZE 1.440 BY 7.560 ;\n    SYMMETRY X Y ;\n    SITE FolioHvSite ;\n") in text
+    assert text.endswith("END ROW_X\n\nEND LIBRARY\n")
+
+
+def test_row_cell_rails_abut(tmp_path):
+    text = row_abstract(tmp_path, row_drawing())
+    assert ("  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;\n"
+            "    PORT\n      LAYER Metal1 ;\n        RECT 0.000 7.340 1.440 7.780 ;\n") in text
+    assert ("  PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;\n"
+            "    PORT\n      LAYER Metal1 ;\n        RECT 0.000 -0.220 1.440 0.220 ;\n") in text
+    assert text.count("SHAPE ABUTMENT") == 2
+
+
+def test_row_cell_signal_pin_and_obstructions(tmp_path):
+    shapes = row_drawing()
+    pins, obstructions = parse(row_abstract(tmp_path, shapes))
+    assert list(pins) == ["A", "VDD", "VSS"]
+    assert pins["A"] == {"DIRECTION": "INPUT", "USE": "SIGNAL",
+                         "ports": [[("Metal2", (600, 3000, 800, 4000))]]}
+    assert list(obstructions) == ["Metal1", "Metal2", "Via1"]
+    assert obstructions["Metal1"] == [(200, 1000, 1240, 1300)]
+    assert obstructions["Metal2"] == [(600, 1000, 800, 3000)]
+    assert obstructions["Via1"] == [(600, 1055, 790, 1245)]
+
+    # every piece of metal lies under a pin or an obstruction
+    for metal in ("Metal1", "Metal2"):
+        cover = region(obstructions.get(metal, []))
+        for pin in pins.values():
+            cover += region(rect for port in pin["ports"] for layer, rect in port if layer == metal)
+        assert (region(shapes[metal]) - cover).is_empty(), metal
+
+
+def test_row_spacer_without_signal_pins(tmp_path):
+    shapes = row_drawing()
+    for name in ("Via1", "Metal2", "Metal2.pin"):
+        del shapes[name]
+    shapes["Metal1"] = shapes["Metal1.pin"]
+    shapes["labels"] = shapes["labels"][:2]
+    ports = {name: ROW_PORTS[name] for name in ("VDD", "VSS")}
+    text = row_abstract(tmp_path, shapes, ports, "CORE SPACER")
+    assert "    CLASS CORE SPACER ;\n" in text
+    assert "OBS" not in text
+
+
+def test_row_cell_wire_across_the_width(tmp_path):
+    shapes = row_drawing()
+    shapes["Metal1"].append((0, 2000, 3 * ROW_SITE.width, 2200))
+    _, obstructions = parse(row_abstract(tmp_path, shapes))
+    assert (0, 2000, 1440, 2200) in obstructions["Metal1"]
+
+
+def test_site_lef():
+    assert lef.site_text(ROW_SITE) == (
+        'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+        "SITE FolioHvSite\n    CLASS CORE ;\n    SYMMETRY Y ;\n    SIZE 0.480 BY 7.560 ;\n"
+        "END FolioHvSite\n\nEND LIBRARY\n")
+
+
+def test_site_lef_file(tmp_path):
+    out = lef.write_site_lef(ROW_SITE, tmp_path / "site" / "folio_site.lef")
+    assert out.read_text() == lef.site_text(ROW_SITE)
+
+
+def test_block_rails_do_not_abut(tmp_path):
+    shapes = drawing()
+    shapes["top"]["Metal2"].append((8000, 7000, 9000, 8000))
+    shapes["top"]["Metal2.pin"].append((8000, 7000, 9000, 8000))
+    shapes["labels"].append(("Metal2.text", "VDD", 8500, 7500))
+    gds = write_gds(tmp_path / "block.gds", shapes)
+    ports = dict(PORTS, VDD=("INOUT", "POWER"))
+    text = lef.write_lef(gds, "OUTDRV_X", ports, tmp_path / "a.lef").read_text()
+    assert "  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n" in text
+    assert "SHAPE" not in text
+
+
+# refused row cells
+
+def test_row_cell_height_off_the_site(tmp_path):
+    shapes = row_drawing()
+    shapes["prBoundary"] = [(0, 0, 1440, 7000)]
+    expect_row_error(tmp_path, shapes, "height 7.000 um is not the FolioHvSite height 7.560 um")
+
+
+def test_row_cell_width_off_the_sites(tmp_path):
+    shapes = row_drawing()
+    shapes["prBoundary"] = [(0, 0, 1400, 7560)]
+    expect_row_error(tmp_path, shapes, "width 1.400 um is no whole number of FolioHvSite sites")
+
+
+def test_rail_short_of_the_width(tmp_path):
+    shapes = row_drawing()
+    shapes["Metal1.pin"][1] = (0, 7340, 960, 7780)
+    expect_row_error(tmp_path, shapes, "rail VDD \\(USE POWER\\) does not run across the whole width "
+                                       "on the edge at y = 7.560")
+
+
+def test_rails_exchanged(tmp_path):
+    shapes = row_drawing()
+    shapes["labels"][0] = ("Metal1.text", "VDD", 720, 0)
+    shapes["labels"][1] = ("Metal1.text", "VSS", 720, 7560)
+    expect_row_error(tmp_path, shapes, "rail VDD .* on the edge at y = 7.560")
+
+
+def test_rail_without_ground(tmp_path):
+    shapes = row_drawing()
+    shapes["labels"] = [label for label in shapes["labels"] if label[1] != "VSS"]
+    ports = {name: ROW_PORTS[name] for name in ("A", "VDD")}
+    expect_row_error(tmp_path, shapes, "no rail with USE GROUND", ports=ports)
+
+
+def test_rail_on_two_metals(tmp_path):
+    shapes = row_drawing()
+    shapes["Metal2"].append((0, 7340, 1440, 7780))
+    shapes["Metal2.pin"].append((0, 7340, 1440, 7780))
+    shapes["labels"].append(("Metal2.text", "VDD", 1200, 7560))
+    expect_row_error(tmp_path, shapes, "rail VDD is on Metal1, Metal2, it must be on Metal1 only")
+
+
+def test_signal_pin_on_metal1(tmp_path):
+    shapes = row_drawing()
+    shapes["Metal1.pin"].append((200, 1000, 1240, 1300))
+    shapes["labels"][2] = ("Metal1.text", "A", 300, 1150)
+    expect_row_error(tmp_path, shapes, "signal pin A is on Metal1, a row cell's signal pins must be on Metal2")
+
+
+@pytest.mark.parametrize("wire, side", [((0, 2000, 400, 2200), "left"), ((1040, 2000, 1440, 2200), "right")])
+def test_inner_wire_ends_on_a_side(tmp_path, wire, side):
+    shapes = row_drawing()
+    shapes["Metal1"].append(wire)
+    expect_row_error(tmp_path, shapes, f"inner Metal1 wire at .* ends on the {side} side")
+
+
+def test_wire_outside_the_outline(tmp_path):
+    shapes = row_drawing()
+    shapes["Metal2"].append((1000, 7000, 1200, 7700))
+    expect_row_error(tmp_path, shapes, "Metal2 wire at 1.000 7.560 lies outside the outline")
+
+
+def test_missing_rail_label(tmp_path):
+    shapes = row_drawing()
+    shapes["labels"] = shapes["labels"][1:]
+    expect_row_error(tmp_path, shapes, "port VDD has no label")
+
+
+@pytest.mark.parametrize("site, pattern", [
+    (lef.Site("FolioHvSite", 0, 7560), "width 0 is not a whole positive number of nm"),
+    (lef.Site("FolioHvSite", 480, 7.56), "height 7.56 is not a whole positive number of nm"),
+    (lef.Site("Folio Hv", 480, 7560), "site name 'Folio Hv' is not one LEF word"),
+    (lef.Site("FolioHvSite", 480, 7560, "Z"), "symmetry 'Z' is not one of"),
+])
+def test_garbled_site(tmp_path, site, pattern):
+    expect_row_error(tmp_path, row_drawing(), pattern, site=site)
+    with pytest.raises(lef.LefError, match=pattern):
+        lef.site_text(site)
 
 
 # ----------------------------------------------------------------------------

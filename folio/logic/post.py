@@ -8,7 +8,7 @@ from folio.kit import LAYERS
 from folio.logic.row import row
 
 SCRATCH_PSD = (14, 250)
-PASS_PROPERTY = "folio_post_pass"
+PASS_DRAWS  = "pSD bands, NWell, ThickGateOx, tap rows, rail pins, metal gaps and areas"
 
 
 class PassError(ValueError):
@@ -26,17 +26,38 @@ def _region(cell, index):
     return region
 
 
-def _tap_contacts(template, sites, tap):
-    """One contact centred in each site that lies wholly inside the tap, Cnt.c in."""
-    size, inner = template.contact, tap.enlarged(-template.contact_enclosure,
-                                                 -template.contact_enclosure)
-    contacts = []
-    for site in range(sites):
-        left = site * template.width + (template.width - size) // 2
-        contact = db.Box(left, tap.center().y - size // 2, left + size, tap.center().y + size // 2)
-        if inner.contains(contact.p1) and inner.contains(contact.p2):
-            contacts.append(contact)
-    return contacts
+def row_features(template, width, sites):
+    """Boxes by layer of what every row cell carries from its left to its right edge:
+    NWell band, ThickGateOx, the tap rows under the rails with a contact in each site,
+    the ptap pSD band, and the two Metal1 rails with their pin shapes.
+
+    The taps run the full width, so that they join the taps of every neighbour, also those
+    of the flipped row across the rail. NWell, ThickGateOx and the ptap pSD reach past the
+    cell edge by NW.e1, TGO.a and pSD.c1 around them and merge with the neighbour's."""
+    top, half = template.height, template.rail // 2
+    rails = [db.Box(0, y - half, width, y + half) for y in (0, top)]
+    taps = [db.Box(0, y - template.tap_half, width, y + template.tap_half) for y in (0, top)]
+    size = template.contact
+    contacts = [db.Box(site * template.width + (template.width - size) // 2, y - size // 2,
+                       site * template.width + (template.width + size) // 2, y + size // 2)
+                for y in (0, top) for site in range(sites)]
+    psd = template.psd_overhang
+    return {
+        "NWell":       [db.Box(-template.well_overhang, template.well_bottom,
+                               width + template.well_overhang, template.well_top)],
+        "ThickGateOx": [db.Box(-template.tgo_overhang, -template.tgo_margin,
+                               width + template.tgo_overhang, top + template.tgo_margin)],
+        "Activ":       taps,
+        "Cont":        contacts,
+        "pSD":         [db.Box(-psd, template.psd_low[0], width + psd, template.psd_low[1])],
+        "Metal1":      rails,
+        "Metal1.pin":  list(rails),
+    }
+
+
+def rail_labels(template, width):
+    """(text, point) of the rail labels, in the middle of each rail."""
+    return [("VSS", db.Point(width // 2, 0)), ("VDD", db.Point(width // 2, template.height))]
 
 
 def _grow_options(box, need, grid):
@@ -135,41 +156,26 @@ def finish(layout, cell, kit=None):
     activ = _region(cell, _layer(layout, "Activ"))
     high = db.Box(0, template.psd_high[0], width, template.psd_high[1])
     low = db.Box(0, template.psd_low[0], width, template.psd_low[1])
-    bands = db.Region(high) + db.Region(low)
-    stray = marks - bands
+    stray = marks - db.Region(high) - db.Region(low)
     if not stray.is_empty():
         raise PassError(f"{cell.name}: P diffusion at {stray.bbox()} lies outside the pSD bands")
     nplus = activ - marks
     if not (nplus & db.Region(high).sized(template.psd_space)).is_empty():
         raise PassError(f"{cell.name}: N diffusion lies within pSD.d of the PMOS pSD band")
 
-    # tap rows under the rails, as far from the cell edge as the diffusion of lclayout
-    edge = template.edge
-    taps = [db.Box(edge, -template.tap_half, width - edge, template.tap_half),
-            db.Box(edge, top - template.tap_half, width - edge, top + template.tap_half)]
     shapes = cell.shapes
-    for tap in taps:
-        shapes(_layer(layout, "Activ")).insert(tap)
-        for contact in _tap_contacts(template, sites, tap):
-            shapes(_layer(layout, "Cont")).insert(contact)
+    shapes(_layer(layout, "pSD")).insert(high)
 
-    shapes(_layer(layout, "pSD")).insert(bands)
-    overhang = template.well_overhang
-    shapes(_layer(layout, "NWell")).insert(
-        db.Box(-overhang, template.well_bottom, width + overhang, template.well_top))
-    shapes(_layer(layout, "ThickGateOx")).insert(
-        db.Box(0, -template.tgo_margin, width, top + template.tgo_margin))
-
-    # rail pins on Metal1, where lclayout put them on its pin layer
-    rails = [db.Box(0, y - template.rail // 2, width, y + template.rail // 2) for y in (0, top)]
+    # wells, thick oxide, taps and rails as every row cell carries them; lclayout put the
+    # rail pins on its signal pin layer, so those go
     metal2 = _region(cell, _layer(layout, "Metal2"))
     pins2 = _layer(layout, "Metal2.pin")
     kept = _region(cell, pins2) & metal2
     shapes(pins2).clear()
     shapes(pins2).insert(kept)
-    for rail in rails:
-        shapes(_layer(layout, "Metal1")).insert(rail)
-        shapes(_layer(layout, "Metal1.pin")).insert(rail)
+    for name, boxes in row_features(template, width, sites).items():
+        for box in boxes:
+            shapes(_layer(layout, name)).insert(box)
 
     fill_same_net_gaps(layout, cell, {name: space for name, (_, space)
                                       in template.metal_area.items()})
@@ -179,13 +185,14 @@ def finish(layout, cell, kit=None):
     for name, (area, space) in template.metal_area.items():
         fix_area(layout, cell, name, area, space, limit)
 
-    # lclayout writes net names as texts on every drawing layer; only pin labels stay
-    labels = {_layer(layout, "Metal1.text"), _layer(layout, "Metal2.text")}
+    # lclayout writes net names as texts on every drawing layer; only the signal pin
+    # labels stay, and the rail labels are drawn anew
     for index in layout.layer_indexes():
-        if index not in labels:
+        if index != _layer(layout, "Metal2.text"):
             texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
             for shape in texts:
                 cell.shapes(index).erase(shape)
+    for text, point in rail_labels(template, width):
+        shapes(_layer(layout, "Metal1.text")).insert(db.Text(text, db.Trans(point)))
 
-    cell.set_property(PASS_PROPERTY, "pSD, NWell, ThickGateOx and tap rows")
     return sites

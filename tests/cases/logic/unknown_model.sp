@@ -1,0 +1,5 @@
+* INV_T with a thin-oxide model that lclayout netlists never carry
+.subckt INV_T A Y VDD VSS
+M1 Y A VSS VSS sg13_lv_nmos W=1.0u L=0.45u
+M2 Y A VDD VDD pmos W=2.0u L=0.4u
+.ends INV_T

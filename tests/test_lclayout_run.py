@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# test_lclayout_run.py: lclayout outcome and the fallback miss list
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from folio.logic import lclayout_run
+from folio.logic.__main__ import BuildError, check_misses, pending_misses
+from folio.logic.lclayout_run import LogError, outcome
+
+FIXTURES = Path(__file__).parent / "fixtures/lclayout"
+
+
+def recorded(name):
+    return ((FIXTURES / f"{name}.log.txt").read_text(), (FIXTURES / f"{name}.out.txt").read_text())
+
+
+# ----------------------------------------------------------------------------
+# recorded runs
+# ----------------------------------------------------------------------------
+
+def test_clean_run():
+    log, out = recorded("success")
+    result = outcome(log, 0, True, out)
+
+    assert result.ok
+    assert result.seconds == pytest.approx(3.347017)
+
+
+@pytest.mark.parametrize("name, returncode, reason", [
+    ("route_exhausted", 1, "routing iterations exhausted"),
+    ("placement_exhausted", 1, "placement candidates exhausted"),
+    ("z3_limit", 1, "placement candidates exhausted"),
+    ("min_area_failed", 0, "minimum-area fix failed"),
+])
+def test_each_fallback_cause(name, returncode, reason):
+    log, out = recorded(name)
+    result = outcome(log, returncode, True, out)
+
+    assert not result.ok
+    assert result.reason == reason
+
+
+def test_min_area_failure_with_a_gds_still_falls_back():
+    # lclayout writes the GDS after a failed minimum-area fix
+    log, out = recorded("min_area_failed")
+    assert "Write GDS" in log
+    assert not outcome(log, 0, True, out).ok
+
+
+def test_clean_log_without_gds_falls_back():
+    log, out = recorded("success")
+    result = outcome(log, 0, False, out)
+
+    assert not result.ok
+    assert result.reason == "lclayout wrote no GDS"
+
+
+def test_unknown_error_line_falls_back():
+    log, out = recorded("success")
+    line = log.splitlines()[5]
+    stamp = line[:19]
+    log += f"{stamp}       standalone    ERROR: something new\n"
+
+    result = outcome(log, 0, True, out)
+    assert (result.ok, result.reason, result.line) == (False, "lclayout logged an error",
+                                                       "something new")
+
+
+def test_exit_without_a_known_line_falls_back_with_the_console_tail():
+    log, _ = recorded("route_exhausted")
+    log = "\n".join(line for line in log.splitlines()
+                    if "Failed to route" not in line and "ERROR" not in line) + "\n"
+
+    result = outcome(log, 1, False, "Traceback (most recent call last):\nMemoryError\n")
+    assert (result.ok, result.reason, result.line) == (False, "lclayout raised", "MemoryError")
+
+
+# ----------------------------------------------------------------------------
+# garbled or missing logs
+# ----------------------------------------------------------------------------
+
+def test_truncated_clean_log_fails():
+    log, out = recorded("success")
+    truncated = "\n".join(log.splitlines()[:8]) + "\n"
+    with pytest.raises(LogError, match="neither a clean run nor a known failure"):
+        outcome(truncated, 0, True, out)
+
+
+@pytest.mark.parametrize("text", ["", "lclayout: garbage\n", "\x00\x01\n"])
+def test_empty_or_foreign_log_fails(text):
+    with pytest.raises(LogError, match="does not start with lclayout"):
+        outcome(text, 0, True)
+
+
+def test_unparsed_line_fails():
+    log, out = recorded("success")
+    lines = log.splitlines()
+    lines.insert(3, "Segmentation fault")
+    with pytest.raises(LogError, match="unparsed log line 'Segmentation fault'"):
+        outcome("\n".join(lines) + "\n", 0, True, out)
+
+
+def test_crash_before_the_log_falls_back():
+    console = "Traceback (most recent call last):\nFileNotFoundError: [Errno 2] No such file\n"
+    result = outcome("", 1, False, console)
+
+    assert (result.ok, result.reason) == (False, "lclayout raised")
+    assert result.line.startswith("FileNotFoundError")
+
+
+def test_clean_log_with_an_error_exit_fails():
+    log, out = recorded("success")
+    with pytest.raises(LogError, match="exited with 1"):
+        outcome(log, 1, True, out)
+
+
+def test_missing_interpreter(tmp_path):
+    with pytest.raises(LogError, match="not found"):
+        lclayout_run.run("INV_X4", tmp_path / "INV_X4.sp", tmp_path, python=tmp_path / "python")
+
+
+def test_limits_are_counts_on_the_command_line(tmp_path):
+    words = lclayout_run.command("INV_X4", "n.sp", tmp_path, tmp_path / "l.log")
+
+    assert words[words.index("--place-max-candidates") + 1] == str(lclayout_run.PLACE_CANDIDATES)
+    assert words[words.index("--route-max-iter") + 1] == str(lclayout_run.ROUTE_ITERATIONS)
+    assert words[3] == str(lclayout_run.Z3_RLIMIT)
+    assert "set_param('rlimit'" in words[2]
+
+
+# ----------------------------------------------------------------------------
+# miss list
+# ----------------------------------------------------------------------------
+
+def result(source):
+    return {"source": source, "reason": "placement candidates exhausted", "line": ""}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fallback_missing_from_the_list_and_stale_row(order):
+    results = dict(list({"INV_X4": result("fallback"), "PREDRV": result("lclayout")}.items())[::order])
+
+    lines = check_misses(results, {"PREDRV"})
+    assert len(lines) == 2
+    assert any("INV_X4: fell back" in line for line in lines)
+    assert any("lists library:lclayout:PREDRV, but lclayout built it" in line for line in lines)
+
+
+def test_listed_fallback_passes():
+    assert check_misses({"INV_X4": result("fallback"), "PREDRV": result("lclayout")},
+                        {"INV_X4"}) == []
+
+
+def test_pending_misses(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("library:cell:FILL3   not built yet\n"
+                       "library:lclayout:PREDRV   placement candidates exhausted\n")
+    assert pending_misses(pending) == {"PREDRV"}
+    with pytest.raises(BuildError, match="not found"):
+        pending_misses(tmp_path / "none")

@@ -37,7 +37,35 @@ The driver ports are listed in the next table. PAD is on Metal2 at the bottom ed
 
 PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies and is excluded from the logic checks.
 
-## 2 Drive
+## 2 Logic cells
+
+The predriver logic is built on a site of the project's own, FolioHvSite, 0.48 um wide (the Metal2 pitch) and 7.56 um high, from sg13_hv_nmos (L = 0.45 um) and sg13_hv_pmos (L = 0.40 um). LibreCell's lclayout places and routes each cell from the transistor netlist in cells/lclayout/ with the technology file folio/lctech_sg13g2_hv.py, whose rule values all come from the kit's rule table. A klayout.db pass then gives the cell its row features, because lclayout has no layer for the implant and the thick oxide. The table below lists the row features that every logic cell and filler carries, all derived from the kit rules in folio/logic/row.py.
+
+| feature | position |
+|---|---|
+| VSS and VDD rails | Metal1, 0.60 um wide, centred on the bottom and top edge |
+| tap rows | ptap under VSS and ntap under VDD, 0.30 um high, the full cell width, a contact in every site |
+| NWell | from 3.78 um to 0.77 um above the top edge, 0.62 um past the left and right edge |
+| ThickGateOx | 0.42 um past the top and bottom edge and 0.27 um past the sides |
+| pSD | a band over the ptap row and a band from 4.00 to 6.995 um over the PMOS row |
+| routing tracks | 18, at 0.41 um pitch from 0.295 um, the two middle ones at 3.54 and 4.02 um |
+| finger width | at most 2.195 um in either row |
+
+Abutted cells and fillers merge their wells, thick oxide, taps and rails, also with the flipped row across a rail. PG and NG of PREDRV follow the truth table of the driver in Section 1. PG = !(A & EN) comes from a NAND2 with four parallel A fingers in its pull-up, so it rises faster than it falls, and NG = !A & EN from a NOR2 of A and the inverted EN with a single A finger in its pull-down, so it falls faster than it rises. benches/predrv_load.sp drives the extracted OUTDRV_S (about 0.26 pF on PG and 0.115 pF on NG) from PREDRV's schematic, and benches/predrv_load.result (`make predrv-load`) gives the edges at both corners.
+
+The cells built so far are listed below, as `make gds` built them on 2026-12-22 (build/logic/results.json). The times are lclayout's own CPU time.
+
+| cell | function | devices | width | made by |
+|---|---|---|---|---|
+| INV_X4 | Y = !A | 2 NMOS 1.0 um, 2 PMOS 2.17 um | 6 sites, 2.88 um | lclayout, 0.7 s |
+| PREDRV | PG = !(A & EN), NG = !A & EN | 5 NMOS, 9 PMOS | 22 sites, 10.56 um | lclayout, 14.8 s |
+| FILL2, FILL3, FILL4 | filler | none | 2, 3 and 4 sites | klayout.db |
+
+The kit's nearest cells, read from its sg13g2_io GDS, are sg13g2_io_inv_x1 (2.44 x 12.70 um) and sg13g2_GateDecode (9.46 x 32.89 um). They sit on a 12.70 um grid of the kit's IO cells, so the comparison is one of footprint only.
+
+lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A fallback cell must stand in signoff/pending as library:lclayout:CELL with its reason, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure also stops the build.
+
+## 3 Drive
 
 benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from the signoff stage of .ci/run on a clean clone of commit 26a5bf3, on 2026-12-22 (build/signoff/folio/spec/values.csv). Both drivers give the same currents to five digits, because they hold the same devices and the extraction has no wire resistance.
 
@@ -52,7 +80,7 @@ The class rows require at least 16.0 mA of sink and of source current at tt only
 
 The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
 
-## 3 Area model
+## 4 Area model
 
 folio/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
 
@@ -69,7 +97,7 @@ AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side te
 
 benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term.
 
-## 4 Checks of the project's own
+## 5 Checks of the project's own
 
 The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
 
@@ -97,25 +125,26 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | g0_cut | the NMOS inner ring 5 nm inside the G0 rule | `make g0-check` |
 | d_shrink_g0 | NMOS drain contacts at d = 0.5 um | `make g0-check` |
 | d_shrink_adpd | the same patch | `make area-check` (AD -46.3 % and PD -10.9 % in each NMOS slice) |
+| pg_ng_swap_lvs | PREDRV's lclayout netlist with PG and NG exchanged | lvs of PREDRV |
 | pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
 | island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
 | island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
 | drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 
-## 5 Tools
+## 6 Tools
 
-The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile.
+The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
 
-## 6 Use
+## 7 Use
 
-Both commands set up .venv on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
+Both commands set up .venv and .venv-lclayout on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
 
     make library
     make test
 
-`make library` builds the driver GDS under build/gds and the LEF under build/lef, runs the as-drawn G0 check, the AD/PD comparison and the drain capacitance bench, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, and `make area-report` rewrites doc/area_report.md. .ci/run installs, runs the tests, builds, runs the area checks into build/area and signs off.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison and the drain capacitance bench, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, and `make area-report` rewrites doc/area_report.md. .ci/run installs, runs the tests, builds, runs the area checks into build/area and signs off.
 
-## 7 Open items
+## 8 Open items
 
 Every cell, bench and fault of the specification that is not built yet, and every check that does not pass yet, stands as a row in signoff/pending. Rows keyed `folio:` are read by the sign-off. Rows keyed `library:` are the project's own list of parts not yet built, because the sign-off accepts a row under the configuration's name only for one of its own checks. No release is cut while the list holds a row.
