@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F15 with the logic cells), and A1 to A7 from a review of the area model by a third reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), and A1 to A7 from a review of the area model by a third reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -222,6 +222,11 @@ The findings are listed in the table below.
      - medium
      - Finger widths are chosen to convert exactly (2.17 um), and a test checks every width of the lclayout netlists against lclayout's arithmetic for both rows.
      - tests/test_logic_netlists.py.
+   * - F16
+     - lclayout's router walks sets of objects hashed by their address, so INV_X4 came out routed three ways in three runs, and CI's layout differed from the committed LEF.
+     - high
+     - lclayout runs under setarch -R with a fixed environment and PYTHONHASHSEED = 0, which gave the same layout from different folders, repository paths and outer environments.
+     - tests/test_lclayout_run.py (test_layout_repeats_in_another_folder), rebuilt in every signoff run.
    * - A1
      - The junction total was the only limit, and its bottom part is 95 to 98 % of Eq. 4, so an Eq. 4 with cjorsti and cjorgat exchanged, the STI term on PD instead of PD - W, or the gate term doubled all passed.
      - high

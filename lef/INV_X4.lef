@@ -14,7 +14,7 @@ MACRO INV_X4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.775 3.020 2.065 4.165 ;
+        RECT 0.815 3.020 1.105 4.165 ;
     END
   END A
   PIN Y
@@ -23,9 +23,8 @@ MACRO INV_X4
     PORT
       LAYER Metal2 ;
         RECT 0.335 1.670 0.625 2.200 ;
-        RECT 2.255 1.670 2.545 2.490 ;
+        RECT 2.255 1.670 2.545 4.430 ;
         RECT 0.335 2.200 2.255 2.490 ;
-        RECT 0.335 2.490 0.625 4.430 ;
         RECT 0.335 4.430 2.545 4.720 ;
     END
   END Y
@@ -53,8 +52,8 @@ MACRO INV_X4
       RECT 0.330 1.665 0.630 1.965 ;
       RECT 1.290 1.665 1.590 1.965 ;
       RECT 2.250 1.665 2.550 1.965 ;
-      RECT 0.810 2.195 1.770 2.495 ;
-      RECT 1.770 2.195 2.070 3.315 ;
+      RECT 0.810 2.195 1.110 3.315 ;
+      RECT 1.110 2.195 2.070 2.495 ;
       RECT 0.810 3.870 2.070 4.170 ;
       RECT 0.330 4.425 0.630 4.725 ;
       RECT 2.250 4.425 2.550 4.725 ;
@@ -68,8 +67,8 @@ MACRO INV_X4
       RECT 0.385 1.720 0.575 1.910 ;
       RECT 1.345 1.720 1.535 1.910 ;
       RECT 2.305 1.720 2.495 1.910 ;
-      RECT 1.825 3.070 2.015 3.260 ;
-      RECT 1.825 3.925 2.015 4.115 ;
+      RECT 0.865 3.070 1.055 3.260 ;
+      RECT 0.865 3.925 1.055 4.115 ;
       RECT 0.385 4.480 0.575 4.670 ;
       RECT 2.305 4.480 2.495 4.670 ;
       RECT 1.345 6.350 1.535 6.540 ;

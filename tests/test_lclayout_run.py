@@ -161,3 +161,25 @@ def test_pending_misses(tmp_path):
     assert pending_misses(pending) == {"PREDRV"}
     with pytest.raises(BuildError, match="not found"):
         pending_misses(tmp_path / "none")
+
+
+# ----------------------------------------------------------------------------
+# repeatable layout
+# ----------------------------------------------------------------------------
+
+def test_layout_repeats_in_another_folder(tmp_path):
+    import klayout.db as db
+
+    # INV_X4 came out routed three ways in three runs before the environment was fixed
+    netlist = Path(__file__).parents[1] / "cells/lclayout/INV_X4.sp"
+    shapes = []
+    for name in ("first", "second/deeper"):
+        result, gds = lclayout_run.run("INV_X4", netlist, tmp_path / name)
+        assert result.ok, result.line
+        layout = db.Layout()
+        layout.read(str(gds))
+        top = layout.cell("INV_X4")
+        shapes.append({str(layout.get_info(index)): sorted(
+            str(polygon) for polygon in db.Region(top.begin_shapes_rec(index)).merged().each())
+            for index in layout.layer_indexes()})
+    assert shapes[0] == shapes[1]

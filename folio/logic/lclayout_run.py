@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import os
+import platform
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -113,9 +115,17 @@ def run(cell, netlist, folder, python=PYTHON, **limits):
     if not Path(python).is_file():
         raise LogError(f"{python} not found, make .venv-lclayout/installed first")
 
-    environment = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
-    process = subprocess.run(command(cell, netlist, output, log, python=python, **limits),
-                             cwd=folder, env=environment, stdout=subprocess.PIPE,
+    # lclayout's router walks sets of objects hashed by address, so its layout changes from
+    # run to run. A fixed hash seed, a fixed environment and no address randomisation
+    # (setarch -R) make it repeat, which the committed LEF needs.
+    setarch = shutil.which("setarch")
+    if setarch is None:
+        raise LogError("setarch not found, so lclayout's layout would not repeat")
+    environment = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), "PYTHONHASHSEED": "0",
+                   "OMP_NUM_THREADS": "1", "PDK_ROOT": os.environ.get("PDK_ROOT", "")}
+    words = [setarch, platform.machine(), "-R"] + command(cell, netlist, output, log,
+                                                           python=python, **limits)
+    process = subprocess.run(words, cwd=folder, env=environment, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)
     (folder / "lclayout.out").write_text(process.stdout)
     gds = output / f"{cell}.gds"
