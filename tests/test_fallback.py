@@ -179,9 +179,9 @@ def test_nothing_beyond_lclayout_layers():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, message", [
-    ("unknown_model.sp", "unknown model 'sg13_lv_nmos'"),
+    ("unknown_model.sp", "model 'sg13_lv_nmos' is not one of nmos, pmos"),
     ("too_wide.sp",      "W 3000 nm is outside"),
-    ("garbled_w.sp",     "'1.0.u' is not a number"),
+    ("garbled_w.sp",     "'1.0.u' is not a size in microns"),
 ])
 def test_refused_netlist(case, message):
     with pytest.raises(FallbackError, match=message):

@@ -3,23 +3,19 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import klayout.db as db
 
 from folio.kit import LAYERS, Kit, KitError
+from folio.logic.netlist import NetlistError, read_cell
 from folio.logic.post import SCRATCH_PSD, PassError, finish
 from folio.logic.row import row
 
 MODELS     = {"nmos": "N", "pmos": "P"}
 ROWS       = ("N", "P")
-JUNCTION   = ("ad", "as", "pd", "ps")     # areas and perimeters, which the layout sets
-SCALES     = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
-NUMBER     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
 BREAK      = 2      # slots between the last contact of one diffusion and the first of the next
 DBU_UM     = 0.001
 
@@ -51,89 +47,17 @@ class Netlist:
     devices: list = field(default_factory=list)
 
 
-def _number(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise FallbackError(f"{where}: {text!r} is not a number")
-    try:
-        return Decimal(match.group(1)).scaleb(SCALES.get((match.group(2) or "").lower(), 0))
-    except InvalidOperation:
-        raise FallbackError(f"{where}: {text!r} is not a number") from None
-
-
-def _nanometres(text, where):
-    value = _number(text, where).scaleb(9)
-    if value != value.to_integral_value() or value <= 0:
-        raise FallbackError(f"{where}: {text!r} is not a positive whole number of nm")
-    return int(value)
-
-
-def _lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("$", 1)[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line.lstrip()[1:])
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append((number, line))
-    return lines
-
-
-def _device(words, where):
-    if len(words) < 6:
-        raise FallbackError(f"{where}: a MOS line needs drain, gate, source, bulk and model")
-    name, drain, gate, source, bulk, model = words[:6]
-    if model.lower() not in MODELS:
-        raise FallbackError(f"{where}: unknown model {model!r} ({', '.join(MODELS)})")
-    values = {}
-    for word in words[6:]:
-        key, equal, value = word.partition("=")
-        key = key.lower()
-        if not equal or not value:
-            raise FallbackError(f"{where}: cannot read parameter {word!r}")
-        if key in ("w", "l"):
-            values[key] = _nanometres(value, f"{where}: {key.upper()}")
-        elif key in ("m", "nf"):
-            if _number(value, where) != 1:
-                raise FallbackError(f"{where}: {key}={value} is not drawn, give single devices")
-        elif key not in JUNCTION:
-            raise FallbackError(f"{where}: unknown parameter {key!r}")
-    missing = [key.upper() for key in ("w", "l") if key not in values]
-    if missing:
-        raise FallbackError(f"{where}: no {' and '.join(missing)}")
-    return Device(name, MODELS[model.lower()], drain, gate, source, bulk, values["w"], values["l"])
-
-
 def read_netlist(path, cell_name):
-    """The subcircuit cell_name of an lclayout netlist."""
+    """The subcircuit cell_name of an lclayout netlist, through the project's own reader."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FallbackError(f"{path}: cannot read ({error})") from None
-
-    netlist = None
-    for number, line in _lines(text):
-        where = f"{path}:{number}"
-        words = re.sub(r"\s*=\s*", "=", line).split()
-        keyword = words[0].lower()
-        if netlist is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell_name.lower():
-                netlist = Netlist(cell_name, words[2:])
-        elif keyword == ".ends":
-            break
-        elif keyword.startswith("m"):
-            netlist.devices.append(_device(words, where))
-        else:
-            raise FallbackError(f"{where}: only MOS devices can be drawn, not {words[0]!r}")
-    else:
-        if netlist is None:
-            raise FallbackError(f"{path}: no subcircuit {cell_name}")
-        raise FallbackError(f"{path}: subcircuit {cell_name} has no .ends")
-
-    if not netlist.devices:
-        raise FallbackError(f"{path}: subcircuit {cell_name} has no devices")
-    if len(set(netlist.ports)) != len(netlist.ports):
-        raise FallbackError(f"{path}: subcircuit {cell_name} repeats a port")
+        cell = read_cell(path, "lclayout", cell_name)
+    except NetlistError as error:
+        raise FallbackError(str(error)) from None
+    netlist = Netlist(cell.name, list(cell.ports))
+    for device in cell.devices:
+        netlist.devices.append(Device(device.name, MODELS[device.channel], device.drain,
+                                      device.gate, device.source, device.bulk, device.width,
+                                      device.length))
     return netlist
 
 

@@ -88,7 +88,7 @@ def _lines(text):
 def _nanometres(text, where):
     match = MICRONS.fullmatch(text)
     if match is None:
-        raise NetlistError(f"{where}: {text!r} is not a size in microns such as 2.26u")
+        raise NetlistError(f"{where}: {text!r} is not a size in microns such as 2.17u")
     value = Decimal(match.group(1)) * 1000
     if value != value.to_integral_value() or value <= 0:
         raise NetlistError(f"{where}: {text!r} is not a positive whole number of nm")
