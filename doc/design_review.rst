@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), and A1 to A7 from a review of the area model by a third reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, and L1 to L9 from a review of the logic cells by a fourth. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -35,8 +35,8 @@ The findings are listed in the table below.
    * - R4
      - A one-site gap in a routed row leaves 0.48 um of NWell and ThickGateOx space, below NW.b and TGO.e.
      - high
-     - FILL2, FILL3 and FILL4 (folio/logic/filler.py) carry the same NWell, ThickGateOx, tap rows and rails as the logic cells. A one-site gap is refused by the gap filler. The placement of the routed block is not built yet.
-     - tests/test_filler.py (gaps of 2 to 7 sites filled and merged, a one-site gap refused), drc, abutment and lef of the fillers in every signoff run. The placement half waits for the routed block (library:block:padctl).
+     - FILL2, FILL3 and FILL4 (folio/logic/filler.py) carry the same NWell, ThickGateOx, tap rows and rails as the logic cells. Since the wells and thick oxide reach past the cell edge (F13), a one-site gap is bridged and stays empty, and empty gaps of two and three sites break TGO.e and NW.b, so every wider gap is filled (see L3). The placement of the routed block is not built yet.
+     - tests/test_filler.py (gaps of 2 to 7 sites filled and merged, a one-site gap left empty with wells and oxide merged), drc, abutment and lef of the fillers in every signoff run. The placement half waits for the routed block (library:block:padctl).
    * - R5
      - The class names cannot be slow-corner or VOL limits. The kit defines a class at tt with the pad at the far rail.
      - high
@@ -55,7 +55,7 @@ The findings are listed in the table below.
    * - R8
      - lclayout's minimum-area fix runs z3 without a limit.
      - medium
-     - lclayout runs with 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts (folio/logic/lclayout_run.py). Its minimum-area fix is off, because it returned UNSAT on every cell tried, and the pass after lclayout meets M1.d and Mn.d. A cell falls back to folio/logic/fallback.py when lclayout exhausts a limit, raises, fails its own LVS or logs a failed minimum-area fix, or when the pass refuses it, and a fallback must stand in signoff/pending as library:lclayout:CELL. A log that is neither a clean run nor a known failure stops the build.
+     - lclayout runs with 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts (folio/logic/lclayout_run.py). Its minimum-area fix is off, because it returned UNSAT on every cell tried, and the pass after lclayout meets M1.d and Mn.d, so no step of the present technology calls z3 (see L6). A cell falls back to folio/logic/fallback.py when lclayout exhausts a limit, raises after it has started placing, fails its own LVS or logs a failed minimum-area fix, or when the pass refuses it, and a fallback must stand in signoff/pending as library:lclayout:CELL with its reason first. A log that is neither a clean run nor a known failure stops the build.
      - tests/test_lclayout_run.py (a recorded log for each cause, garbled and truncated logs), tests/test_fallback.py. In the run of 2026-12-22 both cells were built by lclayout.
    * - R9
      - With the outline fixed at the pad width, OUTDRV_S and OUTDRV_T have the same area.
@@ -262,3 +262,48 @@ The findings are listed in the table below.
      - low
      - A device with m, nf or ng other than 1 is refused. Magic's real output is read only by make area-check in CI, because extraction output is never committed.
      - tests/test_extraction.py (test_multiplied_device_is_refused), make area-check in CI.
+   * - L1
+     - lclayout's layout still changed under an unlimited stack limit (the kernel's legacy memory layout), so a runner with `ulimit -s unlimited` would have failed rebuilt. The repeat test changed only the folder, and two runs matched by chance about one time in eight.
+     - high
+     - The lclayout process gets a fixed 8 MiB stack limit. A test runs INV_X4 once normally and once with the parent's stack unlimited and requires the same layout, and fails without the fix.
+     - tests/test_lclayout_run.py (test_layout_repeats_under_an_unlimited_stack), rebuilt in every signoff run. Another machine architecture was not tried.
+   * - L2
+     - PREDRV's break before make holds at 50 % of the swing but not at the device thresholds, where the incoming device turns on 0.19 to 0.48 ns before the outgoing one is off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaks at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covers only tt and ss and runs by hand.
+     - medium
+     - None yet. PREDRV needs resizing or a non-overlap stage, and the bench an order at the thresholds, the sf and fs corners and a run as a [[bench]].
+     - Not covered (library:predrv:break_before_make).
+   * - L3
+     - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
+     - medium
+     - The gap filler leaves a one-site gap empty, with its reason. OpenROAD's placement and filling stay with the routed block.
+     - tests/test_filler.py. The OpenROAD half waits for library:block:padctl.
+   * - L4
+     - A failure before lclayout placed anything (a setarch that cannot set its personality, a technology file that raises) became a fallback, a pending row with another reason was accepted, and a row for a cell that is no lclayout cell was ignored.
+     - medium
+     - A run that stops before placement stops the build, the row's reason must begin with the fallback's reason, and a row for an unknown cell fails the build.
+     - tests/test_lclayout_run.py (test_failure_before_placement_stops_the_build, test_listed_fallback_with_another_reason_fails, test_row_for_a_cell_that_is_no_lclayout_cell_fails).
+   * - L5
+     - The LEF writer checked size, rails and wires on the sides of row cells, and a test compared committed and rebuilt filler LEF, both of which signoff's lef and rebuilt checks make.
+     - low
+     - Those checks and their tests are removed. signoff's lef and rebuilt checks stand.
+     - lef and rebuilt in every signoff run.
+   * - L6
+     - The z3 limit guards no step of the present technology, and the log patterns for an exhausted limit never appear, because the SMT placer reads an exhausted limit as no placement.
+     - low
+     - The two patterns are removed, and README and R8 say that the limit guards only the SMT placer.
+     - tests/test_lclayout_run.py (the z3_limit log falls back as placement candidates exhausted).
+   * - L7
+     - The site width (the Metal2 pitch) and the 5 nm grid of the pass were typed.
+     - low
+     - The site width is read from the Metal2 PITCH of the kit's technology LEF through folio/kit.py, and the pass takes the grid from the rule table.
+     - tests/test_kit.py, tests/test_post.py.
+   * - L8
+     - A Metal2.pin fragment of lclayout's rail pin, with no label, was left in PREDRV.
+     - low
+     - The pass keeps only Metal2.pin shapes that hold a signal label.
+     - tests/test_post.py (test_only_labelled_metal2_pins_stay).
+   * - L9
+     - The plan's first kit DRC and pair abutment on INV_X1 ran on INV_X4, in a scratch configuration with no recorded run, because INV_X1 is not built yet. lclayout has no DRC check of its own, so the trigger for a DRC error left by it cannot be read from its log.
+     - low
+     - A cell whose lclayout layout breaks a rule in signoff's drc is redrawn by the fallback when its signoff/pending row gives the rule ('drc: RULE'), and the build requires the row. INV_X1 waits in signoff/pending.
+     - tests/test_lclayout_run.py (test_row_with_a_drc_rule_forces_the_fallback, test_forced_cell_is_drawn_by_the_fallback).

@@ -11,6 +11,7 @@ DEFAULT_KIT = "ihp-sg13g2"
 
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 # GDS layer numbers (layer, datatype) of the kit's layer table
 LAYERS = {
@@ -111,3 +112,20 @@ class Kit:
         result = (float(size.group(1)), float(size.group(2)))
         self._macros[(macro, lef)] = result
         return result
+
+    # ------------------------------------------------------------------------
+    # routing layers
+    # ------------------------------------------------------------------------
+
+    def pitch(self, layer, lef=TECH_LEF):
+        """Routing pitch in um of a layer of the kit's technology LEF."""
+        path = self.file(lef)
+        text = path.read_text(errors="replace")
+        block = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$",
+                          text, re.S | re.M)
+        if not block:
+            raise KitError(f"{path}: layer {layer} not found")
+        pitch = re.search(r"^\s*PITCH\s+([0-9.]+)\s*;", block.group(1), re.M)
+        if not pitch:
+            raise KitError(f"{path}: layer {layer} has no readable PITCH")
+        return float(pitch.group(1))

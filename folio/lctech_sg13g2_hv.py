@@ -8,7 +8,7 @@ from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
 from folio.kit import LAYERS, Kit
-from folio.logic.row import SITE_HEIGHT, SITE_WIDTH, row
+from folio.logic.row import row
 
 _kit = Kit()
 _row = row(_kit)
@@ -60,8 +60,8 @@ output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 transistor_channel_width_sizing = 1
 
 # two sites per gate column: a 0.45 um gate with a contact on each side needs 0.83 um
-unit_cell_width = 2 * SITE_WIDTH
-unit_cell_height = SITE_HEIGHT
+unit_cell_width = 2 * _row.width
+unit_cell_height = _row.height
 
 routing_grid_pitch_x = unit_cell_width // 2
 routing_grid_pitch_y = _row.pitch
@@ -166,7 +166,7 @@ minimum_width = {
 
 # lclayout's own well taps are turned off by an enclosure larger than the cell, because
 # the pass after lclayout draws tap rows under the rails
-_no_taps = 2 * SITE_HEIGHT
+_no_taps = 2 * _row.height
 
 # Metal1 pads around a lone contact or Via1 are made square and of at least M1.d
 def _pad_enclosure(cut, floor):

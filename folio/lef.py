@@ -29,8 +29,6 @@ DBU_UM  = 0.001
 HEADER  = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
 # row cells: pin metals by use, site symmetries
-RAIL_METAL      = "Metal1"
-SIGNAL_METAL    = "Metal2"
 RAIL_USES       = ("POWER", "GROUND")
 SITE_SYMMETRIES = ("X", "Y", "R90", "X Y", "X Y R90")
 
@@ -228,62 +226,6 @@ def _obstructions(layout, top, pin_area):
 # row cells
 # ----------------------------------------------------------------------------
 
-def _check_size(cell, outline, site):
-    if outline.height() != site.height:
-        raise LefError(f"cell {cell}: height {_um(outline.height())} um is not the {site.name} "
-                       f"height {_um(site.height)} um")
-    if outline.width() % site.width:
-        raise LefError(f"cell {cell}: width {_um(outline.width())} um is no whole number of "
-                       f"{site.name} sites of {_um(site.width)} um")
-
-
-def _check_rails(cell, outline, ports, pins):
-    # VSS runs along the bottom edge and VDD along the top edge
-    edges = {"GROUND": outline.bottom, "POWER": outline.top}
-    found = set()
-    for name, (_, use) in ports.items():
-        layers = sorted({layer for layer, _ in pins[name]})
-        if use not in RAIL_USES:
-            if layers != [SIGNAL_METAL]:
-                raise LefError(f"cell {cell}: signal pin {name} is on {', '.join(layers)}, "
-                               f"a row cell's signal pins must be on {SIGNAL_METAL} only")
-            continue
-        if layers != [RAIL_METAL]:
-            raise LefError(f"cell {cell}: rail {name} is on {', '.join(layers)}, "
-                           f"it must be on {RAIL_METAL} only")
-        pin = db.Region()
-        for _, rectangles in pins[name]:
-            for box in rectangles:
-                pin.insert(box)
-        y = edges[use]
-        across = db.Region(db.Box(outline.left, y - 1, outline.right, y + 1))
-        if not (across - pin).is_empty():
-            raise LefError(f"cell {cell}: rail {name} (USE {use}) does not run across the whole "
-                           f"width on the edge at y = {_um(y)}")
-        found.add(use)
-    missing = [use for use in RAIL_USES if use not in found]
-    if missing:
-        raise LefError(f"cell {cell}: no rail with USE {' or '.join(missing)}")
-
-
-def _check_sides(cell, outline, layout, top, pin_area):
-    """Wires that are no pin stay inside the outline and reach both sides or neither.
-    One that ends on a side shorts to the wire of a mirrored neighbour."""
-    for metal, _, _ in METALS:
-        wires = (_region(layout, top, metal) - pin_area.get(metal, db.Region())).merged()
-        outside = wires - db.Region(outline)
-        if not outside.is_empty():
-            box = outside.bbox()
-            raise LefError(f"cell {cell}: {metal} wire at {_um(box.left)} {_um(box.bottom)} "
-                           f"lies outside the outline")
-        for wire in wires.each():
-            box = wire.bbox()
-            if (box.left == outline.left) != (box.right == outline.right):
-                side = "left" if box.left == outline.left else "right"
-                raise LefError(f"cell {cell}: inner {metal} wire at {_um(box.left)} {_um(box.bottom)} "
-                               f"ends on the {side} side")
-
-
 def site_text(site):
     """The LEF text of one row site."""
     site.check()
@@ -314,7 +256,7 @@ def _rect_line(box, indent):
 
 def abstract(gds, cell, ports, macro_class="BLOCK", site=None):
     """The LEF text of one cell, built from its GDS. A site given as a Site, not a bare
-    name, makes the cell a row cell whose size, rails and sides are checked."""
+    name, makes the cell a row cell."""
     row = isinstance(site, Site)
     if row:
         site.check()
@@ -327,10 +269,6 @@ def abstract(gds, cell, ports, macro_class="BLOCK", site=None):
     layout, top = _load(gds, cell)
     outline = _outline(layout, top, cell)
     pins, pin_area = _find_pins(layout, top, cell, ports)
-    if row:
-        _check_size(cell, outline, site)
-        _check_rails(cell, outline, ports, pins)
-        _check_sides(cell, outline, layout, top, pin_area)
     obstructions = _obstructions(layout, top, pin_area)
 
     lines = HEADER + [

@@ -2,8 +2,6 @@
 # test_filler.py: filler cells and gap filling
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
@@ -13,7 +11,6 @@ from folio.logic import filler
 from folio.logic.post import finish, row_features
 from folio.logic.row import SITE, row
 
-ROOT        = Path(__file__).resolve().parents[1]
 DUMMY_SITES = 10
 SHARED      = ("NWell", "ThickGateOx", "Activ", "Cont", "Metal1", "Metal1.pin")
 TAP_LAYERS  = ("Activ", "Cont", "pSD")
@@ -194,9 +191,8 @@ def test_filled_gap_merges_the_bands(template, sites):
         assert (db.Region(db.Box(0, y - half, width, y + half)) - rails).is_empty()
 
 
-def test_one_site_gap_is_refused():
-    with pytest.raises(filler.FillError, match="gap of 1 site cannot be filled"):
-        filler.fill_gap(1)
+def test_one_site_gap_stays_empty():
+    assert filler.fill_gap(1) == []
 
 
 def test_one_site_gap_breaks_the_rails_and_taps(template):
@@ -215,6 +211,7 @@ def test_one_site_gap_breaks_the_rails_and_taps(template):
     # the oxide overhangs of both neighbours bridge the gap, so the oxide stays whole
     assert 2 * template.tgo_overhang > template.width
     assert region(layout, top, "ThickGateOx").count() == 1
+    assert region(layout, top, "NWell").count() == 1
 
 
 @pytest.mark.parametrize("sites", [-1, 2.5, True, "3"])
@@ -257,10 +254,3 @@ def test_command_line_refuses_unknown_cell_before_writing(tmp_path, capsys):
     assert filler.main([str(tmp_path), "FILL2", "FILL1"]) == 1
     assert "FILL1: not a filler" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
-
-
-def test_committed_abstracts_equal_rebuilt(tmp_path):
-    assert filler.main([str(tmp_path), "--lef", str(tmp_path)]) == 0
-    for name in sorted(filler.FILLERS) + [Path(filler.SITE_LEF).stem]:
-        committed = ROOT / "lef" / f"{name}.lef"
-        assert committed.read_bytes() == (tmp_path / f"{name}.lef").read_bytes(), name

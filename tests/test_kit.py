@@ -87,3 +87,15 @@ def test_macro_without_size(fake_kit):
         "MACRO sg13g2_IOPadOut16mA\n  CLASS PAD OUTPUT ;\nEND sg13g2_IOPadOut16mA\n")
     with pytest.raises(KitError, match="no readable SIZE"):
         Kit(root=fake_kit).macro_size("sg13g2_IOPadOut16mA")
+
+
+def test_routing_pitch():
+    kit = Kit(root=PDK_ROOT)
+    assert kit.pitch("Metal2") == 0.48
+    with pytest.raises(KitError, match="layer Metal9 not found"):
+        kit.pitch("Metal9")
+
+
+def test_missing_tech_lef(fake_kit):
+    with pytest.raises(KitError, match="sg13g2_tech.lef"):
+        Kit(root=fake_kit).pitch("Metal2")

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from folio.logic import lclayout_run
-from folio.logic.__main__ import BuildError, check_misses, pending_misses
+from folio.kit import Kit
+from folio.logic.__main__ import BuildError, build_cell, check_misses, forced, pending_misses
 from folio.logic.lclayout_run import LogError, outcome
 
 FIXTURES = Path(__file__).parent / "fixtures/lclayout"
@@ -103,12 +104,19 @@ def test_unparsed_line_fails():
         outcome("\n".join(lines) + "\n", 0, True, out)
 
 
-def test_crash_before_the_log_falls_back():
+def test_crash_before_the_log_stops_the_build():
     console = "Traceback (most recent call last):\nFileNotFoundError: [Errno 2] No such file\n"
-    result = outcome("", 1, False, console)
+    with pytest.raises(LogError, match="before its log was open .FileNotFoundError"):
+        outcome("", 1, False, console)
 
-    assert (result.ok, result.reason) == (False, "lclayout raised")
-    assert result.line.startswith("FileNotFoundError")
+
+def test_failure_before_placement_stops_the_build():
+    log, _ = recorded("success")
+    start = [line for line in log.splitlines() if "Initialize placer" in line][0]
+    head = log[:log.index(start)]
+    console = "setarch: failed to set personality to x86_64: Operation not permitted\n"
+    with pytest.raises(LogError, match="before it placed the cell .setarch"):
+        outcome(head, 1, False, console)
 
 
 def test_clean_log_with_an_error_exit_fails():
@@ -139,11 +147,14 @@ def result(source):
     return {"source": source, "reason": "placement candidates exhausted", "line": ""}
 
 
+REASON = "placement candidates exhausted"
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_fallback_missing_from_the_list_and_stale_row(order):
     results = dict(list({"INV_X4": result("fallback"), "PREDRV": result("lclayout")}.items())[::order])
 
-    lines = check_misses(results, {"PREDRV"})
+    lines = check_misses(results, {"PREDRV": REASON})
     assert len(lines) == 2
     assert any("INV_X4: fell back" in line for line in lines)
     assert any("lists library:lclayout:PREDRV, but lclayout built it" in line for line in lines)
@@ -151,14 +162,30 @@ def test_fallback_missing_from_the_list_and_stale_row(order):
 
 def test_listed_fallback_passes():
     assert check_misses({"INV_X4": result("fallback"), "PREDRV": result("lclayout")},
-                        {"INV_X4"}) == []
+                        {"INV_X4": REASON + " (routing)"}) == []
+
+
+def test_listed_fallback_with_another_reason_fails():
+    lines = check_misses({"INV_X4": result("fallback")}, {"INV_X4": "lclayout raised"})
+    assert lines == ["INV_X4: fell back (placement candidates exhausted) but its "
+                     "signoff/pending row gives 'lclayout raised'"]
+
+
+def test_row_for_a_cell_that_is_no_lclayout_cell_fails():
+    lines = check_misses({"INV_X4": result("lclayout")}, {"INV_X9": REASON})
+    assert lines == ["signoff/pending lists library:lclayout:INV_X9, which is not an lclayout cell"]
+
+
+def test_row_with_a_drc_rule_forces_the_fallback():
+    listed = {"INV_X4": "drc: Gat.b at (4.8, 3.78)", "PREDRV": REASON}
+    assert forced(listed) == {"INV_X4"}
 
 
 def test_pending_misses(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("library:cell:FILL3   not built yet\n"
                        "library:lclayout:PREDRV   placement candidates exhausted\n")
-    assert pending_misses(pending) == {"PREDRV"}
+    assert pending_misses(pending) == {"PREDRV": REASON}
     with pytest.raises(BuildError, match="not found"):
         pending_misses(tmp_path / "none")
 
@@ -167,19 +194,51 @@ def test_pending_misses(tmp_path):
 # repeatable layout
 # ----------------------------------------------------------------------------
 
-def test_layout_repeats_in_another_folder(tmp_path):
+def geometry(gds, cell):
     import klayout.db as db
 
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    return {str(layout.get_info(index)): sorted(
+        str(polygon) for polygon in db.Region(top.begin_shapes_rec(index)).merged().each())
+        for index in layout.layer_indexes()}
+
+
+INV_X4 = Path(__file__).parents[1] / "cells/lclayout/INV_X4.sp"
+
+
+def test_layout_repeats_in_another_folder(tmp_path):
     # INV_X4 came out routed three ways in three runs before the environment was fixed
-    netlist = Path(__file__).parents[1] / "cells/lclayout/INV_X4.sp"
     shapes = []
     for name in ("first", "second/deeper"):
-        result, gds = lclayout_run.run("INV_X4", netlist, tmp_path / name)
+        result, gds = lclayout_run.run("INV_X4", INV_X4, tmp_path / name)
         assert result.ok, result.line
-        layout = db.Layout()
-        layout.read(str(gds))
-        top = layout.cell("INV_X4")
-        shapes.append({str(layout.get_info(index)): sorted(
-            str(polygon) for polygon in db.Region(top.begin_shapes_rec(index)).merged().each())
-            for index in layout.layer_indexes()})
+        shapes.append(geometry(gds, "INV_X4"))
     assert shapes[0] == shapes[1]
+
+
+def test_layout_repeats_under_an_unlimited_stack(tmp_path):
+    import resource
+
+    result, gds = lclayout_run.run("INV_X4", INV_X4, tmp_path / "limited")
+    assert result.ok, result.line
+    limited = geometry(gds, "INV_X4")
+
+    soft, hard = resource.getrlimit(resource.RLIMIT_STACK)
+    assert hard == resource.RLIM_INFINITY, "the test needs an unlimited hard stack limit"
+    resource.setrlimit(resource.RLIMIT_STACK, (resource.RLIM_INFINITY, hard))
+    try:
+        result, gds = lclayout_run.run("INV_X4", INV_X4, tmp_path / "unlimited")
+    finally:
+        resource.setrlimit(resource.RLIMIT_STACK, (soft, hard))
+    assert result.ok, result.line
+    assert geometry(gds, "INV_X4") == limited
+
+
+def test_forced_cell_is_drawn_by_the_fallback():
+    run = (lclayout_run.Outcome(True, seconds=1.0), None)
+    layout, made = build_cell("INV_X4", INV_X4, run, Kit(), "drc: Gat.b at (1.0, 3.8)")
+
+    assert (made["source"], made["reason"]) == ("fallback", "drc: Gat.b at (1.0, 3.8)")
+    assert layout.cell("INV_X4") is not None

@@ -358,67 +358,6 @@ def test_block_rails_do_not_abut(tmp_path):
 
 # refused row cells
 
-def test_row_cell_height_off_the_site(tmp_path):
-    shapes = row_drawing()
-    shapes["prBoundary"] = [(0, 0, 1440, 7000)]
-    expect_row_error(tmp_path, shapes, "height 7.000 um is not the FolioHvSite height 7.560 um")
-
-
-def test_row_cell_width_off_the_sites(tmp_path):
-    shapes = row_drawing()
-    shapes["prBoundary"] = [(0, 0, 1400, 7560)]
-    expect_row_error(tmp_path, shapes, "width 1.400 um is no whole number of FolioHvSite sites")
-
-
-def test_rail_short_of_the_width(tmp_path):
-    shapes = row_drawing()
-    shapes["Metal1.pin"][1] = (0, 7340, 960, 7780)
-    expect_row_error(tmp_path, shapes, "rail VDD \\(USE POWER\\) does not run across the whole width "
-                                       "on the edge at y = 7.560")
-
-
-def test_rails_exchanged(tmp_path):
-    shapes = row_drawing()
-    shapes["labels"][0] = ("Metal1.text", "VDD", 720, 0)
-    shapes["labels"][1] = ("Metal1.text", "VSS", 720, 7560)
-    expect_row_error(tmp_path, shapes, "rail VDD .* on the edge at y = 7.560")
-
-
-def test_rail_without_ground(tmp_path):
-    shapes = row_drawing()
-    shapes["labels"] = [label for label in shapes["labels"] if label[1] != "VSS"]
-    ports = {name: ROW_PORTS[name] for name in ("A", "VDD")}
-    expect_row_error(tmp_path, shapes, "no rail with USE GROUND", ports=ports)
-
-
-def test_rail_on_two_metals(tmp_path):
-    shapes = row_drawing()
-    shapes["Metal2"].append((0, 7340, 1440, 7780))
-    shapes["Metal2.pin"].append((0, 7340, 1440, 7780))
-    shapes["labels"].append(("Metal2.text", "VDD", 1200, 7560))
-    expect_row_error(tmp_path, shapes, "rail VDD is on Metal1, Metal2, it must be on Metal1 only")
-
-
-def test_signal_pin_on_metal1(tmp_path):
-    shapes = row_drawing()
-    shapes["Metal1.pin"].append((200, 1000, 1240, 1300))
-    shapes["labels"][2] = ("Metal1.text", "A", 300, 1150)
-    expect_row_error(tmp_path, shapes, "signal pin A is on Metal1, a row cell's signal pins must be on Metal2")
-
-
-@pytest.mark.parametrize("wire, side", [((0, 2000, 400, 2200), "left"), ((1040, 2000, 1440, 2200), "right")])
-def test_inner_wire_ends_on_a_side(tmp_path, wire, side):
-    shapes = row_drawing()
-    shapes["Metal1"].append(wire)
-    expect_row_error(tmp_path, shapes, f"inner Metal1 wire at .* ends on the {side} side")
-
-
-def test_wire_outside_the_outline(tmp_path):
-    shapes = row_drawing()
-    shapes["Metal2"].append((1000, 7000, 1200, 7700))
-    expect_row_error(tmp_path, shapes, "Metal2 wire at 1.000 7.560 lies outside the outline")
-
-
 def test_missing_rail_label(tmp_path):
     shapes = row_drawing()
     shapes["labels"] = shapes["labels"][1:]

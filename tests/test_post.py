@@ -121,7 +121,7 @@ def test_small_metal_grows_along_its_length():
     draw(layout, cell, "Metal2", db.Box(700, 3000, 900, 3290))
     limit = db.Box(0, 0, 4 * ROW.width, ROW.height)
 
-    assert fix_area(layout, cell, "Metal2", 144000, 210, limit) == 1
+    assert fix_area(layout, cell, "Metal2", 144000, 210, limit, ROW.grid) == 1
     grown = region(layout, cell, "Metal2").merged()
     assert grown.count() == 1
     box = next(grown.each()).bbox()
@@ -134,7 +134,7 @@ def test_small_metal_boxed_in_fails():
          db.Box(500, 3290 + 100, 1100, 3800), db.Box(500, 2500, 1100, 3000 - 100))
     limit = db.Box(0, 0, 4 * ROW.width, ROW.height)
     with pytest.raises(PassError, match="cannot grow"):
-        fix_area(layout, cell, "Metal2", 144000, 210, limit)
+        fix_area(layout, cell, "Metal2", 144000, 210, limit, ROW.grid)
 
 
 def test_same_net_gap_is_filled_and_other_nets_are_left():
@@ -146,7 +146,7 @@ def test_same_net_gap_is_filled_and_other_nets_are_left():
     # a lone pad of another net 100 nm from a third one
     draw(layout, cell, "Metal1", db.Box(1200, 1000, 1500, 1300), db.Box(1200, 1400, 1500, 1700))
 
-    assert fill_same_net_gaps(layout, cell, {"Metal1": 180, "Metal2": 210}) == 1
+    assert fill_same_net_gaps(layout, cell, {"Metal1": 180, "Metal2": 210}, ROW.grid) == 1
     merged = region(layout, cell, "Metal1").merged()
     assert merged.count() == 3
 
@@ -167,3 +167,14 @@ def test_inverter_through_lclayout_and_the_pass(tmp_path):
     labels = {shape.text_string for shape in layout.cell("INV_X1").each_shape(
         layout.layer(*LAYERS["Metal2.text"])) if shape.is_text()}
     assert labels == {"A", "Y"}
+
+
+def test_only_labelled_metal2_pins_stay():
+    layout, cell = blank(4)
+    draw(layout, cell, "Metal2", db.Box(700, 3000, 900, 4000), db.Box(1200, 7260, 1500, 7410))
+    draw(layout, cell, "Metal2.pin", db.Box(700, 3000, 900, 4000), db.Box(1200, 7260, 1500, 7410))
+    cell.shapes(layout.layer(*LAYERS["Metal2.text"])).insert(db.Text("A", db.Trans(800, 3500)))
+
+    finish(layout, cell, KIT)
+    pins = region(layout, cell, "Metal2.pin").merged()
+    assert [polygon.bbox() for polygon in pins.each()] == [db.Box(700, 3000, 900, 4000)]

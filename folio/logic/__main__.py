@@ -30,6 +30,7 @@ CELLS    = tuple(PORTS)
 NETLISTS = ROOT / "cells/lclayout"
 PENDING  = ROOT / "signoff/pending"
 MISS_KEY = "library:lclayout:"
+FORCED   = "drc:"
 
 
 class BuildError(Exception):
@@ -37,25 +38,39 @@ class BuildError(Exception):
 
 
 def pending_misses(path=PENDING):
-    """Cells that signoff/pending lists as lclayout fallbacks."""
+    """Reasons by cell of the lclayout fallbacks that signoff/pending lists."""
     path = Path(path)
     if not path.is_file():
         raise BuildError(f"{path} not found")
-    cells = set()
+    cells = {}
     for line in path.read_text().splitlines():
-        words = line.split()
+        words = line.split(None, 1)
         if words and words[0].startswith(MISS_KEY):
-            cells.add(words[0][len(MISS_KEY):])
+            cells[words[0][len(MISS_KEY):]] = words[1].strip() if len(words) > 1 else ""
     return cells
 
 
-def check_misses(results, listed):
-    """Every fallback must stand in the miss list, and every listed cell must fall back."""
-    fallen = {cell for cell, result in results.items() if result["source"] == "fallback"}
-    lines = [f"{cell}: fell back ({results[cell]['reason']}) but signoff/pending has no "
-             f"{MISS_KEY}{cell} row" for cell in sorted(fallen - listed)]
-    lines += [f"{cell}: signoff/pending lists {MISS_KEY}{cell}, but lclayout built it"
-              for cell in sorted((listed - fallen) & set(results))]
+def forced(listed):
+    """Cells whose lclayout layout broke a rule in signoff's drc, so they are redrawn.
+    Their row gives the rule as 'drc: RULE ...'."""
+    return {cell for cell, reason in listed.items() if reason.startswith(FORCED)}
+
+
+def check_misses(results, listed, known=CELLS):
+    """Every fallback stands in the miss list with its reason first, every listed cell of
+    this build falls back, and no row names a cell that is not an lclayout cell."""
+    lines = [f"signoff/pending lists {MISS_KEY}{cell}, which is not an lclayout cell"
+             for cell in sorted(set(listed) - set(known))]
+    for cell, result in sorted(results.items()):
+        fell = result["source"] == "fallback"
+        if fell and cell not in listed:
+            lines.append(f"{cell}: fell back ({result['reason']}) but signoff/pending has no "
+                         f"{MISS_KEY}{cell} row")
+        elif fell and not listed[cell].startswith(result["reason"]):
+            lines.append(f"{cell}: fell back ({result['reason']}) but its signoff/pending row "
+                         f"gives {listed[cell]!r}")
+        elif not fell and cell in listed:
+            lines.append(f"{cell}: signoff/pending lists {MISS_KEY}{cell}, but lclayout built it")
     return lines
 
 
@@ -66,9 +81,11 @@ def fall_back(cell, netlist, reason, line):
     return layout, {"source": "fallback", "reason": reason, "line": line}
 
 
-def build_cell(cell, netlist, run, kit):
-    """The finished layout of one cell and how it was made."""
+def build_cell(cell, netlist, run, kit, reason=None):
+    """The finished layout of one cell and how it was made. A reason forces the fallback."""
     outcome, gds = run
+    if reason is not None:
+        return fall_back(cell, netlist, reason, "listed in signoff/pending")
     if outcome.ok:
         layout = db.Layout()
         layout.read(str(gds))
@@ -112,11 +129,14 @@ def main(argv=None):
                     for cell in args.cells}
             runs = {cell: future.result() for cell, future in runs.items()}
 
+        listed = pending_misses(args.pending)
+        redrawn = forced(listed)
         folder = Path(args.folder)
         folder.mkdir(parents=True, exist_ok=True)
         results = {}
         for cell in args.cells:
-            layout, result = build_cell(cell, netlists[cell], runs[cell], kit)
+            layout, result = build_cell(cell, netlists[cell], runs[cell], kit,
+                                        listed[cell] if cell in redrawn else None)
             top = layout.cell(cell)
             result["pass"] = PASS_DRAWS
             result["sites"] = top.bbox_per_layer(layout.layer(*LAYERS["prBoundary"])).width() \
@@ -133,7 +153,7 @@ def main(argv=None):
 
         Path(args.runs).mkdir(parents=True, exist_ok=True)
         (Path(args.runs) / "results.json").write_text(json.dumps(results, indent=2) + "\n")
-        lines = check_misses(results, pending_misses(args.pending))
+        lines = check_misses(results, listed)
     except (BuildError, FallbackError, KitError, LefError, PassError,
             lclayout_run.LogError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -74,13 +74,16 @@ def write(folder, name, template):
 
 def fill_gap(sites):
     """Fillers for a gap of whole sites, largest first. A filler that would leave a
-    single site is passed over, because no cell fits one site."""
+    single site is passed over, because no cell fits one site.
+
+    A gap of one site stays empty. The NWell and ThickGateOx overhangs of its neighbours
+    bridge it, and only the rails and tap rows break there. Empty gaps of two and three
+    sites break TGO.e and NW.b, so every wider gap is filled."""
     if isinstance(sites, bool) or not isinstance(sites, int) or sites < 0:
         raise FillError(f"a gap of {sites!r} sites is not a whole number of sites")
     smallest = min(FILLERS.values())
-    if 0 < sites < smallest:
-        raise FillError(f"a gap of {sites} site cannot be filled, the smallest filler "
-                        f"has {smallest} sites")
+    if sites < smallest:
+        return []
     names, left = [], sites
     while left:
         name = next(name for name, width in FILLERS.items()

@@ -5,6 +5,7 @@
 import os
 import platform
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -19,8 +20,13 @@ PLACE_CANDIDATES = 20
 ROUTE_ITERATIONS = 200
 Z3_RLIMIT        = 50_000_000
 
+# stack limit of the lclayout process, in bytes
+STACK = 8 * 1024 * 1024
+
 # lclayout has no switch for z3's resource limit, so a small driver sets the global
-# parameter and then calls lclayout's own entry point with the same arguments
+# parameter and then calls lclayout's own entry point with the same arguments. No step
+# of the present technology calls z3 (its minimum-area fix is off and the default
+# placer does not use it); the SMT placer reads an exhausted limit as no placement.
 DRIVER = ("import sys, z3; z3.set_param('rlimit', int(sys.argv.pop(1))); "
           "from lclayout.standalone import main; sys.argv[0] = 'lclayout'; main()")
 
@@ -33,8 +39,6 @@ FAILURES = (
     ("Failed to route: reached maximum iterations", "routing iterations exhausted"),
     ("Minimum area fixing failed", "minimum-area fix failed"),
     ("LVS check failed", "lclayout's own LVS failed"),
-    ("resource limit", "z3 resource limit reached"),
-    ("canceled", "z3 resource limit reached"),
     ("failed to create layout", "lclayout raised"),
 )
 
@@ -68,16 +72,18 @@ def outcome(text, returncode, gds_written, stderr=""):
             records.append((match.group(1), match.group(2).strip()))
         elif line.strip() and not line.startswith((" ", "\t")):
             strays.append(line.strip())
+    tail = (stderr.strip().splitlines() or [f"exit code {returncode}"])[-1]
     if not records and returncode != 0:
-        # lclayout stopped before its log was open
-        tail = (stderr.strip().splitlines() or [f"exit code {returncode}"])[-1]
-        return Outcome(False, "lclayout raised", tail)
+        raise LogError(f"lclayout stopped before its log was open ({tail})")
     if not records or not records[0][1].startswith("Loading tech file"):
         raise LogError("the log does not start with lclayout loading its technology file")
     if strays:
         raise LogError(f"unparsed log line {strays[0]!r}")
 
+    # a failure before placement is one of the setup, never a reason to fall back
     messages = [message for _, message in records]
+    if not any(message.startswith("Initialize placer") for message in messages):
+        raise LogError(f"lclayout stopped before it placed the cell ({tail})")
     for pattern, reason in FAILURES:
         for message in messages + stderr.splitlines():
             if pattern.lower() in message.lower():
@@ -91,7 +97,6 @@ def outcome(text, returncode, gds_written, stderr=""):
     done = [match for match in done if match]
     clean = "LVS result: SUCCESS" in messages and done
     if returncode != 0:
-        tail = (stderr.strip().splitlines() or [f"exit code {returncode}"])[-1]
         if clean:
             raise LogError(f"lclayout logged a clean run but exited with {returncode}")
         return Outcome(False, "lclayout raised", tail)
@@ -101,6 +106,14 @@ def outcome(text, returncode, gds_written, stderr=""):
         return Outcome(False, "lclayout wrote no GDS", messages[-1])
     hours, minutes, seconds = done[-1].groups()
     return Outcome(True, seconds=int(hours) * 3600 + int(minutes) * 60 + float(seconds))
+
+
+def _fixed_stack():
+    # Under an unlimited stack the kernel lays memory out the legacy way, which moves
+    # every address and so lclayout's routing, even with randomisation off.
+    _, hard = resource.getrlimit(resource.RLIMIT_STACK)
+    limit = STACK if hard == resource.RLIM_INFINITY else min(STACK, hard)
+    resource.setrlimit(resource.RLIMIT_STACK, (limit, hard))
 
 
 def run(cell, netlist, folder, python=PYTHON, **limits):
@@ -126,7 +139,7 @@ def run(cell, netlist, folder, python=PYTHON, **limits):
     words = [setarch, platform.machine(), "-R"] + command(cell, netlist, output, log,
                                                            python=python, **limits)
     process = subprocess.run(words, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True)
+                             stderr=subprocess.STDOUT, text=True, preexec_fn=_fixed_stack)
     (folder / "lclayout.out").write_text(process.stdout)
     gds = output / f"{cell}.gds"
     text = log.read_text(errors="replace") if log.exists() else ""

@@ -76,7 +76,7 @@ def _grow_options(box, need, grid):
     return options
 
 
-def fix_area(layout, cell, name, area, space, limit, grid=5):
+def fix_area(layout, cell, name, area, space, limit, grid):
     """Grow every rectangle of the layer that is below the minimum area, keeping space
     to every other shape and staying inside limit. Returns the number grown."""
     index = _layer(layout, name)
@@ -107,7 +107,7 @@ def _snap_out(box, grid):
                   -(-box.right // grid) * grid, -(-box.top // grid) * grid)
 
 
-def fill_same_net_gaps(layout, cell, spaces, grid=5):
+def fill_same_net_gaps(layout, cell, spaces, grid):
     """Fill metal gaps below the space rule between shapes that metal and Via1 join into
     one net. lclayout leaves such gaps where it climbs a layer and comes back. Returns
     the number of fills."""
@@ -170,7 +170,10 @@ def finish(layout, cell, kit=None):
     # rail pins on its signal pin layer, so those go
     metal2 = _region(cell, _layer(layout, "Metal2"))
     pins2 = _layer(layout, "Metal2.pin")
-    kept = _region(cell, pins2) & metal2
+    labels = db.Region([db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1)
+                        for shape in cell.shapes(_layer(layout, "Metal2.text")).each()
+                        if shape.is_text()])
+    kept = (_region(cell, pins2) & metal2).merged().interacting(labels)
     shapes(pins2).clear()
     shapes(pins2).insert(kept)
     for name, boxes in row_features(template, width, sites).items():
@@ -178,12 +181,12 @@ def finish(layout, cell, kit=None):
             shapes(_layer(layout, name)).insert(box)
 
     fill_same_net_gaps(layout, cell, {name: space for name, (_, space)
-                                      in template.metal_area.items()})
+                                      in template.metal_area.items()}, template.grid)
 
     # metal areas, which lclayout leaves to a z3 step that is turned off
     limit = db.Box(0, -template.rail // 2, width, top + template.rail // 2)
     for name, (area, space) in template.metal_area.items():
-        fix_area(layout, cell, name, area, space, limit)
+        fix_area(layout, cell, name, area, space, limit, template.grid)
 
     # lclayout writes net names as texts on every drawing layer; only the signal pin
     # labels stay, and the rail labels are drawn anew

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from folio.kit import Kit
 
 SITE        = "FolioHvSite"
-SITE_WIDTH  = 480       # nm, the Metal2 pitch
+SITE_PITCH  = "Metal2"  # the site is one pitch of this layer wide
 SITE_HEIGHT = 7560      # nm
 TRACKS      = 18        # horizontal routing tracks, two of them inside the rails
 
@@ -25,6 +25,7 @@ class Row:
     """Row template in nm. y runs from the VSS edge (0) to the VDD edge (height)."""
     width: int          # site width
     height: int
+    grid: int
     rail: int           # rail width, Metal1, centred on the top and bottom edge
     tracks: list        # y of the horizontal routing tracks
     pitch: int          # their pitch
@@ -58,6 +59,7 @@ def row(kit=None):
         "pSD.j1", "NW.c1", "NW.d1", "NW.e1", "TGO.a", "M1.b", "Mn.b", "V1.a", "Vn.c1", "Gat.b")}
     area = {name: int(round(kit.rule(name) * 1e6)) for name in ("M1.d", "Mn.d")}
     grid = rule["grid"]
+    width = _nm(kit.pitch(SITE_PITCH))
 
     # The edge tracks lie inside the rails and keep a Metal2 pad on them Mn.b/2 inside
     # the cell, so that it clears the pad of the flipped row across the rail. The pitch
@@ -95,14 +97,14 @@ def row(kit=None):
     offset = first + track * pitch - contact_centre
 
     # lclayout puts the first diffusion this far inside the cell edge
-    edge = (2 * SITE_WIDTH - rule["Cnt.a"] - 2 * rule["Cnt.c"]) // 2
+    edge = (2 * width - rule["Cnt.a"] - 2 * rule["Cnt.c"]) // 2
 
     well_bottom = middle
     nmos_top = well_bottom - rule["NW.d1"]
     pmos_bottom = well_bottom + rule["NW.c1"]
     psd_margin = max(rule["pSD.c"], rule["pSD.i1"])
 
-    return Row(width=SITE_WIDTH, height=SITE_HEIGHT, rail=rail, tracks=tracks, pitch=pitch,
+    return Row(width=width, height=SITE_HEIGHT, grid=grid, rail=rail, tracks=tracks, pitch=pitch,
                tap_half=tap_half,
                edge=edge,
                well_overhang=rule["NW.e1"],

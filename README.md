@@ -63,7 +63,9 @@ The cells built so far are listed below, as the build stage of .ci/run built the
 
 The kit's nearest cells, read from its sg13g2_io GDS, are sg13g2_io_inv_x1 (2.44 x 12.70 um) and sg13g2_GateDecode (9.46 x 32.89 um). They sit on a 12.70 um grid of the kit's IO cells, so the comparison is one of footprint only.
 
-lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A fallback cell must stand in signoff/pending as library:lclayout:CELL with its reason, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure also stops the build.
+lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried, so no step of the present technology calls z3 and the limit only guards the SMT placer. lclayout runs under `setarch -R` with a fixed environment, hash seed and stack limit, because its router otherwise routes a cell differently from run to run. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises after it has started placing, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A cell whose lclayout layout breaks a rule in the sign-off's DRC is redrawn by the same generator when its signoff/pending row gives the rule (`library:lclayout:CELL drc: RULE`). Every fallback must stand in signoff/pending as library:lclayout:CELL with its reason first, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure, or a run that stops before placing, also stops the build.
+
+PREDRV's edges keep break before make at 50 % of the swing, but not at the device thresholds. A run of benches/predrv_load.sp with 0.6 V crossings on 2026-12-22 found the incoming device on 0.19 to 0.48 ns before the outgoing one is off, at tt, ss, ff, sf and fs. That open item stands in signoff/pending (library:predrv:break_before_make).
 
 ## 3 Drive
 
