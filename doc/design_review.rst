@@ -268,7 +268,7 @@ The findings are listed in the table below.
      - The lclayout process gets a fixed 8 MiB stack limit. A test runs INV_X4 once normally and once with the parent's stack unlimited and requires the same layout, and fails without the fix.
      - tests/test_lclayout_run.py (test_layout_repeats_under_an_unlimited_stack), rebuilt in every signoff run. Another machine architecture was not tried.
    * - L2
-     - PREDRV's break before make holds at 50 % of the swing but not at the device thresholds, where the incoming device turns on 0.19 to 0.48 ns before the outgoing one is off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaks at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covers only tt and ss and runs by hand.
+     - PREDRV's break before make holds at 50 % of the swing but not at the device thresholds, where the incoming device turns on 0.19 to 0.48 ns before the outgoing one is off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaks at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covers only tt and ss and is not run in CI.
      - medium
      - None yet. PREDRV needs resizing or a non-overlap stage, and the bench an order at the thresholds, the sf and fs corners and a run as a [[bench]].
      - Not covered (library:predrv:break_before_make).
