@@ -9,7 +9,7 @@ import pytest
 
 from folio.kit import LAYERS
 from folio.logic import fallback
-from folio.logic.fallback import FallbackError, build, draw, read_netlist
+from folio.logic.fallback import FallbackError, build, draw, read_netlist, row_of
 from folio.logic.post import SCRATCH_PSD
 from folio.logic.row import row
 
@@ -106,7 +106,7 @@ def test_gates_are_the_netlist_devices(finished, name):
     drawn = sorted(("P" if gate.bbox().bottom >= template.well_bottom else "N",
                     gate.bbox().height(), gate.bbox().width()) for gate in gates.each())
     netlist = read_netlist(CELLS[name], name)
-    wanted = sorted((device.kind, device.width, device.length) for device in netlist.devices)
+    wanted = sorted((row_of(device), device.width, device.length) for device in netlist.devices)
     assert drawn == wanted
 
 
@@ -159,7 +159,7 @@ def test_pplus_mark_lies_over_pmos_only(name):
     assert (marks ^ (activ & upper)).is_empty()
 
     gates = activ & region(layout, cell, LAYERS["GatPoly"])
-    pmos = [device for device in read_netlist(CELLS[name], name).devices if device.kind == "P"]
+    pmos = [device for device in read_netlist(CELLS[name], name).devices if row_of(device) == "P"]
     assert gates.interacting(marks).count() == len(pmos)
 
 

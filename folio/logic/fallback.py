@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from folio.kit import LAYERS, Kit, KitError
-from folio.logic.netlist import NetlistError, read_cell
+from folio.logic.netlist import Cell, NetlistError, read_cell
 from folio.logic.post import SCRATCH_PSD, PassError, finish
 from folio.logic.row import row
 
@@ -28,37 +28,17 @@ class FallbackError(ValueError):
 # Netlist
 # ----------------------------------------------------------------------------
 
-@dataclass
-class Device:
-    name: str
-    kind: str           # N or P
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    width: int          # nm
-    length: int         # nm
-
-
-@dataclass
-class Netlist:
-    name: str
-    ports: list
-    devices: list = field(default_factory=list)
+def row_of(device):
+    """Row of a device, N or P."""
+    return MODELS[device.channel]
 
 
 def read_netlist(path, cell_name):
     """The subcircuit cell_name of an lclayout netlist, through the project's own reader."""
     try:
-        cell = read_cell(path, "lclayout", cell_name)
+        return read_cell(path, "lclayout", cell_name)
     except NetlistError as error:
         raise FallbackError(str(error)) from None
-    netlist = Netlist(cell.name, list(cell.ports))
-    for device in cell.devices:
-        netlist.devices.append(Device(device.name, MODELS[device.channel], device.drain,
-                                      device.gate, device.source, device.bulk, device.width,
-                                      device.length))
-    return netlist
 
 
 # ----------------------------------------------------------------------------
@@ -181,16 +161,16 @@ def check_devices(netlist, shape):
         if device.width % shape.grid or device.length % shape.grid:
             raise FallbackError(f"{where}: W {device.width} nm or L {device.length} nm is off "
                                 f"the {shape.grid} nm grid")
-        if not least <= device.width <= largest[device.kind]:
+        if not least <= device.width <= largest[row_of(device)]:
             raise FallbackError(f"{where}: W {device.width} nm is outside {least} to "
-                                f"{largest[device.kind]} nm, the finger widths of the row")
-        if not shape.lengths[device.kind] <= device.length <= shape.longest:
+                                f"{largest[row_of(device)]} nm, the finger widths of the row")
+        if not shape.lengths[row_of(device)] <= device.length <= shape.longest:
             raise FallbackError(f"{where}: L {device.length} nm is outside "
-                                f"{shape.lengths[device.kind]} to {shape.longest} nm")
+                                f"{shape.lengths[row_of(device)]} to {shape.longest} nm")
 
     bulks = {}
     for kind in ROWS:
-        names = {device.bulk for device in netlist.devices if device.kind == kind}
+        names = {device.bulk for device in netlist.devices if row_of(device) == kind}
         if len(names) != 1:
             raise FallbackError(f"{netlist.name}: the {kind}MOS bulks must be one port, "
                                 f"not {sorted(names) or 'none'}")
@@ -229,7 +209,7 @@ def units_of(devices):
     """Pairs of NMOS and PMOS on the same gate net, then the devices left over."""
     by_gate = {}
     for device in devices:
-        by_gate.setdefault(device.gate, {"N": [], "P": []})[device.kind].append(device)
+        by_gate.setdefault(device.gate, {"N": [], "P": []})[row_of(device)].append(device)
     units = []
     for gate, rows in by_gate.items():
         for index in range(max(len(rows["N"]), len(rows["P"]))):
@@ -579,7 +559,7 @@ def _square(x, y, half):
 @dataclass
 class Plan:
     shape: Geometry
-    netlist: Netlist
+    netlist: Cell
     power: str
     ground: str
     chain: list
