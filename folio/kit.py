@@ -96,17 +96,22 @@ class Kit:
     # pad cell abstract
     # ------------------------------------------------------------------------
 
+    def _lef_block(self, lef, keyword, name):
+        """Path of a kit LEF and the text between 'KEYWORD name' and 'END name'."""
+        path = self.file(lef)
+        text = path.read_text(errors="replace")
+        block = re.search(rf"^\s*{keyword}\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                          text, re.S | re.M)
+        if not block:
+            raise KitError(f"{path}: {keyword.lower()} {name} not found")
+        return path, block.group(1)
+
     def macro_size(self, macro, lef=IO_LEF):
         """(width, height) in um from the SIZE line of a LEF macro."""
         if (macro, lef) in self._macros:
             return self._macros[(macro, lef)]
-        path = self.file(lef)
-        text = path.read_text(errors="replace")
-        block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
-                          text, re.S | re.M)
-        if not block:
-            raise KitError(f"{path}: macro {macro} not found")
-        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1), re.M)
+        path, block = self._lef_block(lef, "MACRO", macro)
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block, re.M)
         if not size:
             raise KitError(f"{path}: macro {macro} has no readable SIZE")
         result = (float(size.group(1)), float(size.group(2)))
@@ -119,13 +124,8 @@ class Kit:
 
     def pitch(self, layer, lef=TECH_LEF):
         """Routing pitch in um of a layer of the kit's technology LEF."""
-        path = self.file(lef)
-        text = path.read_text(errors="replace")
-        block = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$",
-                          text, re.S | re.M)
-        if not block:
-            raise KitError(f"{path}: layer {layer} not found")
-        pitch = re.search(r"^\s*PITCH\s+([0-9.]+)\s*;", block.group(1), re.M)
+        path, block = self._lef_block(lef, "LAYER", layer)
+        pitch = re.search(r"^\s*PITCH\s+([0-9.]+)\s*;", block, re.M)
         if not pitch:
             raise KitError(f"{path}: layer {layer} has no readable PITCH")
         return float(pitch.group(1))
