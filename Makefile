@@ -2,6 +2,9 @@
 # Makefile: FOLIO library build, sign-off and tests
 # ----------------------------------------------------------------------------
 
+# The logic layouts repeat under one interpreter only: the system python3 that .ci/run
+# installs, because a fresh machine has no other
+PYTHON3 := /usr/bin/python3
 PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
@@ -12,7 +15,7 @@ AREA_REPORT := doc/area_report.md
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library gds views g0-check extract area-check drain-cap area-report predrv-load sizing signoff test clean
+.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-load sizing signoff test clean
 
 library: gds g0-check area-check drain-cap signoff
 
@@ -21,7 +24,7 @@ library: gds g0-check area-check drain-cap signoff
 # ----------------------------------------------------------------------------
 
 $(VENV): requirements.txt
-	python3 -m venv .venv
+	$(PYTHON3) -m venv .venv
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
@@ -29,15 +32,18 @@ $(VENV): requirements.txt
 LCVENV := .venv-lclayout/installed
 
 $(LCVENV): requirements-lclayout.txt
-	python3 -m venv .venv-lclayout
+	$(PYTHON3) -m venv .venv-lclayout
 	.venv-lclayout/bin/python -m pip install --quiet -r requirements-lclayout.txt
 	touch $@
+
+interpreter: $(VENV) $(LCVENV)
+	$(PYTHON3) -m folio.interpreter .venv .venv-lclayout
 
 # ----------------------------------------------------------------------------
 # Layouts and views
 # ----------------------------------------------------------------------------
 
-gds: $(VENV) $(LCVENV)
+gds: interpreter
 	$(PYTHON) -m folio.driver $(BUILD)/gds --lef $(BUILD)/lef $(DRIVERS)
 	$(PYTHON) -m folio.logic $(BUILD)/gds --lef $(BUILD)/lef $(LOGIC)
 	$(PYTHON) -m folio.logic.filler $(BUILD)/gds --lef $(BUILD)/lef $(FILLERS)
@@ -78,7 +84,7 @@ signoff:
 	@cat signoff/pending
 	signoff run signoff/folio.toml
 
-test: $(VENV) $(LCVENV)
+test: interpreter
 	$(PYTHON) -m pytest -q
 
 clean:
