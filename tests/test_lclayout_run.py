@@ -114,8 +114,8 @@ def test_failure_before_placement_stops_the_build():
     log, _ = recorded("success")
     start = [line for line in log.splitlines() if "Initialize placer" in line][0]
     head = log[:log.index(start)]
-    console = "setarch: failed to set personality to x86_64: Operation not permitted\n"
-    with pytest.raises(LogError, match="before it placed the cell .setarch"):
+    console = "ModuleNotFoundError: No module named 'lclayout'\n"
+    with pytest.raises(LogError, match="before it placed the cell .ModuleNotFoundError"):
         outcome(head, 1, False, console)
 
 
@@ -208,8 +208,17 @@ def geometry(gds, cell):
 INV_X4 = Path(__file__).parents[1] / "cells/lclayout/INV_X4.sp"
 
 
-def test_layout_repeats_in_another_folder(tmp_path):
-    # INV_X4 came out routed three ways in three runs before the environment was fixed
+def address_randomisation():
+    """True when this process and its children get randomised addresses."""
+    kernel = Path("/proc/sys/kernel/randomize_va_space").read_text().strip()
+    personality = int(Path("/proc/self/personality").read_text(), 16)
+    return kernel != "0" and not personality & 0x0040000  # ADDR_NO_RANDOMIZE
+
+
+def test_layout_repeats_with_address_randomisation(tmp_path):
+    # INV_X4 came out routed three ways in three runs under Python 3.11, before the
+    # interpreter was fixed; each run here lays its memory out anew
+    assert address_randomisation(), "the test needs address randomisation on"
     shapes = []
     for name in ("first", "second/deeper"):
         result, gds = lclayout_run.run("INV_X4", INV_X4, tmp_path / name)

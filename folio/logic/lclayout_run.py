@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
-import platform
 import re
-import resource
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,9 +16,6 @@ TECH   = ROOT / "folio/lctech_sg13g2_hv.py"
 PLACE_CANDIDATES = 20
 ROUTE_ITERATIONS = 200
 Z3_RLIMIT        = 50_000_000
-
-# stack limit of the lclayout process, in bytes
-STACK = 8 * 1024 * 1024
 
 # lclayout has no switch for z3's resource limit, so a small driver sets the global
 # parameter and then calls lclayout's own entry point with the same arguments. No step
@@ -108,14 +102,6 @@ def outcome(text, returncode, gds_written, stderr=""):
     return Outcome(True, seconds=int(hours) * 3600 + int(minutes) * 60 + float(seconds))
 
 
-def _fixed_stack():
-    # Under an unlimited stack the kernel lays memory out the legacy way, which moves
-    # every address and so lclayout's routing, even with randomisation off.
-    _, hard = resource.getrlimit(resource.RLIMIT_STACK)
-    limit = STACK if hard == resource.RLIM_INFINITY else min(STACK, hard)
-    resource.setrlimit(resource.RLIMIT_STACK, (limit, hard))
-
-
 def run(cell, netlist, folder, python=PYTHON, **limits):
     """Run lclayout for one cell in its own folder; the Outcome and the GDS path."""
     # lclayout runs in the folder, so every path it is given is absolute
@@ -128,18 +114,14 @@ def run(cell, netlist, folder, python=PYTHON, **limits):
     if not Path(python).is_file():
         raise LogError(f"{python} not found, make .venv-lclayout/installed first")
 
-    # lclayout's router walks sets of objects hashed by address, so its layout changes from
-    # run to run. A fixed hash seed, a fixed environment and no address randomisation
-    # (setarch -R) make it repeat, which the committed LEF needs.
-    setarch = shutil.which("setarch")
-    if setarch is None:
-        raise LogError("setarch not found, so lclayout's layout would not repeat")
+    # lclayout's router keeps its nodes in sets and dicts, whose order follows the string
+    # hash, so the hash seed is fixed. Its nodes hold None, whose hash is an address before
+    # Python 3.12; under the build interpreter the layout does not depend on addresses.
     environment = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), "PYTHONHASHSEED": "0",
                    "OMP_NUM_THREADS": "1", "PDK_ROOT": os.environ.get("PDK_ROOT", "")}
-    words = [setarch, platform.machine(), "-R"] + command(cell, netlist, output, log,
-                                                           python=python, **limits)
-    process = subprocess.run(words, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True, preexec_fn=_fixed_stack)
+    process = subprocess.run(command(cell, netlist, output, log, python=python, **limits),
+                             cwd=folder, env=environment, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
     (folder / "lclayout.out").write_text(process.stdout)
     gds = output / f"{cell}.gds"
     text = log.read_text(errors="replace") if log.exists() else ""
