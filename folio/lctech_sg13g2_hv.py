@@ -152,6 +152,11 @@ min_spacing = {
     _pair(l_metal2, l_metal2): _rule("Mn.b"),
 }
 
+# lclayout keeps these spaces between different nets only. Within one net the pass after
+# it fills Metal1 and Metal2 gaps and notches (M1.b, Mn.b) and drops a Via1 within V1.b of
+# another on the same metal. Contacts of one net met Cnt.b in every layout built so far,
+# and Metal3 is not routed, so V2.b does not arise.
+
 # lclayout looks some pairs up in one order only, so both orders are given
 min_spacing.update({(second, first): value for (first, second), value in list(min_spacing.items())})
 

@@ -9,7 +9,8 @@ import pytest
 
 from folio.kit import LAYERS, Kit
 from folio.logic import lclayout_run
-from folio.logic.post import SCRATCH_PSD, PassError, fill_same_net_gaps, finish, fix_area
+from folio.logic.post import (SCRATCH_PSD, PassError, drop_close_vias, fill_same_net_gaps, finish,
+                              fix_area)
 from folio.logic.row import row
 
 KIT = Kit()
@@ -149,6 +150,105 @@ def test_same_net_gap_is_filled_and_other_nets_are_left():
     assert fill_same_net_gaps(layout, cell, {"Metal1": 180, "Metal2": 210}, ROW.grid) == 1
     merged = region(layout, cell, "Metal1").merged()
     assert merged.count() == 3
+
+
+@pytest.mark.parametrize("gate, filled", [(False, 1), (True, 0)])
+def test_metal1_pads_on_one_diffusion(gate, filled):
+    # PREDRV under Python 3.13 and hash seed 1: two Metal1 pads of PG 110 nm apart, joined
+    # only through their contacts on one diffusion; a gate between them parts the nets
+    layout, cell = blank(4)
+    draw(layout, cell, "Activ", db.Box(1000, 4000, 1400, 6000))
+    draw(layout, cell, "Cont", db.Box(1120, 4300, 1280, 4460), db.Box(1120, 5500, 1280, 5660))
+    draw(layout, cell, "Metal1", db.Box(1050, 4230, 1350, 5365), db.Box(1050, 5475, 1350, 5775))
+    if gate:
+        draw(layout, cell, "GatPoly", db.Box(800, 4900, 1600, 5300))
+
+    assert fill_same_net_gaps(layout, cell, {"Metal1": 180, "Metal2": 210}, ROW.grid) == filled
+    assert region(layout, cell, "Metal1").merged().count() == 2 - filled
+
+
+# ----------------------------------------------------------------------------
+# Via1 of one net within V1.b
+# ----------------------------------------------------------------------------
+
+def via_pair(gap, metal1=True, metal2=True, order=1):
+    """Two Via1 stacked in y with gap nm between them, on one Metal1 and one Metal2 shape
+    where asked, else on two."""
+    layout, cell = blank(4)
+    size, low = ROW.via_space - 30, 3000
+    vias = [db.Box(2785, low, 2785 + size, low + size),
+            db.Box(2785, low + size + gap, 2785 + size, low + 2 * size + gap)]
+    draw(layout, cell, "Via1", *vias[::order])
+    for name, joined, enclosure in (("Metal1", metal1, 50), ("Metal2", metal2, 50)):
+        pads = [via.enlarged(enclosure, enclosure) for via in vias]
+        if joined:
+            pads = [pads[0] + pads[1]]
+        else:
+            pads = [db.Box(pad.left, pad.bottom, pad.right, pad.top - 60) if index == 0 else
+                    db.Box(pad.left, pad.bottom + 60, pad.right, pad.top)
+                    for index, pad in enumerate(pads)]
+        draw(layout, cell, name, *pads)
+    return layout, cell
+
+
+def via_violations(layout, cell):
+    return region(layout, cell, "Via1").space_check(ROW.via_space).count()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_same_net_vias_185_nm_apart_become_one(order):
+    # two Via1 0.185 um apart on one net, as lclayout drew them in PREDRV under Python 3.13
+    layout, cell = via_pair(185, order=order)
+    assert via_violations(layout, cell) == 1
+
+    assert drop_close_vias(layout, cell, ROW.via_space) == 1
+    assert via_violations(layout, cell) == 0
+    assert [polygon.bbox().bottom for polygon in region(layout, cell, "Via1").each()] == [3000]
+
+
+@pytest.mark.parametrize("gap, dropped", [(ROW.via_space - ROW.grid, 1), (ROW.via_space, 0)])
+def test_via_space_limit(gap, dropped):
+    layout, cell = via_pair(gap)
+    assert drop_close_vias(layout, cell, ROW.via_space) == dropped
+    assert via_violations(layout, cell) == 0
+
+
+@pytest.mark.parametrize("metal1, metal2", [(False, False), (True, False), (False, True)])
+def test_vias_not_joined_on_both_metals_are_left(metal1, metal2):
+    # on other nets, or joined on one metal only, so that each via carries the connection
+    layout, cell = via_pair(185, metal1, metal2)
+    assert drop_close_vias(layout, cell, ROW.via_space) == 0
+    assert region(layout, cell, "Via1").count() == 2
+
+
+def test_pass_joins_the_metal1_pads_and_drops_one_via():
+    # PREDRV under Python 3.13: two Metal1 pads 75 nm apart, each with a Via1, joined only
+    # through Metal2 until the gap fill joins them
+    layout, cell = blank(8)
+    vias = [db.Box(2785, 3925, 2975, 4115), db.Box(2785, 4300, 2975, 4490)]
+    draw(layout, cell, "Via1", *vias)
+    draw(layout, cell, "Metal1", db.Box(2730, 3870, 3030, 4170), db.Box(2730, 4245, 3030, 4545))
+    draw(layout, cell, "Metal2", db.Box(2735, 3875, 3025, 4540))
+    assert via_violations(layout, cell) == 1
+
+    finish(layout, cell, KIT)
+    assert via_violations(layout, cell) == 0
+    assert region(layout, cell, "Via1").count() == 1
+    assert region(layout, cell, "Metal1").merged().interacting(
+        db.Region(db.Box(2730, 3870, 3030, 4545))).count() == 1
+
+
+def test_three_vias_in_a_row_keep_the_outer_two():
+    layout, cell = blank(4)
+    size = ROW.via_space - 30
+    vias = [db.Box(2785, 3000 + index * (size + 185), 2785 + size, 3000 + index * (size + 185) + size)
+            for index in range(3)]
+    draw(layout, cell, "Via1", *vias)
+    for name in ("Metal1", "Metal2"):
+        draw(layout, cell, name, vias[0].enlarged(50, 50) + vias[2].enlarged(50, 50))
+
+    assert drop_close_vias(layout, cell, ROW.via_space) == 1
+    assert [polygon.bbox() for polygon in region(layout, cell, "Via1").each()] == [vias[0], vias[2]]
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from folio.kit import LAYERS
 from folio.logic.row import row
 
 SCRATCH_PSD = (14, 250)
-PASS_DRAWS  = "pSD bands, NWell, ThickGateOx, tap rows, rail pins, metal gaps and areas"
+PASS_DRAWS  = "pSD bands, NWell, ThickGateOx, tap rows, rail pins, same-net Via1, metal gaps and areas"
 
 
 class PassError(ValueError):
@@ -108,15 +108,25 @@ def _snap_out(box, grid):
 
 
 def fill_same_net_gaps(layout, cell, spaces, grid):
-    """Fill metal gaps below the space rule between shapes that metal and Via1 join into
-    one net. lclayout leaves such gaps where it climbs a layer and comes back. Returns
-    the number of fills."""
+    """Fill metal gaps below the space rule between shapes of one net. lclayout leaves
+    such gaps where it climbs a layer and comes back, and between two Metal1 shapes that
+    contact one diffusion. Returns the number of fills."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {name: l2n.make_layer(_layer(layout, name), name) for name in spaces}
     via1 = l2n.make_layer(_layer(layout, "Via1"), "via1")
     for layer in layers.values():
         l2n.connect(layer)
         l2n.connect(layer, via1)
+
+    # source and drain diffusion, gate poly and their contacts
+    poly = l2n.make_layer(_layer(layout, "GatPoly"), "poly")
+    contact = l2n.make_layer(_layer(layout, "Cont"), "contact")
+    diffusion = l2n.make_layer(_layer(layout, "Activ"), "activ") - poly
+    l2n.register(diffusion, "diffusion")
+    for layer in (poly, diffusion, contact):
+        l2n.connect(layer)
+    for layer in (poly, diffusion, layers["Metal1"]):
+        l2n.connect(layer, contact)
     l2n.extract_netlist()
 
     filled = 0
@@ -131,6 +141,36 @@ def fill_same_net_gaps(layout, cell, spaces, grid):
             cell.shapes(_layer(layout, name)).insert(_snap_out(pair.bbox(), grid))
             filled += 1
     return filled
+
+
+def _gap(first, second):
+    """Squared distance between two boxes, zero where they touch or overlap."""
+    dx = max(0, max(first.left, second.left) - min(first.right, second.right))
+    dy = max(0, max(first.bottom, second.bottom) - min(first.top, second.top))
+    return dx * dx + dy * dy
+
+
+def drop_close_vias(layout, cell, space):
+    """Drop each Via1 that lies within V1.b of a kept Via1 on the same Metal1 shape and the
+    same Metal2 shape. lclayout spaces the vias of different nets only, and such a via joins
+    nothing that its neighbour does not. Returns the number dropped."""
+    index = _layer(layout, "Via1")
+    metals = [_region(cell, _layer(layout, name)).merged() for name in ("Metal1", "Metal2")]
+    vias = sorted((shape for shape in cell.shapes(index).each() if not shape.is_text()),
+                  key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+    kept, dropped = [], []
+    for shape in vias:
+        box = shape.bbox()
+        near = [other for other in kept if _gap(box, other) < space * space]
+        joined = all(not metal.covering(db.Region(box)).covering(db.Region(other)).is_empty()
+                     for metal in metals for other in near)
+        if near and joined:
+            dropped.append(shape)
+        else:
+            kept.append(box)
+    for shape in dropped:
+        cell.shapes(index).erase(shape)
+    return len(dropped)
 
 
 def finish(layout, cell, kit=None):
@@ -180,8 +220,10 @@ def finish(layout, cell, kit=None):
         for box in boxes:
             shapes(_layer(layout, name)).insert(box)
 
+    # the gap fill joins the metal around two Via1 of one net, so one of them goes after it
     fill_same_net_gaps(layout, cell, {name: space for name, (_, space)
                                       in template.metal_area.items()}, template.grid)
+    drop_close_vias(layout, cell, template.via_space)
 
     # metal areas, which lclayout leaves to a z3 step that is turned off
     limit = db.Box(0, -template.rail // 2, width, top + template.rail // 2)

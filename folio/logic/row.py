@@ -46,6 +46,7 @@ class Row:
     contact_enclosure: int
     psd_space: int      # pSD band to N diffusion
     metal_area: dict    # minimum area and space of Metal1 and Metal2, nm2 and nm
+    via_space: int      # Via1 to Via1
 
     def cell_box(self, sites):
         return (0, 0, sites * self.width, self.height)
@@ -56,7 +57,7 @@ def row(kit=None):
     kit = kit or Kit()
     rule = {name: _nm(kit.rule(name)) for name in (
         "grid", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.g2", "pSD.c", "pSD.c1", "pSD.d", "pSD.i1",
-        "pSD.j1", "NW.c1", "NW.d1", "NW.e1", "TGO.a", "M1.b", "Mn.b", "V1.a", "Vn.c1", "Gat.b")}
+        "pSD.j1", "NW.c1", "NW.d1", "NW.e1", "TGO.a", "M1.b", "Mn.b", "V1.a", "V1.b", "Vn.c1", "Gat.b")}
     area = {name: int(round(kit.rule(name) * 1e6)) for name in ("M1.d", "Mn.d")}
     grid = rule["grid"]
     width = _nm(kit.pitch(SITE_PITCH))
@@ -122,4 +123,5 @@ def row(kit=None):
                contact_enclosure=rule["Cnt.c"],
                psd_space=rule["pSD.d"],
                metal_area={"Metal1": (area["M1.d"], rule["M1.b"]),
-                           "Metal2": (area["Mn.d"], rule["Mn.b"])})
+                           "Metal2": (area["Mn.d"], rule["Mn.b"])},
+               via_space=rule["V1.b"])
