@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, and L1 to L9 from a review of the logic cells by a fourth. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, and P1 from the plan's third review round, with F17 found by the study that P1 asked for. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -225,8 +225,8 @@ The findings are listed in the table below.
    * - F16
      - lclayout's router walks sets of objects hashed by their address, so INV_X4 came out routed three ways in three runs, and CI's layout differed from the committed LEF.
      - high
-     - lclayout runs under setarch -R with a fixed environment and PYTHONHASHSEED = 0, which gave the same layout from different folders, repository paths and outer environments.
-     - tests/test_lclayout_run.py (test_layout_repeats_in_another_folder), rebuilt in every signoff run.
+     - lclayout ran under setarch -R with a fixed environment and PYTHONHASHSEED = 0, which gave the same layout from different folders, repository paths and outer environments under Python 3.11. Superseded by P1: the address dependence was the hash of None, and the build interpreter is now Python 3.13, where setarch -R is not needed.
+     - tests/test_lclayout_run.py (test_layout_repeats_with_address_randomisation), rebuilt in every signoff run.
    * - A1
      - The junction total was the only limit, and its bottom part is 95 to 98 % of Eq. 4, so an Eq. 4 with cjorsti and cjorgat exchanged, the STI term on PD instead of PD - W, or the gate term doubled all passed.
      - high
@@ -265,8 +265,18 @@ The findings are listed in the table below.
    * - L1
      - lclayout's layout still changed under an unlimited stack limit (the kernel's legacy memory layout), so a runner with `ulimit -s unlimited` would have failed rebuilt. The repeat test changed only the folder, and two runs matched by chance about one time in eight.
      - high
-     - The lclayout process gets a fixed 8 MiB stack limit. A test runs INV_X4 once normally and once with the parent's stack unlimited and requires the same layout, and fails without the fix.
+     - The lclayout process got a fixed 8 MiB stack limit. Superseded by P1: under Python 3.13 the layout does not follow addresses, so the limit is removed, and the test with the parent's stack unlimited still passes without it.
      - tests/test_lclayout_run.py (test_layout_repeats_under_an_unlimited_stack), rebuilt in every signoff run. Another machine architecture was not tried.
+   * - P1
+     - Under a fresh machine's PATH both venvs were made by Debian's Python 3.13, while the committed LEF came from a pyenv Python 3.11.7. lclayout routed INV_X4 and PREDRV another way, PREDRV put two Via1 of net A 0.185 um apart (V1.b), and rebuilt and lef failed. Under 3.11 the layout followed memory addresses, because lclayout's routing nodes hold None, whose hash is an address before Python 3.12 (three builds of INV_X4 with address randomisation on gave three layouts). Under 3.13 it follows only the string hash seed.
+     - high
+     - The Makefile names the build interpreter once (PYTHON3, the system python3 that .ci/run installs), makes both venvs with it, and stops when a venv's pyvenv.cfg gives another version (folio/interpreter.py). setarch -R and the stack limit are removed. The pass after lclayout drops a Via1 within V1.b of another on the same Metal1 and Metal2 shape, after the same-net gap fill has joined their pads. The committed LEF are rebuilt under 3.13.
+     - tests/test_interpreter.py, tests/test_lclayout_run.py (test_layout_repeats_with_address_randomisation), tests/test_post.py (test_same_net_vias_185_nm_apart_become_one, test_via_space_limit, test_vias_not_joined_on_both_metals_are_left, test_pass_joins_the_metal1_pads_and_drops_one_via), and drc, abutment, lef and rebuilt of every signoff run. A study built both cells under Python 3.11.7 (with setarch -R) and 3.13.5 at hash seeds 0, 1, 2, 3, 7 and 42, and ran each of the 24 variants through signoff drc, lvs and abutment in a scratch configuration. With the pass of P1 and F17 all 24 were clean, all 12 PREDRV layouts differed and lclayout built every one. The study is not run in CI.
+   * - F17
+     - In the study of P1, PREDRV under Python 3.13 and hash seed 1 left two Metal1 shapes of PG 0.11 um apart (M1.b). They are joined only through their contacts on one diffusion, which the same-net gap fill did not follow. With the pass before P1, seven other variants broke V1.b.
+     - medium
+     - The gap fill follows contacts, source and drain diffusion (Activ less GatPoly) and gate poly as well as metal and Via1.
+     - tests/test_post.py (test_metal1_pads_on_one_diffusion, with a gate between the contacts as the case that must stay apart).
    * - L2
      - PREDRV's break before make holds at 50 % of the swing but not at the device thresholds, where the incoming device turns on 0.19 to 0.48 ns before the outgoing one is off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaks at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covers only tt and ss and is not run in CI.
      - medium

@@ -14,7 +14,7 @@ MACRO INV_X4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.815 3.020 1.105 4.165 ;
+        RECT 1.775 2.200 2.065 4.165 ;
     END
   END A
   PIN Y
@@ -22,9 +22,7 @@ MACRO INV_X4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.335 1.670 0.625 2.200 ;
-        RECT 2.255 1.670 2.545 4.430 ;
-        RECT 0.335 2.200 2.255 2.490 ;
+        RECT 0.335 0.970 0.625 4.430 ;
         RECT 0.335 4.430 2.545 4.720 ;
     END
   END Y
@@ -49,11 +47,9 @@ MACRO INV_X4
   OBS
     LAYER Metal1 ;
       RECT 1.290 0.300 1.590 0.445 ;
-      RECT 0.330 1.665 0.630 1.965 ;
+      RECT 0.330 0.965 2.550 1.265 ;
       RECT 1.290 1.665 1.590 1.965 ;
-      RECT 2.250 1.665 2.550 1.965 ;
-      RECT 0.810 2.195 1.110 3.315 ;
-      RECT 1.110 2.195 2.070 2.495 ;
+      RECT 0.810 2.195 2.070 2.495 ;
       RECT 0.810 3.870 2.070 4.170 ;
       RECT 0.330 4.425 0.630 4.725 ;
       RECT 2.250 4.425 2.550 4.725 ;
@@ -64,11 +60,10 @@ MACRO INV_X4
       RECT 1.295 6.300 1.585 7.410 ;
     LAYER Via1 ;
       RECT 1.345 0.200 1.535 0.390 ;
-      RECT 0.385 1.720 0.575 1.910 ;
+      RECT 0.385 1.020 0.575 1.210 ;
       RECT 1.345 1.720 1.535 1.910 ;
-      RECT 2.305 1.720 2.495 1.910 ;
-      RECT 0.865 3.070 1.055 3.260 ;
-      RECT 0.865 3.925 1.055 4.115 ;
+      RECT 1.825 2.250 2.015 2.440 ;
+      RECT 1.825 3.925 2.015 4.115 ;
       RECT 0.385 4.480 0.575 4.670 ;
       RECT 2.305 4.480 2.495 4.670 ;
       RECT 1.345 6.350 1.535 6.540 ;

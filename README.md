@@ -51,7 +51,11 @@ The predriver logic is built on a site of the project's own, FolioHvSite, 0.48 u
 | routing tracks | 18, at 0.41 um pitch from 0.295 um, the two middle ones at 3.54 and 4.02 um |
 | finger width | at most 2.195 um in either row |
 
-Abutted cells and fillers merge their wells, thick oxide, taps and rails, also with the flipped row across a rail. PG and NG of PREDRV follow the truth table of the driver in Section 1. PG = !(A & EN) comes from a NAND2 with four parallel A fingers in its pull-up, so it rises faster than it falls, and NG = !A & EN from a NOR2 of A and the inverted EN with a single A finger in its pull-down, so it falls faster than it rises. benches/predrv_load.sp drives the extracted OUTDRV_S (about 0.26 pF on PG and 0.115 pF on NG) from PREDRV's schematic, and benches/predrv_load.result (`make predrv-load`) gives the edges at both corners.
+Abutted cells and fillers merge their wells, thick oxide, taps and rails, also with the flipped row across a rail. lclayout spaces shapes of different nets only. The pass therefore fills Metal1 and Metal2 gaps and notches below M1.b and Mn.b between shapes of one net, joined through metal, vias, contacts, diffusion or poly, and then drops each Via1 that lies within V1.b of another Via1 on the same Metal1 and Metal2 shape. Contacts of one net have met Cnt.b in every layout built so far, and no cell is routed on Metal3.
+
+The layouts repeat under one interpreter, the system python3 that .ci/run installs with apt (Python 3.13.5 on Debian 13). The Makefile names it once as PYTHON3 and makes both venvs with it, and the build stops with a message when a venv was made by another version. lclayout keeps its routing nodes in sets and dicts whose order follows the string hash, so it runs with PYTHONHASHSEED = 0 and a fixed environment. Under Python 3.11 its layout also followed memory addresses, because the nodes hold None, whose hash is an address before Python 3.12. Under Python 3.13 two builds with address randomisation on give the same layout, which a test requires.
+
+PG and NG of PREDRV follow the truth table of the driver in Section 1. PG = !(A & EN) comes from a NAND2 with four parallel A fingers in its pull-up, so it rises faster than it falls, and NG = !A & EN from a NOR2 of A and the inverted EN with a single A finger in its pull-down, so it falls faster than it rises. benches/predrv_load.sp drives the extracted OUTDRV_S (about 0.26 pF on PG and 0.115 pF on NG) from PREDRV's schematic, and benches/predrv_load.result (`make predrv-load`) gives the edges at both corners.
 
 The cells built so far are listed below, as the build stage of .ci/run built them on a clean clone of commit 97a72d3 on 2026-12-22 (build/logic/results.json). The times are lclayout's own CPU time.
 
@@ -63,7 +67,7 @@ The cells built so far are listed below, as the build stage of .ci/run built the
 
 The kit's nearest cells, read from its sg13g2_io GDS, are sg13g2_io_inv_x1 (2.44 x 12.70 um) and sg13g2_GateDecode (9.46 x 32.89 um). They sit on a 12.70 um grid of the kit's IO cells, so the comparison is one of footprint only.
 
-lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried, so no step of the present technology calls z3 and the limit only guards the SMT placer. lclayout runs under `setarch -R` with a fixed environment, hash seed and stack limit, because its router otherwise routes a cell differently from run to run. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises after it has started placing, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A cell whose lclayout layout breaks a rule in the sign-off's DRC is redrawn by the same generator when its signoff/pending row gives the rule (`library:lclayout:CELL drc: RULE`). Every fallback must stand in signoff/pending as library:lclayout:CELL with its reason first, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure, or a run that stops before placing, also stops the build.
+lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried, so no step of the present technology calls z3 and the limit only guards the SMT placer. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises after it has started placing, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A cell whose lclayout layout breaks a rule in the sign-off's DRC is redrawn by the same generator when its signoff/pending row gives the rule (`library:lclayout:CELL drc: RULE`). Every fallback must stand in signoff/pending as library:lclayout:CELL with its reason first, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure, or a run that stops before placing, also stops the build.
 
 PREDRV's edges keep break before make at 50 % of the swing, but not at the device thresholds. A run of benches/predrv_load.sp with 0.6 V crossings on 2026-12-22 found the incoming device on 0.19 to 0.48 ns before the outgoing one is off, at tt, ss, ff, sf and fs. That open item stands in signoff/pending (library:predrv:break_before_make).
 
