@@ -57,12 +57,12 @@ The layouts repeat under one interpreter, the system python3 that .ci/run instal
 
 PG and NG of PREDRV follow the truth table of the driver in Section 1. PG = !(A & EN) comes from a NAND2 with four parallel A fingers in its pull-up, so it rises faster than it falls, and NG = !A & EN from a NOR2 of A and the inverted EN with a single A finger in its pull-down, so it falls faster than it rises. benches/predrv_load.sp drives the extracted OUTDRV_S (about 0.26 pF on PG and 0.115 pF on NG) from PREDRV's schematic, and benches/predrv_load.result (`make predrv-load`) gives the edges at both corners.
 
-The cells built so far are listed below, as the build stage of .ci/run built them on a clean clone of commit 97a72d3 on 2026-12-22 (build/logic/results.json). The times are lclayout's own CPU time.
+The cells built so far are listed below, as the build stage of .ci/run built them on a clean clone of commit 633389b on 2026-12-23, under Python 3.13.5 (build/logic/results.json). The times are lclayout's own CPU time.
 
 | cell | function | devices | width | made by |
 |---|---|---|---|---|
-| INV_X4 | Y = !A | 2 NMOS 1.0 um, 2 PMOS 2.17 um | 6 sites, 2.88 um | lclayout, 1.0 s |
-| PREDRV | PG = !(A & EN), NG = !A & EN | 5 NMOS, 9 PMOS | 22 sites, 10.56 um | lclayout, 17.7 s |
+| INV_X4 | Y = !A | 2 NMOS 1.0 um, 2 PMOS 2.17 um | 6 sites, 2.88 um | lclayout, 0.6 s |
+| PREDRV | PG = !(A & EN), NG = !A & EN | 5 NMOS, 9 PMOS | 22 sites, 10.56 um | lclayout, 12.9 s |
 | FILL2, FILL3, FILL4 | filler | none | 2, 3 and 4 sites | klayout.db |
 
 The kit's nearest cells, read from its sg13g2_io GDS, are sg13g2_io_inv_x1 (2.44 x 12.70 um) and sg13g2_GateDecode (9.46 x 32.89 um). They sit on a 12.70 um grid of the kit's IO cells, so the comparison is one of footprint only.
