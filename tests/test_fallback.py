@@ -194,6 +194,39 @@ def test_missing_subcircuit():
 
 
 # ----------------------------------------------------------------------------
+# Metal2 tracks
+# ----------------------------------------------------------------------------
+
+def two_routes(order):
+    routes = [fallback.Route("X", "any", [2, 6]), fallback.Route("Y", "any", [3, 7])]
+    return routes[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wires_keep_mn_b_across_the_middle_track_pair(order):
+    # the middle tracks stand 0.375 um from their neighbours, so 0.2 um wires there would
+    # be 0.175 um apart (a probe of the fallback on the interlocked PREDRV found this)
+    shape = fallback.geometry()
+    tracks = shape.tracks()
+    middle = min(range(len(tracks)), key=lambda index: abs(2 * tracks[index] - shape.height))
+    close = [tracks[middle - 1], tracks[middle]]
+    assert close[1] - close[0] - 2 * shape.metal2_half < shape.metal2_space
+
+    with pytest.raises(FallbackError, match="no free Metal2 track"):
+        fallback.assign_tracks(shape, two_routes(order), {"any": close}, 40 * shape.pitch)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wires_on_tracks_a_pitch_apart(order):
+    shape = fallback.geometry()
+    tracks = shape.tracks()[:2]
+    assert tracks[1] - tracks[0] == shape.track
+
+    routes = fallback.assign_tracks(shape, two_routes(order), {"any": tracks}, 40 * shape.pitch)
+    assert sorted(route.track for route in routes) == tracks
+
+
+# ----------------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------------
 

@@ -475,13 +475,18 @@ def assign_tracks(shape, routes, zones, width):
         if route.left < margin or route.right > width - margin:
             raise FallbackError(f"net {route.net}: the cell is too narrow for its Metal2")
 
+    # the two middle tracks stand apart for gate heads, so a wire there can come within
+    # Mn.b of one on the next track as well as of one on its own
+    clearance = 2 * shape.metal2_half + shape.metal2_space
     taken = {}
     order = sorted(routes, key=lambda route: (route.zone == "any", route.left, route.net))
     for route in order:
         for y in zones[route.zone]:
+            near = [other for track, others in taken.items() if abs(track - y) < clearance
+                    for other in others]
             if all(route.left >= other.right + shape.metal2_space or
                    other.left >= route.right + shape.metal2_space
-                   for other in taken.get(y, [])):
+                   for other in near):
                 route.track = y
                 taken.setdefault(y, []).append(route)
                 break
