@@ -181,6 +181,28 @@ def test_row_with_a_drc_rule_forces_the_fallback():
     assert forced(listed) == {"INV_X4"}
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_that_says_not_run_forces_the_fallback(order):
+    rows = [("PREDRV", "not run: routing iterations exhausted after 60 iterations"),
+            ("INV_X4", "routing iterations exhausted")]
+    assert forced(dict(rows[::order])) == {"PREDRV"}
+
+
+def test_forced_cell_gets_no_lclayout_run(tmp_path, monkeypatch, capsys):
+    from folio.logic import __main__ as build
+
+    def refuse(cell, *args, **kwargs):
+        raise AssertionError(f"lclayout ran on {cell}")
+
+    monkeypatch.setattr(build.lclayout_run, "run", refuse)
+    pending = tmp_path / "pending"
+    pending.write_text("library:lclayout:PREDRV  not run: placement and routing exceed a build\n")
+    assert build.main([str(tmp_path / "gds"), "PREDRV", "--runs", str(tmp_path / "runs"),
+                       "--pending", str(pending)]) == 0
+    assert "fallback: not run: placement and routing exceed a build" in capsys.readouterr().out
+    assert (tmp_path / "gds/PREDRV.gds").is_file()
+
+
 def test_pending_misses(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("library:cell:FILL3   not built yet\n"
@@ -245,8 +267,8 @@ def test_layout_repeats_under_an_unlimited_stack(tmp_path):
     assert geometry(gds, "INV_X4") == limited
 
 
-def test_forced_cell_is_drawn_by_the_fallback():
-    run = (lclayout_run.Outcome(True, seconds=1.0), None)
+@pytest.mark.parametrize("run", [(lclayout_run.Outcome(True, seconds=1.0), None), None])
+def test_forced_cell_is_drawn_by_the_fallback(run):
     layout, made = build_cell("INV_X4", INV_X4, run, Kit(), "drc: Gat.b at (1.0, 3.8)")
 
     assert (made["source"], made["reason"]) == ("fallback", "drc: Gat.b at (1.0, 3.8)")

@@ -30,7 +30,7 @@ CELLS    = tuple(PORTS)
 NETLISTS = ROOT / "cells/lclayout"
 PENDING  = ROOT / "signoff/pending"
 MISS_KEY = "library:lclayout:"
-FORCED   = "drc:"
+FORCED   = ("drc:", "not run:")
 
 
 class BuildError(Exception):
@@ -51,8 +51,9 @@ def pending_misses(path=PENDING):
 
 
 def forced(listed):
-    """Cells whose lclayout layout broke a rule in signoff's drc, so they are redrawn.
-    Their row gives the rule as 'drc: RULE ...'."""
+    """Cells that the fallback draws without an lclayout run: those whose lclayout layout
+    broke a rule in signoff's drc ('drc: RULE ...'), and those on which lclayout spends
+    longer than a build can wait before it exhausts a limit ('not run: ...')."""
     return {cell for cell, reason in listed.items() if reason.startswith(FORCED)}
 
 
@@ -82,10 +83,11 @@ def fall_back(cell, netlist, reason, line):
 
 
 def build_cell(cell, netlist, run, kit, reason=None):
-    """The finished layout of one cell and how it was made. A reason forces the fallback."""
-    outcome, gds = run
+    """The finished layout of one cell and how it was made. A reason forces the fallback,
+    and then run may be None."""
     if reason is not None:
         return fall_back(cell, netlist, reason, "listed in signoff/pending")
+    outcome, gds = run
     if outcome.ok:
         layout = db.Layout()
         layout.read(str(gds))
@@ -123,19 +125,18 @@ def main(argv=None):
             raise BuildError(f"{', '.join(missing)} not found")
 
         # lclayout runs in parallel, one process and one folder per cell
+        listed = pending_misses(args.pending)
+        redrawn = forced(listed)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             runs = {cell: pool.submit(lclayout_run.run, cell, netlists[cell],
                                       Path(args.runs) / cell)
-                    for cell in args.cells}
+                    for cell in args.cells if cell not in redrawn}
             runs = {cell: future.result() for cell, future in runs.items()}
-
-        listed = pending_misses(args.pending)
-        redrawn = forced(listed)
         folder = Path(args.folder)
         folder.mkdir(parents=True, exist_ok=True)
         results = {}
         for cell in args.cells:
-            layout, result = build_cell(cell, netlists[cell], runs[cell], kit,
+            layout, result = build_cell(cell, netlists[cell], runs.get(cell), kit,
                                         listed[cell] if cell in redrawn else None)
             top = layout.cell(cell)
             result["pass"] = PASS_DRAWS
