@@ -15,7 +15,7 @@ AREA_REPORT := doc/area_report.md
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-load sizing signoff test clean
+.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm sizing signoff test clean
 
 library: gds g0-check area-check drain-cap signoff
 
@@ -68,9 +68,10 @@ drain-cap: extract
 area-report: area-check drain-cap
 	$(PYTHON) -m folio.area_report --out $(AREA_REPORT)
 
-# PREDRV edges into the extracted OUTDRV_S gates, rewrites benches/predrv_load.result
-predrv-load: extract
-	$(PYTHON) -m folio.logic.netlist
+# PREDRV break before make at ff, sf and fs, outside the sign-off's corners
+predrv-bbm: gds
+	for cell in PREDRV OUTDRV_S OUTDRV_T; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	$(PYTHON) -m folio.logic.bbm
 
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py

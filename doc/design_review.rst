@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, and P1 from the plan's third review round, with F17 found by the study that P1 asked for. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 from the plan's third review round, with F17 found by the study that P1 asked for, and B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -272,16 +272,61 @@ The findings are listed in the table below.
      - high
      - The Makefile names the build interpreter once (PYTHON3, the system python3 that .ci/run installs), makes both venvs with it, and stops when a venv's pyvenv.cfg gives another version (folio/interpreter.py). setarch -R and the stack limit are removed. The pass after lclayout drops a Via1 within V1.b of another on the same Metal1 and Metal2 shape, after the same-net gap fill has joined their pads. The committed LEF are rebuilt under 3.13.
      - tests/test_interpreter.py, tests/test_lclayout_run.py (test_layout_repeats_with_address_randomisation), tests/test_post.py (test_same_net_vias_185_nm_apart_become_one, test_via_space_limit, test_vias_not_joined_on_both_metals_are_left, test_pass_joins_the_metal1_pads_and_drops_one_via), and drc, abutment, lef and rebuilt of every signoff run. A study built both cells under Python 3.11.7 (with setarch -R) and 3.13.5 at hash seeds 0, 1, 2, 3, 7 and 42, and ran each of the 24 variants through signoff drc, lvs and abutment in a scratch configuration. With the pass of P1 and F17 all 24 were clean, all 12 PREDRV layouts differed and lclayout built every one. The study is not run in CI.
+   * - P2
+     - PREDRV sized by skew let the output devices overlap at the thresholds on every edge and corner, because both gates start to move on the same edge of A.
+     - high
+     - See L2. The order is made by the interlock, not by sizes.
+     - As L2.
+   * - P3
+     - PREDRV senses only its own pins and the extraction holds no wire resistance, so a bench on the bare pair meets its margin by construction.
+     - high
+     - The bench puts 150 ohm and 50 fF on PG and on NG between PREDRV and the driver: 100 um of Metal2 at 0.2 um and four Via1 (132 ohm by the kit's technology LEF), with 20 ohm of gate comb (19.5 ohm on NG of OUTDRV_S in an rc extraction, 12.9 ohm on PG). The routed block must keep its PG and NG routes within that bound, which waits for the block.
+     - benches/predrv_bbm.sp in every signoff run. The route bound in a real block waits for library:block:padctl.
+   * - P4
+     - A driver placed as a fixed macro cuts rows at a fraction of a site, and the row cells' wells meet the driver's rings at unplanned spacings.
+     - high
+     - Not built yet. The halo belongs to the routed block.
+     - Not covered yet (library:block:padctl).
+   * - P5
+     - The 30 mA class doubles PREDRV's gate load, and the outgoing gate's swing adds to every PAD edge.
+     - high
+     - The bench runs two OUTDRV_S in parallel behind one PREDRV, as stretch rows (predrv_d15_*, predrv_d01_*). Whether one PREDRV serves the 30 mA class is decided with the drive series.
+     - Stretch rows of every signoff run and benches/predrv_bbm.result. The 30 mA cells wait for library:cell:OUTDRV_S_30MA.
+   * - P6
+     - Once PG waits for NG, the A-to-PG delay depends on the load on NG, which a table indexed by PG's load cannot hold.
+     - medium
+     - Not built yet. It belongs to the characterisation.
+     - Not covered yet (the folio:liberty and folio:arcs rows of signoff/pending).
+   * - P7
+     - At 0.7 V from the rail each 16 mA output device still carries about 50 uA, so a margin at that level does not mean no shoot-through.
+     - medium
+     - The off level is 0.5 V from each rail. A DC sweep in the same deck gives the current there against the on current, held below 0.1 % by [[spec]] rows, and the shoot-through charge and the held-off gate's largest excursion are reported beside the margins.
+     - [[spec]] rows predrv_n_off_level, predrv_p_off_level and predrv_*_kick of every signoff run, and the ff, sf and fs columns of benches/predrv_bbm.result.
    * - F17
      - In the study of P1, PREDRV under Python 3.13 and hash seed 1 left two Metal1 shapes of PG 0.11 um apart (M1.b). They are joined only through their contacts on one diffusion, which the same-net gap fill did not follow. With the pass before P1, seven other variants broke V1.b.
      - medium
      - The gap fill follows contacts, source and drain diffusion (Activ less GatPoly) and gate poly as well as metal and Via1.
      - tests/test_post.py (test_metal1_pads_on_one_diffusion, with a gate between the contacts as the case that must stay apart).
-   * - L2
-     - PREDRV's break before make holds at 50 % of the swing but not at the device thresholds, where the incoming device turns on 0.19 to 0.48 ns before the outgoing one is off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaks at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covers only tt and ss and is not run in CI.
+   * - F18
+     - The klayout.db fallback put Metal2 wires on the track below and above the two middle tracks, which stand 0.375 um from them for gate heads (F15), so two 0.2 um wires came 0.175 um apart (Mn.b) in the interlocked PREDRV. Its rule check used the nominal 0.41 um pitch only.
      - medium
-     - None yet. PREDRV needs resizing or a non-overlap stage, and the bench an order at the thresholds, the sf and fs corners and a run as a [[bench]].
-     - Not covered (library:predrv:break_before_make).
+     - The track assignment keeps Mn.b to wires on every track nearer than two half widths and Mn.b, not only on its own track.
+     - tests/test_fallback.py (test_wires_keep_mn_b_across_the_middle_track_pair, in both orders, and two tracks a pitch apart that must both be used), drc of PREDRV in every signoff run.
+   * - F19
+     - lclayout 0.0.18 cannot build the interlocked PREDRV (39 devices). Its meta placer chose the hierarchical placer and found no placement in 11 minutes, and with a placement of the project's own the router did not converge in 60 iterations (3.6 minutes). At 200 iterations every build, and every fault rebuild, would wait about 12 minutes before the fallback.
+     - medium
+     - The fallback draws PREDRV, listed as library:lclayout:PREDRV with a reason that starts 'not run:'. Such a row, like a 'drc:' row, makes the build draw the cell with the fallback without starting lclayout. Whether lclayout can build the cell is not retried in CI.
+     - tests/test_lclayout_run.py (test_row_that_says_not_run_forces_the_fallback in both orders, test_forced_cell_gets_no_lclayout_run), drc, lvs, abutment, pex and lef of PREDRV in every signoff run.
+   * - F20
+     - The break-before-make deck holds six PREDRV and driver copies. Its operating point did not converge within 100 Newton iterations, and a driver whose PAD is driven straight by a voltage-controlled source did not converge at all.
+     - low
+     - itl1 is 300 in that deck (200 was enough at tt), still without gmin or source stepping, and the follower drives the reference driver through 1 ohm.
+     - benches/predrv_bbm.sp in every signoff run, at tt and ss.
+   * - L2
+     - PREDRV's break before make held at 50 % of the swing but not at the device thresholds, where the incoming device turned on 0.19 to 0.48 ns before the outgoing one was off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaked at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covered only tt and ss and was not run in CI.
+     - medium
+     - Fixed by construction (P2). PREDRV is interlocked: PG = !(A & EN & NG_OFF) and NG = !(A | !EN | PG_ON), where NG_OFF and PG_ON come from sense inverters on PREDRV's own PG and NG pins with skewed switching points. benches/predrv_bbm.sp replaces benches/predrv_load.sp and runs in every signoff run at tt and ss, with the stated route (P3) and an off level of 0.5 V, shown by a DC sweep to leave each output device below 0.1 % of its on current. `make predrv-bbm` runs the same deck at ff, sf and fs.
+     - [[spec]] rows predrv_*_rise_margin and predrv_*_fall_margin (min 0), predrv_*_kick (max 0.5 V), predrv_n_off_level and predrv_p_off_level (max 0.1 %) of every signoff run, the [[fault]] pg_ng_swap_bbm, and benches/predrv_bbm.result for ff, sf and fs.
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

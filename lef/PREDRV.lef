@@ -6,7 +6,7 @@ MACRO PREDRV
     CLASS CORE ;
     ORIGIN 0.000 0.000 ;
     FOREIGN PREDRV 0.000 0.000 ;
-    SIZE 10.560 BY 7.560 ;
+    SIZE 26.880 BY 7.560 ;
     SYMMETRY X Y ;
     SITE FolioHvSite ;
   PIN A
@@ -14,8 +14,7 @@ MACRO PREDRV
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.775 3.875 2.735 4.165 ;
-        RECT 2.735 3.875 3.025 4.540 ;
+        RECT 1.775 3.920 25.105 4.120 ;
     END
   END A
   PIN EN
@@ -23,8 +22,7 @@ MACRO PREDRV
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.775 2.200 2.065 3.310 ;
-        RECT 2.065 3.020 3.505 3.310 ;
+        RECT 0.815 3.440 7.825 3.640 ;
     END
   END EN
   PIN PG
@@ -32,9 +30,7 @@ MACRO PREDRV
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.175 2.840 5.425 3.130 ;
-        RECT 4.175 3.130 4.465 5.070 ;
-        RECT 2.255 5.070 6.385 5.360 ;
+        RECT 4.175 1.425 11.665 1.625 ;
     END
   END PG
   PIN NG
@@ -42,9 +38,7 @@ MACRO PREDRV
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.970 9.745 1.260 ;
-        RECT 9.455 1.260 9.745 5.890 ;
-        RECT 7.055 5.890 9.745 6.180 ;
+        RECT 8.495 2.245 23.665 2.445 ;
     END
   END NG
   PIN VDD
@@ -53,7 +47,7 @@ MACRO PREDRV
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.260 10.560 7.860 ;
+        RECT 0.000 7.260 26.880 7.860 ;
     END
   END VDD
   PIN VSS
@@ -62,82 +56,117 @@ MACRO PREDRV
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.300 10.560 0.300 ;
+        RECT 0.000 -0.300 26.880 0.300 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.290 0.300 1.590 1.265 ;
-      RECT 3.210 0.300 3.510 1.265 ;
-      RECT 2.250 0.965 2.550 1.265 ;
-      RECT 0.330 1.665 0.630 1.965 ;
-      RECT 0.810 2.195 2.070 2.495 ;
-      RECT 2.730 2.195 3.030 2.495 ;
-      RECT 0.810 2.495 1.110 4.170 ;
-      RECT 5.130 2.835 5.430 3.135 ;
-      RECT 3.210 3.015 3.690 3.315 ;
-      RECT 3.690 3.015 3.990 3.690 ;
-      RECT 1.770 3.390 2.070 4.170 ;
-      RECT 4.650 3.390 4.950 4.545 ;
-      RECT 2.730 3.870 3.030 4.170 ;
-      RECT 4.950 3.870 5.430 4.170 ;
-      RECT 5.610 3.870 5.910 4.170 ;
-      RECT 7.530 3.870 7.830 4.170 ;
-      RECT 8.490 3.870 9.750 4.170 ;
-      RECT 2.730 4.170 3.195 4.245 ;
-      RECT 2.730 4.245 4.650 4.545 ;
-      RECT 8.010 4.425 8.310 4.725 ;
-      RECT 8.490 4.425 10.230 4.725 ;
-      RECT 0.330 4.595 0.630 4.895 ;
-      RECT 2.250 5.065 2.550 5.365 ;
-      RECT 4.170 5.065 4.470 5.365 ;
-      RECT 6.090 5.065 6.390 5.365 ;
-      RECT 7.050 5.885 7.350 6.185 ;
-      RECT 1.290 6.295 1.590 7.260 ;
-      RECT 3.210 6.295 3.510 6.595 ;
-      RECT 5.130 6.295 5.430 7.260 ;
-      RECT 8.970 6.295 9.270 7.260 ;
-      RECT 3.210 7.115 3.510 7.260 ;
+      RECT 0.335 0.300 0.625 1.670 ;
+      RECT 2.255 0.300 2.545 2.900 ;
+      RECT 8.015 0.300 8.305 2.900 ;
+      RECT 11.855 0.300 12.145 2.900 ;
+      RECT 13.775 0.300 14.065 2.900 ;
+      RECT 15.695 0.300 15.985 2.900 ;
+      RECT 16.655 0.300 16.945 1.670 ;
+      RECT 1.295 0.970 1.585 2.080 ;
+      RECT 5.135 0.970 5.425 2.900 ;
+      RECT 8.975 0.970 9.265 6.590 ;
+      RECT 9.935 0.970 10.225 6.590 ;
+      RECT 12.815 0.970 13.105 2.900 ;
+      RECT 14.735 0.970 15.025 2.900 ;
+      RECT 17.615 0.970 17.905 6.590 ;
+      RECT 4.175 1.380 4.465 6.590 ;
+      RECT 10.415 1.380 10.705 3.685 ;
+      RECT 11.375 1.380 11.665 2.080 ;
+      RECT 15.215 1.790 15.505 5.770 ;
+      RECT 8.495 2.200 8.785 3.685 ;
+      RECT 23.375 2.200 23.665 6.590 ;
+      RECT 4.655 2.610 4.945 3.685 ;
+      RECT 5.615 2.610 5.905 3.685 ;
+      RECT 0.815 3.395 1.105 3.710 ;
+      RECT 2.735 3.395 3.025 3.710 ;
+      RECT 3.695 3.395 3.985 4.165 ;
+      RECT 6.575 3.395 6.865 4.165 ;
+      RECT 7.535 3.395 7.825 3.710 ;
+      RECT 12.335 3.395 12.625 4.165 ;
+      RECT 13.295 3.395 13.585 4.165 ;
+      RECT 14.255 3.395 14.545 4.165 ;
+      RECT 17.135 3.395 17.425 3.710 ;
+      RECT 18.095 3.395 18.385 4.165 ;
+      RECT 22.895 3.395 23.185 4.165 ;
+      RECT 23.855 3.395 24.145 4.165 ;
+      RECT 1.775 3.875 2.065 4.190 ;
+      RECT 16.175 3.875 16.465 4.190 ;
+      RECT 19.055 3.875 19.345 4.190 ;
+      RECT 20.015 3.875 20.305 5.770 ;
+      RECT 20.975 3.875 21.265 5.770 ;
+      RECT 21.935 3.875 22.225 4.190 ;
+      RECT 24.815 3.875 25.105 4.190 ;
+      RECT 25.775 3.875 26.065 5.770 ;
+      RECT 0.335 4.660 0.625 6.590 ;
+      RECT 1.295 4.660 1.585 7.260 ;
+      RECT 2.255 4.660 2.545 6.590 ;
+      RECT 3.215 4.660 3.505 7.260 ;
+      RECT 6.095 4.660 6.385 7.260 ;
+      RECT 7.055 4.660 7.345 6.590 ;
+      RECT 8.015 4.660 8.305 7.260 ;
+      RECT 10.895 4.660 11.185 7.260 ;
+      RECT 11.855 4.660 12.145 6.590 ;
+      RECT 12.815 4.660 13.105 7.260 ;
+      RECT 13.775 4.660 14.065 6.590 ;
+      RECT 14.735 4.660 15.025 7.260 ;
+      RECT 20.495 4.660 20.785 7.260 ;
+      RECT 26.255 4.660 26.545 7.260 ;
+      RECT 5.135 5.890 5.425 7.260 ;
     LAYER Metal2 ;
-      RECT 1.295 0.560 1.585 1.260 ;
-      RECT 0.335 1.670 2.735 1.960 ;
-      RECT 2.735 1.670 3.025 2.490 ;
-      RECT 0.335 1.960 0.625 4.890 ;
-      RECT 3.025 2.200 8.495 2.490 ;
-      RECT 8.495 2.200 8.785 4.165 ;
-      RECT 5.135 3.875 7.825 4.165 ;
-      RECT 8.015 4.430 8.785 4.720 ;
-      RECT 1.295 6.300 1.585 7.000 ;
-      RECT 3.215 6.300 3.505 7.410 ;
-      RECT 5.135 6.300 5.425 7.000 ;
+      RECT 1.295 1.835 15.505 2.035 ;
+      RECT 4.655 2.655 9.265 2.855 ;
+      RECT 9.935 3.440 24.145 3.640 ;
+      RECT 0.335 5.525 26.065 5.725 ;
+      RECT 2.255 5.935 14.065 6.135 ;
     LAYER Via1 ;
-      RECT 1.345 0.610 1.535 0.800 ;
-      RECT 1.345 1.020 1.535 1.210 ;
-      RECT 2.305 1.020 2.495 1.210 ;
-      RECT 0.385 1.720 0.575 1.910 ;
-      RECT 1.825 2.250 2.015 2.440 ;
-      RECT 2.785 2.250 2.975 2.440 ;
-      RECT 5.185 2.890 5.375 3.080 ;
-      RECT 3.265 3.070 3.455 3.260 ;
+      RECT 4.225 1.430 4.415 1.620 ;
+      RECT 5.185 1.430 5.375 1.620 ;
+      RECT 10.465 1.430 10.655 1.620 ;
+      RECT 11.425 1.430 11.615 1.620 ;
+      RECT 1.345 1.840 1.535 2.030 ;
+      RECT 15.265 1.840 15.455 2.030 ;
+      RECT 8.545 2.250 8.735 2.440 ;
+      RECT 12.865 2.250 13.055 2.440 ;
+      RECT 14.785 2.250 14.975 2.440 ;
+      RECT 17.665 2.250 17.855 2.440 ;
+      RECT 23.425 2.250 23.615 2.440 ;
+      RECT 4.705 2.660 4.895 2.850 ;
+      RECT 5.665 2.660 5.855 2.850 ;
+      RECT 9.025 2.660 9.215 2.850 ;
+      RECT 0.865 3.445 1.055 3.635 ;
+      RECT 2.785 3.445 2.975 3.635 ;
+      RECT 7.585 3.445 7.775 3.635 ;
+      RECT 9.985 3.445 10.175 3.635 ;
+      RECT 17.185 3.445 17.375 3.635 ;
+      RECT 18.145 3.445 18.335 3.635 ;
+      RECT 22.945 3.445 23.135 3.635 ;
+      RECT 23.905 3.445 24.095 3.635 ;
       RECT 1.825 3.925 2.015 4.115 ;
-      RECT 2.785 3.925 2.975 4.115 ;
-      RECT 5.185 3.925 5.375 4.115 ;
-      RECT 5.665 3.925 5.855 4.115 ;
-      RECT 7.585 3.925 7.775 4.115 ;
-      RECT 8.545 3.925 8.735 4.115 ;
-      RECT 8.065 4.480 8.255 4.670 ;
-      RECT 8.545 4.480 8.735 4.670 ;
-      RECT 0.385 4.650 0.575 4.840 ;
-      RECT 2.305 5.120 2.495 5.310 ;
-      RECT 4.225 5.120 4.415 5.310 ;
-      RECT 6.145 5.120 6.335 5.310 ;
+      RECT 3.745 3.925 3.935 4.115 ;
+      RECT 6.625 3.925 6.815 4.115 ;
+      RECT 12.385 3.925 12.575 4.115 ;
+      RECT 13.345 3.925 13.535 4.115 ;
+      RECT 14.305 3.925 14.495 4.115 ;
+      RECT 16.225 3.925 16.415 4.115 ;
+      RECT 19.105 3.925 19.295 4.115 ;
+      RECT 21.985 3.925 22.175 4.115 ;
+      RECT 24.865 3.925 25.055 4.115 ;
+      RECT 0.385 5.530 0.575 5.720 ;
+      RECT 15.265 5.530 15.455 5.720 ;
+      RECT 20.065 5.530 20.255 5.720 ;
+      RECT 21.025 5.530 21.215 5.720 ;
+      RECT 25.825 5.530 26.015 5.720 ;
+      RECT 2.305 5.940 2.495 6.130 ;
+      RECT 4.225 5.940 4.415 6.130 ;
       RECT 7.105 5.940 7.295 6.130 ;
-      RECT 1.345 6.350 1.535 6.540 ;
-      RECT 3.265 6.350 3.455 6.540 ;
-      RECT 5.185 6.350 5.375 6.540 ;
-      RECT 1.345 6.760 1.535 6.950 ;
-      RECT 5.185 6.760 5.375 6.950 ;
-      RECT 3.265 7.170 3.455 7.360 ;
+      RECT 11.905 5.940 12.095 6.130 ;
+      RECT 13.825 5.940 14.015 6.130 ;
   END
 END PREDRV
 

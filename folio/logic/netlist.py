@@ -1,28 +1,18 @@
 # ----------------------------------------------------------------------------
-# netlist.py: logic cell netlists and the PREDRV load bench
+# netlist.py: logic cell netlists
 # ----------------------------------------------------------------------------
 
-import argparse
 import re
-import sys
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from folio import ngspice
-from folio.kit import Kit, KitError
+from folio.kit import Kit
 from folio.logic.row import row
-from folio.ngspice import SpiceError
 
 ROOT     = Path(__file__).resolve().parents[2]
 CELLS    = ROOT / "cells"
 LCLAYOUT = CELLS / "lclayout"
-DECK     = ROOT / "benches/predrv_load.sp"
-RESULT   = ROOT / "benches/predrv_load.result"
-LIMITS   = ROOT / "signoff/folio.limits.toml"
-DRIVER   = ROOT / "build/extracted/OUTDRV_S.spice"
-RUN_DIR  = ROOT / "build/predrv_load"
 
 # model names and size keys of each form, by channel type
 MODELS = {
@@ -40,10 +30,6 @@ MICRONS = re.compile(r"(\d+(?:\.\d+)?|\.\d+)u")
 
 class NetlistError(ValueError):
     """A logic netlist cannot be read, breaks a device limit, or differs between its forms."""
-
-
-class BenchError(Exception):
-    """The load bench cannot be set up or read, or its figures break the edge order."""
 
 
 @dataclass(frozen=True)
@@ -254,194 +240,3 @@ def spice(cell):
                      f"w={_microns(device.width)} l={_microns(device.length)}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
-
-
-def groups(cell):
-    """Devices of the same type, nets and size, in order: (device, count)."""
-    counted = {}
-    for device in cell.devices:
-        key = (device.channel, device.drain, device.gate, device.source, device.width,
-               device.length)
-        first, count = counted.get(key, (device, 0))
-        counted[key] = (first, count + 1)
-    return list(counted.values())
-
-
-# ----------------------------------------------------------------------------
-# PREDRV load bench
-# ----------------------------------------------------------------------------
-
-FIGURE = re.compile(r"^([a-z_]+)\s*=\s*(\S+)$")
-
-# printed figure, label, unit
-ROWS = [
-    ("pg_load_low_ff",   "PG load, PAD low",          "fF"),
-    ("pg_load_high_ff",  "PG load, PAD high",         "fF"),
-    ("ng_load_low_ff",   "NG load, PAD low",          "fF"),
-    ("ng_load_high_ff",  "NG load, PAD high",         "fF"),
-    ("pg_rise_ns",       "PG rise, 10-90 %",          "ns"),
-    ("pg_fall_ns",       "PG fall, 90-10 %",          "ns"),
-    ("ng_rise_ns",       "NG rise, 10-90 %",          "ns"),
-    ("ng_fall_ns",       "NG fall, 90-10 %",          "ns"),
-    ("pg_rise_delay_ns", "A fall to PG rise, 50 %",   "ns"),
-    ("pg_fall_delay_ns", "A rise to PG fall, 50 %",   "ns"),
-    ("ng_rise_delay_ns", "A fall to NG rise, 50 %",   "ns"),
-    ("ng_fall_delay_ns", "A rise to NG fall, 50 %",   "ns"),
-    ("pg_lead_ns",       "PG rise leads NG rise",     "ns"),
-    ("ng_lead_ns",       "NG fall leads PG fall",     "ns"),
-]
-
-# break before make: each pair must hold as (faster, slower) at every corner
-ORDER = [("pg_rise_ns", "pg_fall_ns"), ("ng_fall_ns", "ng_rise_ns"),
-         ("pg_rise_delay_ns", "ng_rise_delay_ns"), ("ng_fall_delay_ns", "pg_fall_delay_ns")]
-
-
-def corners(limits=LIMITS):
-    """[(name, process, vdd, temperature)] of the specification's corners."""
-    path = Path(limits)
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    try:
-        table = tomllib.loads(path.read_text())
-        return [(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
-                for corner in table["corner"]]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"{path}: no readable corners ({error})") from None
-
-
-def parse_log(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"log line {line.strip()!r} holds no number") from None
-    missing = [name for name, _, _ in ROWS if name not in figures]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
-    return figures
-
-
-def order_failures(figures):
-    """A line for each pair of the break-before-make order that does not hold."""
-    return [f"{faster} = {figures[faster]:.3f} is not below {slower} = {figures[slower]:.3f}"
-            for faster, slower in ORDER if not figures[faster] < figures[slower]]
-
-
-def run_bench(kit, run_dir=RUN_DIR, deck=DECK, driver=DRIVER, limits=LIMITS):
-    """Figures of the load bench by corner name."""
-    schematic, _ = cell_pair("PREDRV")
-    driver = Path(driver)
-    if not driver.is_file():
-        raise BenchError(f"{driver} not found, run `signoff extract signoff/folio.toml "
-                         "OUTDRV_S` first")
-    cells = "\n".join(["* written by folio.logic.netlist from cells/PREDRV.cdl",
-                       spice(schematic), driver.read_text()])
-
-    results = {}
-    for name, process, vdd, temperature in corners(limits):
-        folder = Path(run_dir) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(cells)
-        (folder / "setup.spice").write_text("\n".join([
-            "* written by folio.logic.netlist",
-            f".lib cornerMOShv.lib mos_{process}",
-            f".temp {temperature:g}",
-            f".param vdd = {vdd:g}"]) + "\n")
-        figures = parse_log(ngspice.run(kit, deck, folder))
-        failures = order_failures(figures)
-        if failures:
-            raise BenchError(f"{name}: break before make fails: " + "; ".join(failures))
-        results[name] = (process, vdd, temperature, figures)
-    return results, schematic
-
-
-def format_result(results, schematic):
-    names = list(results)
-    lines = ["# Generated by `.venv/bin/python -m folio.logic.netlist` from "
-             "benches/predrv_load.sp. Do not edit.",
-             "",
-             "PREDRV schematic (cells/PREDRV.cdl) driving the extracted OUTDRV_S, PAD on 15 pF,",
-             "EN high, A stepped in 0.2 ns. Loads are charge over a 0 to VDD gate step with",
-             "the other gate off."]
-    lines += [f"{name} is mos_{process} at {vdd:.1f} V and {temperature:g} C."
-              for name, (process, vdd, temperature, _) in results.items()]
-
-    lines += ["", "[devices]",
-              f"{'type':<6}{'drain':<12}{'gate':<6}{'source':<12}{'count':>6}"
-              f"{'w_um':>8}{'l_um':>8}"]
-    for device, count in groups(schematic):
-        lines.append(f"{device.channel:<6}{device.drain:<12}{device.gate:<6}"
-                     f"{device.source:<12}{count:>6}{device.width / 1000:>8.2f}"
-                     f"{device.length / 1000:>8.2f}")
-
-    lines += ["", "[figures]",
-              f"{'figure':<28}{'unit':<6}" + "".join(f"{name:>9}" for name in names)]
-    for key, label, unit in ROWS:
-        decimals = 1 if unit == "fF" else 3
-        lines.append(f"{label:<28}{unit:<6}" + "".join(
-            f"{results[name][3][key]:>9.{decimals}f}" for name in names))
-    return "\n".join(lines) + "\n"
-
-
-def read_result(text):
-    """(device rows, figures by corner) of a result file."""
-    sections, current = {}, None
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        if line.startswith("["):
-            current = line.strip().strip("[]")
-            sections[current] = []
-        elif current is not None:
-            sections[current].append(line.split())
-    if not sections.get("devices") or not sections.get("figures"):
-        raise BenchError("result: no [devices] or no [figures] table")
-
-    try:
-        devices = [(words[0], words[1], words[2], words[3], int(words[4]),
-                    _nanometres(words[5] + "u", "result"), _nanometres(words[6] + "u", "result"))
-                   for words in sections["devices"][1:]]
-    except (IndexError, ValueError, NetlistError) as error:
-        raise BenchError(f"result: unreadable device row ({error})") from None
-
-    header, *rows = sections["figures"]
-    names = header[2:]
-    keys = {label: key for key, label, _ in ROWS}
-    figures = {name: {} for name in names}
-    for words in rows:
-        label = " ".join(words[:-len(names) - 1])
-        if label not in keys:
-            raise BenchError(f"result: unknown figure {label!r}")
-        try:
-            for name, value in zip(names, words[-len(names):]):
-                figures[name][keys[label]] = float(value)
-        except ValueError:
-            raise BenchError(f"result: {label} holds no number") from None
-    return devices, figures
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m folio.logic.netlist",
-                                     description="Run the PREDRV load bench at every corner.")
-    parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
-    parser.add_argument("--output", type=Path, default=RESULT)
-    parser.add_argument("--driver", type=Path, default=DRIVER)
-    arguments = parser.parse_args(argv)
-
-    try:
-        results, schematic = run_bench(Kit(), arguments.run_dir, driver=arguments.driver)
-    except (NetlistError, BenchError, SpiceError, KitError) as error:
-        print(f"predrv_load: {error}", file=sys.stderr)
-        return 1
-
-    text = format_result(results, schematic)
-    arguments.output.write_text(text)
-    print(text, end="")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

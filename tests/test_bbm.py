@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# test_bbm.py: PREDRV break-before-make runner
+# ----------------------------------------------------------------------------
+
+import os
+import re
+
+import pytest
+
+from folio.logic import bbm
+from folio.logic.bbm import (BENCH, CORNERS, FIGURES, BbmError, Corner, deck_text,
+                             extracted_cells, failures, format_result, parse_log, read_result,
+                             run_corners)
+
+BENCH_TEXT = """TITLE OF THE BENCH
+* body comment
+VDD vdd 0 {vdd}
+XDUT a en pg ng vdd vss PREDRV
+.end
+"""
+
+CORNER = Corner("ff", "mos_ff", 3.6, -40)
+
+# a value that passes its bar, by unit
+PASSING = {"ps": 120.0, "V": 0.05, "fC": -2.5, "ns": 1.5, "%": 0.002}
+
+
+def figures(**changes):
+    values = {name: PASSING[unit] for name, _, unit in FIGURES}
+    values.update(changes)
+    return values
+
+
+def log(**changes):
+    """An ngspice log with every figure printed, meas lines among them."""
+    lines = ["Doing analysis at TEMP = -40.000000 and TNOM = 27.000000",
+             "s15_ng_off_at       =  5.231000e-09",
+             "s15_rise_delay      =  1.816000e-09 targ=  6.866000e-09 trig=  5.050000e-09"]
+    for name, value in figures(**changes).items():
+        if value is not None:
+            lines.append(f"{name} = {value:e}" if isinstance(value, float) else f"{name} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def write_cells(folder, cells=bbm.CELLS):
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n"
+                                              f".subckt {cell} A B\nX0 A B sg13_hv_nmos\n"
+                                              f".ends {cell}\n")
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def test_deck_order(tmp_path):
+    write_cells(tmp_path)
+    lines = deck_text(CORNER, BENCH_TEXT, extracted_cells(tmp_path)).splitlines()
+    assert lines[:4] == ["TITLE OF THE BENCH", ".lib cornerMOShv.lib mos_ff", ".temp -40",
+                         ".param vdd = 3.6"]
+    starts = [lines.index(f".subckt {cell} A B") for cell in bbm.CELLS]
+    assert starts == sorted(starts) and starts[0] == 5
+    assert lines[lines.index(".ends OUTDRV_T") + 1:] == BENCH_TEXT.splitlines()[1:]
+    assert sum(line == "TITLE OF THE BENCH" for line in lines) == 1
+
+
+def test_missing_extracted_netlist(tmp_path):
+    write_cells(tmp_path, ["PREDRV", "OUTDRV_S"])
+    with pytest.raises(BbmError, match=r"OUTDRV_T.spice not found, run "
+                                       r"`signoff extract signoff/folio.toml OUTDRV_T`"):
+        extracted_cells(tmp_path)
+
+
+def test_extracted_netlist_of_another_cell(tmp_path):
+    write_cells(tmp_path)
+    (tmp_path / "OUTDRV_S.spice").write_text(".subckt OUTDRV_T A B\n.ends OUTDRV_T\n")
+    with pytest.raises(BbmError, match="no subcircuit OUTDRV_S"):
+        extracted_cells(tmp_path)
+
+
+def test_table_matches_the_print_lines():
+    printed = [name for line in BENCH.read_text().splitlines()
+               if re.match(r"print\s", line) for name in line.split()[1:]]
+    assert printed == [name for name, _, _ in FIGURES]
+
+
+def test_off_level_is_the_decks():
+    assert float(re.search(r"(?m)^let off = (\S+)$", BENCH.read_text()).group(1)) == \
+        bbm.OFF_LEVEL
+
+
+# ----------------------------------------------------------------------------
+# Log
+# ----------------------------------------------------------------------------
+
+def test_log_parses():
+    values = parse_log(log(s15_rise_margin_ps=-5.32, n_off_pct=1.881343e-03))
+    assert list(values) == [name for name, _, _ in FIGURES]
+    assert values["s15_rise_margin_ps"] == -5.32
+    assert values["n_off_pct"] == pytest.approx(1.881343e-03)
+
+
+def test_missing_figure():
+    with pytest.raises(BbmError, match="printed no t01_fall_margin_ps, p_off_pct"):
+        parse_log(log(t01_fall_margin_ps=None, p_off_pct=None))
+
+
+@pytest.mark.parametrize("value", ["1.2.3e+02", "nan", "inf", "", "1.0 2.0"])
+def test_garbled_number(value):
+    with pytest.raises(BbmError, match="s01_pg_kick_v"):
+        parse_log(log(s01_pg_kick_v=value))
+
+
+def test_figure_printed_twice():
+    with pytest.raises(BbmError, match="n_off_pct twice"):
+        parse_log(log() + "n_off_pct = 5.000000e-03\n")
+
+
+# ----------------------------------------------------------------------------
+# Bars
+# ----------------------------------------------------------------------------
+
+def test_passing_figures():
+    assert failures(figures()) == []
+
+
+@pytest.mark.parametrize("name, failing, passing", [
+    ("s15_rise_margin_ps", -0.001, 0.0),
+    ("t01_fall_margin_ps", -0.001, 0.0),
+    ("s01_ng_kick_v",      0.5,    0.499),
+    ("s15_en_pg_kick_v",   0.5,    0.499),
+    ("n_off_pct",          0.1,    0.0999),
+    ("p_off_pct",          0.1,    0.0999),
+])
+def test_bar_edges(name, failing, passing):
+    lines = failures(figures(**{name: failing}))
+    assert len(lines) == 1 and lines[0].startswith(f"{name} = ")
+    assert failures(figures(**{name: passing})) == []
+
+
+@pytest.mark.parametrize("name", ["d15_fall_margin_ps", "d01_rise_margin_ps"])
+def test_stretch_figures_not_judged(name):
+    assert failures(figures(**{name: -50.0})) == []
+
+
+# ----------------------------------------------------------------------------
+# Runs and result file
+# ----------------------------------------------------------------------------
+
+def test_corners_run_in_folders_of_their_own(tmp_path, monkeypatch):
+    write_cells(tmp_path)
+    bench = tmp_path / "bench.sp"
+    bench.write_text(BENCH_TEXT)
+    decks = {}
+
+    def run(kit, deck, folder):
+        decks[folder.name] = deck.read_text()
+        if folder.name == "sf":
+            raise bbm.SpiceError("ngspice reported 'timestep too small'")
+        return log() if folder.name == "ff" else log(n_off_pct=None)
+
+    monkeypatch.setattr(bbm.ngspice, "run", run)
+    results, errors = run_corners(None, CORNERS, bench, tmp_path, tmp_path / "runs")
+    assert list(results) == ["ff"]
+    assert errors == ["sf: ngspice reported 'timestep too small'",
+                      "fs: ngspice printed no n_off_pct"]
+    assert sorted(decks) == ["ff", "fs", "sf"]
+    assert ".lib cornerMOShv.lib mos_sf" in decks["sf"]
+    assert (tmp_path / "runs/fs" / BENCH.name).is_file()
+
+
+def test_result_round_trip():
+    results = {"ff": figures(s15_rise_margin_ps=-12.34, d15_fall_margin_ps=-5.3),
+               "sf": figures(), "fs": figures(p_off_pct=0.25)}
+    text = format_result(results)
+    assert text.startswith(bbm.FIRST_LINE + "\n")
+    values, lines = read_result(text)
+    assert list(values) == ["ff", "sf", "fs"]
+    for corner, corner_figures in results.items():
+        for name, _, unit in FIGURES:
+            assert values[corner][name] == round(corner_figures[name], bbm.DECIMALS[unit])
+    assert lines == ["ff: s15_rise_margin_ps = -12.34 ps, below 0 ps",
+                     "fs: p_off_pct = 0.25 %, not below 0.1 %"]
+    assert read_result(format_result({name: figures() for name in results}))[1] == []
+
+
+def test_result_with_a_row_missing():
+    text = format_result({corner.name: figures() for corner in CORNERS})
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("p_off_pct"))
+    with pytest.raises(BbmError, match="no p_off_pct"):
+        read_result(text)
+
+
+def test_failing_corner_is_written(tmp_path, monkeypatch, capsys):
+    results = {corner.name: figures() for corner in CORNERS}
+    results["fs"]["t15_ng_kick_v"] = 0.61
+    monkeypatch.setattr(bbm, "run_corners", lambda *args, **keywords: (results, []))
+    output = tmp_path / "predrv_bbm.result"
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    assert bbm.main(["--output", str(output), "--pdk-root", pdk_root]) == 1
+    assert read_result(output.read_text())[1] == [
+        "fs: t15_ng_kick_v = 0.61 V, not below the off level of 0.5 V"]
+    assert "fs: t15_ng_kick_v" in capsys.readouterr().err
