@@ -221,34 +221,26 @@ let s01_disable_pg_ns = (s01_disable_pg - 90n)*1e9
 * From the moment the incoming gate leaves its rail to the next edge, the
 * supply pin of the device that should be off carries the shoot-through, the
 * junction and overlap charge of the moving PAD and the last of its own gate's
-* swing. The held-off reference carries the PAD part alone, and the gate's
-* tail flows the other way, so only the excess in the conducting direction is
-* counted. That excess still holds the charge that PAD couples through the
-* held-off gate into the pin, so the figure is an upper bound.
+* swing below the off level. The held-off reference carries the PAD part
+* alone. The gate's tail flows the other way and is left in, about 2 fC for
+* the NMOS and 10 to 20 fC for the PMOS, so a shoot-through smaller than that
+* can hide in the figure.
 let s15_rise_excess = i(v.xs15.vss_pin) - i(v.xs15.vss_ref)
 let s15_fall_excess = i(v.xs15.vdd_pin) - i(v.xs15.vdd_ref)
-let s15_rise_shoot = s15_rise_excess * (s15_rise_excess gt 0)
-let s15_fall_shoot = s15_fall_excess * (s15_fall_excess gt 0)
 let s01_rise_excess = i(v.xs01.vss_pin) - i(v.xs01.vss_ref)
 let s01_fall_excess = i(v.xs01.vdd_pin) - i(v.xs01.vdd_ref)
-let s01_rise_shoot = s01_rise_excess * (s01_rise_excess gt 0)
-let s01_fall_shoot = s01_fall_excess * (s01_fall_excess gt 0)
 let t15_rise_excess = i(v.xt15.vss_pin) - i(v.xt15.vss_ref)
 let t15_fall_excess = i(v.xt15.vdd_pin) - i(v.xt15.vdd_ref)
-let t15_rise_shoot = t15_rise_excess * (t15_rise_excess gt 0)
-let t15_fall_shoot = t15_fall_excess * (t15_fall_excess gt 0)
 let t01_rise_excess = i(v.xt01.vss_pin) - i(v.xt01.vss_ref)
 let t01_fall_excess = i(v.xt01.vdd_pin) - i(v.xt01.vdd_ref)
-let t01_rise_shoot = t01_rise_excess * (t01_rise_excess gt 0)
-let t01_fall_shoot = t01_fall_excess * (t01_fall_excess gt 0)
-meas tran s15_q_rise integ s15_rise_shoot from=$&s15_pg_on_at to=30n
-meas tran s15_q_fall integ s15_fall_shoot from=$&s15_ng_on_at to=55n
-meas tran s01_q_rise integ s01_rise_shoot from=$&s01_pg_on_at to=30n
-meas tran s01_q_fall integ s01_fall_shoot from=$&s01_ng_on_at to=55n
-meas tran t15_q_rise integ t15_rise_shoot from=$&t15_pg_on_at to=30n
-meas tran t15_q_fall integ t15_fall_shoot from=$&t15_ng_on_at to=55n
-meas tran t01_q_rise integ t01_rise_shoot from=$&t01_pg_on_at to=30n
-meas tran t01_q_fall integ t01_fall_shoot from=$&t01_ng_on_at to=55n
+meas tran s15_q_rise integ s15_rise_excess from=$&s15_pg_on_at to=30n
+meas tran s15_q_fall integ s15_fall_excess from=$&s15_ng_on_at to=55n
+meas tran s01_q_rise integ s01_rise_excess from=$&s01_pg_on_at to=30n
+meas tran s01_q_fall integ s01_fall_excess from=$&s01_ng_on_at to=55n
+meas tran t15_q_rise integ t15_rise_excess from=$&t15_pg_on_at to=30n
+meas tran t15_q_fall integ t15_fall_excess from=$&t15_ng_on_at to=55n
+meas tran t01_q_rise integ t01_rise_excess from=$&t01_pg_on_at to=30n
+meas tran t01_q_fall integ t01_fall_excess from=$&t01_ng_on_at to=55n
 let s15_shoot_rise_fc = s15_q_rise*1e15
 let s15_shoot_fall_fc = s15_q_fall*1e15
 let s01_shoot_rise_fc = s01_q_rise*1e15
