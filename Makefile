@@ -12,12 +12,13 @@ DRIVERS := OUTDRV_S OUTDRV_T
 LOGIC   := INV_X4 PREDRV
 FILLERS := FILL2 FILL3 FILL4
 AREA_REPORT := doc/area_report.md
+BBM_RESULT  := build/predrv_bbm/predrv_bbm.result
 
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm sizing signoff test clean
 
-library: gds g0-check area-check drain-cap signoff
+library: gds g0-check area-check drain-cap predrv-bbm signoff
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -68,10 +69,11 @@ drain-cap: extract
 area-report: area-check drain-cap
 	$(PYTHON) -m folio.area_report --out $(AREA_REPORT)
 
-# PREDRV break before make at ff, sf and fs, outside the sign-off's corners
+# PREDRV break before make at the corners outside the sign-off's, into build; the
+# sign-off compares it with the committed benches/predrv_bbm.result
 predrv-bbm: gds
 	for cell in PREDRV OUTDRV_S OUTDRV_T; do signoff extract signoff/folio.toml $$cell || exit 1; done
-	$(PYTHON) -m folio.logic.bbm
+	$(PYTHON) -m folio.logic.bbm --output $(BBM_RESULT)
 
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py

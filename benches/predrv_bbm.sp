@@ -4,15 +4,15 @@ FOLIO PREDRV break before make into OUTDRV
 * ----------------------------------------------------------------------------
 
 * iteration bound of the operating point, with no stepping fallback
-* The six copies below take between 100 and 200 iterations at tt.
+* The six copies below take more than 100 iterations at tt.
 .options itl1=300 gminsteps=0 srcsteps=0
 
 * Route between PREDRV and the driver, each of PG and NG: 100 um of Metal2 at
 * 0.2 um (0.103 ohm/sq) and four Via1 (20 ohm each) give 132 ohm, and the gate
 * comb adds 20 ohm (19.5 ohm on NG in an rc extraction of OUTDRV_S). The routed
-* block keeps its PG and NG routes within this.
+* block keeps its PG and NG routes within this. The route's capacitance is left
+* out, because PREDRV senses the near end, which moves faster without it.
 .param route_r = 150
-.param route_c = 50f
 
 * supplies
 VDD  vdd 0 {vdd}
@@ -28,58 +28,32 @@ VEN  en  0 pwl(0 {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
 * PREDRV, route and driver
 * ----------------------------------------------------------------------------
 
-* The driver's supply pins are fed through 0 V sources, and a second driver
-* with both devices held off follows PAD, so that its supply current is the
-* junction and overlap charge alone. The difference is the shoot-through. The
-* follower drives it through 1 ohm, without which the operating point does not
-* converge within itl1.
+* The driver's supply pins are fed through 0 V sources, for the shoot-through.
 .subckt BBM_S a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
 RPG  pg  pgd {route_r}
-CPG1 pg  0   {route_c/2}
-CPG2 pgd 0   {route_c/2}
 RNG  ng  ngd {route_r}
-CNG1 ng  0   {route_c/2}
-CNG2 ngd 0   {route_c/2}
 XDRIVER pgd ngd pad vdd_pin vss_pin OUTDRV_S
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
-EREF pad_ref 0 pad 0 1
-RREF pad_ref pad_follow 1
-XREF vdd vss pad_follow vdd_ref vss_ref OUTDRV_S
-VDD_REF vdd vdd_ref 0
-VSS_REF vss_ref vss 0
 .ends BBM_S
 
 .subckt BBM_T a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
 RPG  pg  pgd {route_r}
-CPG1 pg  0   {route_c/2}
-CPG2 pgd 0   {route_c/2}
 RNG  ng  ngd {route_r}
-CNG1 ng  0   {route_c/2}
-CNG2 ngd 0   {route_c/2}
 XDRIVER pgd ngd pad vdd_pin vss_pin OUTDRV_T
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
-EREF pad_ref 0 pad 0 1
-RREF pad_ref pad_follow 1
-XREF vdd vss pad_follow vdd_ref vss_ref OUTDRV_T
-VDD_REF vdd vdd_ref 0
-VSS_REF vss_ref vss 0
 .ends BBM_T
 
 * two OUTDRV_S in parallel, the gate load of the 30 mA class
 .subckt BBM_D a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
 RPG  pg  pgd {route_r}
-CPG1 pg  0   {route_c/2}
-CPG2 pgd 0   {route_c/2}
 RNG  ng  ngd {route_r}
-CNG1 ng  0   {route_c/2}
-CNG2 ngd 0   {route_c/2}
 XDRIVER1 pgd ngd pad vdd vss OUTDRV_S
 XDRIVER2 pgd ngd pad vdd vss OUTDRV_S
 CPAD pad 0 {cload}
@@ -119,9 +93,10 @@ optran 1 0 0 0 1u 0
 tran 10p 110n 0 10p
 
 * Off level of both gates, from its rail. Below it each 16 mA output device
-* carries less than 0.1 % of its on current at tt, ss, ff, sf and fs, which the
-* sweep at the end of this deck shows. At 0.7 V it still carries about 50 uA.
-let off = 0.5
+* carries less than 0.1 % of its on current at tt, ss, ff (cold and hot), sf and
+* fs, which the sweep at the end of this deck shows. At 0.5 V the hot fast
+* corner passes 0.1 %, and at 0.7 V each device still carries about 50 uA at tt.
+let off = 0.45
 
 let supply = v(vdd)[0]
 let middle = 0.5*supply
@@ -215,32 +190,47 @@ let s01_disable_ng_ns = (s01_disable_ng - 55n)*1e9
 let s01_disable_pg_ns = (s01_disable_pg - 90n)*1e9
 
 * ----------------------------------------------------------------------------
-* Shoot-through charge per edge, in fC
+* Overlap and shoot-through
 * ----------------------------------------------------------------------------
 
-* From the moment the incoming gate leaves its rail to the next edge, the
-* supply pin of the device that should be off carries the shoot-through, the
-* junction and overlap charge of the moving PAD and the last of its own gate's
-* swing below the off level. The held-off reference carries the PAD part
-* alone. The gate's tail flows the other way and is left in, about 2 fC for
-* the NMOS and 10 to 20 fC for the PMOS, so a shoot-through smaller than that
-* can hide in the figure.
-let s15_rise_excess = i(v.xs15.vss_pin) - i(v.xs15.vss_ref)
-let s15_fall_excess = i(v.xs15.vdd_pin) - i(v.xs15.vdd_ref)
-let s01_rise_excess = i(v.xs01.vss_pin) - i(v.xs01.vss_ref)
-let s01_fall_excess = i(v.xs01.vdd_pin) - i(v.xs01.vdd_ref)
-let t15_rise_excess = i(v.xt15.vss_pin) - i(v.xt15.vss_ref)
-let t15_fall_excess = i(v.xt15.vdd_pin) - i(v.xt15.vdd_ref)
-let t01_rise_excess = i(v.xt01.vss_pin) - i(v.xt01.vss_ref)
-let t01_fall_excess = i(v.xt01.vdd_pin) - i(v.xt01.vdd_ref)
-meas tran s15_q_rise integ s15_rise_excess from=$&s15_pg_on_at to=30n
-meas tran s15_q_fall integ s15_fall_excess from=$&s15_ng_on_at to=55n
-meas tran s01_q_rise integ s01_rise_excess from=$&s01_pg_on_at to=30n
-meas tran s01_q_fall integ s01_fall_excess from=$&s01_ng_on_at to=55n
-meas tran t15_q_rise integ t15_rise_excess from=$&t15_pg_on_at to=30n
-meas tran t15_q_fall integ t15_fall_excess from=$&t15_ng_on_at to=55n
-meas tran t01_q_rise integ t01_rise_excess from=$&t01_pg_on_at to=30n
-meas tran t01_q_fall integ t01_fall_excess from=$&t01_ng_on_at to=55n
+* Both gates past their off levels at once, over the whole run, in ps, and the
+* charge in the supply pin of the outgoing device while they are, per A edge,
+* in fC. The outgoing device carries the incoming one's current then, while the
+* PAD it holds has barely moved.
+let s15_both = (v(xs15.ngd) gt ng_off) * (v(xs15.pgd) lt pg_off)
+let s01_both = (v(xs01.ngd) gt ng_off) * (v(xs01.pgd) lt pg_off)
+let t15_both = (v(xt15.ngd) gt ng_off) * (v(xt15.pgd) lt pg_off)
+let t01_both = (v(xt01.ngd) gt ng_off) * (v(xt01.pgd) lt pg_off)
+let d15_both = (v(xd15.ngd) gt ng_off) * (v(xd15.pgd) lt pg_off)
+let d01_both = (v(xd01.ngd) gt ng_off) * (v(xd01.pgd) lt pg_off)
+meas tran s15_both_s integ s15_both from=0 to=110n
+meas tran s01_both_s integ s01_both from=0 to=110n
+meas tran t15_both_s integ t15_both from=0 to=110n
+meas tran t01_both_s integ t01_both from=0 to=110n
+meas tran d15_both_s integ d15_both from=0 to=110n
+meas tran d01_both_s integ d01_both from=0 to=110n
+let s15_overlap_ps = s15_both_s*1e12
+let s01_overlap_ps = s01_both_s*1e12
+let t15_overlap_ps = t15_both_s*1e12
+let t01_overlap_ps = t01_both_s*1e12
+let d15_overlap_ps = d15_both_s*1e12
+let d01_overlap_ps = d01_both_s*1e12
+let s15_rise_pin = i(v.xs15.vss_pin) * s15_both
+let s15_fall_pin = i(v.xs15.vdd_pin) * s15_both
+let s01_rise_pin = i(v.xs01.vss_pin) * s01_both
+let s01_fall_pin = i(v.xs01.vdd_pin) * s01_both
+let t15_rise_pin = i(v.xt15.vss_pin) * t15_both
+let t15_fall_pin = i(v.xt15.vdd_pin) * t15_both
+let t01_rise_pin = i(v.xt01.vss_pin) * t01_both
+let t01_fall_pin = i(v.xt01.vdd_pin) * t01_both
+meas tran s15_q_rise integ s15_rise_pin from=5n to=30n
+meas tran s15_q_fall integ s15_fall_pin from=30n to=55n
+meas tran s01_q_rise integ s01_rise_pin from=5n to=30n
+meas tran s01_q_fall integ s01_fall_pin from=30n to=55n
+meas tran t15_q_rise integ t15_rise_pin from=5n to=30n
+meas tran t15_q_fall integ t15_fall_pin from=30n to=55n
+meas tran t01_q_rise integ t01_rise_pin from=5n to=30n
+meas tran t01_q_fall integ t01_fall_pin from=30n to=55n
 let s15_shoot_rise_fc = s15_q_rise*1e15
 let s15_shoot_fall_fc = s15_q_fall*1e15
 let s01_shoot_rise_fc = s01_q_rise*1e15
@@ -287,6 +277,8 @@ print s15_ng_kick_v s01_ng_kick_v t15_ng_kick_v t01_ng_kick_v
 print s15_pg_kick_v s01_pg_kick_v t15_pg_kick_v t01_pg_kick_v
 print s01_en_pg_kick_v s01_en_ng_kick_v s15_en_pg_kick_v s15_en_ng_kick_v
 print s01_disable_ng_ns s01_disable_pg_ns
+print s15_overlap_ps s01_overlap_ps t15_overlap_ps t01_overlap_ps
+print d15_overlap_ps d01_overlap_ps
 print s15_shoot_rise_fc s15_shoot_fall_fc s01_shoot_rise_fc s01_shoot_fall_fc
 print t15_shoot_rise_fc t15_shoot_fall_fc t01_shoot_rise_fc t01_shoot_fall_fc
 print s15_rise_delay_ns s15_fall_delay_ns s15_rise_slew_ns s15_fall_slew_ns

@@ -280,7 +280,7 @@ The findings are listed in the table below.
    * - P3
      - PREDRV senses only its own pins and the extraction holds no wire resistance, so a bench on the bare pair meets its margin by construction.
      - high
-     - The bench puts 150 ohm and 50 fF on PG and on NG between PREDRV and the driver: 100 um of Metal2 at 0.2 um and four Via1 (132 ohm by the kit's technology LEF), with 20 ohm of gate comb (19.5 ohm on NG of OUTDRV_S in an rc extraction, 12.9 ohm on PG). The routed block must keep its PG and NG routes within that bound, which waits for the block.
+     - The bench puts 150 ohm on PG and on NG between PREDRV and the driver: 100 um of Metal2 at 0.2 um and four Via1 (132 ohm by the kit's technology LEF), with 20 ohm of gate comb (19.5 ohm on NG of OUTDRV_S in an rc extraction, 12.9 ohm on PG), and no route capacitance (B6). The routed block must keep its PG and NG routes within that bound, which waits for the block.
      - benches/predrv_bbm.sp in every signoff run. The route bound in a real block waits for library:block:padctl.
    * - P4
      - A driver placed as a fixed macro cuts rows at a fraction of a site, and the row cells' wells meet the driver's rings at unplanned spacings.
@@ -290,8 +290,8 @@ The findings are listed in the table below.
    * - P5
      - The 30 mA class doubles PREDRV's gate load, and the outgoing gate's swing adds to every PAD edge.
      - high
-     - The bench runs two OUTDRV_S in parallel behind one PREDRV, as stretch rows (predrv_d15_*, predrv_d01_*). Whether one PREDRV serves the 30 mA class is decided with the drive series.
-     - Stretch rows of every signoff run and benches/predrv_bbm.result. The 30 mA cells wait for library:cell:OUTDRV_S_30MA.
+     - The bench runs two OUTDRV_S in parallel behind one PREDRV, as stretch rows (predrv_d15_*, predrv_d01_*). They keep both margins at tt, ss, ffh, sf and fs but not at ff, so one PREDRV does not serve the 30 mA class.
+     - Stretch rows of every signoff run and benches/predrv_bbm.result. Open as library:predrv:drive_30ma, and the 30 mA cells wait for library:cell:OUTDRV_S_30MA.
    * - P6
      - Once PG waits for NG, the A-to-PG delay depends on the load on NG, which a table indexed by PG's load cannot hold.
      - medium
@@ -300,8 +300,8 @@ The findings are listed in the table below.
    * - P7
      - At 0.7 V from the rail each 16 mA output device still carries about 50 uA, so a margin at that level does not mean no shoot-through.
      - medium
-     - The off level is 0.5 V from each rail. A DC sweep in the same deck gives the current there against the on current, held below 0.1 % by [[spec]] rows, and the shoot-through charge and the held-off gate's largest excursion are reported beside the margins.
-     - [[spec]] rows predrv_n_off_level, predrv_p_off_level and predrv_*_kick of every signoff run, and the ff, sf and fs columns of benches/predrv_bbm.result.
+     - The off level is 0.45 V from each rail (B3). A DC sweep in the same deck gives the current there against the on current, held below 0.1 % by [[spec]] rows, and the shoot-through charge and the held-off gate's largest excursion are reported beside the margins.
+     - [[spec]] rows predrv_n_off_level, predrv_p_off_level and predrv_*_kick of every signoff run, and the ff, ffh, sf and fs columns of benches/predrv_bbm.result.
    * - F17
      - In the study of P1, PREDRV under Python 3.13 and hash seed 1 left two Metal1 shapes of PG 0.11 um apart (M1.b). They are joined only through their contacts on one diffusion, which the same-net gap fill did not follow. With the pass before P1, seven other variants broke V1.b.
      - medium
@@ -325,8 +325,48 @@ The findings are listed in the table below.
    * - L2
      - PREDRV's break before make held at 50 % of the swing but not at the device thresholds, where the incoming device turned on 0.19 to 0.48 ns before the outgoing one was off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaked at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covered only tt and ss and was not run in CI.
      - medium
-     - Fixed by construction (P2). PREDRV is interlocked: PG = !(A & EN & NG_OFF) and NG = !(A | !EN | PG_ON), where NG_OFF and PG_ON come from sense inverters on PREDRV's own PG and NG pins with skewed switching points. benches/predrv_bbm.sp replaces benches/predrv_load.sp and runs in every signoff run at tt and ss, with the stated route (P3) and an off level of 0.5 V, shown by a DC sweep to leave each output device below 0.1 % of its on current. `make predrv-bbm` runs the same deck at ff, sf and fs.
-     - [[spec]] rows predrv_*_rise_margin and predrv_*_fall_margin (min 0), predrv_*_kick (max 0.5 V), predrv_n_off_level and predrv_p_off_level (max 0.1 %) of every signoff run, the [[fault]] pg_ng_swap_bbm, and benches/predrv_bbm.result for ff, sf and fs.
+     - Fixed by construction (P2). PREDRV is interlocked: PG = !(A & EN & NG_OFF) and NG = !(A | !EN | PG_ON), where NG_OFF and PG_ON come from sense inverters on PREDRV's own PG and NG pins with skewed switching points. benches/predrv_bbm.sp replaces benches/predrv_load.sp and runs in every signoff run at tt and ss, with the stated route (P3) and an off level of 0.45 V, shown by a DC sweep to leave each output device below 0.1 % of its on current (B3). `make predrv-bbm` runs the same deck at ff, sf and fs.
+     - [[spec]] rows predrv_*_rise_margin and predrv_*_fall_margin (min 0), predrv_*_overlap (max 0), predrv_*_kick (max 0.45 V), predrv_n_off_level and predrv_p_off_level (max 0.1 %) of every signoff run, the [[fault]] pg_ng_swap_bbm, and benches/predrv_bbm.result for ff, ffh, sf and fs. Input races stay open (B1).
+   * - B1
+     - Input edges closer than the sense delay race the interlock. From a Z state with PAD high, EN rising and A falling 0.26 to 0.42 ns later, PG dipped to 1.9 V while PG_ON reached only 1.0 V, so NG rose while PG was still low, and an A pulse of 0.44 to 0.48 ns did the same. Both gates were past their off levels together for 40 to 70 ps at ff (-40 C) and 60 ps at tt, with crowbar peaks up to 0.20 mA (the reviewer's decks, 0.5 V off level, with the route capacitance).
+     - high
+     - None yet. The fix is to hold NG off by the PG command itself as well as by the sensed PG, and the mirror for PG, or to state a least spacing of A and EN edges. The race sequences are not yet in the bench.
+     - Not covered (library:predrv:input_race).
+   * - B2
+     - The sense inverters switch 1.0 to 1.2 V from the rails, well away from the off levels, so the order rests on the slow sense edges and not on the switching points alone.
+     - medium
+     - The README says so, with the input spacing it assumes (B1).
+     - README Section 3, and the margin and overlap rows of every signoff run.
+   * - B3
+     - At 0.5 V from the rail the output devices carry 0.111 % (NMOS) and 0.151 % (PMOS) of their on current at ff, 3.6 V and 125 C, a corner nothing ran.
+     - medium
+     - The off level is 0.45 V, and `make predrv-bbm` adds that hot fast corner (ffh). The deck's sweep gives at most 0.078 % there.
+     - [[spec]] rows predrv_n_off_level and predrv_p_off_level at tt and ss, and the ffh column of benches/predrv_bbm.result, rebuilt in every CI run.
+   * - B4
+     - The shoot-through figure, the signed supply-pin charge less a held-off reference from the incoming edge on, grew more negative as the overlap grew: with the interlock cut (real crowbar 20 and 81 fC) it read -103 to -438 fC, because the outgoing gate's tail charge flows back through the same pin.
+     - medium
+     - The figure is now the supply-pin charge integrated only while both gates are past their off levels, and the reference driver is gone. It is 0 when the order holds.
+     - Stretch rows predrv_*_shoot_* of every signoff run.
+   * - B5
+     - The stimulus never moved PAD on an EN edge and never raced EN against A, so the EN kick rows measured about 15 mV of coupling.
+     - medium
+     - A row per configuration now holds the time both gates are past their off levels, over every edge of the run, at 0 (predrv_*_overlap). The race sequences of B1 are not added yet.
+     - [[spec]] rows predrv_*_overlap of every signoff run. The race half waits for library:predrv:input_race.
+   * - B6
+     - Less route capacitance is worse, because PREDRV senses the near end: at ff the fall margin was 79 ps with 150 ohm and no capacitance, against 99 ps with the bench's 25 fF at each end.
+     - low
+     - The bench takes the route as 150 ohm with no capacitance.
+     - benches/predrv_bbm.sp in every signoff run.
+   * - B7
+     - The smallest margin, at ff, was checked by neither CI nor the sign-off, so benches/predrv_bbm.result would go stale after a redraw.
+     - low
+     - .ci/run runs `make predrv-bbm` into build, which fails when a judged figure misses at ff, ffh, sf or fs, and [[rebuilt]] compares the result with the committed one.
+     - The bbm stage of .ci/run and rebuilt of every signoff run.
+   * - B8
+     - The margins take the first crossing of the outgoing gate and the kicks start when PAD reaches 10 % of its swing, so a re-crossing between the two would be seen by neither (reasoning only).
+     - low
+     - The overlap rows of B5 integrate over the whole run.
+     - [[spec]] rows predrv_*_overlap.
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

@@ -20,13 +20,15 @@ XDUT a en pg ng vdd vss PREDRV
 """
 
 CORNER = Corner("ff", "mos_ff", 3.6, -40)
+THREE  = [CORNER, Corner("sf", "mos_sf", 3.3, 25), Corner("fs", "mos_fs", 3.3, 25)]
 
 # a value that passes its bar, by unit
 PASSING = {"ps": 120.0, "V": 0.05, "fC": -2.5, "ns": 1.5, "%": 0.002}
 
 
 def figures(**changes):
-    values = {name: PASSING[unit] for name, _, unit in FIGURES}
+    values = {name: 0.0 if name.endswith("_overlap_ps") else PASSING[unit]
+              for name, _, unit in FIGURES}
     values.update(changes)
     return values
 
@@ -127,8 +129,10 @@ def test_passing_figures():
 @pytest.mark.parametrize("name, failing, passing", [
     ("s15_rise_margin_ps", -0.001, 0.0),
     ("t01_fall_margin_ps", -0.001, 0.0),
-    ("s01_ng_kick_v",      0.5,    0.499),
-    ("s15_en_pg_kick_v",   0.5,    0.499),
+    ("s01_ng_kick_v",      0.45,   0.449),
+    ("s15_en_pg_kick_v",   0.45,   0.449),
+    ("s15_overlap_ps",     0.1,    0.0),
+    ("t01_overlap_ps",     0.1,    0.0),
     ("n_off_pct",          0.1,    0.0999),
     ("p_off_pct",          0.1,    0.0999),
 ])
@@ -138,9 +142,11 @@ def test_bar_edges(name, failing, passing):
     assert failures(figures(**{name: passing})) == []
 
 
-@pytest.mark.parametrize("name", ["d15_fall_margin_ps", "d01_rise_margin_ps"])
-def test_stretch_figures_not_judged(name):
-    assert failures(figures(**{name: -50.0})) == []
+@pytest.mark.parametrize("name, value", [("d15_fall_margin_ps", -50.0),
+                                         ("d01_rise_margin_ps", -50.0),
+                                         ("d15_overlap_ps", 40.0)])
+def test_stretch_figures_not_judged(name, value):
+    assert failures(figures(**{name: value})) == []
 
 
 # ----------------------------------------------------------------------------
@@ -160,7 +166,7 @@ def test_corners_run_in_folders_of_their_own(tmp_path, monkeypatch):
         return log() if folder.name == "ff" else log(n_off_pct=None)
 
     monkeypatch.setattr(bbm.ngspice, "run", run)
-    results, errors = run_corners(None, CORNERS, bench, tmp_path, tmp_path / "runs")
+    results, errors = run_corners(None, THREE, bench, tmp_path, tmp_path / "runs")
     assert list(results) == ["ff"]
     assert errors == ["sf: ngspice reported 'timestep too small'",
                       "fs: ngspice printed no n_off_pct"]
@@ -172,7 +178,7 @@ def test_corners_run_in_folders_of_their_own(tmp_path, monkeypatch):
 def test_result_round_trip():
     results = {"ff": figures(s15_rise_margin_ps=-12.34, d15_fall_margin_ps=-5.3),
                "sf": figures(), "fs": figures(p_off_pct=0.25)}
-    text = format_result(results)
+    text = format_result(results, THREE)
     assert text.startswith(bbm.FIRST_LINE + "\n")
     values, lines = read_result(text)
     assert list(values) == ["ff", "sf", "fs"]
@@ -181,7 +187,7 @@ def test_result_round_trip():
             assert values[corner][name] == round(corner_figures[name], bbm.DECIMALS[unit])
     assert lines == ["ff: s15_rise_margin_ps = -12.34 ps, below 0 ps",
                      "fs: p_off_pct = 0.25 %, not below 0.1 %"]
-    assert read_result(format_result({name: figures() for name in results}))[1] == []
+    assert read_result(format_result({name: figures() for name in results}, THREE))[1] == []
 
 
 def test_result_with_a_row_missing():
@@ -199,5 +205,5 @@ def test_failing_corner_is_written(tmp_path, monkeypatch, capsys):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     assert bbm.main(["--output", str(output), "--pdk-root", pdk_root]) == 1
     assert read_result(output.read_text())[1] == [
-        "fs: t15_ng_kick_v = 0.61 V, not below the off level of 0.5 V"]
+        "fs: t15_ng_kick_v = 0.61 V, not below the off level of 0.45 V"]
     assert "fs: t15_ng_kick_v" in capsys.readouterr().err
