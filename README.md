@@ -55,23 +55,72 @@ Abutted cells and fillers merge their wells, thick oxide, taps and rails, also w
 
 The layouts repeat under one interpreter, the system python3 that .ci/run installs with apt (Python 3.13.5 on Debian 13). The Makefile names it once as PYTHON3 and makes both venvs with it, and the build stops with a message when a venv was made by another version. lclayout keeps its routing nodes in sets and dicts whose order follows the string hash, so it runs with PYTHONHASHSEED = 0 and a fixed environment. Under Python 3.11 its layout also followed memory addresses, because the nodes hold None, whose hash is an address before Python 3.12. Under Python 3.13 two builds with address randomisation on give the same layout, which a test requires.
 
-PG and NG of PREDRV follow the truth table of the driver in Section 1. PG = !(A & EN) comes from a NAND2 with four parallel A fingers in its pull-up, so it rises faster than it falls, and NG = !A & EN from a NOR2 of A and the inverted EN with a single A finger in its pull-down, so it falls faster than it rises. benches/predrv_load.sp drives the extracted OUTDRV_S (about 0.26 pF on PG and 0.115 pF on NG) from PREDRV's schematic, and benches/predrv_load.result (`make predrv-load`) gives the edges at both corners.
-
-The cells built so far are listed below, as the build stage of .ci/run built them on a clean clone of commit 633389b on 2026-12-23, under Python 3.13.5 (build/logic/results.json). The times are lclayout's own CPU time.
+The cells built so far are listed below, as the build stage of .ci/run built them on a clean clone of commit ff60610 on 2026-12-23, under Python 3.13.5 (build/logic/results.json). The times are lclayout's own CPU time.
 
 | cell | function | devices | width | made by |
 |---|---|---|---|---|
-| INV_X4 | Y = !A | 2 NMOS 1.0 um, 2 PMOS 2.17 um | 6 sites, 2.88 um | lclayout, 0.6 s |
-| PREDRV | PG = !(A & EN), NG = !A & EN | 5 NMOS, 9 PMOS | 22 sites, 10.56 um | lclayout, 12.9 s |
+| INV_X4 | Y = !A | 2 NMOS 1.0 um, 2 PMOS 2.17 um | 6 sites, 2.88 um | lclayout, 0.7 s |
+| PREDRV | PG = !(A & EN), NG = !A & EN, interlocked | 15 NMOS, 24 PMOS | 56 sites, 26.88 um | fallback (library:lclayout:PREDRV) |
 | FILL2, FILL3, FILL4 | filler | none | 2, 3 and 4 sites | klayout.db |
 
 The kit's nearest cells, read from its sg13g2_io GDS, are sg13g2_io_inv_x1 (2.44 x 12.70 um) and sg13g2_GateDecode (9.46 x 32.89 um). They sit on a 12.70 um grid of the kit's IO cells, so the comparison is one of footprint only.
 
-lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried, so no step of the present technology calls z3 and the limit only guards the SMT placer. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises after it has started placing, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A cell whose lclayout layout breaks a rule in the sign-off's DRC is redrawn by the same generator when its signoff/pending row gives the rule (`library:lclayout:CELL drc: RULE`). Every fallback must stand in signoff/pending as library:lclayout:CELL with its reason first, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure, or a run that stops before placing, also stops the build.
+lclayout runs with count limits: 20 placement candidates, 200 routing iterations and a z3 resource limit set before it starts. Its own minimum-area fix is off, because it returned UNSAT on every cell tried, so no step of the present technology calls z3 and the limit only guards the SMT placer. A cell falls back to the klayout.db generator folio/logic/fallback.py when lclayout exhausts a limit, raises after it has started placing, fails its own LVS or logs a failed minimum-area fix, or when the pass after it refuses the cell. A cell whose lclayout layout breaks a rule in the sign-off's DRC is redrawn by the same generator when its signoff/pending row gives the rule (`library:lclayout:CELL drc: RULE`). A cell on which lclayout cannot finish within a build's time is drawn by the generator without an lclayout run when its row starts with `not run:`, and whether lclayout could build it is then not retried in CI. PREDRV is such a cell (Section 3). Every fallback must stand in signoff/pending as library:lclayout:CELL with its reason first, and the build stops when the list and the build disagree. A log that is neither a clean run nor a known failure, or a run that stops before placing, also stops the build.
 
-PREDRV's edges keep break before make at 50 % of the swing, but not at the device thresholds. A run of benches/predrv_load.sp with 0.6 V crossings on 2026-12-22 found the incoming device on 0.19 to 0.48 ns before the outgoing one is off, at tt, ss, ff, sf and fs. That open item stands in signoff/pending (library:predrv:break_before_make).
+## 3 Predriver
 
-## 3 Drive
+PREDRV turns the output device that is on off before it turns the other on, judged at the device thresholds. Its outputs follow the truth table of Section 1, and an interlock orders the two edges. PG can fall only once NG_OFF, a sense of NG, has risen, and NG can rise only once PG_ON, a sense of PG, has fallen. Both senses are taken on PREDRV's own pins by inverters with skewed switching points and slow output edges. The switching points lie 1.0 to 1.2 V from the rails, above the off levels, so the order rests on the slow sense edges as well, and the edges give the route to the driver time to follow. The table below lists the stages.
+
+| stage | function | sizes |
+|---|---|---|
+| EN inverter | ENB = !EN | PMOS 2.00 um, NMOS 1.00 um |
+| NG sense | NG_OFF = !NG, low switching point | PMOS 0.64 um, NMOS 2.17 um |
+| PG sense | PG_ON = !PG, high switching point | PMOS 2.17 um, two series NMOS of 0.50 um |
+| PG driver | PG = !(A & EN & NG_OFF) | pull-up 6 A, 2 EN and 1 NG_OFF fingers, pull-down 2 legs of NG_OFF, A and EN |
+| NG driver | NG = !(A \| ENB \| PG_ON) | pull-down 3 A, 1 ENB and 1 PG_ON fingers, pull-up 4 legs of PG_ON, A and ENB |
+
+Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The turn-off paths are parallel fingers, so the outgoing device turns off in one stage, and the sensed input of each stack sits next to the output because it arrives last. Disable (EN falling) turns both devices off through the EN and ENB fingers without waiting for the interlock. The order assumes that A and EN do not change again within the sense delay. Edges 0.26 to 0.48 ns apart can race it (library:predrv:input_race).
+
+lclayout cannot build the 39 devices (its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations), so PREDRV is drawn by folio/logic/fallback.py and stands in signoff/pending as library:lclayout:PREDRV. It is 56 sites wide.
+
+benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S and OUTDRV_T, with 15 pF and with 0.1 pF on PAD. A rises and falls with EN high, then EN falls and rises with A low and with A high. Between the two cells each of PG and NG carries 150 ohm, which is 100 um of Metal2 at 0.2 um with four Via1 and the gate comb (20 ohm on NG of OUTDRV_S in an rc extraction). A block must keep its PG and NG routes within that bound. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
+
+| figure | definition | limit |
+|---|---|---|
+| rise margin | A rising: time PG passes VDD - 0.45 V less the time NG passes 0.45 V | at least 0 |
+| fall margin | A falling: time NG passes 0.45 V less the time PG passes VDD - 0.45 V | at least 0 |
+| overlap | time both gates are past their off levels at once, over the whole run | 0 |
+| kick | largest excursion of the held-off gate from its rail, from PAD leaving its rail to the next edge, and over the EN edges | below 0.45 V |
+| off level | output device current at 0.45 V from the off rail, of its on current | below 0.1 % |
+| A to PAD delay | 50 % to 50 %, 15 pF | below the kit's sg13g2_IOPadOut16mA |
+| PAD transition | 10 to 90 %, 15 pF | none, printed beside the kit's |
+| shoot-through | charge in the supply pin of the outgoing device while both gates are past their off levels | none |
+
+signoff runs the deck at tt and ss. `make predrv-bbm` runs the same deck at ff (3.6 V, -40 C), ffh (ff at 125 C), sf and fs (3.3 V, 25 C) into build/predrv_bbm, and fails when a judged figure misses. The sign-off compares its result with the committed benches/predrv_bbm.result. The table below gives the smallest margins of OUTDRV_S and OUTDRV_T over both loads. The overlap and the shoot-through charge are 0 at all six corners.
+
+| corner | rise margin | fall margin | source |
+|---|---|---|---|
+| tt, 3.3 V, 25 C | 202.5 ps | 147.0 ps | signoff |
+| ss, 3.0 V, 125 C | 365.7 ps | 304.1 ps | signoff |
+| ff, 3.6 V, -40 C | 121.5 ps | 65.0 ps | make predrv-bbm |
+| ffh, 3.6 V, 125 C | 190.3 ps | 129.7 ps | make predrv-bbm |
+| sf, 3.3 V, 25 C | 194.6 ps | 158.1 ps | make predrv-bbm |
+| fs, 3.3 V, 25 C | 211.9 ps | 135.5 ps | make predrv-bbm |
+
+All figures of this section come from .ci/run on a clean clone of commit ff60610 on 2026-12-23 (build/signoff/folio/spec/values.csv and build/predrv_bbm/predrv_bbm.result, equal to the committed one).
+
+The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S, with OUTDRV_T within 3 ps.
+
+| figure | PREDRV and OUTDRV_S, tt | kit, typ | PREDRV and OUTDRV_S, ss | kit, slow |
+|---|---|---|---|---|
+| A to PAD rise, 50 % | 2.38 ns | 3.12 ns | 3.64 ns | 5.08 ns |
+| A to PAD fall, 50 % | 2.40 ns | 2.77 ns | 3.71 ns | 4.85 ns |
+| PAD rise, 10 to 90 % | 3.00 ns | 3.55 ns | 4.62 ns | 5.45 ns |
+| PAD fall, 90 to 10 % | 2.69 ns | 3.27 ns | 4.23 ns | 5.13 ns |
+
+The 30 mA class doubles the gate load. Behind one PREDRV two OUTDRV_S in parallel keep both margins at tt, ss, ffh, sf and fs, but at ff the fall margin is -38.5 ps with 15 pF and both gates are past their off levels together for 41 ps, so one PREDRV does not serve every class. That item stands in signoff/pending as library:predrv:drive_30ma.
+
+## 4 Drive
 
 benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from the signoff stage of .ci/run on a clean clone of commit 26a5bf3, on 2026-12-22 (build/signoff/folio/spec/values.csv). Both drivers give the same currents to five digits, because they hold the same devices and the extraction has no wire resistance.
 
@@ -86,7 +135,7 @@ The class rows require at least 16.0 mA of sink and of source current at tt only
 
 The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
 
-## 4 Area model
+## 5 Area model
 
 folio/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
 
@@ -103,7 +152,7 @@ AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side te
 
 benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term.
 
-## 5 Checks of the project's own
+## 6 Checks of the project's own
 
 The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
 
@@ -131,26 +180,27 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | g0_cut | the NMOS inner ring 5 nm inside the G0 rule | `make g0-check` |
 | d_shrink_g0 | NMOS drain contacts at d = 0.5 um | `make g0-check` |
 | d_shrink_adpd | the same patch | `make area-check` (AD -46.3 % and PD -10.9 % in each NMOS slice) |
-| pg_ng_swap_lvs | PREDRV's lclayout netlist with PG and NG exchanged | lvs of PREDRV |
+| pg_ng_swap_lvs | PREDRV's lclayout netlist with PG and NG exchanged on every device | lvs of PREDRV |
+| pg_ng_swap_bbm | the same patch | spec row predrv_s15_rise_margin |
 | pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
 | island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
 | island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
 | drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 
-## 6 Tools
+## 7 Tools
 
 The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
 
-## 7 Use
+## 8 Use
 
 Both commands set up .venv and .venv-lclayout on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
 
     make library
     make test
 
-`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison and the drain capacitance bench, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, and `make area-report` rewrites doc/area_report.md. .ci/run installs, runs the tests, builds, runs the area checks into build/area and signs off.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds, runs the area checks into build/area and the break-before-make bench into build/predrv_bbm, and signs off.
 
-## 8 Open items
+## 9 Open items
 
 Every cell, bench and fault of the specification that is not built yet, and every check that does not pass yet, stands as a row in signoff/pending. Rows keyed `folio:` are read by the sign-off. Rows keyed `library:` are the project's own list of parts not yet built, because the sign-off accepts a row under the configuration's name only for one of its own checks. No release is cut while the list holds a row.
