@@ -61,13 +61,13 @@ extract: gds
 	for cell in $(DRIVERS); do signoff extract signoff/folio.toml $$cell || exit 1; done
 
 area-check: extract
-	$(PYTHON) -m folio.area_check $(DRIVERS)
+	$(PYTHON) -m folio.area.area_check $(DRIVERS)
 
 drain-cap: extract
-	$(PYTHON) -m folio.drain_cap $(DRIVERS)
+	$(PYTHON) -m folio.area.drain_cap $(DRIVERS)
 
 area-report: area-check drain-cap
-	$(PYTHON) -m folio.area_report --out $(AREA_REPORT)
+	$(PYTHON) -m folio.area.area_report --out $(AREA_REPORT)
 
 # PREDRV break before make at the corners outside the sign-off's, into build; the
 # sign-off compares it with the committed benches/predrv_bbm.result

@@ -11,10 +11,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from folio import area_check
-from folio.area_check import (CheckError, check_cell, compare, failures, main, pad_side,
+from folio.area import area_check
+from folio.area.area_check import (CheckError, check_cell, compare, failures, main, pad_side,
                               slice_boxes, worst)
-from folio.area_model import model_slice
+from folio.area.area_model import model_slice
 from folio.driver.slice import SliceSpec
 from folio.extraction import Device, ExtractionError, locate, read_ext, read_netlist
 from folio.kit import LAYERS, Kit

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from folio.area_model import CORNER_LIB, PARM_LIB, Junction, ModelError, contact, \
+from folio.area.area_model import CORNER_LIB, PARM_LIB, Junction, ModelError, contact, \
     drain_area, drain_capacitance, drain_perimeter, island_width, junction, model_slice, \
     slice_area
 from folio.driver.cells import OUTDRV_S, OUTDRV_T

@@ -6,8 +6,8 @@ import json
 
 import pytest
 
-from folio import area_report
-from folio.area_report import FIRST_LINE, ReportError, load, render, same_run
+from folio.area import area_report
+from folio.area.area_report import FIRST_LINE, ReportError, load, render, same_run
 
 
 def slice_entry(name, device, W, box, ad_extracted=45.36, pd_extracted=54.96):

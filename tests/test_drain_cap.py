@@ -9,10 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from folio import drain_cap
-from folio.drain_cap import DrainCapError, Measurement, corner_setting, failures, measure, \
+from folio.area import drain_cap
+from folio.area.drain_cap import DrainCapError, Measurement, corner_setting, failures, measure, \
     parse_log, without_junction
-from folio.area_model import junction
+from folio.area.area_model import junction
 from folio.driver.slice import SliceSpec
 from folio.extraction import read_netlist
 from folio.kit import Kit

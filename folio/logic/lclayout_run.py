@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[2]
 PYTHON = ROOT / ".venv-lclayout/bin/python"
-TECH   = ROOT / "folio/lctech_sg13g2_hv.py"
+TECH   = ROOT / "folio/logic/lctech_sg13g2_hv.py"
 
 # count limits, set before lclayout starts
 PLACE_CANDIDATES = 20

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from folio.area_model import ModelError, model_slice
-from folio.area_report import ReportError, percent, stamp
+from folio.area.area_model import ModelError, model_slice
+from folio.area.area_report import ReportError, percent, stamp
 from folio.driver.cells import DRIVERS
 from folio.extraction import ExtractionError, locate, read_ext, read_netlist
 from folio.kit import Kit, KitError

@@ -11,14 +11,14 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from folio import ngspice
-from folio.area_model import ModelError, contact, drain_capacitance_terms, junction
-from folio.area_report import ReportError, percent, stamp
+from folio.area.area_model import ModelError, contact, drain_capacitance_terms, junction
+from folio.area.area_report import ReportError, percent, stamp
 from folio.driver.cells import DRIVERS
 from folio.extraction import ExtractionError, read_netlist
 from folio.kit import Kit, KitError
 from folio.ngspice import SpiceError
 
-ROOT   = Path(__file__).resolve().parents[1]
+ROOT   = Path(__file__).resolve().parents[2]
 DECK   = ROOT / "benches/drain_cap.sp"
 LIMITS = ROOT / "signoff/folio.limits.toml"
 

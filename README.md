@@ -39,7 +39,7 @@ PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies 
 
 ## 2 Logic cells
 
-The predriver logic is built on a site of the project's own, FolioHvSite, 0.48 um wide (the Metal2 pitch) and 7.56 um high, from sg13_hv_nmos (L = 0.45 um) and sg13_hv_pmos (L = 0.40 um). LibreCell's lclayout places and routes each cell from the transistor netlist in cells/lclayout/ with the technology file folio/lctech_sg13g2_hv.py, whose rule values all come from the kit's rule table. A klayout.db pass then gives the cell its row features, because lclayout has no layer for the implant and the thick oxide. The table below lists the row features that every logic cell and filler carries, all derived from the kit rules in folio/logic/row.py.
+The predriver logic is built on a site of the project's own, FolioHvSite, 0.48 um wide (the Metal2 pitch) and 7.56 um high, from sg13_hv_nmos (L = 0.45 um) and sg13_hv_pmos (L = 0.40 um). LibreCell's lclayout places and routes each cell from the transistor netlist in cells/lclayout/ with the technology file folio/logic/lctech_sg13g2_hv.py, whose rule values all come from the kit's rule table. A klayout.db pass then gives the cell its row features, because lclayout has no layer for the implant and the thick oxide. The table below lists the row features that every logic cell and filler carries, all derived from the kit rules in folio/logic/row.py.
 
 | feature | position |
 |---|---|
@@ -137,7 +137,7 @@ The deck also simulates bare multi-finger devices with the drivers' W, outside a
 
 ## 5 Area model
 
-folio/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
+folio/area/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
 
 | slice | Eq. 1 | drawn slice box | AD and PD error | Eq. 4 | simulated junction |
 |---|---|---|---|---|---|
