@@ -13,12 +13,13 @@ LOGIC   := INV_X4 PREDRV
 FILLERS := FILL2 FILL3 FILL4
 AREA_REPORT := doc/area_report.md
 BBM_RESULT  := build/predrv_bbm/predrv_bbm.result
+CHAR_DIR    := build/char
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm sizing signoff test clean
+.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm characterise sizing signoff test clean
 
-library: gds g0-check area-check drain-cap predrv-bbm signoff
+library: gds g0-check area-check drain-cap predrv-bbm characterise signoff
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -74,6 +75,12 @@ area-report: area-check drain-cap
 predrv-bbm: gds
 	for cell in PREDRV OUTDRV_S OUTDRV_T; do signoff extract signoff/folio.toml $$cell || exit 1; done
 	$(PYTHON) -m folio.logic.bbm --output $(BBM_RESULT)
+
+# Liberty and Verilog of every cell into build; CHAR_DIR=. rewrites the committed
+# lib/ and verilog/, which the sign-off compares with the ones built here
+characterise: gds
+	for cell in $(DRIVERS) $(LOGIC) $(FILLERS); do signoff extract signoff/folio.toml $$cell || exit 1; done
+	$(PYTHON) -m folio.characterise --lib-dir $(CHAR_DIR) --verilog-dir $(CHAR_DIR)/verilog
 
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py
