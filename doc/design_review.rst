@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 from the plan's third review round, with F17 found by the study that P1 asked for, and B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, and B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -82,6 +82,31 @@ The findings are listed in the table below.
      - medium
      - A FILL3 cell, and a test of filler placement on gaps of 2 to 7 sites.
      - tests/test_filler.py (gaps of 2 to 7 sites, largest filler first), drc and abutment of FILL3 in every signoff run.
+   * - Q1
+     - signoff's logic check proves a float by a weak pull sized for small cells, and OUTDRV's PAD holds 150 to 180 fF with the driver off, so the PAD float fails at tt and ss.
+     - high
+     - Confirmed with the characterised views: PAD stood at 3.450 V and 0.701 V at tt (3.168 V and 0.748 V at ss) where 10 % of the swing is needed. The item stays open under 'tool:' rows, and benches/outdrv_off.sp stands in, with PAD forced to each rail and its current held below 1 uA at tt and ss. No `levels` on PAD and no '?' vectors.
+     - folio:logic:OUTDRV_S/* and folio:logic:OUTDRV_T/* in signoff/pending, [[spec]] rows outdrv_*_off_* of every signoff run.
+   * - Q2
+     - Filling with FILL2 and FILL4 only leaves three-site gaps unfilled, and OpenROAD's filler placement then stops.
+     - high
+     - Not built yet. FILL3 exists, and the block's filler placement waits for the routed block.
+     - Not covered yet (library:block:padctl).
+   * - Q3
+     - pSD grown around each diffusion leaves a pSD space below pSD.b between abutted cells.
+     - high
+     - pSD is drawn as edge-to-edge bands by the pass after lclayout (see R1), and abutment passes for every pair.
+     - abutment of every signoff run, tests/test_post.py.
+   * - Q4
+     - With PG = 0 and NG = 1 illegal, PAD never goes straight between the rails, the arc set was unstated, and signoff does not re-simulate disable tables.
+     - medium
+     - OUTDRV has two three_state_enable arcs (PG negative unate with cell_rise, NG positive unate with cell_fall) and two three_state_disable arcs on PAD held by 1 kohm to the far rail, and no combinational PAD arc. The comparison of one point of each disable table with a bench of the project's own is not built.
+     - arcs and liberty of every signoff run for the enable arcs. The disable arcs are not checked by any run (library:bench:disable_arcs).
+   * - Q5
+     - A [[spec]] row has one limit at every corner, so the kit cell cannot be the limit at ss and at VOL from another bench.
+     - medium
+     - Not built yet. The class rows hold at tt only, with the kit's definition as their reason.
+     - Not covered yet (library:bench:kit_drive).
    * - F1
      - signoff accepts a pending row under the configuration's name (folio) only for one of its own checks, so the plan's key folio:lclayout:CELL is refused with SIGNOFF ERROR.
      - low

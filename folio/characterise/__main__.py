@@ -13,7 +13,7 @@ from pathlib import Path
 from folio.characterise import liberty, verilog
 from folio.characterise.cells import CELLS
 from folio.characterise.sim import (CharacteriseError, Corner, capacitance_deck, figures,
-                                    leakage_deck, run, timing_deck)
+                                    leakage_deck, pad_capacitance_deck, run, timing_deck)
 from folio.kit import Kit, KitError
 from folio.ngspice import SpiceError
 
@@ -169,21 +169,11 @@ def characterise(kit, corner, cells, extracted=EXTRACTED, run_dir=RUN_DIR, jobs=
 
 
 def pad_job(kit, spec, cell_ports, corner, netlist, folder):
-    """PAD with the driver off, charge over swing of a ramp forced on it."""
-    from folio.characterise.sim import header, instance
-    vdd = corner.vdd
-    lines = [header(corner, netlist), instance(spec, cell_ports),
-             f"VDD_SUPPLY vdd_pin 0 {vdd:g}", "VSS_SUPPLY vss 0 0",
-             f"VPG pg 0 {vdd:g}", "VNG ng 0 0", "VPAD pad 0 pwl(0 0 1 0)",
-             ".control", "set num_threads = 1", "optran 1 0 0 0 1u 0"]
-    for tag, (start, end) in (("qr", (0, vdd)), ("qf", (vdd, 0))):
-        lines += [f"alter @VPAD[pwl] = [ 0 {start:g} 1e-9 {start:g} 3e-9 {end:g} ]",
-                  "tran 10p 14n 0 10p", f"meas tran {tag}_0 integ i(VPAD) from=0.5n to=14n",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    text = run(kit, "\n".join(lines) + "\n", Path(folder) / "cap_PAD", "cap_PAD")
-    values = figures(text, ["qr_0", "qf_0"])
-    return "PAD", (abs(values["qr_0"]) + abs(values["qf_0"])) / 2 / vdd * 1e12
+    """PAD with the driver off, charge over swing."""
+    text = run(kit, pad_capacitance_deck(spec, cell_ports, corner, netlist),
+               Path(folder) / "cap_PAD", "cap_PAD")
+    values = figures(text, ["qr", "qf"])
+    return "PAD", (abs(values["qr"]) + abs(values["qf"])) / 2 / corner.vdd * 1e12
 
 
 def main(argv=None):

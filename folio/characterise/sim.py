@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from folio import ngspice
+from folio.characterise.cells import DISABLE_OHMS
 
 # fraction of the swing at which delay and slew are taken, as the kit's sg13g2_io
 DELAY_AT = 0.5
@@ -121,7 +122,7 @@ def timing_deck(spec, ports, arc, edge, corner, netlist):
         lines.append(f".ic v({output})={0 if rising_out else vdd:g}")
     if arc.kind == "three_state_disable":
         lines.append(f"RHOLD {output} {'vdd_pin' if rising_out else 'vss'} "
-                     f"{spec_disable_ohms():g}")
+                     f"{DISABLE_OHMS:g}")
 
     lines += [".control", "set num_threads = 1", "optran 1 0 0 0 1u 0"]
     start, end = level(not rising_in, vdd), level(rising_in, vdd)
@@ -141,15 +142,10 @@ def timing_deck(spec, ports, arc, edge, corner, netlist):
     return "\n".join(lines) + "\n"
 
 
-def spec_disable_ohms():
-    from folio.characterise.cells import DISABLE_OHMS
-    return DISABLE_OHMS
-
-
 def stop_time(spec, arc, length, load_pf):
     """Transient length: the edge, then long enough for the slowest output."""
     if arc.kind == "three_state_disable":
-        settle = 3.0 * spec_disable_ohms() * load_pf * 1e-12 + 5e-9
+        settle = 3.0 * DISABLE_OHMS * load_pf * 1e-12 + 5e-9
     elif spec.loads[-1] > 5:
         settle = 5e-9 + load_pf * 1.2e-9
     else:
@@ -195,6 +191,22 @@ def capacitance_deck(spec, ports, pin, state, corner, netlist):
         lines.append("tran 10p 12n 0 10p")
         lines.append(f"meas tran {tag} integ i(V{pin}) from=0.5n to=12n")
         lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pad_capacitance_deck(spec, ports, corner, netlist):
+    """Charge drawn by PAD of an off driver from a ramp forced on it, up and down;
+    prints qr and qf in coulombs."""
+    vdd = corner.vdd
+    lines = [header(corner, netlist), instance(spec, ports),
+             f"VDD_SUPPLY vdd_pin 0 {vdd:g}", "VSS_SUPPLY vss 0 0",
+             f"VPG pg 0 {vdd:g}", "VNG ng 0 0", "VPAD pad 0 pwl(0 0 1 0)",
+             ".control", "set num_threads = 1", "optran 1 0 0 0 1u 0"]
+    for tag, (start, end) in (("qr", (0, vdd)), ("qf", (vdd, 0))):
+        lines += [f"alter @VPAD[pwl] = [ 0 {start:g} 1e-9 {start:g} 3e-9 {end:g} ]",
+                  "tran 10p 14n 0 10p", f"meas tran {tag} integ i(VPAD) from=0.5n to=14n",
+                  "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -135,7 +135,35 @@ The class rows require at least 16.0 mA of sink and of source current at tt only
 
 The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
 
-## 5 Area model
+## 5 Liberty and Verilog
+
+lib/folio_tt_3p3V_25C.lib and lib/folio_ss_3p0V_125C.lib hold every cell at the two corners of the specification, and verilog/CELL.v each cell's model. Both are written by folio/characterise from ngspice runs on the netlists that `signoff extract` writes, one process and one thread per run in a pool as large as the machine. `make characterise` writes them into build/char, where the sign-off compares them with the committed ones, and `make characterise CHAR_DIR=.` rewrites the committed views. Thresholds follow the kit's sg13g2_io Liberty: 50 % for delay and 10 to 90 % for slew. An input slew is a straight ramp whose 10 to 90 % time is the index, as in the sign-off's own decks. The table below lists the grids.
+
+| cells | input slew, ns | load, pF |
+|---|---|---|
+| INV_X4, PREDRV | 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2 | 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 |
+| OUTDRV_S, OUTDRV_T | 0.05, 0.1, 0.2, 0.5, 1, 2, 4 | 1, 2, 5, 10, 15, 25, 50 |
+
+Each table of PREDRV is taken with the other output at the least load of its grid, 5 fF, which is what the sign-off's arcs deck puts there. With PG waiting for NG, an A-to-PG delay into the real driver, whose NG carries 0.12 pF, is longer, so A-to-PAD timing is taken from the break-before-make bench of Section 3 and not from the tables. Pin capacitance is the charge over swing of a 1 ns ramp, averaged over rise, fall and the legal states of the other inputs. Leakage is given per input state, and internal energy is the supply energy of each edge less the energy that a rising output puts into its load.
+
+OUTDRV's PAD is an inout pin with function !PG and three_state PG & !NG, and with its capacitance taken with the driver off. It has four arcs and no combinational one. The enable arcs run from PG (negative unate, PAD from 0 V to high with NG low) and from NG (positive unate, PAD from VDD to low with PG high). The disable arcs run from PG rising and NG falling, with PAD held by 1 kohm to the far rail, from the gate at 50 % to a 10 % move of PAD. The sign-off does not simulate disable arcs, and no bench of the project's own checks them yet. A delay can be negative at the slowest input slews and smallest loads, where the output device switches PAD long before its gate reaches half its swing. The Verilog models are continuous assignments for the logic cells and a bufif0 and a bufif1 for the drivers, with specify delays from the centre of each table. The fillers are modules with VDD and VSS only.
+
+The sign-off's logic check cannot prove that PAD floats with the driver off, because its pull cannot move the 150 to 180 fF on PAD within its step (folio:logic:OUTDRV_S/* and OUTDRV_T/* in signoff/pending, with the voltages seen). benches/outdrv_off.sp stands in: with PG at VDD and NG at 0 V, the PAD current with PAD forced to either rail must stay below 1 uA at tt and ss, the project's own bound, three decades below the on current. The largest is 1.71 nA, at ss with PAD at 0 V, in .ci/run on a clean clone of commit 24d69dd on 2026-12-23.
+
+CharLib was not used. The project's own decks serve every cell with the same ramp, thresholds and side loads as the sign-off's, and they also cover the three-state arcs, which CharLib 1.0.0 writes without characterising. CharLib was not tried on INV_X4.
+
+The table below gives PREDRV into OUTDRV_S at 15 pF from the tables, chained through the driver's gate capacitance and PREDRV's output slew, beside the bench of Section 3 and the kit. The Liberty chain is faster than the bench because its PREDRV tables carry 5 fF on the other output and no route.
+
+| figure | Liberty, tt | bench, tt | kit, typ | Liberty, ss | bench, ss | kit, slow |
+|---|---|---|---|---|---|---|
+| A to PAD rise | 2.31 ns | 2.38 ns | 3.12 ns | 3.57 ns | 3.64 ns | 5.08 ns |
+| A to PAD fall | 2.17 ns | 2.40 ns | 2.77 ns | 3.35 ns | 3.71 ns | 4.85 ns |
+| PAD rise, 10 to 90 % | 2.89 ns | 3.00 ns | 3.55 ns | 4.47 ns | 4.62 ns | 5.45 ns |
+| PAD fall, 90 to 10 % | 2.62 ns | 2.69 ns | 3.27 ns | 4.11 ns | 4.23 ns | 5.13 ns |
+
+The Liberty figures are read from lib/*.lib of commit 24d69dd, the bench figures from the run named in Section 3.
+
+## 6 Area model
 
 folio/area/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
 
@@ -152,7 +180,7 @@ AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side te
 
 benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term.
 
-## 6 Checks of the project's own
+## 7 Checks of the project's own
 
 The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
 
@@ -181,6 +209,7 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | d_shrink_g0 | NMOS drain contacts at d = 0.5 um | `make g0-check` |
 | d_shrink_adpd | the same patch | `make area-check` (AD -46.3 % and PD -10.9 % in each NMOS slice) |
 | pg_ng_swap_lvs | PREDRV's lclayout netlist with PG and NG exchanged on every device | lvs of PREDRV |
+| pg_ng_swap_logic | the same patch | logic of PREDRV |
 | pg_ng_swap_bbm | the same patch | spec row predrv_s15_rise_margin |
 | pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
 | island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
@@ -188,19 +217,19 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
 | drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 
-## 7 Tools
+## 8 Tools
 
 The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
 
-## 8 Use
+## 9 Use
 
 Both commands set up .venv and .venv-lclayout on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
 
     make library
     make test
 
-`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds, runs the area checks into build/area and the break-before-make bench into build/predrv_bbm, and signs off.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, characterises every cell into build/char, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm and the characterisation into build/char, and signs off.
 
-## 9 Open items
+## 10 Open items
 
 Every cell, bench and fault of the specification that is not built yet, and every check that does not pass yet, stands as a row in signoff/pending. Rows keyed `folio:` are read by the sign-off. Rows keyed `library:` are the project's own list of parts not yet built, because the sign-off accepts a row under the configuration's name only for one of its own checks. No release is cut while the list holds a row.
