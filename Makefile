@@ -14,12 +14,13 @@ FILLERS := FILL2 FILL3 FILL4
 AREA_REPORT := doc/area_report.md
 BBM_RESULT  := build/predrv_bbm/predrv_bbm.result
 CHAR_DIR    := build/char
+BLOCK_DIR   := build/block
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm characterise sizing signoff test clean
+.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm characterise block sizing signoff test clean
 
-library: gds g0-check area-check drain-cap predrv-bbm characterise signoff
+library: gds g0-check area-check drain-cap predrv-bbm characterise block signoff
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -81,6 +82,21 @@ predrv-bbm: gds
 characterise: gds
 	for cell in $(DRIVERS) $(LOGIC) $(FILLERS); do signoff extract signoff/folio.toml $$cell || exit 1; done
 	$(PYTHON) -m folio.characterise --lib-dir $(CHAR_DIR) --verilog-dir $(CHAR_DIR)/verilog
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# padctl: Yosys on the committed Liberty, OpenROAD on the committed LEF, the cell GDS
+# merged by KLayout, then the rows and the driver gate routes checked
+block: gds
+	mkdir -p $(BLOCK_DIR)
+	yosys -q -l $(BLOCK_DIR)/synth.log -s block/synth.ys
+	openroad -exit -no_init -log $(BLOCK_DIR)/padctl.log block/padctl.tcl > /dev/null
+	$(PYTHON) block/merge_gds.py $(BLOCK_DIR)/6_final.def $(BLOCK_DIR)/6_final.gds
+	$(PYTHON) -m folio.block $(BLOCK_DIR)/6_final.def --lef lef/folio_site.lef \
+	    $(foreach cell,$(DRIVERS) $(LOGIC) $(FILLERS),lef/$(cell).lef) \
+	    --nets pg_s ng_s pg_t ng_t --report $(BLOCK_DIR)/padctl.rpt
 
 sizing: $(VENV)
 	$(PYTHON) benches/sizing/run_sizing.py

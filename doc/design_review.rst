@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, and B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, and F21 onwards from building the routed block. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -35,8 +35,8 @@ The findings are listed in the table below.
    * - R4
      - A one-site gap in a routed row leaves 0.48 um of NWell and ThickGateOx space, below NW.b and TGO.e.
      - high
-     - FILL2, FILL3 and FILL4 (folio/logic/filler.py) carry the same NWell, ThickGateOx, tap rows and rails as the logic cells. Since the wells and thick oxide reach past the cell edge (F13), a one-site gap is bridged and stays empty, and empty gaps of two and three sites break TGO.e and NW.b, so every wider gap is filled (see L3). The placement of the routed block is not built yet.
-     - tests/test_filler.py (gaps of 2 to 7 sites filled and merged, a one-site gap left empty with wells and oxide merged), drc, abutment and lef of the fillers in every signoff run. The placement half waits for the routed block (library:block:padctl).
+     - FILL2, FILL3 and FILL4 (folio/logic/filler.py) carry the same NWell, ThickGateOx, tap rows and rails as the logic cells. Since the wells and thick oxide reach past the cell edge (F13), a one-site gap is bridged and stays empty, and empty gaps of two and three sites break TGO.e and NW.b, so every wider gap is filled (see L3). The routed block padctl places with one-site gaps forbidden and fills with FILL4, FILL3 and FILL2, and its rows are checked for one-site and unfilled gaps (folio/block/placement.py).
+     - tests/test_filler.py (gaps of 2 to 7 sites filled and merged, a one-site gap left empty with wells and oxide merged), tests/test_block.py (the gap fixture through OpenROAD's detailed and filler placement, F23), `make block` and the routed check of every signoff run (kit DRC and LVS of padctl).
    * - R5
      - The class names cannot be slow-corner or VOL limits. The kit defines a class at tt with the pad at the far rail.
      - high
@@ -90,13 +90,13 @@ The findings are listed in the table below.
    * - Q2
      - Filling with FILL2 and FILL4 only leaves three-site gaps unfilled, and OpenROAD's filler placement then stops.
      - high
-     - Not built yet. FILL3 exists, and the block's filler placement waits for the routed block.
-     - Not covered yet (library:block:padctl).
+     - block/padctl.tcl runs `filler_placement {FILL4 FILL3 FILL2}`.
+     - tests/test_block.py (test_fixture_fills_every_row: gaps of 2 to 7 sites, a 131-site remainder and rows cut at a halo, all filled by OpenROAD), `make block` and the routed check of every signoff run.
    * - Q3
      - pSD grown around each diffusion leaves a pSD space below pSD.b between abutted cells.
      - high
      - pSD is drawn as edge-to-edge bands by the pass after lclayout (see R1), and abutment passes for every pair.
-     - abutment of every signoff run, tests/test_post.py.
+     - abutment of every signoff run, tests/test_post.py, and the kit DRC of the routed block padctl, in which PREDRV, INV_X4 and the fillers abut in placed rows, in the routed check of every signoff run.
    * - Q4
      - With PG = 0 and NG = 1 illegal, PAD never goes straight between the rails, the arc set was unstated, and signoff does not re-simulate disable tables.
      - medium
@@ -305,13 +305,13 @@ The findings are listed in the table below.
    * - P3
      - PREDRV senses only its own pins and the extraction holds no wire resistance, so a bench on the bare pair meets its margin by construction.
      - high
-     - The bench puts 150 ohm on PG and on NG between PREDRV and the driver: 100 um of Metal2 at 0.2 um and four Via1 (132 ohm by the kit's technology LEF), with 20 ohm of gate comb (19.5 ohm on NG of OUTDRV_S in an rc extraction, 12.9 ohm on PG), and no route capacitance (B6). The routed block must keep its PG and NG routes within that bound, which waits for the block.
-     - benches/predrv_bbm.sp in every signoff run. The route bound in a real block waits for library:block:padctl.
+     - The bench puts 150 ohm on PG and on NG between PREDRV and the driver: 100 um of Metal2 at 0.2 um and four Via1 (132 ohm by the kit's technology LEF), with 20 ohm of gate comb (19.5 ohm on NG of OUTDRV_S in an rc extraction, 12.9 ohm on PG), and no route capacitance (B6). The routed block keeps its PG and NG routes within 130 ohm, the bound less the comb, and `python -m folio.block` fails a route above it. In padctl the largest is 96.7 ohm and 2.99 fF (ng_s).
+     - benches/predrv_bbm.sp in every signoff run, `make block` (folio/block/routes.py), tests/test_block.py (a hand calculation of 100 um of Metal2 and two Via2, routes just inside and just past 130 ohm).
    * - P4
      - A driver placed as a fixed macro cuts rows at a fraction of a site, and the row cells' wells meet the driver's rings at unplanned spacings.
      - high
-     - Not built yet. The halo belongs to the routed block.
-     - Not covered yet (library:block:padctl).
+     - Each driver in padctl has its origin on the site grid and a halo of TGO.e plus the row cells' largest overhang (1.48 um across, 1.63 um up and down), and `cut_rows` removes every site and row it touches (F22).
+     - tests/test_block.py (the halo against TGO.e of the kit and the overhangs of a drawn filler, rows cut at the halo in the gap fixture, a row just inside and just outside a halo), `make block`, and the kit DRC of padctl in the routed check of every signoff run.
    * - P5
      - The 30 mA class doubles PREDRV's gate load, and the outgoing gate's swing adds to every PAD edge.
      - high
@@ -347,6 +347,21 @@ The findings are listed in the table below.
      - low
      - itl1 is 300 in that deck (200 was enough at tt), still without gmin or source stepping, and the follower drives the reference driver through 1 ohm.
      - benches/predrv_bbm.sp in every signoff run, at tt and ss.
+   * - F21
+     - pdngen's macro grid made no via between the drivers' Metal2 supply pins and the Metal4 straps that cross them (PDN-0232, then PDN-0233), with the pins' direction given either way and with a Metal3 stripe in the macro grid. It joins a macro pin only to the next layer up.
+     - medium
+     - block/padctl.tcl draws each tie itself: 2 x 2 Via2 and Via3 of the kit at the via array rules' 0.48 um cut pitch with a Metal3 pad, where the one strap of the pin's net crosses the pin, and it stops when a pin is crossed by no strap or by two. The straps are placed on the pins: OUTDRV_T's pins lie 0.16 um off, within their 2 um width.
+     - `make block`, and the kit DRC and LVS of padctl (372 devices) in the routed check of every signoff run. The current density of the ties is open (library:driver:current_density).
+   * - F22
+     - The first routed padctl broke M2.b and V1.b at (93.02, 45.51) um, where pdngen had dropped a Via1 stack from a Metal4 strap onto a rail over an INV_X4. The Metal2 of a rail via reaches 0.1 um from the cell edge, and INV_X4 draws Metal2 0.15 um inside its own edge. `cut_rows` also leaves a row that already holds a fixed cell uncut under a driver.
+     - medium
+     - Metal4 straps stand only over the drivers' supply pins, with a placement blockage of 10 whole sites under each strap pair, left empty (a gap of four or more sites keeps NW.b and TGO.e). `cut_rows` runs before any cell is placed, and the row check fails a row within a driver's halo. INV_X4 keeps its Metal2, so a block that wants more straps must block the cells under them too.
+     - The kit DRC of padctl in the routed check of every signoff run, tests/test_block.py (test_row_holding_a_fixed_cell_is_not_cut).
+   * - F23
+     - `detailed_placement -disallow_one_site_gaps` is deprecated in this OpenROAD (DPL-0003). Detailed placement mends a one-site gap between two cells with the flag and without it, and one at the core's edge, but leaves a one-site gap between a cell and a row end cut at a halo, which filler placement then refuses with DPL-0002.
+     - medium
+     - The flag stays, and the build stops on DPL-0002 rather than leaving a hole. A one-site gap at a halo is refused, not mended, so a placement that leaves one stops the block build.
+     - tests/test_block.py (test_one_site_gap_between_cells_is_mended with and without the flag, test_one_site_gap_at_the_core_edge_is_mended, test_one_site_gap_at_the_halo_is_refused).
    * - L2
      - PREDRV's break before make held at 50 % of the swing but not at the device thresholds, where the incoming device turned on 0.19 to 0.48 ns before the outgoing one was off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaked at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covered only tt and ss and was not run in CI.
      - medium
@@ -396,7 +411,7 @@ The findings are listed in the table below.
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium
      - The gap filler leaves a one-site gap empty, with its reason. OpenROAD's placement and filling stay with the routed block.
-     - tests/test_filler.py. The OpenROAD half waits for library:block:padctl.
+     - tests/test_filler.py, and tests/test_block.py for OpenROAD's placement and filling (F23).
    * - L4
      - A failure before lclayout placed anything (a setarch that cannot set its personality, a technology file that raises) became a fallback, a pending row with another reason was accepted, and a row for a cell that is no lclayout cell was ignored.
      - medium

@@ -208,9 +208,14 @@ def _find_pins(layout, top, cell, ports):
     return pins, pin_area
 
 
-def _obstructions(layout, top, pin_area):
+def _obstructions(layout, top, pin_area, outline, blanket=()):
     result = []
     for layer in OBSTRUCTIONS:
+        if layer in blanket:
+            # one rectangle over the whole outline, over the pins too, as the kit's
+            # pad cells do: a router reaches a pin only from its edge or from above
+            result.append((layer, [outline]))
+            continue
         region = _region(layout, top, layer)
         if layer in pin_area:
             region = (region - pin_area[layer]).merged()
@@ -254,10 +259,15 @@ def _rect_line(box, indent):
     return f"{indent}RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
 
 
-def abstract(gds, cell, ports, macro_class="BLOCK", site=None):
+def abstract(gds, cell, ports, macro_class="BLOCK", site=None, blanket=()):
     """The LEF text of one cell, built from its GDS. A site given as a Site, not a bare
-    name, makes the cell a row cell."""
+    name, makes the cell a row cell. Each layer of blanket is obstructed over the whole
+    outline, so that no wire of a block crosses the cell on it."""
     row = isinstance(site, Site)
+    unknown = [layer for layer in blanket if layer not in OBSTRUCTIONS]
+    if unknown:
+        raise LefError(f"cell {cell}: blanket layer {', '.join(unknown)} is not one of "
+                       f"{', '.join(OBSTRUCTIONS)}")
     if row:
         site.check()
     if macro_class not in CLASSES:
@@ -269,7 +279,7 @@ def abstract(gds, cell, ports, macro_class="BLOCK", site=None):
     layout, top = _load(gds, cell)
     outline = _outline(layout, top, cell)
     pins, pin_area = _find_pins(layout, top, cell, ports)
-    obstructions = _obstructions(layout, top, pin_area)
+    obstructions = _obstructions(layout, top, pin_area, outline, blanket)
 
     lines = HEADER + [
         "",
@@ -304,8 +314,8 @@ def abstract(gds, cell, ports, macro_class="BLOCK", site=None):
     return "\n".join(lines)
 
 
-def write_lef(gds, cell, ports, out, macro_class="BLOCK", site=None):
-    return _write(abstract(gds, cell, ports, macro_class, site), out)
+def write_lef(gds, cell, ports, out, macro_class="BLOCK", site=None, blanket=()):
+    return _write(abstract(gds, cell, ports, macro_class, site, blanket), out)
 
 
 def _write(text, out):

@@ -175,6 +175,24 @@ def test_obstructions_cover_wiring_but_not_pins(base, tmp_path):
     assert "GatPoly" not in text
 
 
+def test_blanket_layers_cover_the_outline(base, tmp_path):
+    shapes, gds = base
+    text = lef.write_lef(gds, "OUTDRV_X", PORTS, tmp_path / "a.lef",
+                         blanket=("Metal1", "Metal2")).read_text()
+    pins, obstructions = parse(text)
+    outline = region([(0, 0, 10000, 8000)])
+    for name in ("Metal1", "Metal2"):
+        assert len(obstructions[name]) == 1, name
+        assert (region(obstructions[name]) ^ outline).is_empty(), name
+    # the layer left out keeps the drawn obstruction, and the pins are still written
+    assert (region(obstructions["Via1"]) ^ drawn(shapes, "Via1")).is_empty()
+    assert set(pins) == {"PG", "PAD"}
+
+
+def test_blanket_layer_must_be_an_obstruction_layer(tmp_path):
+    expect_error(tmp_path, drawing(), "blanket layer Metal3 is not one of", blanket=("Metal3",))
+
+
 def test_unlabelled_pin_shape_stays_obstructed(tmp_path):
     shapes = drawing()
     shapes["top"]["Metal2"].append((8000, 7000, 9000, 8000))

@@ -10,7 +10,7 @@ from pathlib import Path
 from folio.kit import Kit, KitError
 from folio.lef import LefError, write_lef
 from folio.driver.cells import DRIVERS
-from folio.driver.outdrv import PORTS, Driver
+from folio.driver.outdrv import BLANKET, PORTS, Driver
 from folio.driver.slice import RuleError
 
 
@@ -34,7 +34,7 @@ def main(argv=None):
             if args.lef:
                 lef = Path(args.lef) / f"{name}.lef"
                 lef.parent.mkdir(parents=True, exist_ok=True)
-                write_lef(gds, name, PORTS, lef)
+                write_lef(gds, name, PORTS, lef, blanket=BLANKET)
                 print(f"wrote {lef}")
     except (KitError, RuleError, LefError) as error:
         print(f"error: {error}", file=sys.stderr)

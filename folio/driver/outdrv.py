@@ -19,6 +19,11 @@ PORTS = {
     "VSS": ("INOUT", "GROUND"),
 }
 
+# Layers that no wire of a block may cross over a driver: the driver's own metal,
+# where a wire would run beside the drain straps that carry PAD and beside the gate
+# combs that PREDRV senses. Metal3 and up stay open, for supply straps and signals.
+BLANKET = ("Metal1", "Metal2", "Via1")
+
 # Routing widths in nm
 GATE_WIRE = 500
 PAD_WIRE = 4000

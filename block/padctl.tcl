@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# padctl.tcl: floorplan, place, fill and route the padctl block
+# ----------------------------------------------------------------------------
+# Run from the project's root, after block/synth.ys (make block does both):
+#   openroad -exit -no_init block/padctl.tcl
+# Writes build/block/6_final.odb, .def and .v. No step draws a random number; the
+# router's limit is a count of iterations.
+
+set out build/block
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef lef/folio_site.lef
+foreach cell {INV_X4 PREDRV FILL2 FILL3 FILL4 OUTDRV_S OUTDRV_T} {
+    read_lef lef/$cell.lef
+}
+read_liberty lib/folio_tt_3p3V_25C.lib
+read_verilog $out/padctl.v
+link_design padctl
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+source block/rows.tcl
+
+# Core of 366 sites by 8 rows. The core starts at the die's lower edge, where the
+# drivers stand with PAD on the edge; the die adds 10 sites left and right and one
+# row on top for the signal pins.
+set core_sites 366
+set core_rows  8
+set core_x0    [expr {10 * $site_width}]
+set core_x1    [expr {$core_x0 + $core_sites * $site_width}]
+set core_y1    [expr {$core_rows * $row_height}]
+initialize_floorplan -site FolioHvSite \
+    -die_area  [list 0 0 [expr {$core_x1 + $core_x0}] [expr {$core_y1 + $row_height}]] \
+    -core_area [list $core_x0 0 $core_x1 $core_y1]
+make_tracks
+
+# ----------------------------------------------------------------------------
+# Drivers: fixed macros on the site grid, with a halo
+# ----------------------------------------------------------------------------
+
+# Origins in sites from the core's left edge. 186 sites apart, the Metal4 straps of
+# the supply grid below fall on both drivers' VDD and VSS pins.
+set drivers {u_drv_s 4 u_drv_t 190}
+
+# The halo is set in block/rows.tcl.
+set block [ord::get_db_block]
+foreach {name site} $drivers {
+    set inst [$block findInst $name]
+    if {$inst == "NULL"} {
+        error "padctl: no instance $name"
+    }
+    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + $site * $site_width}]] 0
+    $inst setOrient R0
+    $inst setPlacementStatus FIRM
+}
+cut_rows -halo_width_x $halo_x -halo_width_y $halo_y
+
+# Supply straps, drawn below: the first VDD strap is centred on OUTDRV_S's VDD pin
+# (25.63 um from its origin), and the pairs repeat every 180 sites.
+set strap_x0    [expr {$core_x0 + 4 * $site_width + 25.63}]
+set strap_pitch 86.4
+
+# No row cell under a strap pair. The Via1 that join a strap to a rail land Metal2
+# within 0.1 um of the cell edge, and INV_X4 draws Metal2 0.15 um inside its edge, so
+# a cell there would break M2.b. Whole sites are kept free from M2.b (0.21 um) left of
+# the VDD strap to M2.b right of the VSS strap.
+set m2_b 0.21
+for {set x $strap_x0} {$x < $core_x1} {set x [expr {$x + $strap_pitch}]} {
+    set left  [expr {$x - 0.60 - $m2_b}]
+    set right [expr {$x + 2.60 + 0.60 + $m2_b}]
+    set site0 [expr {int(floor(($left - $core_x0) / $site_width))}]
+    set site1 [expr {int(ceil(($right - $core_x0) / $site_width))}]
+    odb::dbBlockage_create $block \
+        [ord::microns_to_dbu [expr {$core_x0 + $site0 * $site_width}]] 0 \
+        [ord::microns_to_dbu [expr {$core_x0 + $site1 * $site_width}]] [ord::microns_to_dbu $core_y1]
+}
+
+# ----------------------------------------------------------------------------
+# Supplies: Metal1 rails joined by Metal4 straps, and the drivers' pins
+# ----------------------------------------------------------------------------
+
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -starts_with POWER
+add_pdn_stripe -grid core -layer Metal1 -width 0.60 -followpins
+# Metal4 straps only on the drivers' supply pins, 1.2 um wide with centres 2.6 um
+# apart as the pins are. 180 sites after OUTDRV_S's pair, OUTDRV_T's pins lie 0.16
+# um off the next pair, within the 0.4 um that their 2 um width leaves. The straps run up
+# through the rows and join every rail they cross.
+add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.40 -pitch $strap_pitch \
+    -offset [expr {$strap_x0 - $core_x0}] -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+
+# pdngen's macro grids join a macro pin only to the next layer up, and the drivers'
+# supply pins are on Metal2 under Metal4 straps. Each pin gets a stack of 2 x 2 Via2
+# and Via3 of the kit, at the 0.48 um cut pitch of its via array rules, with a
+# Metal3 pad, where the strap of its own net crosses it.
+proc tie_driver_pins {block inst_name} {
+    set tech   [[ord::get_db] getTech]
+    set metal3 [$tech findLayer Metal3]
+    set metal4 [$tech findLayer Metal4]
+    set via2   [$tech findVia Via2_XX]
+    set via3   [$tech findVia Via3_XX]
+    set pitch  [ord::microns_to_dbu 0.48]
+    set half   [expr {[ord::microns_to_dbu 0.19] / 2 + [ord::microns_to_dbu 0.05]}]
+    set inst   [$block findInst $inst_name]
+    foreach net_name {VDD VSS} {
+        set net   [$block findNet $net_name]
+        set iterm [$inst findITerm $net_name]
+        set pin   [$iterm getBBox]
+        set tied  0
+        foreach swire [$net getSWires] {
+            foreach sbox [$swire getWires] {
+                if {[$sbox isVia] || [$sbox getTechLayer] != $metal4} {
+                    continue
+                }
+                set x0 [expr {max([$sbox xMin], [$pin xMin])}]
+                set x1 [expr {min([$sbox xMax], [$pin xMax])}]
+                set y0 [expr {max([$sbox yMin], [$pin yMin])}]
+                set y1 [expr {min([$sbox yMax], [$pin yMax])}]
+                if {$x1 - $x0 < $pitch + 2 * $half || $y1 - $y0 < $pitch + 2 * $half} {
+                    continue
+                }
+                set cx [expr {($x0 + $x1) / 2}]
+                set cy [expr {($y0 + $y1) / 2}]
+                set tie [odb::dbSWire_create $net ROUTED]
+                odb::dbSBox_create $tie $metal3 \
+                    [expr {$cx - $pitch / 2 - $half}] [expr {$cy - $pitch / 2 - $half}] \
+                    [expr {$cx + $pitch / 2 + $half}] [expr {$cy + $pitch / 2 + $half}] STRIPE
+                foreach dx [list [expr {-$pitch / 2}] [expr {$pitch / 2}]] {
+                    foreach dy [list [expr {-$pitch / 2}] [expr {$pitch / 2}]] {
+                        odb::dbSBox_create $tie $via2 [expr {$cx + $dx}] [expr {$cy + $dy}] STRIPE
+                        odb::dbSBox_create $tie $via3 [expr {$cx + $dx}] [expr {$cy + $dy}] STRIPE
+                    }
+                }
+                incr tied
+            }
+        }
+        if {$tied != 1} {
+            error "padctl: $inst_name $net_name is crossed by $tied straps of its net, not one"
+        }
+    }
+}
+foreach {name site} $drivers {
+    tie_driver_pins $block $name
+}
+
+# ----------------------------------------------------------------------------
+# Pins: PAD on each driver's PAD pin at the die's lower edge, the rest on the
+# other three edges
+# ----------------------------------------------------------------------------
+
+set_routing_layers -signal Metal2-Metal4
+foreach {port name} {pad_s u_drv_s pad_t u_drv_t} {
+    set pad [[[$block findInst $name] findITerm PAD] getBBox]
+    place_pin -pin_name $port -layer Metal2 \
+        -location [list [ord::dbu_to_microns [expr {([$pad xMin] + [$pad xMax]) / 2}]] \
+                        [ord::dbu_to_microns [expr {([$pad yMin] + [$pad yMax]) / 2}]]] \
+        -pin_size [list [ord::dbu_to_microns [expr {[$pad xMax] - [$pad xMin]}]] \
+                        [ord::dbu_to_microns [expr {[$pad yMax] - [$pad yMin]}]]] \
+        -force_to_die_boundary
+}
+place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude bottom:*
+
+# ----------------------------------------------------------------------------
+# Placement: no one-site gap, then fillers largest first
+# ----------------------------------------------------------------------------
+
+# -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
+# detailed placement mends a one-site gap between cells with it or without it, and
+# that filler placement stops (DPL-0002) on a one-site gap at the end of a row
+global_placement -density 0.5
+detailed_placement -disallow_one_site_gaps
+filler_placement {FILL4 FILL3 FILL2}
+check_placement -verbose
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+global_route
+detailed_route -droute_end_iter 20 -verbose 0 -output_drc $out/5_route_drc.rpt
+set violations [detailed_route_num_drvs]
+puts "padctl: detailed routing left $violations violations"
+if {$violations != 0} {
+    error "padctl: detailed routing left $violations violations, see $out/5_route_drc.rpt"
+}
+
+write_db $out/6_final.odb
+write_def $out/6_final.def
+write_verilog $out/6_final.v

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# routes.py: resistance and capacitance of routed nets, from the DEF wiring and
+# the tech LEF's figures
+# ----------------------------------------------------------------------------
+# A wire of length l and the layer's default width w counts l / w squares at the
+# layer's RPERSQ, and l * w * CPERSQDIST + 2 * l * EDGECAPACITANCE to ground.
+# Each via counts the RESISTANCE of its tech LEF via. All wires and vias of a net
+# are summed: for a net of two pins that is its one path, and a branch only adds.
+# Patches (RECT) are left out: they lie on a wire and only lower its resistance.
+# Coupling between wires is not estimated.
+
+from dataclasses import dataclass
+
+from folio.block.deffile import DefError
+
+# The break-before-make bench puts 150 ohm between PREDRV and the driver for the
+# route and the gate comb together, and the comb takes 20 ohm of it (19.5 ohm on NG
+# in an rc extraction of OUTDRV_S): a route may have 130 ohm.
+ROUTE_LIMIT_OHM = 130.0
+
+
+@dataclass(frozen=True)
+class Route:
+    net: str
+    length_um: float
+    vias: int
+    resistance: float
+    capacitance_ff: float
+
+
+def route(design, name, layers, vias):
+    """Resistance in ohm and capacitance in fF of one routed net."""
+    net = design.nets.get(name)
+    if net is None:
+        raise DefError(f"{design.name}: no net {name}")
+    if not net.segments and not net.vias:
+        raise DefError(f"{design.name}: net {name} has no routing")
+    length = resistance = capacitance = 0.0
+    for segment in net.segments:
+        if segment.layer not in layers:
+            raise DefError(f"net {name}: layer {segment.layer} not in the tech LEF")
+        width, sheet, area, edge = layers[segment.layer]
+        run = (abs(segment.x1 - segment.x0) + abs(segment.y1 - segment.y0)) / design.units
+        length += run
+        resistance += run / width * sheet
+        capacitance += (run * width * area + 2 * run * edge) * 1000.0
+    for via in net.vias:
+        if via not in vias:
+            raise DefError(f"net {name}: via {via} has no resistance in the tech LEF")
+        resistance += vias[via]
+    return Route(name, length, len(net.vias), resistance, capacitance)

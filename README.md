@@ -35,7 +35,7 @@ The driver ports are listed in the next table. PAD is on Metal2 at the bottom ed
 | VDD | power | 3.3 V supply (iovdd of the pad cell) |
 | VSS | ground | ground (iovss of the pad cell) |
 
-PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies and is excluded from the logic checks.
+PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies and is excluded from the logic checks. The driver LEF obstructs Metal1, Metal2 and Via1 over the whole outline, so a block may cross a driver on Metal3 and above only (Section 7).
 
 ## 2 Logic cells
 
@@ -180,7 +180,43 @@ AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side te
 
 benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term.
 
-## 7 Checks of the project's own
+## 7 Routed block
+
+padctl is an eight-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S and an OUTDRV_T. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. block/merge_gds.py merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
+
+| port | direction | function |
+|---|---|---|
+| a[7:0] | input | data of channels 0 to 7 |
+| oe | input | output enable of all channels, buffered by three INV_X4 |
+| pg[7:2], ng[7:2] | output | gate drives of channels 2 to 7 |
+| pad_s, pad_t | inout | PAD of OUTDRV_S (channel 0) and OUTDRV_T (channel 1) |
+| VDD, VSS | supply | Metal4 straps at the die's upper and lower edges |
+
+The core is 366 sites by 8 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge and pad_s and pad_t are drawn over it. Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. The lower five rows are left with a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
+
+The rows carry Metal1 rails. Metal4 straps, 1.2 um wide with centres 2.6 um apart, run the full height of the die over each driver's VDD and VSS pins and join every rail they cross. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. A placement blockage of 10 sites lies under each strap pair, because the Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, which would break M2.b. These 10-site gaps are left empty, which is clean, because a gap of four or more sites keeps NW.b and TGO.e.
+
+Placement runs with `detailed_placement -disallow_one_site_gaps` and `filler_placement FILL4 FILL3 FILL2`. The flag is deprecated in this OpenROAD. The gap test (tests/test_block.py on tests/cases/block/gaps.def) shows that detailed placement mends a one-site gap between two cells with the flag or without it, and one at the core's edge, but leaves a one-site gap between a cell and the end of a row cut at a halo. Filler placement then stops with DPL-0002, so the build stops rather than leaving the gap. The fixture also fills gaps of 2 to 7 sites and a 131-site remainder at a row end, and fills rows that end at a driver's halo.
+
+Signal wires may cross a driver on Metal3 and Metal4, never on Metal1, Metal2 or Via1. The driver LEF obstructs these three layers over the whole outline, as the kit's pad cells do, because a wire on the driver's own metal would run beside the drain straps that carry PAD and beside the gate combs that PREDRV senses. The driver draws nothing on Metal3 and above, and the kit's DRC and LVS on the merged GDS judge what is routed there. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins from above the driver's upper edge.
+
+The break-before-make bench puts 150 ohm between PREDRV and the driver for the route and the gate comb together, and the comb takes 20 ohm of it, so `python -m folio.block` fails a PG or NG route above 130 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` and `signoff run signoff/folio.toml --only routed` on 2026-12-23.
+
+| figure | value |
+|---|---|
+| die | 185.28 x 68.04 um |
+| cells | 2 drivers, 8 PREDRV, 3 INV_X4, 174 fillers |
+| row sites | 1188, of which 60 under strap blockages |
+| row cell sites | 466, utilisation 41.3 % of the free row sites |
+| detailed routing | 0 violations after 20 iterations at most |
+| kit DRC on the merged GDS | no violation |
+| LVS | 372 devices match |
+| route pg_s, ng_s | 51.4 ohm, 2.04 fF and 96.7 ohm, 2.99 fF |
+| route pg_t, ng_t | 51.1 ohm, 2.00 fF and 93.9 ohm, 2.49 fF |
+
+Each route carries two or four vias at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 2 to 3 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked, and the current density of the driver supply ties is open with the drivers' own (library:driver:current_density).
+
+## 8 Checks of the project's own
 
 The slice generator refuses a request that breaks one of the limits below, with a message naming the rule and the values. Every other kit rule is left to the sign-off's DRC.
 
@@ -217,19 +253,19 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
 | drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 
-## 8 Tools
+## 9 Tools
 
-The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen and KLayout as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
+The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
 
-## 9 Use
+## 10 Use
 
 Both commands set up .venv and .venv-lclayout on a fresh machine before they run. The first builds the library and signs it off, the second runs the tests:
 
     make library
     make test
 
-`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, characterises every cell into build/char, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm and the characterisation into build/char, and signs off.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, characterises every cell into build/char, builds the routed block padctl into build/block, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm, the characterisation into build/char and the routed block into build/block, and signs off. It prints the time of each stage.
 
-## 10 Open items
+## 11 Open items
 
 Every cell, bench and fault of the specification that is not built yet, and every check that does not pass yet, stands as a row in signoff/pending. Rows keyed `folio:` are read by the sign-off. Rows keyed `library:` are the project's own list of parts not yet built, because the sign-off accepts a row under the configuration's name only for one of its own checks. No release is cut while the list holds a row.
