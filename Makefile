@@ -88,11 +88,13 @@ characterise: gds
 # ----------------------------------------------------------------------------
 
 # padctl: Yosys on the committed Liberty, OpenROAD on the committed LEF, the cell GDS
-# merged by KLayout, then the rows and the driver gate routes checked
+# merged by KLayout, then the rows and the driver gate routes checked. OpenROAD
+# writes its errors to the log only, so the log's tail is printed when it fails.
 block: gds
 	mkdir -p $(BLOCK_DIR)
 	yosys -q -l $(BLOCK_DIR)/synth.log -s block/synth.ys
-	openroad -exit -no_init -log $(BLOCK_DIR)/padctl.log block/padctl.tcl > /dev/null
+	openroad -exit -no_init -log $(BLOCK_DIR)/padctl.log block/padctl.tcl > /dev/null || \
+	    { tail -n 40 $(BLOCK_DIR)/padctl.log; exit 1; }
 	$(PYTHON) block/merge_gds.py $(BLOCK_DIR)/6_final.def $(BLOCK_DIR)/6_final.gds
 	$(PYTHON) -m folio.block $(BLOCK_DIR)/6_final.def --lef lef/folio_site.lef \
 	    $(foreach cell,$(DRIVERS) $(LOGIC) $(FILLERS),lef/$(cell).lef) \

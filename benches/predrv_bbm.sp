@@ -4,24 +4,32 @@ FOLIO PREDRV break before make into OUTDRV
 * ----------------------------------------------------------------------------
 
 * iteration bound of the operating point, with no stepping fallback
-* The six copies below take more than 100 iterations at tt.
 .options itl1=300 gminsteps=0 srcsteps=0
 
-* Route between PREDRV and the driver, each of PG and NG: 100 um of Metal2 at
-* 0.2 um (0.103 ohm/sq) and four Via1 (20 ohm each) give 132 ohm, and the gate
-* comb adds 20 ohm (19.5 ohm on NG in an rc extraction of OUTDRV_S). The routed
-* block keeps its PG and NG routes within this. The route's capacitance is left
-* out, because PREDRV senses the near end, which moves faster without it.
-.param route_r = 150
+* Route between PREDRV and the driver. The gate comb is distributed, so the copies
+* that judge the order put the longest path on the outgoing gate and none on the
+* incoming one: its nearest finger on a route of no length. route_far is a route
+* of 120 ohm, the bound of the routed block, PREDRV's own Metal2 pin (up to 7.8
+* ohm) and the comb from pin to its farthest gate (up to 100.5 ohm, OUTDRV_T PG,
+* at the tech LEF's metal and via figures with GatPoly at 7 ohm/sq). The copies
+* that give delay, transition and the EN figures put route_r on both gates, the
+* route bound with the comb's C-weighted 30 to 40 ohm. The route's capacitance is
+* left out, because PREDRV senses the near end, which moves faster without it.
+.param route_far = 230
+.param route_r   = 150
 
-* supplies
-VDD  vdd 0 {vdd}
-VSS  vss 0 0
+* Supplies. The copies' supply and EN rise from 0 V in the first 1 ns, and the
+* supply is 0 V in every operating point and DC sweep, because thirteen copies
+* at full supply did not converge at ffh within 1000 iterations, with or without
+* stepping. The off-level copies have a supply of their own.
+VDD  vdd  0 dc 0 pwl(0 0 1n {vdd})
+VDDO vddo 0 {vdd}
+VSS  vss  0 0
 
 * A rises at 5 ns and falls at 30 ns with EN high. EN then falls and rises with
 * A low (55 and 65 ns) and with A high (90 and 100 ns). Edges take 0.1 ns.
 VA   a   0 pwl(0 0 5n 0 5.1n {vdd} 30n {vdd} 30.1n 0 80n 0 80.1n {vdd})
-VEN  en  0 pwl(0 {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
+VEN  en  0 pwl(0 0 1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
 +              90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
 
 * ----------------------------------------------------------------------------
@@ -49,6 +57,43 @@ VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
 .ends BBM_T
 
+* the longest path on NG, outgoing when A rises, and on PG, outgoing when A falls
+.subckt BBM_S_R a en pad vdd vss cload=15p
+XPREDRV a en pg ng vdd vss PREDRV
+RNG  ng  ngd {route_far}
+XDRIVER pg ngd pad vdd_pin vss_pin OUTDRV_S
+VDD_PIN vdd vdd_pin 0
+VSS_PIN vss_pin vss 0
+CPAD pad 0 {cload}
+.ends BBM_S_R
+
+.subckt BBM_S_F a en pad vdd vss cload=15p
+XPREDRV a en pg ng vdd vss PREDRV
+RPG  pg  pgd {route_far}
+XDRIVER pgd ng pad vdd_pin vss_pin OUTDRV_S
+VDD_PIN vdd vdd_pin 0
+VSS_PIN vss_pin vss 0
+CPAD pad 0 {cload}
+.ends BBM_S_F
+
+.subckt BBM_T_R a en pad vdd vss cload=15p
+XPREDRV a en pg ng vdd vss PREDRV
+RNG  ng  ngd {route_far}
+XDRIVER pg ngd pad vdd_pin vss_pin OUTDRV_T
+VDD_PIN vdd vdd_pin 0
+VSS_PIN vss_pin vss 0
+CPAD pad 0 {cload}
+.ends BBM_T_R
+
+.subckt BBM_T_F a en pad vdd vss cload=15p
+XPREDRV a en pg ng vdd vss PREDRV
+RPG  pg  pgd {route_far}
+XDRIVER pgd ng pad vdd_pin vss_pin OUTDRV_T
+VDD_PIN vdd vdd_pin 0
+VSS_PIN vss_pin vss 0
+CPAD pad 0 {cload}
+.ends BBM_T_F
+
 * two OUTDRV_S in parallel, the gate load of the 30 mA class
 .subckt BBM_D a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
@@ -59,10 +104,20 @@ XDRIVER2 pgd ngd pad vdd vss OUTDRV_S
 CPAD pad 0 {cload}
 .ends BBM_D
 
+* order, kicks and shoot-through
+XS15R a en pad_s15r vdd vss BBM_S_R cload=15p
+XS15F a en pad_s15f vdd vss BBM_S_F cload=15p
+XS01R a en pad_s01r vdd vss BBM_S_R cload=0.1p
+XS01F a en pad_s01f vdd vss BBM_S_F cload=0.1p
+XT15R a en pad_t15r vdd vss BBM_T_R cload=15p
+XT15F a en pad_t15f vdd vss BBM_T_F cload=15p
+XT01R a en pad_t01r vdd vss BBM_T_R cload=0.1p
+XT01F a en pad_t01f vdd vss BBM_T_F cload=0.1p
+
+* delay, transition, EN, and the 30 mA load
 XS15 a en pad_s15 vdd vss BBM_S cload=15p
 XS01 a en pad_s01 vdd vss BBM_S cload=0.1p
 XT15 a en pad_t15 vdd vss BBM_T cload=15p
-XT01 a en pad_t01 vdd vss BBM_T cload=0.1p
 XD15 a en pad_d15 vdd vss BBM_D cload=15p
 XD01 a en pad_d01 vdd vss BBM_D cload=0.1p
 
@@ -73,15 +128,10 @@ XD01 a en pad_d01 vdd vss BBM_D cload=0.1p
 * Each device of OUTDRV_S alone, the other held off, PAD at the far rail.
 VGN    gate_n 0 0
 VPAD_N pad_n  0 {vdd}
-XOFF_N vdd gate_n pad_n vdd vss OUTDRV_S
+XOFF_N vddo gate_n pad_n vddo vss OUTDRV_S
 VGP    gate_p 0 {vdd}
 VPAD_P pad_p  0 0
-XOFF_P gate_p vss pad_p vdd vss OUTDRV_S
-
-* The operating point starts from A low with EN high.
-.nodeset v(xs15.pg)={vdd} v(xs15.ng)={vdd} v(xs01.pg)={vdd} v(xs01.ng)={vdd}
-+        v(xt15.pg)={vdd} v(xt15.ng)={vdd} v(xt01.pg)={vdd} v(xt01.ng)={vdd}
-+        v(xd15.pg)={vdd} v(xd15.ng)={vdd} v(xd01.pg)={vdd} v(xd01.ng)={vdd}
+XOFF_P gate_p vss pad_p vddo vss OUTDRV_S
 
 .control
 set num_threads = 1
@@ -98,7 +148,7 @@ tran 10p 110n 0 10p
 * corner passes 0.1 %, and at 0.7 V each device still carries about 50 uA at tt.
 let off = 0.45
 
-let supply = v(vdd)[0]
+let supply = vecmax(v(vdd))
 let middle = 0.5*supply
 let low    = 0.1*supply
 let high   = 0.9*supply
@@ -109,14 +159,14 @@ let ng_off = off
 * A rises: NG must be off before PG leaves its rail
 * ----------------------------------------------------------------------------
 
-meas tran s15_ng_off_at when v(xs15.ngd)=ng_off fall=1 td=5n
-meas tran s15_pg_on_at  when v(xs15.pgd)=pg_off fall=1 td=5n
-meas tran s01_ng_off_at when v(xs01.ngd)=ng_off fall=1 td=5n
-meas tran s01_pg_on_at  when v(xs01.pgd)=pg_off fall=1 td=5n
-meas tran t15_ng_off_at when v(xt15.ngd)=ng_off fall=1 td=5n
-meas tran t15_pg_on_at  when v(xt15.pgd)=pg_off fall=1 td=5n
-meas tran t01_ng_off_at when v(xt01.ngd)=ng_off fall=1 td=5n
-meas tran t01_pg_on_at  when v(xt01.pgd)=pg_off fall=1 td=5n
+meas tran s15_ng_off_at when v(xs15r.ngd)=ng_off fall=1 td=5n
+meas tran s15_pg_on_at  when v(xs15r.pg)=pg_off fall=1 td=5n
+meas tran s01_ng_off_at when v(xs01r.ngd)=ng_off fall=1 td=5n
+meas tran s01_pg_on_at  when v(xs01r.pg)=pg_off fall=1 td=5n
+meas tran t15_ng_off_at when v(xt15r.ngd)=ng_off fall=1 td=5n
+meas tran t15_pg_on_at  when v(xt15r.pg)=pg_off fall=1 td=5n
+meas tran t01_ng_off_at when v(xt01r.ngd)=ng_off fall=1 td=5n
+meas tran t01_pg_on_at  when v(xt01r.pg)=pg_off fall=1 td=5n
 meas tran d15_ng_off_at when v(xd15.ngd)=ng_off fall=1 td=5n
 meas tran d15_pg_on_at  when v(xd15.pgd)=pg_off fall=1 td=5n
 meas tran d01_ng_off_at when v(xd01.ngd)=ng_off fall=1 td=5n
@@ -126,14 +176,14 @@ meas tran d01_pg_on_at  when v(xd01.pgd)=pg_off fall=1 td=5n
 * A falls: PG must be off before NG leaves its rail
 * ----------------------------------------------------------------------------
 
-meas tran s15_pg_off_at when v(xs15.pgd)=pg_off rise=1 td=30n
-meas tran s15_ng_on_at  when v(xs15.ngd)=ng_off rise=1 td=30n
-meas tran s01_pg_off_at when v(xs01.pgd)=pg_off rise=1 td=30n
-meas tran s01_ng_on_at  when v(xs01.ngd)=ng_off rise=1 td=30n
-meas tran t15_pg_off_at when v(xt15.pgd)=pg_off rise=1 td=30n
-meas tran t15_ng_on_at  when v(xt15.ngd)=ng_off rise=1 td=30n
-meas tran t01_pg_off_at when v(xt01.pgd)=pg_off rise=1 td=30n
-meas tran t01_ng_on_at  when v(xt01.ngd)=ng_off rise=1 td=30n
+meas tran s15_pg_off_at when v(xs15f.pgd)=pg_off rise=1 td=30n
+meas tran s15_ng_on_at  when v(xs15f.ng)=ng_off rise=1 td=30n
+meas tran s01_pg_off_at when v(xs01f.pgd)=pg_off rise=1 td=30n
+meas tran s01_ng_on_at  when v(xs01f.ng)=ng_off rise=1 td=30n
+meas tran t15_pg_off_at when v(xt15f.pgd)=pg_off rise=1 td=30n
+meas tran t15_ng_on_at  when v(xt15f.ng)=ng_off rise=1 td=30n
+meas tran t01_pg_off_at when v(xt01f.pgd)=pg_off rise=1 td=30n
+meas tran t01_ng_on_at  when v(xt01f.ng)=ng_off rise=1 td=30n
 meas tran d15_pg_off_at when v(xd15.pgd)=pg_off rise=1 td=30n
 meas tran d15_ng_on_at  when v(xd15.ngd)=ng_off rise=1 td=30n
 meas tran d01_pg_off_at when v(xd01.pgd)=pg_off rise=1 td=30n
@@ -158,23 +208,24 @@ let d01_fall_margin_ps = (d01_ng_on_at - d01_pg_off_at)*1e12
 * ----------------------------------------------------------------------------
 
 * The held-off gate is watched from the moment PAD leaves its rail to the next
-* edge, so a kick that crosses the off level late or twice is seen too.
-meas tran s15_pad_rise_at when v(pad_s15)=low  rise=1 td=5n
-meas tran s01_pad_rise_at when v(pad_s01)=low  rise=1 td=5n
-meas tran t15_pad_rise_at when v(pad_t15)=low  rise=1 td=5n
-meas tran t01_pad_rise_at when v(pad_t01)=low  rise=1 td=5n
-meas tran s15_pad_fall_at when v(pad_s15)=high fall=1 td=30n
-meas tran s01_pad_fall_at when v(pad_s01)=high fall=1 td=30n
-meas tran t15_pad_fall_at when v(pad_t15)=high fall=1 td=30n
-meas tran t01_pad_fall_at when v(pad_t01)=high fall=1 td=30n
-let s15_ng_kick_v = vecmax(abs(v(xs15.ngd)) * (time ge s15_pad_rise_at) * (time le 30n))
-let s01_ng_kick_v = vecmax(abs(v(xs01.ngd)) * (time ge s01_pad_rise_at) * (time le 30n))
-let t15_ng_kick_v = vecmax(abs(v(xt15.ngd)) * (time ge t15_pad_rise_at) * (time le 30n))
-let t01_ng_kick_v = vecmax(abs(v(xt01.ngd)) * (time ge t01_pad_rise_at) * (time le 30n))
-let s15_pg_kick_v = vecmax(abs(supply - v(xs15.pgd)) * (time ge s15_pad_fall_at) * (time le 55n))
-let s01_pg_kick_v = vecmax(abs(supply - v(xs01.pgd)) * (time ge s01_pad_fall_at) * (time le 55n))
-let t15_pg_kick_v = vecmax(abs(supply - v(xt15.pgd)) * (time ge t15_pad_fall_at) * (time le 55n))
-let t01_pg_kick_v = vecmax(abs(supply - v(xt01.pgd)) * (time ge t01_pad_fall_at) * (time le 55n))
+* edge, so a kick that crosses the off level late or twice is seen too. It is
+* watched at the driver end of the longest path.
+meas tran s15_pad_rise_at when v(pad_s15r)=low  rise=1 td=5n
+meas tran s01_pad_rise_at when v(pad_s01r)=low  rise=1 td=5n
+meas tran t15_pad_rise_at when v(pad_t15r)=low  rise=1 td=5n
+meas tran t01_pad_rise_at when v(pad_t01r)=low  rise=1 td=5n
+meas tran s15_pad_fall_at when v(pad_s15f)=high fall=1 td=30n
+meas tran s01_pad_fall_at when v(pad_s01f)=high fall=1 td=30n
+meas tran t15_pad_fall_at when v(pad_t15f)=high fall=1 td=30n
+meas tran t01_pad_fall_at when v(pad_t01f)=high fall=1 td=30n
+let s15_ng_kick_v = vecmax(abs(v(xs15r.ngd)) * (time ge s15_pad_rise_at) * (time le 30n))
+let s01_ng_kick_v = vecmax(abs(v(xs01r.ngd)) * (time ge s01_pad_rise_at) * (time le 30n))
+let t15_ng_kick_v = vecmax(abs(v(xt15r.ngd)) * (time ge t15_pad_rise_at) * (time le 30n))
+let t01_ng_kick_v = vecmax(abs(v(xt01r.ngd)) * (time ge t01_pad_rise_at) * (time le 30n))
+let s15_pg_kick_v = vecmax(abs(supply - v(xs15f.pgd)) * (time ge s15_pad_fall_at) * (time le 55n))
+let s01_pg_kick_v = vecmax(abs(supply - v(xs01f.pgd)) * (time ge s01_pad_fall_at) * (time le 55n))
+let t15_pg_kick_v = vecmax(abs(supply - v(xt15f.pgd)) * (time ge t15_pad_fall_at) * (time le 55n))
+let t01_pg_kick_v = vecmax(abs(supply - v(xt01f.pgd)) * (time ge t01_pad_fall_at) * (time le 55n))
 
 * EN low with A low, enable with A low (NG turns on, PG must stay off), then
 * EN low with A high, enable with A high (PG turns on, NG must stay off)
@@ -193,36 +244,44 @@ let s01_disable_pg_ns = (s01_disable_pg - 90n)*1e9
 * Overlap and shoot-through
 * ----------------------------------------------------------------------------
 
-* Both gates past their off levels at once, over the whole run, in ps, and the
-* charge in the supply pin of the outgoing device while they are, per A edge,
-* in fC. The outgoing device carries the incoming one's current then, while the
-* PAD it holds has barely moved.
-let s15_both = (v(xs15.ngd) gt ng_off) * (v(xs15.pgd) lt pg_off)
-let s01_both = (v(xs01.ngd) gt ng_off) * (v(xs01.pgd) lt pg_off)
-let t15_both = (v(xt15.ngd) gt ng_off) * (v(xt15.pgd) lt pg_off)
-let t01_both = (v(xt01.ngd) gt ng_off) * (v(xt01.pgd) lt pg_off)
+* Both gates past their off levels at once, from 4 ns to the end and in both
+* copies, in ps, and the charge in the supply pin of the outgoing device while
+* they are, per A edge, in fC. The outgoing device carries the incoming one's
+* current then, while the PAD it holds has barely moved.
+let s15r_both = (v(xs15r.ngd) gt ng_off) * (v(xs15r.pg) lt pg_off)
+let s15f_both = (v(xs15f.ng) gt ng_off) * (v(xs15f.pgd) lt pg_off)
+let s01r_both = (v(xs01r.ngd) gt ng_off) * (v(xs01r.pg) lt pg_off)
+let s01f_both = (v(xs01f.ng) gt ng_off) * (v(xs01f.pgd) lt pg_off)
+let t15r_both = (v(xt15r.ngd) gt ng_off) * (v(xt15r.pg) lt pg_off)
+let t15f_both = (v(xt15f.ng) gt ng_off) * (v(xt15f.pgd) lt pg_off)
+let t01r_both = (v(xt01r.ngd) gt ng_off) * (v(xt01r.pg) lt pg_off)
+let t01f_both = (v(xt01f.ng) gt ng_off) * (v(xt01f.pgd) lt pg_off)
 let d15_both = (v(xd15.ngd) gt ng_off) * (v(xd15.pgd) lt pg_off)
 let d01_both = (v(xd01.ngd) gt ng_off) * (v(xd01.pgd) lt pg_off)
-meas tran s15_both_s integ s15_both from=0 to=110n
-meas tran s01_both_s integ s01_both from=0 to=110n
-meas tran t15_both_s integ t15_both from=0 to=110n
-meas tran t01_both_s integ t01_both from=0 to=110n
-meas tran d15_both_s integ d15_both from=0 to=110n
-meas tran d01_both_s integ d01_both from=0 to=110n
-let s15_overlap_ps = s15_both_s*1e12
-let s01_overlap_ps = s01_both_s*1e12
-let t15_overlap_ps = t15_both_s*1e12
-let t01_overlap_ps = t01_both_s*1e12
+meas tran s15r_both_s integ s15r_both from=4n to=110n
+meas tran s15f_both_s integ s15f_both from=4n to=110n
+meas tran s01r_both_s integ s01r_both from=4n to=110n
+meas tran s01f_both_s integ s01f_both from=4n to=110n
+meas tran t15r_both_s integ t15r_both from=4n to=110n
+meas tran t15f_both_s integ t15f_both from=4n to=110n
+meas tran t01r_both_s integ t01r_both from=4n to=110n
+meas tran t01f_both_s integ t01f_both from=4n to=110n
+meas tran d15_both_s integ d15_both from=4n to=110n
+meas tran d01_both_s integ d01_both from=4n to=110n
+let s15_overlap_ps = (s15r_both_s + s15f_both_s)*1e12
+let s01_overlap_ps = (s01r_both_s + s01f_both_s)*1e12
+let t15_overlap_ps = (t15r_both_s + t15f_both_s)*1e12
+let t01_overlap_ps = (t01r_both_s + t01f_both_s)*1e12
 let d15_overlap_ps = d15_both_s*1e12
 let d01_overlap_ps = d01_both_s*1e12
-let s15_rise_pin = i(v.xs15.vss_pin) * s15_both
-let s15_fall_pin = i(v.xs15.vdd_pin) * s15_both
-let s01_rise_pin = i(v.xs01.vss_pin) * s01_both
-let s01_fall_pin = i(v.xs01.vdd_pin) * s01_both
-let t15_rise_pin = i(v.xt15.vss_pin) * t15_both
-let t15_fall_pin = i(v.xt15.vdd_pin) * t15_both
-let t01_rise_pin = i(v.xt01.vss_pin) * t01_both
-let t01_fall_pin = i(v.xt01.vdd_pin) * t01_both
+let s15_rise_pin = i(v.xs15r.vss_pin) * s15r_both
+let s15_fall_pin = i(v.xs15f.vdd_pin) * s15f_both
+let s01_rise_pin = i(v.xs01r.vss_pin) * s01r_both
+let s01_fall_pin = i(v.xs01f.vdd_pin) * s01f_both
+let t15_rise_pin = i(v.xt15r.vss_pin) * t15r_both
+let t15_fall_pin = i(v.xt15f.vdd_pin) * t15f_both
+let t01_rise_pin = i(v.xt01r.vss_pin) * t01r_both
+let t01_fall_pin = i(v.xt01f.vdd_pin) * t01f_both
 meas tran s15_q_rise integ s15_rise_pin from=5n to=30n
 meas tran s15_q_fall integ s15_fall_pin from=30n to=55n
 meas tran s01_q_rise integ s01_rise_pin from=5n to=30n

@@ -61,25 +61,24 @@ foreach {name site} $drivers {
 }
 cut_rows -halo_width_x $halo_x -halo_width_y $halo_y
 
+# Rows beside the drivers are removed. The segments that cut_rows leaves there, 12
+# sites between the drivers and 6 right of OUTDRV_T, hold little more than fillers,
+# and pdngen would join their rails with Metal4 straps of its own, whose rail vias
+# a row cell can meet within M2.b.
+set band 0
+foreach {name site} $drivers {
+    set band [expr {max($band, [[[$block findInst $name] getBBox] yMax] + [ord::microns_to_dbu $halo_y])}]
+}
+foreach row [$block getRows] {
+    if {[[$row getBBox] yMin] < $band} {
+        odb::dbRow_destroy $row
+    }
+}
+
 # Supply straps, drawn below: the first VDD strap is centred on OUTDRV_S's VDD pin
 # (25.63 um from its origin), and the pairs repeat every 180 sites.
 set strap_x0    [expr {$core_x0 + 4 * $site_width + 25.63}]
 set strap_pitch 86.4
-
-# No row cell under a strap pair. The Via1 that join a strap to a rail land Metal2
-# within 0.1 um of the cell edge, and INV_X4 draws Metal2 0.15 um inside its edge, so
-# a cell there would break M2.b. Whole sites are kept free from M2.b (0.21 um) left of
-# the VDD strap to M2.b right of the VSS strap.
-set m2_b 0.21
-for {set x $strap_x0} {$x < $core_x1} {set x [expr {$x + $strap_pitch}]} {
-    set left  [expr {$x - 0.60 - $m2_b}]
-    set right [expr {$x + 2.60 + 0.60 + $m2_b}]
-    set site0 [expr {int(floor(($left - $core_x0) / $site_width))}]
-    set site1 [expr {int(ceil(($right - $core_x0) / $site_width))}]
-    odb::dbBlockage_create $block \
-        [ord::microns_to_dbu [expr {$core_x0 + $site0 * $site_width}]] 0 \
-        [ord::microns_to_dbu [expr {$core_x0 + $site1 * $site_width}]] [ord::microns_to_dbu $core_y1]
-}
 
 # ----------------------------------------------------------------------------
 # Supplies: Metal1 rails joined by Metal4 straps, and the drivers' pins
@@ -152,6 +151,45 @@ proc tie_driver_pins {block inst_name} {
 }
 foreach {name site} $drivers {
     tie_driver_pins $block $name
+}
+
+# No row cell under a strap. The Via1 that join a strap to a rail land Metal2 within
+# 0.1 um of the cell edge, and INV_X4 draws Metal2 0.15 um inside its edge, so a cell
+# there would break M2.b. Whole sites are blocked from M2.b (0.21 um) left of each
+# Metal4 strap that pdngen drew to M2.b right of it, whether planned or not, and
+# blockages less than 4 sites apart are merged, because a narrower gap between them
+# could take no filler and keep NW.b.
+set m2_b    0.21
+set metal4  [[[ord::get_db] getTech] findLayer Metal4]
+set spans   {}
+foreach net_name {VDD VSS} {
+    foreach swire [[$block findNet $net_name] getSWires] {
+        foreach sbox [$swire getWires] {
+            if {[$sbox isVia] || [$sbox getTechLayer] != $metal4} {
+                continue
+            }
+            set left  [expr {[ord::dbu_to_microns [$sbox xMin]] - $m2_b}]
+            set right [expr {[ord::dbu_to_microns [$sbox xMax]] + $m2_b}]
+            lappend spans [list [expr {int(floor(($left - $core_x0) / $site_width))}] \
+                                [expr {int(ceil(($right - $core_x0) / $site_width))}]]
+        }
+    }
+}
+set merged {}
+foreach span [lsort -integer -index 0 $spans] {
+    lassign $span first last
+    if {[llength $merged] && $first - [lindex $merged end 1] < 4} {
+        lset merged end 1 [expr {max([lindex $merged end 1], $last)}]
+    } else {
+        lappend merged [list $first $last]
+    }
+}
+foreach span $merged {
+    lassign $span first last
+    odb::dbBlockage_create $block \
+        [ord::microns_to_dbu [expr {$core_x0 + $first * $site_width}]] $band \
+        [ord::microns_to_dbu [expr {$core_x0 + $last * $site_width}]] [ord::microns_to_dbu $core_y1]
+    puts "padctl: placement blockage over sites $first to $last"
 }
 
 # ----------------------------------------------------------------------------

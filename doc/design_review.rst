@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, and F21 onwards from building the routed block. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, and K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -296,7 +296,7 @@ The findings are listed in the table below.
      - Under a fresh machine's PATH both venvs were made by Debian's Python 3.13, while the committed LEF came from a pyenv Python 3.11.7. lclayout routed INV_X4 and PREDRV another way, PREDRV put two Via1 of net A 0.185 um apart (V1.b), and rebuilt and lef failed. Under 3.11 the layout followed memory addresses, because lclayout's routing nodes hold None, whose hash is an address before Python 3.12 (three builds of INV_X4 with address randomisation on gave three layouts). Under 3.13 it follows only the string hash seed.
      - high
      - The Makefile names the build interpreter once (PYTHON3, the system python3 that .ci/run installs), makes both venvs with it, and stops when a venv's pyvenv.cfg gives another version (folio/interpreter.py). setarch -R and the stack limit are removed. The pass after lclayout drops a Via1 within V1.b of another on the same Metal1 and Metal2 shape, after the same-net gap fill has joined their pads. The committed LEF are rebuilt under 3.13.
-     - tests/test_interpreter.py, tests/test_lclayout_run.py (test_layout_repeats_with_address_randomisation), tests/test_post.py (test_same_net_vias_185_nm_apart_become_one, test_via_space_limit, test_vias_not_joined_on_both_metals_are_left, test_pass_joins_the_metal1_pads_and_drops_one_via), and drc, abutment, lef and rebuilt of every signoff run. A study built both cells under Python 3.11.7 (with setarch -R) and 3.13.5 at hash seeds 0, 1, 2, 3, 7 and 42, and ran each of the 24 variants through signoff drc, lvs and abutment in a scratch configuration. With the pass of P1 and F17 all 24 were clean, all 12 PREDRV layouts differed and lclayout built every one. The study is not run in CI.
+     - tests/test_interpreter.py, tests/test_lclayout_run.py (test_layout_repeats_with_address_randomisation), tests/test_post.py (test_same_net_vias_185_nm_apart_become_one, test_via_space_limit, test_vias_not_joined_on_both_metals_are_left, test_pass_joins_the_metal1_pads_and_drops_one_via), and drc, abutment, lef and rebuilt of every signoff run. A study built both cells under Python 3.11.7 (with setarch -R) and 3.13.5 at hash seeds 0, 1, 2, 3, 7 and 42, and ran each of the 24 variants through signoff drc, lvs and abutment in a scratch configuration. With the pass of P1 and F17 all 24 were clean, all 12 PREDRV layouts differed and lclayout built every one. A second study on the tree of commit c441a7c, where the fallback draws PREDRV, built both cells under 3.11.7 (without setarch -R) and 3.13.5 at the same six seeds, three times each, and ran signoff drc and lvs on all 36 builds in a scratch configuration. All were clean, INV_X4 was 6 sites and PREDRV 56 sites wide in every one, and PREDRV had one geometry. INV_X4 had one geometry per seed under 3.13, and 8 geometries in 18 builds under 3.11, where a seed did not repeat. 3.13 at seed 0 gave the committed geometry in each build, and two of the 18 builds under 3.11 gave it by chance. The studies are not run in CI.
    * - P2
      - PREDRV sized by skew let the output devices overlap at the thresholds on every edge and corner, because both gates start to move on the same edge of A.
      - high
@@ -305,8 +305,8 @@ The findings are listed in the table below.
    * - P3
      - PREDRV senses only its own pins and the extraction holds no wire resistance, so a bench on the bare pair meets its margin by construction.
      - high
-     - The bench puts 150 ohm on PG and on NG between PREDRV and the driver: 100 um of Metal2 at 0.2 um and four Via1 (132 ohm by the kit's technology LEF), with 20 ohm of gate comb (19.5 ohm on NG of OUTDRV_S in an rc extraction, 12.9 ohm on PG), and no route capacitance (B6). The routed block keeps its PG and NG routes within 130 ohm, the bound less the comb, and `python -m folio.block` fails a route above it. In padctl the largest is 96.7 ohm and 2.99 fF (ng_s).
-     - benches/predrv_bbm.sp in every signoff run, `make block` (folio/block/routes.py), tests/test_block.py (a hand calculation of 100 um of Metal2 and two Via2, routes just inside and just past 130 ohm).
+     - The bench puts a stated resistance between PREDRV and the driver, with no route capacitance (B6). Since K4 the copies that judge the order carry 230 ohm on the outgoing gate and none on the incoming one, and the copies for delay and EN carry 150 ohm on both. The routed block keeps its PG and NG routes within 120 ohm, and `python -m folio.block` fails a route above it.
+     - benches/predrv_bbm.sp in every signoff run, `make block` (folio/block/routes.py), tests/test_block.py (a hand calculation of 100 um of Metal2 and two Via2, routes just inside and just past 120 ohm).
    * - P4
      - A driver placed as a fixed macro cuts rows at a fraction of a site, and the row cells' wells meet the driver's rings at unplanned spacings.
      - high
@@ -343,10 +343,10 @@ The findings are listed in the table below.
      - The fallback draws PREDRV, listed as library:lclayout:PREDRV with a reason that starts 'not run:'. Such a row, like a 'drc:' row, makes the build draw the cell with the fallback without starting lclayout. Whether lclayout can build the cell is not retried in CI.
      - tests/test_lclayout_run.py (test_row_that_says_not_run_forces_the_fallback in both orders, test_forced_cell_gets_no_lclayout_run), drc, lvs, abutment, pex and lef of PREDRV in every signoff run.
    * - F20
-     - The break-before-make deck holds six PREDRV and driver copies. Its operating point did not converge within 100 Newton iterations, and a driver whose PAD is driven straight by a voltage-controlled source did not converge at all.
+     - The break-before-make deck holds six PREDRV and driver copies. Its operating point did not converge within 100 Newton iterations, and a driver whose PAD is driven straight by a voltage-controlled source did not converge at all. With the thirteen copies of K4 it did not converge at ffh within 1000 iterations, with or without gmin and source stepping.
      - low
-     - itl1 is 300 in that deck (200 was enough at tt), still without gmin or source stepping, and the follower drives the reference driver through 1 ohm.
-     - benches/predrv_bbm.sp in every signoff run, at tt and ss.
+     - The supply and EN rise from 0 V in the first 1 ns, so the operating point is found with every node at 0 V, and the overlap is counted from 4 ns. itl1 stays at 300, without gmin or source stepping.
+     - benches/predrv_bbm.sp in every signoff run, at tt and ss, and `make predrv-bbm` at ff, ffh, sf and fs.
    * - F21
      - pdngen's macro grid made no via between the drivers' Metal2 supply pins and the Metal4 straps that cross them (PDN-0232, then PDN-0233), with the pins' direction given either way and with a Metal3 stripe in the macro grid. It joins a macro pin only to the next layer up.
      - medium
@@ -355,13 +355,58 @@ The findings are listed in the table below.
    * - F22
      - The first routed padctl broke M2.b and V1.b at (93.02, 45.51) um, where pdngen had dropped a Via1 stack from a Metal4 strap onto a rail over an INV_X4. The Metal2 of a rail via reaches 0.1 um from the cell edge, and INV_X4 draws Metal2 0.15 um inside its own edge. `cut_rows` also leaves a row that already holds a fixed cell uncut under a driver.
      - medium
-     - Metal4 straps stand only over the drivers' supply pins, with a placement blockage of 10 whole sites under each strap pair, left empty (a gap of four or more sites keeps NW.b and TGO.e). `cut_rows` runs before any cell is placed, and the row check fails a row within a driver's halo. INV_X4 keeps its Metal2, so a block that wants more straps must block the cells under them too.
+     - The planned Metal4 straps stand only over the drivers' supply pins, and a placement blockage of whole sites lies under every strap that pdngen draws (K1), left empty. `cut_rows` runs before any cell is placed, and the row check fails a row within a driver's halo. INV_X4 keeps its Metal2, so a block that wants more straps gets more blockages.
      - The kit DRC of padctl in the routed check of every signoff run, tests/test_block.py (test_row_holding_a_fixed_cell_is_not_cut).
    * - F23
      - `detailed_placement -disallow_one_site_gaps` is deprecated in this OpenROAD (DPL-0003). Detailed placement mends a one-site gap between two cells with the flag and without it, and one at the core's edge, but leaves a one-site gap between a cell and a row end cut at a halo, which filler placement then refuses with DPL-0002.
      - medium
      - The flag stays, and the build stops on DPL-0002 rather than leaving a hole. A one-site gap at a halo is refused, not mended, so a placement that leaves one stops the block build.
      - tests/test_block.py (test_one_site_gap_between_cells_is_mended with and without the flag, test_one_site_gap_at_the_core_edge_is_mended, test_one_site_gap_at_the_halo_is_refused).
+   * - K1
+     - The F22 fix did not hold. pdngen drew four Metal4 straps of its own, outside every placement blockage, to join the rails of the 12-site and 6-site row segments beside the drivers, and dropped rail vias at (89.76, 37.80) and (92.64, 45.36) um. The block was clean only because a PREDRV and fillers landed there. With u_en_high fixed at (91.68, 45.36) the router left no violation and the row check passed, but the kit DRC failed M2.b and V1.b at (93.02, 45.51), as in F22. The VSS rails of the lowest row and two of these straps also reached 0.3 um below the die edge.
+     - high
+     - padctl.tcl removes the row segments beside the drivers, so pdngen draws only the planned straps, and after pdngen it blocks whole sites under every Metal4 strap of VDD and VSS that it finds, merging blockages less than 4 sites apart. Three whole rows remain, and no supply metal lies below the die edge.
+     - `make block` (padctl.log lists the two blockages, and the DEF holds four Metal4 straps) and the kit DRC and LVS of padctl in the routed check of every signoff run. The probe with u_en_high fixed was run by the reviewer on the earlier floorplan only.
+   * - K2
+     - The row check passed any empty gap under a placement blockage, whatever its width, and a test required a 2-site blocked gap between two INV_X4 to pass. Two INV_X4 with a 3-site gap fail NW.b in the kit deck, because their NWell overhangs the outline by 0.62 um.
+     - medium
+     - folio/block/placement.py fails an empty gap between two cells narrower than 4 sites (EMPTY_GAP_SITES). A gap at a row end is left to the halo and the core edge.
+     - tests/test_block.py (test_empty_gap_under_a_blockage_just_below_and_at_the_least at 2, 3 and 4 sites, test_empty_gap_at_a_row_end_under_a_blockage_passes, and test_least_empty_gap_from_the_overhang_and_the_rules, which derives 4 from NW.b, TGO.e and the fillers' drawn overhang). The kit deck on 2, 3 and 4-site gaps was run by the reviewer without the maximal deck, so TGO.e was not judged there.
+   * - K3
+     - The decision that signals may cross a driver on Metal3 was never exercised, since no signal crosses either driver in padctl, and its reason (coupling to the PAD straps and gate combs) applies as much to a Metal3 wire over them. The README said the kit's pad cells obstruct as FOLIO does, but sg13g2_IOPadOut16mA obstructs every layer up to TopMetal2.
+     - medium
+     - The driver LEF obstructs Metal1 to Metal3, Via1 and Via2 over the outline, and signals may cross on Metal4 and above. The README describes the kit's obstruction as it is.
+     - lef and rebuilt of every signoff run, tests/test_lef.py. The coupling of a Metal4 crossing to PAD and to the gate combs is not measured, and padctl still has no crossing.
+   * - K4
+     - The route limit took 20 ohm for the gate comb from OUTDRV_S alone, and left out PREDRV's own Metal2 pins (NG 15.2 um, up to 7.8 ohm). A resistance extraction with GatPoly at 7 ohm/sq, which the kit's Magic tech file leaves at zero, gives comb figures well above 20 ohm.
+     - high
+     - A resistance extraction of both drivers (KLayout, at the technology LEF's figures, cross-checked against Magic with poly at zero, 19.5 ohm on NG of OUTDRV_S, and by a hand sum within 0.1 ohm) gives pin-to-gate resistance up to 93.5 and 97.5 ohm on NG and PG of OUTDRV_S and 94.9 and 100.5 ohm on OUTDRV_T, and 29 to 39 ohm C-weighted. A lumped resistor on both gates cannot show the farthest outgoing finger against the nearest incoming one. The bench now judges the order on copies with 230 ohm on the outgoing gate (route 120, PREDRV pin 7.8, comb 100.5) and none on the incoming one. At ff the smallest fall margin fell from 65.0 to 17.0 ps, and every margin, overlap and shoot-through figure still meets its bar at all six corners. The route limit is 120 ohm.
+     - [[spec]] rows predrv_*_margin, predrv_*_overlap and predrv_*_kick of every signoff run, benches/predrv_bbm.result for ff, ffh, sf and fs, tests/test_block.py (routes just inside and past 120 ohm). The extraction was run once on the layouts of commit c441a7c, with scripts kept outside the project, and is not repeated in CI. The 30 mA copies (two OUTDRV_S) keep the lumped 150 ohm.
+   * - K5
+     - pad_s and pad_t lie 0.16 um left of the drivers' PAD pin centres, where place_pin snapped them to a Metal2 track (PPL-0070), while the README said they were drawn over the pins.
+     - low
+     - The README says where they lie. The kit DRC of the merged GDS is clean with them there.
+     - The routed check of every signoff run.
+   * - K6
+     - OpenROAD writes its errors to the log only, and the Makefile sent its output to /dev/null, so a failed block step left CI with no reason.
+     - low
+     - `make block` prints the last 40 lines of build/block/padctl.log when OpenROAD fails.
+     - Not tested. The Makefile line was read, and the failing gap case was run by the reviewer with the same redirection.
+   * - K7
+     - .gitignore hides every .def, so the gap fixture was missing from the first commit of the block and any new DEF fixture would be dropped again.
+     - low
+     - .gitignore keeps DEF files under tests/cases and tests/fixtures.
+     - `git check-ignore` on tests/cases/block/gaps.def, and the clean-clone CI run.
+   * - K8
+     - The halo test measured FILL2 alone, nothing checked that a driver's origin lies on the site grid, and nothing checks that a driver's layers stay inside its outline.
+     - low
+     - The halo and least-gap tests measure FILL2, FILL3 and FILL4, and the row check fails a block macro off the site grid. INV_X4 and PREDRV were measured from build/gds of 2026-12-23 and have the fillers' overhangs (NWell 0.62 um across and 0.77 um up, ThickGateOx 0.27 and 0.42 um), which no test repeats, because the tests run before the layouts are built. The drivers' layers lie 0.26 to 21 um inside their outline in the same measurement, and no check holds them there.
+     - tests/test_block.py (test_halo_is_tgo_e_plus_the_largest_overhang, test_macro_on_and_off_the_site_grid at x and y 1 nm off).
+   * - K9
+     - The route's capacitance is reported but not bounded. The bench leaves it out because it raises the margins, shown at ff for 25 and 50 fF only (B6).
+     - low
+     - None. The routes of padctl hold 2.6 to 4.1 fF, well below the 50 fF that B6 ran.
+     - `make block` (build/block/padctl.rpt).
    * - L2
      - PREDRV's break before make held at 50 % of the swing but not at the device thresholds, where the incoming device turned on 0.19 to 0.48 ns before the outgoing one was off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaked at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covered only tt and ss and was not run in CI.
      - medium

@@ -22,7 +22,7 @@ METALS = (
 )
 
 # obstruction layers in the order of the kit's LEF, metals before cuts
-OBSTRUCTIONS = ("Metal1", "Metal2", "Via1")
+OBSTRUCTIONS = ("Metal1", "Metal2", "Metal3", "Via1", "Via2")
 
 OUTLINE = "prBoundary"
 DBU_UM  = 0.001

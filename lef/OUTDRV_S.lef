@@ -53,7 +53,11 @@ MACRO OUTDRV_S
       RECT 0.000 0.000 80.000 32.280 ;
     LAYER Metal2 ;
       RECT 0.000 0.000 80.000 32.280 ;
+    LAYER Metal3 ;
+      RECT 0.000 0.000 80.000 32.280 ;
     LAYER Via1 ;
+      RECT 0.000 0.000 80.000 32.280 ;
+    LAYER Via2 ;
       RECT 0.000 0.000 80.000 32.280 ;
   END
 END OUTDRV_S

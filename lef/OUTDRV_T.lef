@@ -53,7 +53,11 @@ MACRO OUTDRV_T
       RECT 0.000 0.000 80.000 32.680 ;
     LAYER Metal2 ;
       RECT 0.000 0.000 80.000 32.680 ;
+    LAYER Metal3 ;
+      RECT 0.000 0.000 80.000 32.680 ;
     LAYER Via1 ;
+      RECT 0.000 0.000 80.000 32.680 ;
+    LAYER Via2 ;
       RECT 0.000 0.000 80.000 32.680 ;
   END
 END OUTDRV_T

@@ -3,6 +3,7 @@
 # route resistance and capacitance, and the driver halo
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -14,7 +15,7 @@ import pytest
 
 from folio.block import __main__ as block_main
 from folio.block.deffile import DefError, macro_sizes, read_def, tech_figures
-from folio.block.placement import check_rows
+from folio.block.placement import EMPTY_GAP_SITES, check_rows
 from folio.block.routes import ROUTE_LIMIT_OHM, route
 from folio.kit import LAYERS, Kit
 from folio.logic import filler
@@ -148,14 +149,49 @@ def test_one_site_gap_fails(tmp_path, sizes):
     assert problems(tmp_path, sizes, parts) == ["row R0 has a one-site gap at site 6"]
 
 
-def test_two_site_gap_unfilled_fails_and_passes_under_a_blockage(tmp_path, sizes):
+def test_two_site_gap_unfilled_fails(tmp_path, sizes):
     parts = [cell("a", "INV_X4", 0), cell("f", "FILL4", 8), cell("g", "FILL2", 12),
              cell("b", "INV_X4", 14)]
     assert problems(tmp_path, sizes, parts) == ["row R0 has 2 sites unfilled at site 6"]
-    assert problems(tmp_path, sizes, parts, ["PLACEMENT RECT ( 2880 0 ) ( 3840 7560 )"]) == []
     # a blockage one site short of the gap does not hold it
     assert problems(tmp_path, sizes, parts, ["PLACEMENT RECT ( 2880 0 ) ( 3360 7560 )"]) == \
         ["row R0 has 2 sites unfilled at site 6"]
+
+
+@pytest.mark.parametrize("length, fails", [(2, True), (3, True), (4, False)])
+def test_empty_gap_under_a_blockage_just_below_and_at_the_least(tmp_path, sizes, length, fails):
+    rest = {2: ["FILL4", "FILL2"], 3: ["FILL3", "FILL2"], 4: ["FILL4"]}[length]
+    parts = [cell("a", "INV_X4", 0), cell("b", "INV_X4", 6 + length)]
+    site = 12 + length
+    for index, master in enumerate(rest):
+        parts.append(cell(f"f{index}", master, site))
+        site += int(master[-1])
+    blockage = [f"PLACEMENT RECT ( 2880 0 ) ( {2880 + 480 * length} 7560 )"]
+    found = problems(tmp_path, sizes, parts, blockage)
+    assert found == ([f"row R0 has an empty gap of {length} sites at site 6, below 4"] if fails else [])
+
+
+def test_empty_gap_at_a_row_end_under_a_blockage_passes(tmp_path, sizes):
+    parts = [cell(f"f{i}", "FILL4", 4 * i) for i in range(4)] + [cell("g", "FILL2", 16)]
+    assert problems(tmp_path, sizes, parts, ["PLACEMENT RECT ( 8640 0 ) ( 9600 7560 )"]) == []
+
+
+def test_least_empty_gap_from_the_overhang_and_the_rules():
+    layout = db.Layout()
+    layout.dbu = filler.DBU_UM
+    kit = Kit()
+    need = 0
+    for name in ("FILL2", "FILL3", "FILL4"):
+        drawn = filler.draw(layout, name, row())
+        for layer, rule in (("NWell", "NW.b"), ("ThickGateOx", "TGO.e")):
+            need = max(need, math.ceil((kit.rule(rule) + 2 * overhang(layout, drawn, layer)[0]) / 0.48 - 1e-9))
+    assert need == EMPTY_GAP_SITES == 4
+
+
+@pytest.mark.parametrize("x, y, off", [(9600, 7560, False), (9601, 7560, True), (9600, 7561, True)])
+def test_macro_on_and_off_the_site_grid(tmp_path, sizes, x, y, off):
+    found = problems(tmp_path, sizes, [f"drv OUTDRV_S + FIXED ( {x} {y} ) N"])
+    assert (f"block drv at ({x}, {y}) is off the site grid" in found) == off
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -178,7 +214,7 @@ def test_row_just_inside_and_just_outside_the_halo(tmp_path, sizes, offset, insi
     # leaves the row outside its halo, and 1 nm nearer puts it inside
     parts = [f"drv OUTDRV_S + FIXED ( {9600 + 1480 + offset} 0 ) N"] + \
             [cell(f"f{i}", "FILL4", 4 * i) for i in range(5)]
-    found = problems(tmp_path, sizes, parts)
+    found = [line for line in problems(tmp_path, sizes, parts) if "off the site grid" not in line]
     assert found == (["row R0 lies within the halo of drv"] if inside else [])
 
 
@@ -241,9 +277,9 @@ def test_starred_points_and_new_elements(tmp_path, figures):
     assert result.resistance == pytest.approx(50 / 0.2 * 0.103 + 50 / 0.2 * 0.103)
 
 
-@pytest.mark.parametrize("run_um, fails", [(252.3, False), (252.5, True)])
+@pytest.mark.parametrize("run_um, fails", [(232.9, False), (233.1, True)])
 def test_route_just_inside_and_past_the_limit(tmp_path, figures, run_um, fails):
-    # 252.4 um of Metal2 is 129.99 ohm: the limit lies between the two cases
+    # 233.0 um of Metal2 is 119.99 ohm: the limit lies between the two cases
     design = one_net(tmp_path, f"Metal2 ( 0 0 ) ( 0 {round(run_um * 1000)} )")
     result = route(design, "n", *figures)
     lines = block_main.report(design, check_rows_stub(), [result])
@@ -307,9 +343,9 @@ def overhang(layout, cell, name):
 def test_halo_is_tgo_e_plus_the_largest_overhang():
     layout = db.Layout()
     layout.dbu = filler.DBU_UM
-    cell = filler.draw(layout, "FILL2", row())
-    x = max(overhang(layout, cell, name)[0] for name in ("NWell", "ThickGateOx"))
-    y = max(overhang(layout, cell, name)[1] for name in ("NWell", "ThickGateOx"))
+    cells = [filler.draw(layout, name, row()) for name in ("FILL2", "FILL3", "FILL4")]
+    x = max(overhang(layout, cell, name)[0] for cell in cells for name in ("NWell", "ThickGateOx"))
+    y = max(overhang(layout, cell, name)[1] for cell in cells for name in ("NWell", "ThickGateOx"))
     tgo_e = Kit().rule("TGO.e")
     halo_x, halo_y = block_main.halo()
     assert (x, y) == (pytest.approx(0.62), pytest.approx(0.77))

@@ -190,7 +190,7 @@ def test_blanket_layers_cover_the_outline(base, tmp_path):
 
 
 def test_blanket_layer_must_be_an_obstruction_layer(tmp_path):
-    expect_error(tmp_path, drawing(), "blanket layer Metal3 is not one of", blanket=("Metal3",))
+    expect_error(tmp_path, drawing(), "blanket layer Metal4 is not one of", blanket=("Metal4",))
 
 
 def test_unlabelled_pin_shape_stays_obstructed(tmp_path):

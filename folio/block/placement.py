@@ -9,6 +9,11 @@ from folio.block.deffile import DefError
 
 ROW_CLASSES = ("CORE", "CORE SPACER")
 
+# Least empty gap between two row cells. Their NWell overhangs the outline by 0.62 um
+# on each side, and NW.b needs 0.62 um between the wells: 4 sites leave 0.68 um, 3
+# sites 0.20 um. ThickGateOx (0.27 um overhang, TGO.e 0.86 um) needs 3 sites.
+EMPTY_GAP_SITES = 4
+
 
 @dataclass(frozen=True)
 class Gap:
@@ -52,7 +57,8 @@ def _overlaps(a, b):
 def check_rows(design, sizes, halo, fillers=("FILL2", "FILL3", "FILL4")):
     """Occupancy of every row, and the problems: a cell off a row or off the site
     grid, two cells on one site, a gap of one site, a gap that no placement blockage
-    holds, and a row site within the halo (x, y in um) of a block macro."""
+    holds, an empty gap between cells narrower than EMPTY_GAP_SITES, a block macro
+    off the site grid, and a row site within the halo (x, y in um) of a block macro."""
     units = design.units
     missing = sorted({c.master for c in design.components} - set(sizes)
                      | {r.site for r in design.rows} - set(sizes))
@@ -69,8 +75,12 @@ def check_rows(design, sizes, halo, fillers=("FILL2", "FILL3", "FILL4")):
     if not design.rows:
         raise DefError(f"{design.name}: no rows")
 
+    grid = design.rows[0]
+    grid_height = round(sizes[grid.site][2] * units)
     keep_out = []
     for macro in macros:
+        if (macro.x - grid.x) % grid.step or (macro.y - grid.y) % grid_height:
+            problems.append(f"block {macro.name} at ({macro.x}, {macro.y}) is off the site grid")
         box = _box_of(macro, sizes, units)
         keep_out.append((macro.name, (box[0] - halo_x, box[1] - halo_y, box[2] + halo_x, box[3] + halo_y)))
 
@@ -124,10 +134,14 @@ def check_rows(design, sizes, halo, fillers=("FILL2", "FILL3", "FILL4")):
             left, right = row.x + site * row.step, row.x + end * row.step
             blocked = any(b[0] <= left and right <= b[2] and b[1] <= row.y < b[3] for b in design.blockages)
             gaps.append(Gap(row.name, site, end - site, blocked))
+            between = site > 0 and end < row.count
             if end - site == 1:
                 problems.append(f"row {row.name} has a one-site gap at site {site}")
             elif not blocked:
                 problems.append(f"row {row.name} has {end - site} sites unfilled at site {site}")
+            elif between and end - site < EMPTY_GAP_SITES:
+                problems.append(f"row {row.name} has an empty gap of {end - site} sites at site "
+                                f"{site}, below {EMPTY_GAP_SITES}")
             else:
                 blocked_sites += end - site
             site = end

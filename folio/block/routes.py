@@ -13,10 +13,10 @@ from dataclasses import dataclass
 
 from folio.block.deffile import DefError
 
-# The break-before-make bench puts 150 ohm between PREDRV and the driver for the
-# route and the gate comb together, and the comb takes 20 ohm of it (19.5 ohm on NG
-# in an rc extraction of OUTDRV_S): a route may have 130 ohm.
-ROUTE_LIMIT_OHM = 130.0
+# The break-before-make bench puts route_far (230 ohm) on the outgoing gate: a route
+# of 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the driver's gate comb to
+# its farthest gate (up to 100.5 ohm).
+ROUTE_LIMIT_OHM = 120.0
 
 
 @dataclass(frozen=True)

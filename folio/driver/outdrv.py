@@ -19,10 +19,11 @@ PORTS = {
     "VSS": ("INOUT", "GROUND"),
 }
 
-# Layers that no wire of a block may cross over a driver: the driver's own metal,
-# where a wire would run beside the drain straps that carry PAD and beside the gate
-# combs that PREDRV senses. Metal3 and up stay open, for supply straps and signals.
-BLANKET = ("Metal1", "Metal2", "Via1")
+# Layers that no wire of a block may cross over a driver: the driver's own metal and
+# the layer above it, where a wire would run over or beside the drain straps that
+# carry PAD and the gate combs that PREDRV senses. Metal4 and up stay open, for supply
+# straps and signals.
+BLANKET = ("Metal1", "Metal2", "Metal3", "Via1", "Via2")
 
 # Routing widths in nm
 GATE_WIRE = 500

@@ -240,7 +240,10 @@ def format_result(results, corners=CORNERS):
              "",
              "PREDRV, OUTDRV_S and OUTDRV_T as extracted. A margin runs from the outgoing gate",
              f"passing the off level, {OFF_LEVEL:g} V from its rail, to the incoming gate passing it.",
-             "S and T are one OUTDRV_S or OUTDRV_T; 2 S, two OUTDRV_S in parallel, is not judged."]
+             "S and T are one OUTDRV_S or OUTDRV_T; 2 S, two OUTDRV_S in parallel, is not judged.",
+             "Margins, kicks, overlap and shoot-through of S and T come from copies with the",
+             "longest path (route_far) on the outgoing gate and none on the incoming one, the",
+             "other figures from copies with route_r on both."]
     lines += [f"{corner.name} is {corner.section} at {corner.vdd:.1f} V and "
               f"{corner.temperature:g} C." for corner in corners]
 

@@ -1,4 +1,4 @@
-# gaps.def: hand-written placed fixture of the gap and filler test (tests/test_block.py)
+# gaps.def: placed fixture of the gap and filler test (tests/test_block.py)
 # Nine rows of 200 FolioHvSite. Row 0: fixed INV_X4 with gaps of 2 to 7 sites and an
 # odd remainder of 131 sites. Row 1: a fixed INV_X4 and one_site_1 one site after it.
 # OUTDRV_S drv fixed at (9.6, 22.68) um, whose halo cuts rows 2 to 7. Row 3: at_halo

@@ -35,7 +35,7 @@ The driver ports are listed in the next table. PAD is on Metal2 at the bottom ed
 | VDD | power | 3.3 V supply (iovdd of the pad cell) |
 | VSS | ground | ground (iovss of the pad cell) |
 
-PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies and is excluded from the logic checks. The driver LEF obstructs Metal1, Metal2 and Via1 over the whole outline, so a block may cross a driver on Metal3 and above only (Section 7).
+PG = 1 with NG = 0 turns the driver off. PG = 0 with NG = 1 shorts the supplies and is excluded from the logic checks. The driver LEF obstructs Metal1 to Metal3, Via1 and Via2 over the whole outline, so a block may cross a driver on Metal4 and above only (Section 7).
 
 ## 2 Logic cells
 
@@ -83,13 +83,13 @@ Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The 
 
 lclayout cannot build the 39 devices (its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations), so PREDRV is drawn by folio/logic/fallback.py and stands in signoff/pending as library:lclayout:PREDRV. It is 56 sites wide.
 
-benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S and OUTDRV_T, with 15 pF and with 0.1 pF on PAD. A rises and falls with EN high, then EN falls and rises with A low and with A high. Between the two cells each of PG and NG carries 150 ohm, which is 100 um of Metal2 at 0.2 um with four Via1 and the gate comb (20 ohm on NG of OUTDRV_S in an rc extraction). A block must keep its PG and NG routes within that bound. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
+benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S and OUTDRV_T, with 15 pF and with 0.1 pF on PAD. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path is 230 ohm (route_far): a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb from its pin to the farthest gate (up to 100.5 ohm on PG of OUTDRV_T). The comb figures come from a resistance extraction with KLayout at the technology LEF's metal and via figures and GatPoly at 7 ohm/sq, which the kit's Magic technology file leaves at zero (design review K4). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with the comb's C-weighted 30 to 40 ohm. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
 
 | figure | definition | limit |
 |---|---|---|
 | rise margin | A rising: time PG passes VDD - 0.45 V less the time NG passes 0.45 V | at least 0 |
 | fall margin | A falling: time NG passes 0.45 V less the time PG passes VDD - 0.45 V | at least 0 |
-| overlap | time both gates are past their off levels at once, over the whole run | 0 |
+| overlap | time both gates are past their off levels at once, from 4 ns to the end | 0 |
 | kick | largest excursion of the held-off gate from its rail, from PAD leaving its rail to the next edge, and over the EN edges | below 0.45 V |
 | off level | output device current at 0.45 V from the off rail, of its on current | below 0.1 % |
 | A to PAD delay | 50 % to 50 %, 15 pF | below the kit's sg13g2_IOPadOut16mA |
@@ -100,14 +100,14 @@ signoff runs the deck at tt and ss. `make predrv-bbm` runs the same deck at ff (
 
 | corner | rise margin | fall margin | source |
 |---|---|---|---|
-| tt, 3.3 V, 25 C | 202.5 ps | 147.0 ps | signoff |
-| ss, 3.0 V, 125 C | 365.7 ps | 304.1 ps | signoff |
-| ff, 3.6 V, -40 C | 121.5 ps | 65.0 ps | make predrv-bbm |
-| ffh, 3.6 V, 125 C | 190.3 ps | 129.7 ps | make predrv-bbm |
-| sf, 3.3 V, 25 C | 194.6 ps | 158.1 ps | make predrv-bbm |
-| fs, 3.3 V, 25 C | 211.9 ps | 135.5 ps | make predrv-bbm |
+| tt, 3.3 V, 25 C | 186.3 ps | 107.2 ps | signoff |
+| ss, 3.0 V, 125 C | 352.2 ps | 271.5 ps | signoff |
+| ff, 3.6 V, -40 C | 102.0 ps | 17.0 ps | make predrv-bbm |
+| ffh, 3.6 V, 125 C | 172.0 ps | 83.9 ps | make predrv-bbm |
+| sf, 3.3 V, 25 C | 179.1 ps | 117.1 ps | make predrv-bbm |
+| fs, 3.3 V, 25 C | 194.9 ps | 96.6 ps | make predrv-bbm |
 
-All figures of this section come from .ci/run on a clean clone of commit ff60610 on 2026-12-23 (build/signoff/folio/spec/values.csv and build/predrv_bbm/predrv_bbm.result, equal to the committed one).
+All figures of this section come from `make predrv-bbm` and `signoff run signoff/folio.toml` on the working tree of the commit that split the route copies, on 2026-12-23 (build/signoff/folio/report.json and benches/predrv_bbm.result). With 150 ohm on both gates, the fall margin at ff was 65.0 ps.
 
 The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S, with OUTDRV_T within 3 ps.
 
@@ -118,7 +118,7 @@ The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to 
 | PAD rise, 10 to 90 % | 3.00 ns | 3.55 ns | 4.62 ns | 5.45 ns |
 | PAD fall, 90 to 10 % | 2.69 ns | 3.27 ns | 4.23 ns | 5.13 ns |
 
-The 30 mA class doubles the gate load. Behind one PREDRV two OUTDRV_S in parallel keep both margins at tt, ss, ffh, sf and fs, but at ff the fall margin is -38.5 ps with 15 pF and both gates are past their off levels together for 41 ps, so one PREDRV does not serve every class. That item stands in signoff/pending as library:predrv:drive_30ma.
+The 30 mA class doubles the gate load. Behind one PREDRV two OUTDRV_S in parallel keep both margins at tt, ss, ffh, sf and fs, but at ff the fall margin is -38.5 ps with 15 pF and both gates are past their off levels together for 41 ps, so one PREDRV does not serve every class. These copies carry 150 ohm on both gates, so the longest comb path would lower their margins further. That item stands in signoff/pending as library:predrv:drive_30ma.
 
 ## 4 Drive
 
@@ -192,29 +192,29 @@ padctl is an eight-channel output control bank that places, fills and routes eve
 | pad_s, pad_t | inout | PAD of OUTDRV_S (channel 0) and OUTDRV_T (channel 1) |
 | VDD, VSS | supply | Metal4 straps at the die's upper and lower edges |
 
-The core is 366 sites by 8 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge and pad_s and pad_t are drawn over it. Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. The lower five rows are left with a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
+The core is 366 sites by 8 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge. pad_s and pad_t are placed on the PAD pins, 0.16 um left of their centres, where place_pin snaps them to a Metal2 track (PPL-0070). Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. It leaves a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T in each of the lower five rows, and padctl.tcl removes these too. They could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). Three whole rows remain above the drivers. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
 
-The rows carry Metal1 rails. Metal4 straps, 1.2 um wide with centres 2.6 um apart, run the full height of the die over each driver's VDD and VSS pins and join every rail they cross. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. A placement blockage of 10 sites lies under each strap pair, because the Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, which would break M2.b. These 10-site gaps are left empty, which is clean, because a gap of four or more sites keeps NW.b and TGO.e.
+The rows carry Metal1 rails. Metal4 straps, 1.2 um wide with centres 2.6 um apart, run the full height of the die over each driver's VDD and VSS pins and join every rail they cross. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. After pdngen, padctl.tcl places a blockage of whole sites under every Metal4 strap that it finds on VDD and VSS, from M2.b left of the strap to M2.b right of it, and merges blockages less than 4 sites apart. The Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, so a cell there would break M2.b. Each strap pair takes 10 sites, which are left empty. An empty gap between two row cells is clean from 4 sites, because the cells' NWell overhangs their outline by 0.62 um and NW.b needs 0.62 um. The row check fails a narrower one.
 
 Placement runs with `detailed_placement -disallow_one_site_gaps` and `filler_placement FILL4 FILL3 FILL2`. The flag is deprecated in this OpenROAD. The gap test (tests/test_block.py on tests/cases/block/gaps.def) shows that detailed placement mends a one-site gap between two cells with the flag or without it, and one at the core's edge, but leaves a one-site gap between a cell and the end of a row cut at a halo. Filler placement then stops with DPL-0002, so the build stops rather than leaving the gap. The fixture also fills gaps of 2 to 7 sites and a 131-site remainder at a row end, and fills rows that end at a driver's halo.
 
-Signal wires may cross a driver on Metal3 and Metal4, never on Metal1, Metal2 or Via1. The driver LEF obstructs these three layers over the whole outline, as the kit's pad cells do, because a wire on the driver's own metal would run beside the drain straps that carry PAD and beside the gate combs that PREDRV senses. The driver draws nothing on Metal3 and above, and the kit's DRC and LVS on the merged GDS judge what is routed there. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins from above the driver's upper edge.
+Signal wires may cross a driver on Metal4 and above, never on Metal1 to Metal3. The driver LEF obstructs Metal1, Metal2, Metal3, Via1 and Via2 over the whole outline, because a wire on the driver's own metal, or on Metal3 just above it, would run over or beside the drain straps that carry PAD and the gate combs that PREDRV senses. The kit's sg13g2_IOPadOut16mA obstructs every layer up to TopMetal2, which suits a pad ring but would leave no path over a driver placed inside a block. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins on Metal2 from above the driver's upper edge. In padctl no signal crosses a driver, so the coupling of a Metal4 crossing to PAD and to the gate combs has not been measured (library:block:crossing).
 
-The break-before-make bench puts 150 ohm between PREDRV and the driver for the route and the gate comb together, and the comb takes 20 ohm of it, so `python -m folio.block` fails a PG or NG route above 130 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` and `signoff run signoff/folio.toml --only routed` on 2026-12-23.
+The break-before-make bench puts 230 ohm on the outgoing gate, of which PREDRV's pin and the gate comb take up to 108.3 ohm (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` and `signoff run signoff/folio.toml --only routed` on 2026-12-23.
 
 | figure | value |
 |---|---|
 | die | 185.28 x 68.04 um |
-| cells | 2 drivers, 8 PREDRV, 3 INV_X4, 174 fillers |
-| row sites | 1188, of which 60 under strap blockages |
-| row cell sites | 466, utilisation 41.3 % of the free row sites |
+| cells | 2 drivers, 8 PREDRV, 3 INV_X4, 150 fillers |
+| row sites | 1098 in three rows, of which 60 under strap blockages |
+| row cell sites | 466, utilisation 44.9 % of the free row sites |
 | detailed routing | 0 violations after 20 iterations at most |
 | kit DRC on the merged GDS | no violation |
 | LVS | 372 devices match |
-| route pg_s, ng_s | 51.4 ohm, 2.04 fF and 96.7 ohm, 2.99 fF |
-| route pg_t, ng_t | 51.1 ohm, 2.00 fF and 93.9 ohm, 2.49 fF |
+| route pg_s, ng_s | 59.2 ohm, 3.45 fF and 62.6 ohm, 4.07 fF |
+| route pg_t, ng_t | 54.8 ohm, 2.65 fF and 61.5 ohm, 3.86 fF |
 
-Each route carries two or four vias at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 2 to 3 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked, and the current density of the driver supply ties is open with the drivers' own (library:driver:current_density).
+Each route carries two Via2 at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 2 to 3 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked, and the current density of the driver supply ties is open with the drivers' own (library:driver:current_density).
 
 ## 8 Checks of the project's own
 
@@ -236,6 +236,8 @@ The slice generator refuses a request that breaks one of the limits below, with 
 | pad cell | slices within the width and height of the kit pad cell |
 
 After drawing, `make g0-check` measures every slice on the GDS. It follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source. It requires w, L, d, S and G0 to equal their requests on the 5 nm grid, d to hold the ballast floor, and the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source. A source served from further than S must be served by a tap contact, inside pSD in an NMOS slice and clear of pSD in a PMOS slice.
+
+After routing, `python -m folio.block` reads the block's DEF and fails a row cell off a row or off the site grid, two cells on one site, a one-site gap, an unfilled gap outside a placement blockage, an empty gap narrower than 4 sites between two cells, a row within a driver's halo, a driver off the site grid, and a PG or NG route above 120 ohm. A DEF statement that it cannot read stops it.
 
 Each planted fault of the table below is a patch on a copy of the project, which signoff's faults check applies and rebuilds. Each patch says in its first lines that it is a deliberate test bug.
 
@@ -264,7 +266,7 @@ Both commands set up .venv and .venv-lclayout on a fresh machine before they run
     make library
     make test
 
-`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, characterises every cell into build/char, builds the routed block padctl into build/block, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm, the characterisation into build/char and the routed block into build/block, and signs off. It prints the time of each stage.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, characterises every cell into build/char, builds the routed block padctl into build/block, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds the cells and then the routed block into build/block, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm and the characterisation into build/char, signs off and prints signoff/pending. It prints the time of each stage.
 
 ## 11 Open items
 
