@@ -107,7 +107,7 @@ signoff runs the deck at tt and ss. `make predrv-bbm` runs the same deck at ff (
 | sf, 3.3 V, 25 C | 179.1 ps | 117.1 ps | make predrv-bbm |
 | fs, 3.3 V, 25 C | 194.9 ps | 96.6 ps | make predrv-bbm |
 
-All figures of this section come from `make predrv-bbm` and `signoff run signoff/folio.toml` on the working tree of the commit that split the route copies, on 2026-12-23 (build/signoff/folio/report.json and benches/predrv_bbm.result). With 150 ohm on both gates, the fall margin at ff was 65.0 ps.
+All figures of this section come from .ci/run on a clean clone of commit 9de7d56 on 2026-12-23 (build/signoff/folio/report.json, and build/predrv_bbm/predrv_bbm.result, equal to the committed one). With 150 ohm on both gates, the fall margin at ff was 65.0 ps.
 
 The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S, with OUTDRV_T within 3 ps.
 
@@ -200,7 +200,7 @@ Placement runs with `detailed_placement -disallow_one_site_gaps` and `filler_pla
 
 Signal wires may cross a driver on Metal4 and above, never on Metal1 to Metal3. The driver LEF obstructs Metal1, Metal2, Metal3, Via1 and Via2 over the whole outline, because a wire on the driver's own metal, or on Metal3 just above it, would run over or beside the drain straps that carry PAD and the gate combs that PREDRV senses. The kit's sg13g2_IOPadOut16mA obstructs every layer up to TopMetal2, which suits a pad ring but would leave no path over a driver placed inside a block. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins on Metal2 from above the driver's upper edge. In padctl no signal crosses a driver, so the coupling of a Metal4 crossing to PAD and to the gate combs has not been measured (library:block:crossing).
 
-The break-before-make bench puts 230 ohm on the outgoing gate, of which PREDRV's pin and the gate comb take up to 108.3 ohm (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` and `signoff run signoff/folio.toml --only routed` on 2026-12-23.
+The break-before-make bench puts 230 ohm on the outgoing gate, of which PREDRV's pin and the gate comb take up to 108.3 ohm (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from .ci/run on a clean clone of commit 9de7d56 on 2026-12-23 (build/block/padctl.rpt and the routed check). The block stage took 34 s there.
 
 | figure | value |
 |---|---|
