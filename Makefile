@@ -95,7 +95,7 @@ block: gds
 	yosys -q -l $(BLOCK_DIR)/synth.log -s block/synth.ys
 	openroad -exit -no_init -log $(BLOCK_DIR)/padctl.log block/padctl.tcl > /dev/null || \
 	    { tail -n 40 $(BLOCK_DIR)/padctl.log; exit 1; }
-	$(PYTHON) block/merge_gds.py $(BLOCK_DIR)/6_final.def $(BLOCK_DIR)/6_final.gds
+	$(PYTHON) -m folio.block.merge $(BLOCK_DIR)/6_final.def $(BLOCK_DIR)/6_final.gds
 	$(PYTHON) -m folio.block $(BLOCK_DIR)/6_final.def --lef lef/folio_site.lef \
 	    $(foreach cell,$(DRIVERS) $(LOGIC) $(FILLERS),lef/$(cell).lef) \
 	    --nets pg_s ng_s pg_t ng_t --report $(BLOCK_DIR)/padctl.rpt

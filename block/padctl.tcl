@@ -77,7 +77,7 @@ foreach row [$block getRows] {
 
 # Supply straps, drawn below: the first VDD strap is centred on OUTDRV_S's VDD pin
 # (25.63 um from its origin), and the pairs repeat every 180 sites.
-set strap_x0    [expr {$core_x0 + 4 * $site_width + 25.63}]
+set strap_x0    [expr {$core_x0 + [lindex $drivers 1] * $site_width + 25.63}]
 set strap_pitch 86.4
 
 # ----------------------------------------------------------------------------

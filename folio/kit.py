@@ -12,6 +12,7 @@ DEFAULT_KIT = "ihp-sg13g2"
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 
 # GDS layer numbers (layer, datatype) of the kit's layer table
 LAYERS = {
@@ -131,3 +132,30 @@ class Kit:
         if not pitch:
             raise KitError(f"{path}: layer {layer} has no readable PITCH")
         return float(pitch.group(1))
+
+    def wire_figures(self, lef=TECH_LEF):
+        """Routing layers to (width um, ohm/sq, pF/um2, pF/um), and cut vias to ohm,
+        from the technology LEF."""
+        path = self.file(lef)
+        text = path.read_text(errors="replace")
+        layers, vias = {}, {}
+        for match in re.finditer(r"^LAYER (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
+            name, body = match.groups()
+            if not re.search(r"TYPE\s+ROUTING", body):
+                continue
+            width = re.search(r"^\s*WIDTH\s+([\d.]+)\s*;", body, re.M)
+            sheet = re.search(r"RESISTANCE\s+RPERSQ\s+([\d.Ee+-]+)\s*;", body)
+            area = re.search(r"CAPACITANCE\s+CPERSQDIST\s+([\d.Ee+-]+)\s*;", body)
+            edge = re.search(r"EDGECAPACITANCE\s+([\d.Ee+-]+)\s*;", body)
+            if not (width and sheet and area and edge):
+                raise KitError(f"{path}: layer {name} lacks WIDTH, RPERSQ, CPERSQDIST or EDGECAPACITANCE")
+            layers[name] = tuple(float(m.group(1)) for m in (width, sheet, area, edge))
+        for match in re.finditer(r"^Via\s+(\S+)(?:\s+DEFAULT)?\s*$(.*?)^\s*END \1\s*$", text,
+                                 re.M | re.S | re.I):
+            name, body = match.groups()
+            resistance = re.search(r"^\s*RESISTANCE\s+([\d.]+)\s*;", body, re.M)
+            if resistance:
+                vias[name] = float(resistance.group(1))
+        if not layers or not vias:
+            raise KitError(f"{path}: no routing layer or no via with a resistance")
+        return layers, vias

@@ -14,17 +14,17 @@ import klayout.db as db
 import pytest
 
 from folio.block import __main__ as block_main
-from folio.block.deffile import DefError, macro_sizes, read_def, tech_figures
+from folio.block import merge
+from folio.block.deffile import DefError, macro_sizes, read_def
 from folio.block.placement import EMPTY_GAP_SITES, check_rows
 from folio.block.routes import ROUTE_LIMIT_OHM, route
-from folio.kit import LAYERS, Kit
+from folio.kit import LAYERS, Kit, KitError
 from folio.logic import filler
 from folio.logic.row import row
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests/cases/block"
 LEF      = sorted(str(path) for path in (ROOT / "lef").glob("*.lef"))
-TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / block_main.TECH_LEF
 MOVABLE  = ("one_site_1", "one_site_halo", "one_site_edge")
 
 
@@ -256,7 +256,7 @@ def one_net(tmp_path, wiring):
 
 @pytest.fixture(scope="module")
 def figures():
-    return tech_figures(TECH_LEF)
+    return Kit().wire_figures()
 
 
 def test_route_against_a_hand_calculation(tmp_path, figures):
@@ -320,8 +320,8 @@ def test_missing_and_unrouted_net_fail(tmp_path, figures):
 
 
 def test_missing_tech_lef_fails(tmp_path):
-    with pytest.raises(DefError, match="not found"):
-        tech_figures(tmp_path / "nokit.lef")
+    with pytest.raises(KitError, match="not found"):
+        Kit().wire_figures(tmp_path / "nokit.lef")
 
 
 def test_command_fails_on_a_missing_def(tmp_path, capsys):
@@ -364,16 +364,7 @@ def test_garbled_rows_tcl_fails(tmp_path):
 # the GDS merge
 # ----------------------------------------------------------------------------
 
-def merge_module():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("merge_gds", ROOT / "block/merge_gds.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_merge_fails_without_the_cell_gds(tmp_path, capsys):
-    merge = merge_module()
     with pytest.raises(FileNotFoundError, match="OUTDRV_S.gds not found"):
         merge.merge(CASES / "gaps.def", tmp_path / "out.gds", gds=tmp_path)
     assert merge.main([str(tmp_path / "none.def"), str(tmp_path / "out.gds")]) == 1

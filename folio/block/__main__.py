@@ -3,17 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from folio.block.deffile import DefError, macro_sizes, read_def, tech_figures
+from folio.block.deffile import DefError, macro_sizes, read_def
 from folio.block.placement import check_rows
 from folio.block.routes import ROUTE_LIMIT_OHM, route
+from folio.kit import Kit, KitError
 
 ROOT     = Path(__file__).resolve().parents[2]
-TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 ROWS_TCL = ROOT / "block/rows.tcl"
 
 
@@ -57,15 +56,15 @@ def main(argv=None):
     parser.add_argument("--lef", nargs="+", required=True, help="site and cell LEF files")
     parser.add_argument("--nets", nargs="+", required=True, help="driver gate nets")
     parser.add_argument("--report", help="file for the report")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    parser.add_argument("--pdk-root")
     args = parser.parse_args(argv)
 
     try:
         design = read_def(args.definition)
         rows = check_rows(design, macro_sizes(args.lef), halo())
-        layers, vias = tech_figures(Path(args.pdk_root) / TECH_LEF)
+        layers, vias = Kit(root=args.pdk_root).wire_figures()
         routes = [route(design, name, layers, vias) for name in args.nets]
-    except (DefError, OSError) as error:
+    except (DefError, KitError, OSError) as error:
         print(f"folio.block: error: {error}", file=sys.stderr)
         return 1
     lines = report(design, rows, routes)

@@ -201,7 +201,7 @@ def read_def(path):
 
 
 # ----------------------------------------------------------------------------
-# LEF: macro sizes, layer wire figures, via resistance
+# LEF: macro sizes
 # ----------------------------------------------------------------------------
 
 def macro_sizes(lef_files):
@@ -227,31 +227,3 @@ def macro_sizes(lef_files):
                 raise DefError(f"{path}: macro {name} has no SIZE or CLASS")
             sizes[name] = (kind.group(1), float(size.group(1)), float(size.group(2)))
     return sizes
-
-
-def tech_figures(tech_lef):
-    """Routing layers to (width um, ohm/sq, pF/um2, pF/um), and cut vias to ohm."""
-    path = Path(tech_lef)
-    if not path.is_file():
-        raise DefError(f"{path} not found")
-    text = path.read_text()
-    layers, vias = {}, {}
-    for match in re.finditer(r"^LAYER (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
-        name, body = match.groups()
-        if not re.search(r"TYPE\s+ROUTING", body):
-            continue
-        width = re.search(r"^\s*WIDTH\s+([\d.]+)\s*;", body, re.M)
-        sheet = re.search(r"RESISTANCE\s+RPERSQ\s+([\d.Ee+-]+)\s*;", body)
-        area = re.search(r"CAPACITANCE\s+CPERSQDIST\s+([\d.Ee+-]+)\s*;", body)
-        edge = re.search(r"EDGECAPACITANCE\s+([\d.Ee+-]+)\s*;", body)
-        if not (width and sheet and area and edge):
-            raise DefError(f"{path}: layer {name} lacks WIDTH, RPERSQ, CPERSQDIST or EDGECAPACITANCE")
-        layers[name] = tuple(float(m.group(1)) for m in (width, sheet, area, edge))
-    for match in re.finditer(r"^Via\s+(\S+)(?:\s+DEFAULT)?\s*$(.*?)^\s*END \1\s*$", text, re.M | re.S | re.I):
-        name, body = match.groups()
-        resistance = re.search(r"^\s*RESISTANCE\s+([\d.]+)\s*;", body, re.M)
-        if resistance:
-            vias[name] = float(resistance.group(1))
-    if not layers or not vias:
-        raise DefError(f"{path}: no routing layer or no via with a resistance")
-    return layers, vias

@@ -1,24 +1,25 @@
 # ----------------------------------------------------------------------------
-# merge_gds.py: routed padctl DEF with the cell layouts into one GDS
+# merge.py: routed padctl DEF with the cell layouts into one GDS
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-ROOT  = Path(__file__).resolve().parents[1]
+from folio.kit import LAYER_MAP, TECH_LEF, Kit, KitError
+
+ROOT  = Path(__file__).resolve().parents[2]
 CELLS = ("OUTDRV_S", "OUTDRV_T", "INV_X4", "PREDRV", "FILL2", "FILL3", "FILL4")
 
 
 def merge(definition, output, cells=CELLS, gds=ROOT / "build/gds", lef=ROOT / "lef"):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    kit = Kit()
     config = db.LEFDEFReaderConfiguration()
-    config.map_file = str(pdk / "libs.tech/klayout/tech/sg13g2.map")
-    config.lef_files = [str(pdk / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
-                        str(lef / "folio_site.lef")] + [str(lef / f"{cell}.lef") for cell in cells]
+    config.map_file = str(kit.file(LAYER_MAP))
+    config.lef_files = [str(kit.file(TECH_LEF)), str(lef / "folio_site.lef")] + \
+                       [str(lef / f"{cell}.lef") for cell in cells]
     # the cells come from their own GDS, never from the LEF abstracts
     config.macro_resolution_mode = 2
     config.macro_layout_files = [str(gds / f"{cell}.gds") for cell in cells]
@@ -38,14 +39,14 @@ def merge(definition, output, cells=CELLS, gds=ROOT / "build/gds", lef=ROOT / "l
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python block/merge_gds.py")
+    parser = argparse.ArgumentParser(prog="python -m folio.block.merge")
     parser.add_argument("definition", help="routed DEF")
     parser.add_argument("output", help="GDS to write")
     arguments = parser.parse_args(argv)
     try:
         merge(arguments.definition, arguments.output)
-    except (OSError, ValueError, RuntimeError) as error:
-        print(f"merge_gds: {error}", file=sys.stderr)
+    except (KitError, OSError, ValueError, RuntimeError) as error:
+        print(f"folio.block.merge: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments.output}")
     return 0

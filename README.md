@@ -182,7 +182,7 @@ benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, wi
 
 ## 7 Routed block
 
-padctl is an eight-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S and an OUTDRV_T. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. block/merge_gds.py merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
+padctl is an eight-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S and an OUTDRV_T. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
 
 | port | direction | function |
 |---|---|---|
