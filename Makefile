@@ -9,18 +9,21 @@ PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
 DRIVERS := OUTDRV_S OUTDRV_T
-LOGIC   := INV_X4 PREDRV
+LOGIC   := INV_X4 PREDRV PREDRV_X2
+PREDRIVERS := PREDRV PREDRV_X2
 FILLERS := FILL2 FILL3 FILL4
 AREA_REPORT := doc/area_report.md
-BBM_RESULT  := build/predrv_bbm/predrv_bbm.result
+BBM_DIR     := build/predrv_bbm
+RACE_DIR    := build/predrv_race
+RACE_DECKS  := build/race_decks
 CHAR_DIR    := build/char
 BLOCK_DIR   := build/block
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm characterise block sizing signoff test clean
+.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm predrv-race race-decks characterise block sizing signoff test clean
 
-library: gds g0-check area-check drain-cap predrv-bbm characterise block signoff
+library: gds g0-check area-check drain-cap predrv-bbm predrv-race race-decks characterise block signoff
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -71,11 +74,27 @@ drain-cap: extract
 area-report: area-check drain-cap
 	$(PYTHON) -m folio.area.area_report --out $(AREA_REPORT)
 
-# PREDRV break before make at the corners outside the sign-off's, into build; the
-# sign-off compares it with the committed benches/predrv_bbm.result
+# break before make of both predrivers at the corners outside the sign-off's, into
+# build; the sign-off compares the results with the committed ones in benches/
 predrv-bbm: gds
-	for cell in PREDRV OUTDRV_S OUTDRV_T; do signoff extract signoff/folio.toml $$cell || exit 1; done
-	$(PYTHON) -m folio.logic.bbm --output $(BBM_RESULT)
+	for cell in $(PREDRIVERS) OUTDRV_S OUTDRV_T; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	$(PYTHON) -m folio.logic.bbm --cell PREDRV --output $(BBM_DIR)/predrv_bbm.result & \
+	$(PYTHON) -m folio.logic.bbm --cell PREDRV_X2 --output $(BBM_DIR)/predrv_x2_bbm.result; \
+	second=$$?; wait $$!; first=$$?; test $$first -eq 0 -a $$second -eq 0
+
+# the input race sweep of both predrivers at ff, 10 ps steps, split across the cores;
+# the sign-off compares the results with benches/race/*_ff.result
+predrv-race: gds
+	for cell in $(PREDRIVERS) OUTDRV_S; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	for cell in $(PREDRIVERS); do \
+	    $(PYTHON) -m folio.logic.race $$cell --output $(RACE_DIR)/$$(echo $$cell | tr A-Z a-z)_ff.result \
+	        > /dev/null || exit 1; done
+
+# the sign-off's race decks, 20 ps steps, into build; RACE_DECKS=benches/race rewrites the
+# committed ones, which the sign-off compares with these
+race-decks: $(VENV)
+	for cell in $(PREDRIVERS); do $(PYTHON) -m folio.logic.race $$cell --decks $(RACE_DECKS) \
+	    --step 20 --parts 12 > /dev/null || exit 1; done
 
 # Liberty and Verilog of every cell into build; CHAR_DIR=. rewrites the committed
 # lib/ and verilog/, which the sign-off compares with the ones built here

@@ -94,15 +94,6 @@ VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
 .ends BBM_T_F
 
-* two OUTDRV_S in parallel, the gate load of the 30 mA class
-.subckt BBM_D a en pad vdd vss cload=15p
-XPREDRV a en pg ng vdd vss PREDRV
-RPG  pg  pgd {route_r}
-RNG  ng  ngd {route_r}
-XDRIVER1 pgd ngd pad vdd vss OUTDRV_S
-XDRIVER2 pgd ngd pad vdd vss OUTDRV_S
-CPAD pad 0 {cload}
-.ends BBM_D
 
 * order, kicks and shoot-through
 XS15R a en pad_s15r vdd vss BBM_S_R cload=15p
@@ -114,12 +105,10 @@ XT15F a en pad_t15f vdd vss BBM_T_F cload=15p
 XT01R a en pad_t01r vdd vss BBM_T_R cload=0.1p
 XT01F a en pad_t01f vdd vss BBM_T_F cload=0.1p
 
-* delay, transition, EN, and the 30 mA load
+* delay, transition and EN
 XS15 a en pad_s15 vdd vss BBM_S cload=15p
 XS01 a en pad_s01 vdd vss BBM_S cload=0.1p
 XT15 a en pad_t15 vdd vss BBM_T cload=15p
-XD15 a en pad_d15 vdd vss BBM_D cload=15p
-XD01 a en pad_d01 vdd vss BBM_D cload=0.1p
 
 * ----------------------------------------------------------------------------
 * Off level
@@ -167,10 +156,6 @@ meas tran t15_ng_off_at when v(xt15r.ngd)=ng_off fall=1 td=5n
 meas tran t15_pg_on_at  when v(xt15r.pg)=pg_off fall=1 td=5n
 meas tran t01_ng_off_at when v(xt01r.ngd)=ng_off fall=1 td=5n
 meas tran t01_pg_on_at  when v(xt01r.pg)=pg_off fall=1 td=5n
-meas tran d15_ng_off_at when v(xd15.ngd)=ng_off fall=1 td=5n
-meas tran d15_pg_on_at  when v(xd15.pgd)=pg_off fall=1 td=5n
-meas tran d01_ng_off_at when v(xd01.ngd)=ng_off fall=1 td=5n
-meas tran d01_pg_on_at  when v(xd01.pgd)=pg_off fall=1 td=5n
 
 * ----------------------------------------------------------------------------
 * A falls: PG must be off before NG leaves its rail
@@ -184,24 +169,16 @@ meas tran t15_pg_off_at when v(xt15f.pgd)=pg_off rise=1 td=30n
 meas tran t15_ng_on_at  when v(xt15f.ng)=ng_off rise=1 td=30n
 meas tran t01_pg_off_at when v(xt01f.pgd)=pg_off rise=1 td=30n
 meas tran t01_ng_on_at  when v(xt01f.ng)=ng_off rise=1 td=30n
-meas tran d15_pg_off_at when v(xd15.pgd)=pg_off rise=1 td=30n
-meas tran d15_ng_on_at  when v(xd15.ngd)=ng_off rise=1 td=30n
-meas tran d01_pg_off_at when v(xd01.pgd)=pg_off rise=1 td=30n
-meas tran d01_ng_on_at  when v(xd01.ngd)=ng_off rise=1 td=30n
 
 * margins in ps
 let s15_rise_margin_ps = (s15_pg_on_at - s15_ng_off_at)*1e12
 let s01_rise_margin_ps = (s01_pg_on_at - s01_ng_off_at)*1e12
 let t15_rise_margin_ps = (t15_pg_on_at - t15_ng_off_at)*1e12
 let t01_rise_margin_ps = (t01_pg_on_at - t01_ng_off_at)*1e12
-let d15_rise_margin_ps = (d15_pg_on_at - d15_ng_off_at)*1e12
-let d01_rise_margin_ps = (d01_pg_on_at - d01_ng_off_at)*1e12
 let s15_fall_margin_ps = (s15_ng_on_at - s15_pg_off_at)*1e12
 let s01_fall_margin_ps = (s01_ng_on_at - s01_pg_off_at)*1e12
 let t15_fall_margin_ps = (t15_ng_on_at - t15_pg_off_at)*1e12
 let t01_fall_margin_ps = (t01_ng_on_at - t01_pg_off_at)*1e12
-let d15_fall_margin_ps = (d15_ng_on_at - d15_pg_off_at)*1e12
-let d01_fall_margin_ps = (d01_ng_on_at - d01_pg_off_at)*1e12
 
 * ----------------------------------------------------------------------------
 * Held-off gate while PAD moves, and while EN moves
@@ -256,8 +233,6 @@ let t15r_both = (v(xt15r.ngd) gt ng_off) * (v(xt15r.pg) lt pg_off)
 let t15f_both = (v(xt15f.ng) gt ng_off) * (v(xt15f.pgd) lt pg_off)
 let t01r_both = (v(xt01r.ngd) gt ng_off) * (v(xt01r.pg) lt pg_off)
 let t01f_both = (v(xt01f.ng) gt ng_off) * (v(xt01f.pgd) lt pg_off)
-let d15_both = (v(xd15.ngd) gt ng_off) * (v(xd15.pgd) lt pg_off)
-let d01_both = (v(xd01.ngd) gt ng_off) * (v(xd01.pgd) lt pg_off)
 meas tran s15r_both_s integ s15r_both from=4n to=110n
 meas tran s15f_both_s integ s15f_both from=4n to=110n
 meas tran s01r_both_s integ s01r_both from=4n to=110n
@@ -266,14 +241,10 @@ meas tran t15r_both_s integ t15r_both from=4n to=110n
 meas tran t15f_both_s integ t15f_both from=4n to=110n
 meas tran t01r_both_s integ t01r_both from=4n to=110n
 meas tran t01f_both_s integ t01f_both from=4n to=110n
-meas tran d15_both_s integ d15_both from=4n to=110n
-meas tran d01_both_s integ d01_both from=4n to=110n
 let s15_overlap_ps = (s15r_both_s + s15f_both_s)*1e12
 let s01_overlap_ps = (s01r_both_s + s01f_both_s)*1e12
 let t15_overlap_ps = (t15r_both_s + t15f_both_s)*1e12
 let t01_overlap_ps = (t01r_both_s + t01f_both_s)*1e12
-let d15_overlap_ps = d15_both_s*1e12
-let d01_overlap_ps = d01_both_s*1e12
 let s15_rise_pin = i(v.xs15r.vss_pin) * s15r_both
 let s15_fall_pin = i(v.xs15f.vdd_pin) * s15f_both
 let s01_rise_pin = i(v.xs01r.vss_pin) * s01r_both
@@ -311,10 +282,6 @@ meas tran t15_rise_delay trig v(a) val=middle rise=1 targ v(pad_t15) val=middle 
 meas tran t15_fall_delay trig v(a) val=middle fall=1 targ v(pad_t15) val=middle fall=1
 meas tran t15_rise_slew  trig v(pad_t15) val=low  rise=1 targ v(pad_t15) val=high rise=1
 meas tran t15_fall_slew  trig v(pad_t15) val=high fall=1 targ v(pad_t15) val=low  fall=1
-meas tran d15_rise_delay trig v(a) val=middle rise=1 targ v(pad_d15) val=middle rise=1
-meas tran d15_fall_delay trig v(a) val=middle fall=1 targ v(pad_d15) val=middle fall=1
-meas tran d15_rise_slew  trig v(pad_d15) val=low  rise=1 targ v(pad_d15) val=high rise=1
-meas tran d15_fall_slew  trig v(pad_d15) val=high fall=1 targ v(pad_d15) val=low  fall=1
 let s15_rise_delay_ns = s15_rise_delay*1e9
 let s15_fall_delay_ns = s15_fall_delay*1e9
 let s15_rise_slew_ns  = s15_rise_slew*1e9
@@ -323,26 +290,18 @@ let t15_rise_delay_ns = t15_rise_delay*1e9
 let t15_fall_delay_ns = t15_fall_delay*1e9
 let t15_rise_slew_ns  = t15_rise_slew*1e9
 let t15_fall_slew_ns  = t15_fall_slew*1e9
-let d15_rise_delay_ns = d15_rise_delay*1e9
-let d15_fall_delay_ns = d15_fall_delay*1e9
-let d15_rise_slew_ns  = d15_rise_slew*1e9
-let d15_fall_slew_ns  = d15_fall_slew*1e9
 
 print s15_rise_margin_ps s01_rise_margin_ps t15_rise_margin_ps t01_rise_margin_ps
-print d15_rise_margin_ps d01_rise_margin_ps
 print s15_fall_margin_ps s01_fall_margin_ps t15_fall_margin_ps t01_fall_margin_ps
-print d15_fall_margin_ps d01_fall_margin_ps
 print s15_ng_kick_v s01_ng_kick_v t15_ng_kick_v t01_ng_kick_v
 print s15_pg_kick_v s01_pg_kick_v t15_pg_kick_v t01_pg_kick_v
 print s01_en_pg_kick_v s01_en_ng_kick_v s15_en_pg_kick_v s15_en_ng_kick_v
 print s01_disable_ng_ns s01_disable_pg_ns
 print s15_overlap_ps s01_overlap_ps t15_overlap_ps t01_overlap_ps
-print d15_overlap_ps d01_overlap_ps
 print s15_shoot_rise_fc s15_shoot_fall_fc s01_shoot_rise_fc s01_shoot_fall_fc
 print t15_shoot_rise_fc t15_shoot_fall_fc t01_shoot_rise_fc t01_shoot_fall_fc
 print s15_rise_delay_ns s15_fall_delay_ns s15_rise_slew_ns s15_fall_slew_ns
 print t15_rise_delay_ns t15_fall_delay_ns t15_rise_slew_ns t15_fall_slew_ns
-print d15_rise_delay_ns d15_fall_delay_ns d15_rise_slew_ns d15_fall_slew_ns
 
 * ----------------------------------------------------------------------------
 * Off level against the on current, in percent

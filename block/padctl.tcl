@@ -216,7 +216,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude bottom:*
 # -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
 # detailed placement mends a one-site gap between cells with it or without it, and
 # that filler placement stops (DPL-0002) on a one-site gap at the end of a row
-global_placement -density 0.5
+global_placement -density 0.8
 detailed_placement -disallow_one_site_gaps
 filler_placement {FILL4 FILL3 FILL2}
 check_placement -verbose

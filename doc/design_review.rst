@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, and K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, and R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -315,8 +315,8 @@ The findings are listed in the table below.
    * - P5
      - The 30 mA class doubles PREDRV's gate load, and the outgoing gate's swing adds to every PAD edge.
      - high
-     - The bench runs two OUTDRV_S in parallel behind one PREDRV, as stretch rows (predrv_d15_*, predrv_d01_*). They keep both margins at tt, ss, ffh, sf and fs but not at ff, so one PREDRV does not serve the 30 mA class.
-     - Stretch rows of every signoff run and benches/predrv_bbm.result. Open as library:predrv:drive_30ma, and the 30 mA cells wait for library:cell:OUTDRV_S_30MA.
+     - Two OUTDRV_S in parallel behind one PREDRV kept both margins at tt, ss, ffh, sf and fs but not at ff (-38.5 ps), so the 30 mA class has a predriver of its own, PREDRV_X2, with twice the output stages and its PG sense sized with them. benches/predrv_x2_bbm.sp drives it into two OUTDRV_S with 15, 30 and 0.1 pF, 230 ohm on the outgoing gate, and prints the margins at 178 ohm too. The two-driver copies behind PREDRV are removed.
+     - [[spec]] rows predrv_x2_* of every signoff run, benches/predrv_x2_bbm.result (ff, ffh, sf, fs) rebuilt in every CI run, and the race sweep of PREDRV_X2 (make predrv-race, rows predrv_x2_race_*). The 30 mA drivers wait for library:cell:OUTDRV_S_30MA.
    * - P6
      - Once PG waits for NG, the A-to-PG delay depends on the load on NG, which a table indexed by PG's load cannot hold.
      - medium
@@ -411,17 +411,17 @@ The findings are listed in the table below.
      - PREDRV's break before make held at 50 % of the swing but not at the device thresholds, where the incoming device turned on 0.19 to 0.48 ns before the outgoing one was off (0.6 V crossings, tt, ss, ff, sf, fs). Shoot-through peaked at 0.11 mA with 15 pF on PAD and about 1.0 mA with 0.1 pF at tt. The bench covered only tt and ss and was not run in CI.
      - medium
      - Fixed by construction (P2). PREDRV is interlocked: PG = !(A & EN & NG_OFF) and NG = !(A | !EN | PG_ON), where NG_OFF and PG_ON come from sense inverters on PREDRV's own PG and NG pins with skewed switching points. benches/predrv_bbm.sp replaces benches/predrv_load.sp and runs in every signoff run at tt and ss, with the stated route (P3) and an off level of 0.45 V, shown by a DC sweep to leave each output device below 0.1 % of its on current (B3). `make predrv-bbm` runs the same deck at ff, sf and fs.
-     - [[spec]] rows predrv_*_rise_margin and predrv_*_fall_margin (min 0), predrv_*_overlap (max 0), predrv_*_kick (max 0.45 V), predrv_n_off_level and predrv_p_off_level (max 0.1 %) of every signoff run, the [[fault]] pg_ng_swap_bbm, and benches/predrv_bbm.result for ff, ffh, sf and fs. Input races stay open (B1).
+     - [[spec]] rows predrv_*_rise_margin and predrv_*_fall_margin (min 0), predrv_*_overlap (max 0), predrv_*_kick (max 0.45 V), predrv_n_off_level and predrv_p_off_level (max 0.1 %) of every signoff run, the [[fault]] pg_ng_swap_bbm, and benches/predrv_bbm.result for ff, ffh, sf and fs. Input races are B1.
    * - B1
      - Input edges closer than the sense delay race the interlock. From a Z state with PAD high, EN rising and A falling 0.26 to 0.42 ns later, PG dipped to 1.9 V while PG_ON reached only 1.0 V, so NG rose while PG was still low, and an A pulse of 0.44 to 0.48 ns did the same. Both gates were past their off levels together for 40 to 70 ps at ff (-40 C) and 60 ps at tt, with crowbar peaks up to 0.20 mA (the reviewer's decks, 0.5 V off level, with the route capacitance).
      - high
-     - None yet. The fix is to hold NG off by the PG command itself as well as by the sensed PG, and the mirror for PG, or to state a least spacing of A and EN edges. The race sequences are not yet in the bench.
-     - Not covered (library:predrv:input_race).
+     - Fixed in the circuit. The senses are set/reset elements: PGC, a command gate with the inputs of PG, sets PG_ON at once, and only PG's sense back at its rail clears it, through a slow edge; NG_OFF is the mirror. The command gates are skewed so that they move before PG and NG (F24). A race sweep of its own (folio/logic/race.py) runs the four pairings of an A and an EN edge from -1 to +1 ns and A and EN pulses from 0.05 to 1 ns, from PAD high, PAD low and Z, with 0.1 pF and 230 ohm on either gate.
+     - `make predrv-race` (ff, 10 ps steps, both predrivers, fails CI on any overlap), [[spec]] rows predrv_race_*_overlap and predrv_x2_race_*_overlap (max 0) at tt and ss in every signoff run (20 ps steps), and the [[fault]] race_guard_removed, which restores plain sense inverters and fails predrv_race_04_overlap.
    * - B2
      - The sense inverters switch 1.0 to 1.2 V from the rails, well away from the off levels, so the order rests on the slow sense edges and not on the switching points alone.
      - medium
-     - The README says so, with the input spacing it assumes (B1).
-     - README Section 3, and the margin and overlap rows of every signoff run.
+     - The README says so. With the set/reset senses a command sets the block at once, so the slow clearing edge no longer depends on the input spacing (B1).
+     - README Section 3, the margin and overlap rows and the race sweep rows of every signoff run.
    * - B3
      - At 0.5 V from the rail the output devices carry 0.111 % (NMOS) and 0.151 % (PMOS) of their on current at ff, 3.6 V and 125 C, a corner nothing ran.
      - medium
@@ -435,8 +435,8 @@ The findings are listed in the table below.
    * - B5
      - The stimulus never moved PAD on an EN edge and never raced EN against A, so the EN kick rows measured about 15 mV of coupling.
      - medium
-     - A row per configuration now holds the time both gates are past their off levels, over every edge of the run, at 0 (predrv_*_overlap). The race sequences of B1 are not added yet.
-     - [[spec]] rows predrv_*_overlap of every signoff run. The race half waits for library:predrv:input_race.
+     - A row per configuration now holds the time both gates are past their off levels, over every edge of the run, at 0 (predrv_*_overlap). The race sequences of B1 run in the race sweep, which moves PAD on EN edges from Z.
+     - [[spec]] rows predrv_*_overlap and predrv_*race_*_overlap of every signoff run, and `make predrv-race`.
    * - B6
      - Less route capacitance is worse, because PREDRV senses the near end: at ff the fall margin was 79 ps with 150 ohm and no capacitance, against 99 ps with the bench's 25 fF at each end.
      - low
@@ -452,6 +452,61 @@ The findings are listed in the table below.
      - low
      - The overlap rows of B5 integrate over the whole run.
      - [[spec]] rows predrv_*_overlap.
+   * - R4-1
+     - A hold of NG's turn-on taken from the node that commands PG low is a delay and still races. On the extracted pair at ff with 0.1 pF and 230 ohm on PG, EN rising from Z and A falling 0.34 to 0.36 ns later overlapped by 4.5 to 6.7 ps, because PG dipped to 1.40 V, PG_ON peaked at 2.04 V and never blocked NG, and the command released NG 140 ps after A (plan review).
+     - high
+     - The command sets the sense node itself (PG_ON, NG_OFF), which then holds until the sense of the gate clears it with a slow edge (B1).
+     - As B1. The full sweep at ff finds no overlap in that sequence (benches/race/predrv_ff.result).
+   * - R4-3
+     - PREDRV with doubled output stages and unchanged senses, into two OUTDRV_S at ff, gave a fall margin of +4.9 ps with 178 ohm on the outgoing gate and -61.3 ps with 230 ohm (plan review).
+     - medium
+     - PREDRV_X2 has its own senses and command gates. At ff its smallest margins into two OUTDRV_S are 329.4 ps (rise) and 208.2 ps (fall) with 230 ohm, and 349.0 and 253.2 ps with 178 ohm. The 50 ohm comb bound waits for the drivers of the drive series (library:cell:OUTDRV_S_30MA).
+     - [[spec]] rows predrv_x2_*_margin (min 0 at 230 ohm) and the stretch rows predrv_x2_n*_margin (178 ohm) of every signoff run, and benches/predrv_x2_bbm.result.
+   * - R4-5
+     - A race sweep over every copy, corner and fault rerun of the single-edge bench would cost hours (about 0.6 s of one thread a point at ff).
+     - high
+     - The sweep is a bench of its own with one copy per gate behind route_far, 0.1 pF, fine steps only within 0.8 ns of the first edge, a largest time step of 50 ps with the figures read on a 1 ps grid, and 3 ns after the last edge. At ff and 10 ps it holds 1428 points per predriver and took 6 min 14 s of wall time for both on 8 cores with gate builds and extraction, about 2.2 min more than the plan's line. signoff runs the 20 ps points in 12 decks per predriver at tt and ss.
+     - `make predrv-race` in .ci/run (stage race), and the predrv_race_* and predrv_x2_race_* benches of every signoff run.
+   * - F24
+     - In PREDRV_X2, with command gates sized like the output gates, an A pulse of 0.48 to 0.52 ns from PAD low left both gates past their off levels for up to 9.0 ps at ff (route_far on PG), and for up to 4.1 ps with unskewed gates of 2.00 um. PG fell with NG_OFF before PGC did, because PG's pin sits behind the route and carries little load, while PG_ON's clear chain, gated by PGC, held PG_ON low. Weak keepers on the senses made it worse (33 ps), and gating PG's pull-down by PG_ON added about 0.8 ns of delay at tt.
+     - high
+     - The command gates are skewed, a series stack of 2.17 um against parallel fingers of 0.50 um, so that PGC falls and NGC rises before the output gates move.
+     - The race sweep of PREDRV_X2 at ff (benches/race/predrv_x2_ff.result, a_high_pad_low) and the rows predrv_x2_race_*_overlap at tt and ss.
+   * - R5-1
+     - NGC does not move before NG on every sequence, so NG_OFF misses a short NG turn-on. PREDRV_X2 at ff, from Z with PAD low, EN rising and A rising 0.22 ns later: NG passes 0.45 V 41 ps before NGC, NG_OFF stays above 3.15 V, and PG passes its off level 35 ps after NG's far end is back within 0.45 V (23 ps with a 52 ohm comb on the incoming gate, 11 ps with 100 ohm), against about 330 ps on a single edge. PREDRV at ff: 54 to 57 ps (42 ps with 100 ohm) against about 200 ps. No overlap was found (the reviewer's scratch decks on the extracted cells).
+     - high
+     - None in this round. The suggested fix, the sense in the incoming gate's own stack so that a gate cannot move before its block is set, was tried before the review (F24) and added about 0.8 ns of delay at tt with the present sizes. Open as library:predrv:race_margin.
+     - Not covered (library:predrv:race_margin). The race sweep's overlap rows hold at 0.
+   * - R5-2
+     - The same on the PG side. PREDRV_X2 at ff, EN rising and A falling 0.08 ns later: PG is past its off level from 5.041 to 5.105 ns, PG_ON reaches only mid-supply and NG rises, with a gap of 64 ps against 219 ps on a single edge.
+     - medium
+     - As R5-1.
+     - Not covered (library:predrv:race_margin).
+   * - R5-3
+     - The sweep reports only an overlap above 0 ps, so points with 11 to 35 ps between the gates read as the 200 ps ones do.
+     - medium
+     - None in this round. A per-point gap figure with a bar is the fix.
+     - Not covered (library:predrv:race_margin).
+   * - R5-4
+     - Lumping the incoming gate at the pin is optimistic: judging its nearest finger with the comb behind it costs 12 ps per 52 ohm (PREDRV_X2) and 12 to 15 ps at 100 ohm (PREDRV).
+     - medium
+     - None in this round. A third copy with the incoming gate behind its comb is the fix.
+     - Not covered (library:predrv:race_margin).
+   * - R5-5
+     - charge_fc integrates the lesser supply-pin current, which holds junction displacement current as well, and its bar adds nothing to the overlap bar, since a charge above 0 needs an overlap above 0.
+     - low
+     - None. The figure is 0 wherever the overlap is 0, which is every point of the committed sweeps.
+     - The charge rows of the race decks.
+   * - R5-6
+     - The sweep has no sequences of three or more edges. 120 random sequences of three and four edges (PREDRV_X2, ff) came within 37 ps (22 ps with a 52 ohm comb), by the mechanism of R5-1, with no overlap.
+     - low
+     - None in this round.
+     - Not covered (library:predrv:race_margin).
+   * - R5-7
+     - waveform() would write time-reversed PWL points for a pulse shorter than the input edge (reasoning only). The least pulse, 50 ps, exceeds the 20 ps edge.
+     - low
+     - None. PULSE_SPAN and EDGE are constants of folio/logic/race.py.
+     - tests/test_race.py (test_pulse_returns_to_its_level).
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

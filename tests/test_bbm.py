@@ -142,11 +142,36 @@ def test_bar_edges(name, failing, passing):
     assert failures(figures(**{name: passing})) == []
 
 
-@pytest.mark.parametrize("name, value", [("d15_fall_margin_ps", -50.0),
-                                         ("d01_rise_margin_ps", -50.0),
-                                         ("d15_overlap_ps", 40.0)])
+def x2_figures(**changes):
+    values = {name: 0.0 if name.endswith("_overlap_ps") else PASSING[unit]
+              for name, _, unit in bbm.FIGURES_X2}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("name, value", [("n15_fall_margin_ps", -50.0),
+                                         ("n01_rise_margin_ps", -50.0)])
 def test_stretch_figures_not_judged(name, value):
-    assert failures(figures(**{name: value})) == []
+    """PREDRV_X2's margins at 178 ohm are printed only."""
+    assert failures(x2_figures(**{name: value}), bbm.BENCHES["PREDRV_X2"]) == []
+
+
+@pytest.mark.parametrize("name", ["x30_fall_margin_ps", "x01_rise_margin_ps"])
+def test_x2_margins_judged(name):
+    lines = failures(x2_figures(**{name: -0.001}), bbm.BENCHES["PREDRV_X2"])
+    assert len(lines) == 1 and lines[0].startswith(f"{name} = ")
+
+
+def test_x2_table_matches_the_print_lines():
+    printed = [name for line in bbm.BENCH_X2.read_text().splitlines()
+               if re.match(r"print\s", line) for name in line.split()[1:]]
+    assert printed == [name for name, _, _ in bbm.FIGURES_X2]
+
+
+def test_x2_log_lacks_a_predrv_figure():
+    """A PREDRV log read as PREDRV_X2's fails, and the other way round."""
+    with pytest.raises(BbmError, match="printed no x15_rise_margin_ps"):
+        parse_log(log(), bbm.BENCHES["PREDRV_X2"])
 
 
 # ----------------------------------------------------------------------------
@@ -172,11 +197,11 @@ def test_corners_run_in_folders_of_their_own(tmp_path, monkeypatch):
                       "fs: ngspice printed no n_off_pct"]
     assert sorted(decks) == ["ff", "fs", "sf"]
     assert ".lib cornerMOShv.lib mos_sf" in decks["sf"]
-    assert (tmp_path / "runs/fs" / BENCH.name).is_file()
+    assert (tmp_path / "runs/PREDRV/fs" / BENCH.name).is_file()
 
 
 def test_result_round_trip():
-    results = {"ff": figures(s15_rise_margin_ps=-12.34, d15_fall_margin_ps=-5.3),
+    results = {"ff": figures(s15_rise_margin_ps=-12.34),
                "sf": figures(), "fs": figures(p_off_pct=0.25)}
     text = format_result(results, THREE)
     assert text.startswith(bbm.FIRST_LINE + "\n")

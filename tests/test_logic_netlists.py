@@ -22,6 +22,7 @@ GRID     = int(round(KIT.rule("grid") * 1000))
 PORTS = {
     "INV_X4": ["A", "Y", "VDD", "VSS"],
     "PREDRV": ["A", "EN", "PG", "NG", "VDD", "VSS"],
+    "PREDRV_X2": ["A", "EN", "PG", "NG", "VDD", "VSS"],
 }
 
 
@@ -127,37 +128,45 @@ def test_no_multiplier(cell):
         assert not re.search(r"\bm\s*=", path.read_text(), re.IGNORECASE)
 
 
-def test_predrv_function():
-    """PREDRV holds the EN inverter, the two sense inverters, PG = NAND3(A, EN, NG_OFF) and
-    NG = NOR3(A, ENB, PG_ON)."""
-    schematic, _ = cell_pair("PREDRV")
+@pytest.mark.parametrize("cell", ["PREDRV", "PREDRV_X2"])
+def test_predrv_function(cell):
+    """PG = NAND3(A, EN, NG_OFF) and NG = NOR3(A, ENB, PG_ON), with set/reset senses:
+    PG_ON = NAND2(PG, PGC) and NG_OFF = NOR2(NG, NGC), where PGC and NGC are gates with
+    the inputs of PG and NG."""
+    schematic, _ = cell_pair(cell)
 
     def driven(channel, net):
         return {(device.gate, device.source) for device in schematic.devices
                 if device.channel == channel and device.drain == net}
 
-    # EN inverter and NG sense
+    def nand(net, inputs):
+        assert driven("pmos", net) == {(name, "VDD") for name in inputs}
+        stacks = legs(schematic, "nmos", net, inputs, "VSS")
+        assert stacks
+        return stacks
+
+    def nor(net, inputs):
+        assert driven("nmos", net) == {(name, "VSS") for name in inputs}
+        stacks = legs(schematic, "pmos", net, inputs, "VDD")
+        assert stacks
+        return stacks
+
     assert driven("pmos", "ENB") == {("EN", "VDD")} and driven("nmos", "ENB") == {("EN", "VSS")}
-    assert driven("pmos", "NG_OFF") == {("NG", "VDD")}
-    assert driven("nmos", "NG_OFF") == {("NG", "VSS")}
 
-    # PG sense, its pull-down two high through SENSE
-    assert driven("pmos", "PG_ON") == {("PG", "VDD")}
-    assert legs(schematic, "nmos", "PG_ON", ["PG", "PG"], "VSS") == [["SENSE"]]
+    # commands and set/reset senses, the sensed pin next to the output
+    nand("PGC", ["NG_OFF", "A", "EN"])
+    nor("NGC", ["PG_ON", "A", "ENB"])
+    assert nor("NG_OFF", ["NG", "NGC"]) == [["NGOFF1"]]
+    assert driven("pmos", "PG_ON") == {("PG", "VDD"), ("PGC", "VDD")}
+    assert legs(schematic, "nmos", "PG_ON", ["PG", "PG", "PGC"], "VSS") == [["SENSE", "SENSE2"]]
 
-    # PG: parallel pull-up, pull-down legs of three
-    assert driven("pmos", "PG") == {("A", "VDD"), ("EN", "VDD"), ("NG_OFF", "VDD")}
-    nand = legs(schematic, "nmos", "PG", ["NG_OFF", "A", "EN"], "VSS")
-    assert nand and all(first.startswith("NAND1") and second.startswith("NAND2")
-                        for first, second in nand)
-    assert driven("nmos", "PG") == {("NG_OFF", leg[0]) for leg in nand}
-
-    # NG: parallel pull-down, pull-up legs of three
-    assert driven("nmos", "NG") == {("A", "VSS"), ("ENB", "VSS"), ("PG_ON", "VSS")}
-    nor = legs(schematic, "pmos", "NG", ["PG_ON", "A", "ENB"], "VDD")
-    assert nor and all(first.startswith("NOR1") and second.startswith("NOR2")
-                       for first, second in nor)
-    assert driven("pmos", "NG") == {("PG_ON", leg[0]) for leg in nor}
+    # output stages, legs of three
+    stacks = nand("PG", ["NG_OFF", "A", "EN"])
+    assert len(stacks) == {"PREDRV": 2, "PREDRV_X2": 4}[cell]
+    assert all(first.startswith("NAND1") and second.startswith("NAND2") for first, second in stacks)
+    stacks = nor("NG", ["PG_ON", "A", "ENB"])
+    assert len(stacks) == {"PREDRV": 4, "PREDRV_X2": 8}[cell]
+    assert all(first.startswith("NOR1") and second.startswith("NOR2") for first, second in stacks)
 
     # nothing drives PG or NG from its source side
     assert not [device for device in schematic.devices if device.source in ("PG", "NG")]
@@ -204,15 +213,15 @@ def test_lclayout_truncation(width, channel, exact):
 # ----------------------------------------------------------------------------
 
 def test_device_changed_in_one_form(copies):
-    edit(copies / "lclayout" / "PREDRV.sp", "MN10 NG A VSS VSS nmos W=2.17u",
-         "MN10 NG A VSS VSS nmos W=2.00u")
-    with pytest.raises(NetlistError, match="MN10"):
+    edit(copies / "lclayout" / "PREDRV.sp", "MN18 NG A VSS VSS nmos W=2.17u",
+         "MN18 NG A VSS VSS nmos W=2.00u")
+    with pytest.raises(NetlistError, match="MN18"):
         cell_pair("PREDRV", copies, copies / "lclayout")
 
 
 def test_nets_changed_in_one_form(copies):
-    edit(copies / "PREDRV.cdl", "MN4 PG NG_OFF", "MN4 NG NG_OFF")
-    with pytest.raises(NetlistError, match="MN4"):
+    edit(copies / "PREDRV.cdl", "MN12 PG NG_OFF", "MN12 NG NG_OFF")
+    with pytest.raises(NetlistError, match="MN12"):
         cell_pair("PREDRV", copies, copies / "lclayout")
 
 

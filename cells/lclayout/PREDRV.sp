@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* PREDRV.sp: interlocked PREDRV transistor netlist for lclayout
+* PREDRV.sp: PREDRV transistor netlist for lclayout
 * ----------------------------------------------------------------------------
 
 .subckt PREDRV A EN PG NG VDD VSS
@@ -8,56 +8,86 @@
 MP0 ENB EN VDD VDD pmos W=2.00u L=0.40u
 MN0 ENB EN VSS VSS nmos W=1.00u L=0.45u
 
-* NG sense, NG_OFF high once NG is low
-* A weak pull-up against a strong pull-down puts the switching point low and
-* slows the rise, so PG waits for the NG pin and the route behind it.
-MP1 NG_OFF NG VDD VDD pmos W=0.64u L=0.40u
-MN1 NG_OFF NG VSS VSS nmos W=2.17u L=0.45u
+* Set/reset senses. The command that moves a gate towards its on rail sets the
+* block on the other gate's turn-on, and only the sense of the gate back within
+* its off level clears it, with a slow edge that gives the route and the gate comb
+* behind the pin time to follow. PGC and NGC are the gate commands, small gates
+* with the inputs of PG and NG, skewed so that each moves before the gate it
+* copies: a strong series stack against weak parallel fingers. PG's pin sits
+* behind the route, so its own load is small, and a command that moved with it
+* would set the block only after PG had left its rail.
 
-* PG sense, PG_ON low once PG is high
-* Two series 0.5 um pull-downs against a strong pull-up, for the same reason.
-MP2 PG_ON PG VDD VDD pmos W=2.17u L=0.40u
-MN2 PG_ON PG SENSE VSS nmos W=0.50u L=0.45u
-MN3 SENSE PG VSS VSS nmos W=0.50u L=0.45u
+* PGC = !(A & EN & NG_OFF), the PG command
+MP1 PGC A VDD VDD pmos W=0.50u L=0.40u
+MP2 PGC EN VDD VDD pmos W=0.50u L=0.40u
+MP3 PGC NG_OFF VDD VDD pmos W=0.50u L=0.40u
+MN1 PGC NG_OFF CMDP1 VSS nmos W=2.17u L=0.45u
+MN2 CMDP1 A CMDP2 VSS nmos W=2.17u L=0.45u
+MN3 CMDP2 EN VSS VSS nmos W=2.17u L=0.45u
+
+* NGC = !(A | ENB | PG_ON), the NG command
+MN4 NGC A VSS VSS nmos W=0.50u L=0.45u
+MN5 NGC ENB VSS VSS nmos W=0.50u L=0.45u
+MN6 NGC PG_ON VSS VSS nmos W=0.50u L=0.45u
+MP4 NGC PG_ON CMDN1 VDD pmos W=2.17u L=0.40u
+MP5 CMDN1 A CMDN2 VDD pmos W=2.17u L=0.40u
+MP6 CMDN2 ENB VDD VDD pmos W=2.17u L=0.40u
+
+* NG_OFF = !(NG | NGC): low at once when NG is commanded high, high only once NG
+* is low and no longer commanded, through two weak series pull-ups that put the
+* switching point low and slow the rise
+MN7 NG_OFF NG VSS VSS nmos W=2.17u L=0.45u
+MN8 NG_OFF NGC VSS VSS nmos W=2.00u L=0.45u
+MP7 NG_OFF NG NGOFF1 VDD pmos W=2.00u L=0.40u
+MP8 NGOFF1 NGC VDD VDD pmos W=2.00u L=0.40u
+
+* PG_ON = !(PG & PGC): high at once when PG is commanded low, low only once PG is
+* high and no longer commanded, through three weak series pull-downs that put the
+* switching point high and slow the fall
+MP9 PG_ON PG VDD VDD pmos W=2.17u L=0.40u
+MP10 PG_ON PGC VDD VDD pmos W=2.17u L=0.40u
+MN9 PG_ON PG SENSE VSS nmos W=1.20u L=0.45u
+MN10 SENSE PG SENSE2 VSS nmos W=1.20u L=0.45u
+MN11 SENSE2 PGC VSS VSS nmos W=1.20u L=0.45u
 
 * PG = !(A & EN & NG_OFF)
-* Six A fingers turn the output PMOS off fast, and two EN fingers on disable.
-* It turns on through two legs of three, NG_OFF next to PG because it arrives
+* 6 A fingers turn the output PMOS off fast, and 2 EN fingers on disable.
+* It turns on through 2 legs of three, NG_OFF next to PG because it arrives
 * last.
-MP3 PG A VDD VDD pmos W=2.17u L=0.40u
-MP4 PG A VDD VDD pmos W=2.17u L=0.40u
-MP5 PG A VDD VDD pmos W=2.17u L=0.40u
-MP6 PG A VDD VDD pmos W=2.17u L=0.40u
-MP7 PG A VDD VDD pmos W=2.17u L=0.40u
-MP8 PG A VDD VDD pmos W=2.17u L=0.40u
-MP9 PG EN VDD VDD pmos W=2.17u L=0.40u
-MP23 PG EN VDD VDD pmos W=2.17u L=0.40u
-MP10 PG NG_OFF VDD VDD pmos W=1.00u L=0.40u
-MN4 PG NG_OFF NAND1A VSS nmos W=2.17u L=0.45u
-MN5 PG NG_OFF NAND1B VSS nmos W=2.17u L=0.45u
-MN6 NAND1A A NAND2A VSS nmos W=2.17u L=0.45u
-MN7 NAND1B A NAND2B VSS nmos W=2.17u L=0.45u
-MN8 NAND2A EN VSS VSS nmos W=2.17u L=0.45u
-MN9 NAND2B EN VSS VSS nmos W=2.17u L=0.45u
+MP11 PG A VDD VDD pmos W=2.17u L=0.40u
+MP12 PG A VDD VDD pmos W=2.17u L=0.40u
+MP13 PG A VDD VDD pmos W=2.17u L=0.40u
+MP14 PG A VDD VDD pmos W=2.17u L=0.40u
+MP15 PG A VDD VDD pmos W=2.17u L=0.40u
+MP16 PG A VDD VDD pmos W=2.17u L=0.40u
+MP17 PG EN VDD VDD pmos W=2.17u L=0.40u
+MP18 PG EN VDD VDD pmos W=2.17u L=0.40u
+MP19 PG NG_OFF VDD VDD pmos W=1.00u L=0.40u
+MN12 PG NG_OFF NAND1A VSS nmos W=2.17u L=0.45u
+MN13 NAND1A A NAND2A VSS nmos W=2.17u L=0.45u
+MN14 NAND2A EN VSS VSS nmos W=2.17u L=0.45u
+MN15 PG NG_OFF NAND1B VSS nmos W=2.17u L=0.45u
+MN16 NAND1B A NAND2B VSS nmos W=2.17u L=0.45u
+MN17 NAND2B EN VSS VSS nmos W=2.17u L=0.45u
 
 * NG = !(A | ENB | PG_ON)
-* Three A fingers turn the output NMOS off fast. It turns on through four legs
-* of three, PG_ON next to NG.
-MN10 NG A VSS VSS nmos W=2.17u L=0.45u
-MN11 NG A VSS VSS nmos W=2.17u L=0.45u
-MN12 NG A VSS VSS nmos W=2.17u L=0.45u
-MN13 NG ENB VSS VSS nmos W=2.17u L=0.45u
-MN14 NG PG_ON VSS VSS nmos W=1.00u L=0.45u
-MP11 NG PG_ON NOR1A VDD pmos W=2.17u L=0.40u
-MP12 NG PG_ON NOR1B VDD pmos W=2.17u L=0.40u
-MP13 NG PG_ON NOR1C VDD pmos W=2.17u L=0.40u
-MP14 NG PG_ON NOR1D VDD pmos W=2.17u L=0.40u
-MP15 NOR1A A NOR2A VDD pmos W=2.17u L=0.40u
-MP16 NOR1B A NOR2B VDD pmos W=2.17u L=0.40u
-MP17 NOR1C A NOR2C VDD pmos W=2.17u L=0.40u
-MP18 NOR1D A NOR2D VDD pmos W=2.17u L=0.40u
-MP19 NOR2A ENB VDD VDD pmos W=2.17u L=0.40u
-MP20 NOR2B ENB VDD VDD pmos W=2.17u L=0.40u
-MP21 NOR2C ENB VDD VDD pmos W=2.17u L=0.40u
-MP22 NOR2D ENB VDD VDD pmos W=2.17u L=0.40u
+* 3 A fingers turn the output NMOS off fast. It turns on through 4 legs of
+* three, PG_ON next to NG.
+MN18 NG A VSS VSS nmos W=2.17u L=0.45u
+MN19 NG A VSS VSS nmos W=2.17u L=0.45u
+MN20 NG A VSS VSS nmos W=2.17u L=0.45u
+MN21 NG ENB VSS VSS nmos W=2.17u L=0.45u
+MN22 NG PG_ON VSS VSS nmos W=1.00u L=0.45u
+MP20 NG PG_ON NOR1A VDD pmos W=2.17u L=0.40u
+MP21 NOR1A A NOR2A VDD pmos W=2.17u L=0.40u
+MP22 NOR2A ENB VDD VDD pmos W=2.17u L=0.40u
+MP23 NG PG_ON NOR1B VDD pmos W=2.17u L=0.40u
+MP24 NOR1B A NOR2B VDD pmos W=2.17u L=0.40u
+MP25 NOR2B ENB VDD VDD pmos W=2.17u L=0.40u
+MP26 NG PG_ON NOR1C VDD pmos W=2.17u L=0.40u
+MP27 NOR1C A NOR2C VDD pmos W=2.17u L=0.40u
+MP28 NOR2C ENB VDD VDD pmos W=2.17u L=0.40u
+MP29 NG PG_ON NOR1D VDD pmos W=2.17u L=0.40u
+MP30 NOR1D A NOR2D VDD pmos W=2.17u L=0.40u
+MP31 NOR2D ENB VDD VDD pmos W=2.17u L=0.40u
 .ends PREDRV

@@ -64,20 +64,25 @@ def _driver(name):
     return CellSpec(name, pins, arcs, states, DRIVER_SLEWS, DRIVER_LOADS)
 
 
-CELLS = {
-    "INV_X4": CellSpec(
-        "INV_X4", (Pin("A", "input"), Pin("Y", "output", function="!A")),
-        (Arc("A", "Y", "negative_unate", "combinational", ("rise", "fall")),),
-        ({"A": 0}, {"A": 1})),
-    "PREDRV": CellSpec(
-        "PREDRV",
+def _predriver(name):
+    return CellSpec(
+        name,
         (Pin("A", "input"), Pin("EN", "input"),
          Pin("PG", "output", function="!(A & EN)"), Pin("NG", "output", function="!A & EN")),
         (Arc("A", "PG", "negative_unate", "combinational", ("rise", "fall"), {"EN": 1}),
          Arc("EN", "PG", "negative_unate", "combinational", ("rise", "fall"), {"A": 1}),
          Arc("A", "NG", "negative_unate", "combinational", ("rise", "fall"), {"EN": 1}),
          Arc("EN", "NG", "positive_unate", "combinational", ("rise", "fall"), {"A": 0})),
-        ({"A": 0, "EN": 0}, {"A": 0, "EN": 1}, {"A": 1, "EN": 0}, {"A": 1, "EN": 1})),
+        ({"A": 0, "EN": 0}, {"A": 0, "EN": 1}, {"A": 1, "EN": 0}, {"A": 1, "EN": 1}))
+
+
+CELLS = {
+    "INV_X4": CellSpec(
+        "INV_X4", (Pin("A", "input"), Pin("Y", "output", function="!A")),
+        (Arc("A", "Y", "negative_unate", "combinational", ("rise", "fall")),),
+        ({"A": 0}, {"A": 1})),
+    "PREDRV": _predriver("PREDRV"),
+    "PREDRV_X2": _predriver("PREDRV_X2"),
     "OUTDRV_S": _driver("OUTDRV_S"),
     "OUTDRV_T": _driver("OUTDRV_T"),
     "FILL2": CellSpec("FILL2", ()),

@@ -25,6 +25,9 @@ PORTS = {
     "PREDRV": {"A": ("INPUT", "SIGNAL"), "EN": ("INPUT", "SIGNAL"),
                "PG": ("OUTPUT", "SIGNAL"), "NG": ("OUTPUT", "SIGNAL"),
                "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
+    "PREDRV_X2": {"A": ("INPUT", "SIGNAL"), "EN": ("INPUT", "SIGNAL"),
+                  "PG": ("OUTPUT", "SIGNAL"), "NG": ("OUTPUT", "SIGNAL"),
+                  "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")},
 }
 CELLS    = tuple(PORTS)
 NETLISTS = ROOT / "cells/lclayout"

@@ -50,14 +50,10 @@ FIGURES = [
     ("s01_rise_margin_ps", "A rise, NG off to PG on, S 0.1 pF",         "ps"),
     ("t15_rise_margin_ps", "A rise, NG off to PG on, T 15 pF",          "ps"),
     ("t01_rise_margin_ps", "A rise, NG off to PG on, T 0.1 pF",         "ps"),
-    ("d15_rise_margin_ps", "A rise, NG off to PG on, 2 S 15 pF",        "ps"),
-    ("d01_rise_margin_ps", "A rise, NG off to PG on, 2 S 0.1 pF",       "ps"),
     ("s15_fall_margin_ps", "A fall, PG off to NG on, S 15 pF",          "ps"),
     ("s01_fall_margin_ps", "A fall, PG off to NG on, S 0.1 pF",         "ps"),
     ("t15_fall_margin_ps", "A fall, PG off to NG on, T 15 pF",          "ps"),
     ("t01_fall_margin_ps", "A fall, PG off to NG on, T 0.1 pF",         "ps"),
-    ("d15_fall_margin_ps", "A fall, PG off to NG on, 2 S 15 pF",        "ps"),
-    ("d01_fall_margin_ps", "A fall, PG off to NG on, 2 S 0.1 pF",       "ps"),
     ("s15_ng_kick_v",      "NG kick, PAD rising, S 15 pF",              "V"),
     ("s01_ng_kick_v",      "NG kick, PAD rising, S 0.1 pF",             "V"),
     ("t15_ng_kick_v",      "NG kick, PAD rising, T 15 pF",              "V"),
@@ -76,8 +72,6 @@ FIGURES = [
     ("s01_overlap_ps",     "both gates past the off level, S 0.1 pF",   "ps"),
     ("t15_overlap_ps",     "both gates past the off level, T 15 pF",    "ps"),
     ("t01_overlap_ps",     "both gates past the off level, T 0.1 pF",   "ps"),
-    ("d15_overlap_ps",     "both gates past the off level, 2 S 15 pF",  "ps"),
-    ("d01_overlap_ps",     "both gates past the off level, 2 S 0.1 pF", "ps"),
     ("s15_shoot_rise_fc",  "shoot-through, A rise, S 15 pF",            "fC"),
     ("s15_shoot_fall_fc",  "shoot-through, A fall, S 15 pF",            "fC"),
     ("s01_shoot_rise_fc",  "shoot-through, A rise, S 0.1 pF",           "fC"),
@@ -94,10 +88,6 @@ FIGURES = [
     ("t15_fall_delay_ns",  "A to PAD fall, 50 %, T 15 pF",              "ns"),
     ("t15_rise_slew_ns",   "PAD rise, 10-90 %, T 15 pF",                "ns"),
     ("t15_fall_slew_ns",   "PAD fall, 90-10 %, T 15 pF",                "ns"),
-    ("d15_rise_delay_ns",  "A to PAD rise, 50 %, 2 S 15 pF",            "ns"),
-    ("d15_fall_delay_ns",  "A to PAD fall, 50 %, 2 S 15 pF",            "ns"),
-    ("d15_rise_slew_ns",   "PAD rise, 10-90 %, 2 S 15 pF",              "ns"),
-    ("d15_fall_slew_ns",   "PAD fall, 90-10 %, 2 S 15 pF",              "ns"),
     ("n_off_pct",          "NMOS at the off level, of its on current",  "%"),
     ("p_off_pct",          "PMOS at the off level, of its on current",  "%"),
 ]
@@ -108,7 +98,87 @@ DECIMALS = {"ps": 1, "V": 3, "fC": 2, "ns": 3, "%": 4}
 LEAST_MARGIN = 0.0     # ps
 OFF_LEVEL    = 0.45    # V from the rail, the deck's off
 OFF_CURRENT  = 0.1     # % of the on current
-STRETCH      = ("d15_", "d01_")
+STRETCH      = ()
+
+# PREDRV_X2 into two OUTDRV_S in parallel, the gate load of the 30 mA class
+BENCH_X2  = ROOT / "benches/predrv_x2_bbm.sp"
+RESULT_X2 = ROOT / "benches/predrv_x2_bbm.result"
+CELLS_X2  = ("PREDRV_X2", "OUTDRV_S")
+
+FIGURES_X2 = [
+    ("x15_rise_margin_ps", "A rise, NG off to PG on, 15 pF",            "ps"),
+    ("x30_rise_margin_ps", "A rise, NG off to PG on, 30 pF",            "ps"),
+    ("x01_rise_margin_ps", "A rise, NG off to PG on, 0.1 pF",           "ps"),
+    ("n15_rise_margin_ps", "A rise, NG off to PG on, 15 pF, 178 ohm",   "ps"),
+    ("n01_rise_margin_ps", "A rise, NG off to PG on, 0.1 pF, 178 ohm",  "ps"),
+    ("x15_fall_margin_ps", "A fall, PG off to NG on, 15 pF",            "ps"),
+    ("x30_fall_margin_ps", "A fall, PG off to NG on, 30 pF",            "ps"),
+    ("x01_fall_margin_ps", "A fall, PG off to NG on, 0.1 pF",           "ps"),
+    ("n15_fall_margin_ps", "A fall, PG off to NG on, 15 pF, 178 ohm",   "ps"),
+    ("n01_fall_margin_ps", "A fall, PG off to NG on, 0.1 pF, 178 ohm",  "ps"),
+    ("x15_ng_kick_v",      "NG kick, PAD rising, 15 pF",                "V"),
+    ("x15_pg_kick_v",      "PG kick, PAD falling, 15 pF",               "V"),
+    ("x30_ng_kick_v",      "NG kick, PAD rising, 30 pF",                "V"),
+    ("x30_pg_kick_v",      "PG kick, PAD falling, 30 pF",               "V"),
+    ("x01_ng_kick_v",      "NG kick, PAD rising, 0.1 pF",               "V"),
+    ("x01_pg_kick_v",      "PG kick, PAD falling, 0.1 pF",              "V"),
+    ("x15_en_pg_kick_v",   "PG kick, EN off and on, A low, 15 pF",      "V"),
+    ("x15_en_ng_kick_v",   "NG kick, EN off and on, A high, 15 pF",     "V"),
+    ("x30_en_pg_kick_v",   "PG kick, EN off and on, A low, 30 pF",      "V"),
+    ("x30_en_ng_kick_v",   "NG kick, EN off and on, A high, 30 pF",     "V"),
+    ("x15_disable_ng_ns",  "EN fall to NG off, A low, 15 pF",           "ns"),
+    ("x15_disable_pg_ns",  "EN fall to PG off, A high, 15 pF",          "ns"),
+    ("x15_overlap_ps",     "both gates past the off level, 15 pF",      "ps"),
+    ("x30_overlap_ps",     "both gates past the off level, 30 pF",      "ps"),
+    ("x01_overlap_ps",     "both gates past the off level, 0.1 pF",     "ps"),
+    ("x15_shoot_rise_fc",  "shoot-through, A rise, 15 pF",              "fC"),
+    ("x15_shoot_fall_fc",  "shoot-through, A fall, 15 pF",              "fC"),
+    ("x30_shoot_rise_fc",  "shoot-through, A rise, 30 pF",              "fC"),
+    ("x30_shoot_fall_fc",  "shoot-through, A fall, 30 pF",              "fC"),
+    ("x01_shoot_rise_fc",  "shoot-through, A rise, 0.1 pF",             "fC"),
+    ("x01_shoot_fall_fc",  "shoot-through, A fall, 0.1 pF",             "fC"),
+    ("x15_rise_delay_ns",  "A to PAD rise, 50 %, 15 pF",                "ns"),
+    ("x15_fall_delay_ns",  "A to PAD fall, 50 %, 15 pF",                "ns"),
+    ("x15_rise_slew_ns",   "PAD rise, 10-90 %, 15 pF",                  "ns"),
+    ("x15_fall_slew_ns",   "PAD fall, 90-10 %, 15 pF",                  "ns"),
+    ("x30_rise_delay_ns",  "A to PAD rise, 50 %, 30 pF",                "ns"),
+    ("x30_fall_delay_ns",  "A to PAD fall, 50 %, 30 pF",                "ns"),
+    ("x30_rise_slew_ns",   "PAD rise, 10-90 %, 30 pF",                  "ns"),
+    ("x30_fall_slew_ns",   "PAD fall, 90-10 %, 30 pF",                  "ns"),
+    ("n_off_pct",          "NMOS at the off level, of its on current",  "%"),
+    ("p_off_pct",          "PMOS at the off level, of its on current",  "%"),
+]
+
+
+@dataclass(frozen=True)
+class Bench:
+    """A break-before-make deck of one predriver, its cells, figures and result file."""
+    cell: str
+    deck: Path
+    result: Path
+    cells: tuple
+    figures: list
+    stretch: tuple      # prefixes of figures printed and not judged
+    heading: tuple      # lines of the result file before the corners
+
+
+BENCHES = {
+    "PREDRV": Bench("PREDRV", BENCH, RESULT, CELLS, FIGURES, STRETCH, (
+        "PREDRV, OUTDRV_S and OUTDRV_T as extracted. A margin runs from the outgoing gate",
+        f"passing the off level, {OFF_LEVEL:g} V from its rail, to the incoming gate passing it.",
+        "S and T are one OUTDRV_S or OUTDRV_T.",
+        "Margins, kicks, overlap and shoot-through come from copies with the longest path",
+        "(route_far) on the outgoing gate and none on the incoming one, the other figures",
+        "from copies with route_r on both.")),
+    "PREDRV_X2": Bench("PREDRV_X2", BENCH_X2, RESULT_X2, CELLS_X2, FIGURES_X2, ("n15_", "n01_"), (
+        "PREDRV_X2 and two OUTDRV_S in parallel as extracted, the gate load of the 30 mA",
+        "class. A margin runs from the outgoing gate passing the off level, "
+        f"{OFF_LEVEL:g} V from its",
+        "rail, to the incoming gate passing it. Margins, kicks, overlap and shoot-through",
+        "come from copies with route_far (230 ohm) on the outgoing gate and none on the",
+        "incoming one; the margins at 178 ohm (route_near) are printed and not judged.",
+        "Delays, transitions and the EN figures come from copies with route_r on both.")),
+}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -152,9 +222,10 @@ def deck_text(corner, bench, cells):
 # Log and bars
 # ----------------------------------------------------------------------------
 
-def parse_log(text):
-    """Every figure of the table from the log, by name."""
-    names = {name for name, _, _ in FIGURES}
+def parse_log(text, which=None):
+    """Every figure of the bench's table from the log, by name."""
+    table = (which or BENCHES["PREDRV"]).figures
+    names = {name for name, _, _ in table}
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -169,18 +240,19 @@ def parse_log(text):
             raise BbmError(f"log line {line.strip()!r} holds no number") from None
         if not math.isfinite(figures[name]):
             raise BbmError(f"log line {line.strip()!r} holds no finite number")
-    missing = [name for name, _, _ in FIGURES if name not in figures]
+    missing = [name for name, _, _ in table if name not in figures]
     if missing:
         raise BbmError(f"ngspice printed no {', '.join(missing)}")
     return figures
 
 
-def failures(figures):
-    """A line for each judged figure that misses its bar. The two-driver figures are
-    stretch figures and are not judged."""
+def failures(figures, which=None):
+    """A line for each judged figure that misses its bar. The bench's stretch figures
+    are printed and not judged."""
+    which = which or BENCHES["PREDRV"]
     lines = []
-    for name, _, _ in FIGURES:
-        if name.startswith(STRETCH):
+    for name, _, _ in which.figures:
+        if which.stretch and name.startswith(which.stretch):
             continue
         value = figures[name]
         if name.endswith("_margin_ps") and not value >= LEAST_MARGIN:
@@ -194,32 +266,36 @@ def failures(figures):
     return lines
 
 
-def judged(results, corners=CORNERS):
+def judged(results, corners=CORNERS, which=None):
     """The failures of every corner, each line led by the corner's name."""
     return [f"{corner.name}: {line}" for corner in corners
-            for line in failures(results[corner.name])]
+            for line in failures(results[corner.name], which)]
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_corner(kit, corner, bench, cells, run_dir=RUN_DIR):
+def run_corner(kit, corner, bench, cells, run_dir=RUN_DIR, which=None):
     """Figures of one corner, from a deck in a folder of its own."""
-    folder = Path(run_dir) / corner.name
+    which = which or BENCHES["PREDRV"]
+    folder = Path(run_dir) / which.cell / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / BENCH.name
+    deck = folder / which.deck.name
     deck.write_text(deck_text(corner, bench, cells))
-    return parse_log(ngspice.run(kit, deck, folder))
+    return parse_log(ngspice.run(kit, deck, folder), which)
 
 
-def run_corners(kit, corners=CORNERS, bench=BENCH, extracted=EXTRACTED, run_dir=RUN_DIR):
+def run_corners(kit, corners=CORNERS, bench=None, extracted=EXTRACTED, run_dir=RUN_DIR,
+                which=None):
     """(figures by corner name, errors). Every corner runs, so that one that cannot run
     does not hide the others."""
-    text = Path(bench).read_text()
-    cells = extracted_cells(extracted)
+    which = which or BENCHES["PREDRV"]
+    text = Path(bench or which.deck).read_text()
+    cells = extracted_cells(extracted, which.cells)
     with ThreadPoolExecutor(max_workers=min(JOBS, len(corners))) as pool:
-        runs = {corner.name: pool.submit(run_corner, kit, corner, text, cells, run_dir)
+        runs = {corner.name: pool.submit(run_corner, kit, corner, text, cells, run_dir,
+                                         which)
                 for corner in corners}
     results, errors = {}, []
     for name, run in runs.items():
@@ -234,32 +310,28 @@ def run_corners(kit, corners=CORNERS, bench=BENCH, extracted=EXTRACTED, run_dir=
 # Result file
 # ----------------------------------------------------------------------------
 
-def format_result(results, corners=CORNERS):
+def format_result(results, corners=CORNERS, which=None):
+    which = which or BENCHES["PREDRV"]
     names = [corner.name for corner in corners]
-    lines = [FIRST_LINE,
-             "",
-             "PREDRV, OUTDRV_S and OUTDRV_T as extracted. A margin runs from the outgoing gate",
-             f"passing the off level, {OFF_LEVEL:g} V from its rail, to the incoming gate passing it.",
-             "S and T are one OUTDRV_S or OUTDRV_T; 2 S, two OUTDRV_S in parallel, is not judged.",
-             "Margins, kicks, overlap and shoot-through of S and T come from copies with the",
-             "longest path (route_far) on the outgoing gate and none on the incoming one, the",
-             "other figures from copies with route_r on both."]
+    first = FIRST_LINE.replace("benches/predrv_bbm.sp", f"benches/{which.deck.name}")
+    lines = [first, "", *which.heading]
     lines += [f"{corner.name} is {corner.section} at {corner.vdd:.1f} V and "
               f"{corner.temperature:g} C." for corner in corners]
 
     lines += ["", "[figures]",
               f"{'figure':<20}{'label':<44}{'unit':<6}" + "".join(f"{name:>10}" for name in names)]
-    for key, label, unit in FIGURES:
+    for key, label, unit in which.figures:
         lines.append(f"{key:<20}{label:<44}{unit:<6}" + "".join(
             f"{results[name][key]:>10.{DECIMALS[unit]}f}" for name in names))
 
     lines += ["", "[failures]"]
-    lines += judged(results, corners) or ["none"]
+    lines += judged(results, corners, which) or ["none"]
     return "\n".join(lines) + "\n"
 
 
-def read_result(text):
+def read_result(text, which=None):
     """(figures by corner, failure lines) of a result file."""
+    which = which or BENCHES["PREDRV"]
     sections, current = {}, None
     for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
@@ -274,7 +346,7 @@ def read_result(text):
 
     header, *rows = sections["figures"]
     names = header.split()[3:]
-    units = {key: unit for key, _, unit in FIGURES}
+    units = {key: unit for key, _, unit in which.figures}
     figures = {name: {} for name in names}
     for row in rows:
         words = row.split()
@@ -297,31 +369,38 @@ def read_result(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m folio.logic.bbm",
-                                     description="Run the PREDRV break-before-make bench at "
-                                                 "ff, sf and fs.")
+                                     description="Run a predriver's break-before-make bench "
+                                                 "at ff, ffh, sf and fs.")
+    parser.add_argument("--cell", choices=sorted(BENCHES), default="PREDRV")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
-    parser.add_argument("--output", type=Path, default=RESULT)
+    parser.add_argument("--output", type=Path,
+                        help="result file (default: RUN_DIR/BENCH.result)")
     parser.add_argument("--pdk-root")
     arguments = parser.parse_args(argv)
+    which = BENCHES[arguments.cell]
+    output = arguments.output or arguments.run_dir / f"{which.deck.stem}.result"
+    name = which.deck.stem
 
     try:
         results, errors = run_corners(Kit(root=arguments.pdk_root),
-                                      extracted=arguments.extracted, run_dir=arguments.run_dir)
+                                      extracted=arguments.extracted, run_dir=arguments.run_dir,
+                                      which=which)
     except (BbmError, KitError, OSError) as error:
-        print(f"predrv_bbm: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for line in errors:
-        print(f"predrv_bbm: {line}", file=sys.stderr)
+        print(f"{name}: {line}", file=sys.stderr)
     if errors:
         return 1
 
-    text = format_result(results)
-    arguments.output.write_text(text)
+    text = format_result(results, which=which)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
     print(text, end="")
-    lines = judged(results)
+    lines = judged(results, which=which)
     for line in lines:
-        print(f"predrv_bbm: {line}", file=sys.stderr)
+        print(f"{name}: {line}", file=sys.stderr)
     return 1 if lines else 0
 
 

@@ -69,21 +69,23 @@ lclayout runs with count limits: 20 placement candidates, 200 routing iterations
 
 ## 3 Predriver
 
-PREDRV turns the output device that is on off before it turns the other on, judged at the device thresholds. Its outputs follow the truth table of Section 1, and an interlock orders the two edges. PG can fall only once NG_OFF, a sense of NG, has risen, and NG can rise only once PG_ON, a sense of PG, has fallen. Both senses are taken on PREDRV's own pins by inverters with skewed switching points and slow output edges. The switching points lie 1.0 to 1.2 V from the rails, above the off levels, so the order rests on the slow sense edges as well, and the edges give the route to the driver time to follow. The table below lists the stages.
+Two predrivers serve the drivers: PREDRV for one 16 mA driver (the 4 and 16 mA classes) and PREDRV_X2, with twice its output stages, for the gate load of the 30 mA class. Both have the ports and truth table of Section 1 and turn the output device that is on off before they turn the other on, judged at the device thresholds, for every sequence of A and EN. PG can fall only once NG_OFF, a sense of NG, has risen, and NG can rise only once PG_ON, a sense of PG, has fallen. The senses are set/reset elements. PGC and NGC are command gates with the inputs of PG and NG. The command that moves PG low sets PG_ON at once, which blocks NG's turn-on, and only the sense of PG back at its rail clears it, through three weak series NMOS with a slow edge that gives the route and the gate comb behind the pin time to follow. NG_OFF is the mirror for PG's turn-on. Every turn-on thus passes through the edge whose margin the single-edge bench proves, also when A and EN change together. The command gates are skewed (a strong series stack against weak parallel fingers) so that each moves before the output gate it copies, because PG's pin sits behind the route and its own load is small. The table below lists the stages of PREDRV.
 
 | stage | function | sizes |
 |---|---|---|
 | EN inverter | ENB = !EN | PMOS 2.00 um, NMOS 1.00 um |
-| NG sense | NG_OFF = !NG, low switching point | PMOS 0.64 um, NMOS 2.17 um |
-| PG sense | PG_ON = !PG, high switching point | PMOS 2.17 um, two series NMOS of 0.50 um |
+| PG command | PGC = !(A & EN & NG_OFF) | PMOS 0.50 um each, series NMOS 2.17 um |
+| NG command | NGC = !(A \| ENB \| PG_ON) | NMOS 0.50 um each, series PMOS 2.17 um |
+| NG sense | NG_OFF = !(NG \| NGC), set low by NGC, cleared high by NG low | NMOS 2.17 um (NG) and 2.00 um (NGC), two series PMOS of 2.00 um |
+| PG sense | PG_ON = !(PG & PGC), set high by PGC, cleared low by PG high | PMOS 2.17 um (PG and PGC), three series NMOS of 1.20 um |
 | PG driver | PG = !(A & EN & NG_OFF) | pull-up 6 A, 2 EN and 1 NG_OFF fingers, pull-down 2 legs of NG_OFF, A and EN |
 | NG driver | NG = !(A \| ENB \| PG_ON) | pull-down 3 A, 1 ENB and 1 PG_ON fingers, pull-up 4 legs of PG_ON, A and ENB |
 
-Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The turn-off paths are parallel fingers, so the outgoing device turns off in one stage, and the sensed input of each stack sits next to the output because it arrives last. Disable (EN falling) turns both devices off through the EN and ENB fingers without waiting for the interlock. The order assumes that A and EN do not change again within the sense delay. Edges 0.26 to 0.48 ns apart can race it (library:predrv:input_race).
+Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The turn-off paths are parallel fingers, so the outgoing device turns off in one stage, and the sensed input of each stack sits next to the output because it arrives last. Disable (EN falling) turns both devices off through the EN and ENB fingers without waiting for a sense. PREDRV_X2 doubles the EN inverter and both driver stages (12 A, 4 EN and 2 NG_OFF fingers on PG, 4 NAND legs, 6 A, 2 ENB and 2 PG_ON fingers on NG, 8 NOR legs), and its PG sense clears through three series NMOS of 0.80 um, so that its clear is slower in step with the doubled comb.
 
-lclayout cannot build the 39 devices (its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations), so PREDRV is drawn by folio/logic/fallback.py and stands in signoff/pending as library:lclayout:PREDRV. It is 56 sites wide.
+lclayout cannot build these cells (on the first interlocked PREDRV of 39 devices its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations). PREDRV (55 devices, 78 sites) and PREDRV_X2 (89 devices, 122 sites) are drawn by folio/logic/fallback.py and stand in signoff/pending as library:lclayout:PREDRV and library:lclayout:PREDRV_X2.
 
-benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S and OUTDRV_T, with 15 pF and with 0.1 pF on PAD. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path is 230 ohm (route_far): a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb from its pin to the farthest gate (up to 100.5 ohm on PG of OUTDRV_T). The comb figures come from a resistance extraction with KLayout at the technology LEF's metal and via figures and GatPoly at 7 ohm/sq, which the kit's Magic technology file leaves at zero (design review K4). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with the comb's C-weighted 30 to 40 ohm. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
+benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S and OUTDRV_T, with 15 pF and with 0.1 pF on PAD, and benches/predrv_x2_bbm.sp drives PREDRV_X2 into two OUTDRV_S in parallel, the gate load of the 30 mA class until its drivers exist, with 15, 30 and 0.1 pF. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path is 230 ohm (route_far): a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb from its pin to the farthest gate (up to 100.5 ohm on PG of OUTDRV_T). The comb figures come from a resistance extraction with KLayout at the technology LEF's metal and via figures and GatPoly at 7 ohm/sq, which the kit's Magic technology file leaves at zero (design review K4). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with the comb's C-weighted 30 to 40 ohm. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
 
 | figure | definition | limit |
 |---|---|---|
@@ -96,29 +98,41 @@ benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S an
 | PAD transition | 10 to 90 %, 15 pF | none, printed beside the kit's |
 | shoot-through | charge in the supply pin of the outgoing device while both gates are past their off levels | none |
 
-signoff runs the deck at tt and ss. `make predrv-bbm` runs the same deck at ff (3.6 V, -40 C), ffh (ff at 125 C), sf and fs (3.3 V, 25 C) into build/predrv_bbm, and fails when a judged figure misses. The sign-off compares its result with the committed benches/predrv_bbm.result. The table below gives the smallest margins of OUTDRV_S and OUTDRV_T over both loads. The overlap and the shoot-through charge are 0 at all six corners.
+signoff runs both decks at tt and ss. `make predrv-bbm` runs them at ff (3.6 V, -40 C), ffh (ff at 125 C), sf and fs (3.3 V, 25 C) into build/predrv_bbm, and fails when a judged figure misses. The sign-off compares the results with the committed benches/predrv_bbm.result and benches/predrv_x2_bbm.result. PREDRV_X2's margins are also printed with 178 ohm on the outgoing gate (the 120 ohm route, the pin and the 50 ohm comb that the drive series will hold), and not judged. The table below gives the smallest margins over the loads and drivers of each predriver, with the margins of the first interlocked PREDRV (no set/reset senses) beside them. The overlap and the shoot-through charge are 0 at all six corners.
 
-| corner | rise margin | fall margin | source |
-|---|---|---|---|
-| tt, 3.3 V, 25 C | 186.3 ps | 107.2 ps | signoff |
-| ss, 3.0 V, 125 C | 352.2 ps | 271.5 ps | signoff |
-| ff, 3.6 V, -40 C | 102.0 ps | 17.0 ps | make predrv-bbm |
-| ffh, 3.6 V, 125 C | 172.0 ps | 83.9 ps | make predrv-bbm |
-| sf, 3.3 V, 25 C | 179.1 ps | 117.1 ps | make predrv-bbm |
-| fs, 3.3 V, 25 C | 194.9 ps | 96.6 ps | make predrv-bbm |
+| corner | PREDRV rise | PREDRV fall | PREDRV_X2 rise | PREDRV_X2 fall | first PREDRV rise | first PREDRV fall |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, 25 C | 333.5 ps | 171.8 ps | not run here | not run here | 186.3 ps | 107.2 ps |
+| ss, 3.0 V, 125 C | 583.0 ps | 389.3 ps | 944.9 ps | 854.5 ps | 352.2 ps | 271.5 ps |
+| ff, 3.6 V, -40 C | 204.8 ps | 64.8 ps | 329.4 ps | 208.2 ps | 102.0 ps | 17.0 ps |
+| ffh, 3.6 V, 125 C | 309.6 ps | 162.7 ps | 493.6 ps | 396.8 ps | 172.0 ps | 83.9 ps |
+| sf, 3.3 V, 25 C | 330.6 ps | 178.0 ps | 540.0 ps | 419.7 ps | 179.1 ps | 117.1 ps |
+| fs, 3.3 V, 25 C | 339.5 ps | 164.6 ps | 552.5 ps | 423.6 ps | 194.9 ps | 96.6 ps |
 
-All figures of this section come from .ci/run on a clean clone of commit 9de7d56 on 2026-12-23 (build/signoff/folio/report.json, and build/predrv_bbm/predrv_bbm.result, equal to the committed one). With 150 ohm on both gates, the fall margin at ff was 65.0 ps.
+The ff, ffh, sf and fs columns come from `make predrv-bbm` on the working tree that became the commit that adds PREDRV_X2 (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), the tt and ss figures from `signoff sim` of the same decks on that tree. PREDRV_X2 at tt did not finish before the commit. The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56.
 
 The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S, with OUTDRV_T within 3 ps.
 
 | figure | PREDRV and OUTDRV_S, tt | kit, typ | PREDRV and OUTDRV_S, ss | kit, slow |
 |---|---|---|---|---|
-| A to PAD rise, 50 % | 2.38 ns | 3.12 ns | 3.64 ns | 5.08 ns |
-| A to PAD fall, 50 % | 2.40 ns | 2.77 ns | 3.71 ns | 4.85 ns |
-| PAD rise, 10 to 90 % | 3.00 ns | 3.55 ns | 4.62 ns | 5.45 ns |
-| PAD fall, 90 to 10 % | 2.69 ns | 3.27 ns | 4.23 ns | 5.13 ns |
+| A to PAD rise, 50 % | 2.59 ns | 3.12 ns | 3.97 ns | 5.08 ns |
+| A to PAD fall, 50 % | 2.51 ns | 2.77 ns | 3.92 ns | 4.85 ns |
+| PAD rise, 10 to 90 % | 3.00 ns | 3.55 ns | 4.63 ns | 5.45 ns |
+| PAD fall, 90 to 10 % | 2.69 ns | 3.27 ns | 4.24 ns | 5.13 ns |
 
-The 30 mA class doubles the gate load. Behind one PREDRV two OUTDRV_S in parallel keep both margins at tt, ss, ffh, sf and fs, but at ff the fall margin is -38.5 ps with 15 pF and both gates are past their off levels together for 41 ps, so one PREDRV does not serve every class. These copies carry 150 ohm on both gates, so the longest comb path would lower their margins further. That item stands in signoff/pending as library:predrv:drive_30ma.
+The set/reset senses add 0.21 ns (rise) and 0.11 ns (fall) to the A-to-PAD delay at tt over the first PREDRV (2.38 and 2.40 ns), with the fall 0.26 ns inside the kit's.
+
+PREDRV_X2 into two OUTDRV_S with 30 pF gives an A-to-PAD delay of 4.56 ns (rise) and 4.50 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.25 ns (kit 5.98 and 5.69 ns). At tt the kit cell gives 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns); PREDRV_X2's tt run did not finish before the commit. At ff, ffh, sf and fs its 30 pF delays are 2.12 to 3.09 ns (rise) and 2.05 to 3.02 ns (fall). PREDRV_X2 has no place in padctl yet: with it, detailed placement found no row segment of 122 sites (library:block:predrv_x2).
+
+The race sweep (folio/logic/race.py) drives each predriver through every pairing of an A edge with an EN edge, the EN edge from 1 ns before to 1 ns after the A edge, in 10 ps steps within 0.8 ns of the first edge and 100 ps steps beyond, and through A and EN pulses from 0.05 to 1 ns in 10 ps steps, each from the state that leads to it (PAD high, PAD low, or Z with PAD left at the level the pairing drives it away from). Input edges take 20 ps. Each point runs two copies with 0.1 pF on PAD, one with route_far on PG and one on NG, so that the gate which the later edge turns off sits behind the longest path. The table below lists its figures per point and copy.
+
+| figure | definition | limit |
+|---|---|---|
+| overlap_ps | time both gates are past their off levels at once | 0 |
+| charge_fc | the lesser supply-pin current, integrated over that time | 0 |
+| settle_v | a gate's distance from its final level 3 ns after the last edge | below 0.45 V |
+
+`make predrv-race` runs the full sweep of both predrivers at ff, 1428 points each, split into 32 decks across the cores, writes build/predrv_race/predrv_ff.result and predrv_x2_ff.result, and fails on any miss; the sign-off compares them with the committed ones in benches/race. `make race-decks` writes the same points at 20 ps steps (724 points) as 12 decks per predriver, which signoff runs at tt and ss as the benches predrv_race_01 to _12 and predrv_x2_race_01 to _12, each figure a [[spec]] row. The committed decks in benches/race must equal the written ones. Both sweeps at ff gave no overlap and no charge at any point, with settle_v at most 0.002 V (PREDRV) and 0.011 V (PREDRV_X2), in the run of `make predrv-race` on the working tree that became the commit named below; the stage took 6 min 14 s on 8 cores with the gate builds and extraction. Overlap 0 is not a margin. The closest points the review of the race-closed predrivers found leave 11 to 35 ps between the gates (PREDRV_X2 at ff, the incoming gate behind a comb of 0 to 100 ohm), where a single edge leaves about 330 ps, and the sweep prints no such gap (library:predrv:race_margin). The [[fault]] race_guard_removed removes the command gates and their set and clear devices from PREDRV's schematic and layout, and deck 4 (A falling, EN rising) then overlaps by 140 ps at tt and 120 ps at ss.
 
 ## 4 Drive
 
@@ -249,6 +263,7 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | pg_ng_swap_lvs | PREDRV's lclayout netlist with PG and NG exchanged on every device | lvs of PREDRV |
 | pg_ng_swap_logic | the same patch | logic of PREDRV |
 | pg_ng_swap_bbm | the same patch | spec row predrv_s15_rise_margin |
+| race_guard_removed | tests/faults/race_guard_removed.patch: PREDRV's command gates and set and clear devices removed | spec row predrv_race_04_overlap |
 | pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
 | island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
 | island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
