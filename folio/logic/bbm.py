@@ -16,7 +16,6 @@ from folio.ngspice import SpiceError
 
 ROOT      = Path(__file__).resolve().parents[2]
 BENCH     = ROOT / "benches/predrv_bbm.sp"
-RESULT    = ROOT / "benches/predrv_bbm.result"
 EXTRACTED = ROOT / "build/extracted"
 RUN_DIR   = ROOT / "build/predrv_bbm"
 CELLS     = ("PREDRV", "OUTDRV_S", "OUTDRV_T")
@@ -102,7 +101,6 @@ STRETCH      = ()
 
 # PREDRV_X2 into two OUTDRV_S in parallel, the gate load of the 30 mA class
 BENCH_X2  = ROOT / "benches/predrv_x2_bbm.sp"
-RESULT_X2 = ROOT / "benches/predrv_x2_bbm.result"
 CELLS_X2  = ("PREDRV_X2", "OUTDRV_S")
 
 FIGURES_X2 = [
@@ -152,10 +150,9 @@ FIGURES_X2 = [
 
 @dataclass(frozen=True)
 class Bench:
-    """A break-before-make deck of one predriver, its cells, figures and result file."""
+    """A break-before-make deck of one predriver, its cells and figures."""
     cell: str
     deck: Path
-    result: Path
     cells: tuple
     figures: list
     stretch: tuple      # prefixes of figures printed and not judged
@@ -163,14 +160,14 @@ class Bench:
 
 
 BENCHES = {
-    "PREDRV": Bench("PREDRV", BENCH, RESULT, CELLS, FIGURES, STRETCH, (
+    "PREDRV": Bench("PREDRV", BENCH, CELLS, FIGURES, STRETCH, (
         "PREDRV, OUTDRV_S and OUTDRV_T as extracted. A margin runs from the outgoing gate",
         f"passing the off level, {OFF_LEVEL:g} V from its rail, to the incoming gate passing it.",
         "S and T are one OUTDRV_S or OUTDRV_T.",
         "Margins, kicks, overlap and shoot-through come from copies with the longest path",
         "(route_far) on the outgoing gate and none on the incoming one, the other figures",
         "from copies with route_r on both.")),
-    "PREDRV_X2": Bench("PREDRV_X2", BENCH_X2, RESULT_X2, CELLS_X2, FIGURES_X2, ("n15_", "n01_"), (
+    "PREDRV_X2": Bench("PREDRV_X2", BENCH_X2, CELLS_X2, FIGURES_X2, ("n15_", "n01_"), (
         "PREDRV_X2 and two OUTDRV_S in parallel as extracted, the gate load of the 30 mA",
         "class. A margin runs from the outgoing gate passing the off level, "
         f"{OFF_LEVEL:g} V from its",

@@ -26,7 +26,7 @@ from pathlib import Path
 
 from folio import ngspice
 from folio.kit import Kit, KitError
-from folio.logic.bbm import CORNERS, BbmError, deck_text, extracted_cells
+from folio.logic.bbm import CORNERS, OFF_LEVEL, BbmError, deck_text, extracted_cells
 from folio.ngspice import SpiceError
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -52,7 +52,6 @@ FINE_SPAN   = 800               # fine steps within this skew of the first edge
 COARSE      = (900, 1000)       # coarse skews beyond it, 100 ps apart
 PULSE_SPAN  = (50, 1000)        # least and largest pulse
 
-OFF_LEVEL   = 0.45              # V from the off rail, as in benches/predrv_bbm.sp
 ROUTE_FAR   = 230               # ohm, as in benches/predrv_bbm.sp
 PAD_LOAD    = "0.1p"
 FIGURES     = ("overlap_ps", "charge_fc", "settle_v")
@@ -255,7 +254,7 @@ def deck_body(title, cell, drivers, chunk):
              ".options itl1=300 gminsteps=0 srcsteps=0",
              f".param route_far = {ROUTE_FAR}",
              "",
-             "VDD vdd 0 dc 0 pwl(0 0 1n {vdd})",
+             f"VDD vdd 0 dc 0 pwl(0 0 {RAMP:g}n {{vdd}})",
              "VSS vss 0 0",
              "* A and EN in units of the supply, set for each point by alter",
              "VA_IN a_in 0 pwl(0 0 1n 0)",
@@ -297,7 +296,7 @@ def chunks(indexed, parts):
 # ----------------------------------------------------------------------------
 
 POINT_LINE  = re.compile(r"^race point (\d+):")
-FIGURE_LINE = re.compile(r"^(overlap_ps|charge_fc|settle_v)\s*=\s*(\S+)\s*$")
+FIGURE_LINE = re.compile(rf"^({'|'.join(FIGURES)})\s*=\s*(\S+)\s*$")
 
 
 @dataclass
