@@ -14,7 +14,7 @@ set out build/block
 
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/folio_site.lef
-foreach cell {INV_X4 PREDRV FILL2 FILL3 FILL4 OUTDRV_S OUTDRV_T} {
+foreach cell {INV_X4 PREDRV PREDRV_X2 FILL2 FILL3 FILL4 OUTDRV_S OUTDRV_T} {
     read_lef lef/$cell.lef
 }
 read_liberty lib/folio_tt_3p3V_25C.lib
@@ -27,11 +27,11 @@ link_design padctl
 
 source block/rows.tcl
 
-# Core of 366 sites by 8 rows. The core starts at the die's lower edge, where the
+# Core of 366 sites by 9 rows. The core starts at the die's lower edge, where the
 # drivers stand with PAD on the edge; the die adds 10 sites left and right and one
 # row on top for the signal pins.
 set core_sites 366
-set core_rows  8
+set core_rows  9
 set core_x0    [expr {10 * $site_width}]
 set core_x1    [expr {$core_x0 + $core_sites * $site_width}]
 set core_y1    [expr {$core_rows * $row_height}]
@@ -216,6 +216,26 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude bottom:*
 # -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
 # detailed placement mends a one-site gap between cells with it or without it, and
 # that filler placement stops (DPL-0002) on a one-site gap at the end of a row
+# The predrivers of the two drivers stand in the first row above them, at the start
+# of the row segment nearest each driver's gate pins, so that their PG and NG routes
+# stay within the route limit; left to the global placer, ng_s came out at 149 ohm.
+set near_row ""
+foreach row [$block getRows] {
+    if {$near_row == "" || [[$row getBBox] yMin] < [[$near_row getBBox] yMin]} {
+        set near_row $row
+    }
+}
+foreach {name site} {u_channel0 65 u_channel1 245} {
+    set inst [$block findInst $name]
+    if {$inst == "NULL"} {
+        error "padctl: no instance $name"
+    }
+    $inst setOrient [$near_row getOrient]
+    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + $site * $site_width}]] \
+        [[$near_row getBBox] yMin]
+    $inst setPlacementStatus FIRM
+}
+
 global_placement -density 0.8
 detailed_placement -disallow_one_site_gaps
 filler_placement {FILL4 FILL3 FILL2}

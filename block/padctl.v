@@ -1,13 +1,13 @@
 // ----------------------------------------------------------------------------
-// padctl.v: eight predriver channels with a shared output enable, two of them
-// driving an OUTDRV_S and an OUTDRV_T
+// padctl.v: eight PREDRV channels and a PREDRV_X2 channel with a shared
+// output enable, two of them driving an OUTDRV_S and an OUTDRV_T
 // ----------------------------------------------------------------------------
 
 module padctl (a, oe, pg, ng, pad_s, pad_t);
-  input  [7:0] a;
+  input  [8:0] a;
   input        oe;
-  output [7:2] pg;
-  output [7:2] ng;
+  output [8:2] pg;
+  output [8:2] ng;
   inout        pad_s;
   inout        pad_t;
 
@@ -28,6 +28,9 @@ module padctl (a, oe, pg, ng, pad_s, pad_t);
   PREDRV u_channel5 (.A(a[5]), .EN(en_high), .PG(pg[5]), .NG(ng[5]));
   PREDRV u_channel6 (.A(a[6]), .EN(en_high), .PG(pg[6]), .NG(ng[6]));
   PREDRV u_channel7 (.A(a[7]), .EN(en_high), .PG(pg[7]), .NG(ng[7]));
+
+  // the gate load of the 30 mA class, which has no driver yet
+  PREDRV_X2 u_channel8 (.A(a[8]), .EN(en_high), .PG(pg[8]), .NG(ng[8]));
 
   // output drivers of channels 0 and 1, placed as fixed macros
   OUTDRV_S u_drv_s (.PG(pg_s), .NG(ng_s), .PAD(pad_s));

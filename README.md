@@ -102,14 +102,14 @@ signoff runs both decks at tt and ss. `make predrv-bbm` runs them at ff (3.6 V, 
 
 | corner | PREDRV rise | PREDRV fall | PREDRV_X2 rise | PREDRV_X2 fall | first PREDRV rise | first PREDRV fall |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, 25 C | 333.5 ps | 171.8 ps | not run here | not run here | 186.3 ps | 107.2 ps |
+| tt, 3.3 V, 25 C | 333.5 ps | 171.8 ps | 543.7 ps | 423.2 ps | 186.3 ps | 107.2 ps |
 | ss, 3.0 V, 125 C | 583.0 ps | 389.3 ps | 944.9 ps | 854.5 ps | 352.2 ps | 271.5 ps |
 | ff, 3.6 V, -40 C | 204.8 ps | 64.8 ps | 329.4 ps | 208.2 ps | 102.0 ps | 17.0 ps |
 | ffh, 3.6 V, 125 C | 309.6 ps | 162.7 ps | 493.6 ps | 396.8 ps | 172.0 ps | 83.9 ps |
 | sf, 3.3 V, 25 C | 330.6 ps | 178.0 ps | 540.0 ps | 419.7 ps | 179.1 ps | 117.1 ps |
 | fs, 3.3 V, 25 C | 339.5 ps | 164.6 ps | 552.5 ps | 423.6 ps | 194.9 ps | 96.6 ps |
 
-The ff, ffh, sf and fs columns come from `make predrv-bbm` on the working tree that became the commit that adds PREDRV_X2 (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), the tt and ss figures from `signoff sim` of the same decks on that tree. PREDRV_X2 at tt did not finish before the commit. The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56.
+The ff, ffh, sf and fs columns come from `make predrv-bbm` on the working tree that became the commit that adds PREDRV_X2 (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), the tt and ss figures from `signoff sim` of the same decks on that tree, and PREDRV_X2's tt figures from the signoff stage of .ci/run on a clean clone of commit b24b733 (build/signoff/folio/spec/values.csv). The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56.
 
 The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S, with OUTDRV_T within 3 ps.
 
@@ -122,7 +122,7 @@ The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to 
 
 The set/reset senses add 0.21 ns (rise) and 0.11 ns (fall) to the A-to-PAD delay at tt over the first PREDRV (2.38 and 2.40 ns), with the fall 0.26 ns inside the kit's.
 
-PREDRV_X2 into two OUTDRV_S with 30 pF gives an A-to-PAD delay of 4.56 ns (rise) and 4.50 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.25 ns (kit 5.98 and 5.69 ns). At tt the kit cell gives 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns); PREDRV_X2's tt run did not finish before the commit. At ff, ffh, sf and fs its 30 pF delays are 2.12 to 3.09 ns (rise) and 2.05 to 3.02 ns (fall). PREDRV_X2 has no place in padctl yet: with it, detailed placement found no row segment of 122 sites (library:block:predrv_x2).
+PREDRV_X2 into two OUTDRV_S with 30 pF gives an A-to-PAD delay of 4.56 ns (rise) and 4.50 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.25 ns (kit 5.98 and 5.69 ns). At tt it gives 2.98 and 2.88 ns, with transitions of 3.03 and 2.70 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns), in the run of b24b733. At ff, ffh, sf and fs its 30 pF delays are 2.12 to 3.09 ns (rise) and 2.05 to 3.02 ns (fall). PREDRV_X2 drives channel 8 of padctl (Section 7).
 
 The race sweep (folio/logic/race.py) drives each predriver through every pairing of an A edge with an EN edge, the EN edge from 1 ns before to 1 ns after the A edge, in 10 ps steps within 0.8 ns of the first edge and 100 ps steps beyond, and through A and EN pulses from 0.05 to 1 ns in 10 ps steps, each from the state that leads to it (PAD high, PAD low, or Z with PAD left at the level the pairing drives it away from). Input edges take 20 ps. Each point runs two copies with 0.1 pF on PAD, one with route_far on PG and one on NG, so that the gate which the later edge turns off sits behind the longest path. The table below lists its figures per point and copy.
 
@@ -132,7 +132,7 @@ The race sweep (folio/logic/race.py) drives each predriver through every pairing
 | charge_fc | the lesser supply-pin current, integrated over that time | 0 |
 | settle_v | a gate's distance from its final level 3 ns after the last edge | below 0.45 V |
 
-`make predrv-race` runs the full sweep of both predrivers at ff, 1428 points each, split into 32 decks across the cores, writes build/predrv_race/predrv_ff.result and predrv_x2_ff.result, and fails on any miss; the sign-off compares them with the committed ones in benches/race. `make race-decks` writes the same points at 20 ps steps (724 points) as 12 decks per predriver, which signoff runs at tt and ss as the benches predrv_race_01 to _12 and predrv_x2_race_01 to _12, each figure a [[spec]] row. The committed decks in benches/race must equal the written ones. Both sweeps at ff gave no overlap and no charge at any point, with settle_v at most 0.002 V (PREDRV) and 0.011 V (PREDRV_X2), in the run of `make predrv-race` on the working tree that became the commit named below; the stage took 6 min 14 s on 8 cores with the gate builds and extraction. Overlap 0 is not a margin. The closest points the review of the race-closed predrivers found leave 11 to 35 ps between the gates (PREDRV_X2 at ff, the incoming gate behind a comb of 0 to 100 ohm), where a single edge leaves about 330 ps, and the sweep prints no such gap (library:predrv:race_margin). The [[fault]] race_guard_removed removes the command gates and their set and clear devices from PREDRV's schematic and layout, and deck 4 (A falling, EN rising) then overlaps by 140 ps at tt and 120 ps at ss.
+`make predrv-race` runs the full sweep of both predrivers at ff, 1428 points each, split into 32 decks across the cores, writes build/predrv_race/predrv_ff.result and predrv_x2_ff.result, and fails on any miss; the sign-off compares them with the committed ones in benches/race. `make race-decks` writes the same points at 20 ps steps (724 points) as 12 decks per predriver, which signoff runs at tt and ss as the benches predrv_race_01 to _12 and predrv_x2_race_01 to _12, each figure a [[spec]] row. The committed decks in benches/race must equal the written ones. In the signoff stage of .ci/run on a clean clone of commit b24b733, every overlap and charge of the 20 ps decks was 0 at tt and ss, and settle_v reached 0.380 V (PREDRV_X2 deck 1 at ss), below its 0.45 V bar. Both sweeps at ff gave no overlap and no charge at any point, with settle_v at most 0.002 V (PREDRV) and 0.011 V (PREDRV_X2), in the run of `make predrv-race` on the working tree that became the commit named below; the stage took 6 min 14 s on 8 cores with the gate builds and extraction. Overlap 0 is not a margin. The closest points the review of the race-closed predrivers found leave 11 to 35 ps between the gates (PREDRV_X2 at ff, the incoming gate behind a comb of 0 to 100 ohm), where a single edge leaves about 330 ps, and the sweep prints no such gap (library:predrv:race_margin). The [[fault]] race_guard_removed removes the command gates and their set and clear devices from PREDRV's schematic and layout, and deck 4 (A falling, EN rising) then overlaps by 140 ps at tt and 120 ps at ss.
 
 ## 4 Drive
 
@@ -196,17 +196,17 @@ benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, wi
 
 ## 7 Routed block
 
-padctl is an eight-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S and an OUTDRV_T. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
+padctl is a nine-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S and an OUTDRV_T. Channels 0 to 7 are PREDRV, and channel 8 is PREDRV_X2, whose 30 mA driver does not exist yet. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
 
 | port | direction | function |
 |---|---|---|
-| a[7:0] | input | data of channels 0 to 7 |
+| a[8:0] | input | data of channels 0 to 8 |
 | oe | input | output enable of all channels, buffered by three INV_X4 |
-| pg[7:2], ng[7:2] | output | gate drives of channels 2 to 7 |
+| pg[8:2], ng[8:2] | output | gate drives of channels 2 to 8 |
 | pad_s, pad_t | inout | PAD of OUTDRV_S (channel 0) and OUTDRV_T (channel 1) |
 | VDD, VSS | supply | Metal4 straps at the die's upper and lower edges |
 
-The core is 366 sites by 8 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge. pad_s and pad_t are placed on the PAD pins, 0.16 um left of their centres, where place_pin snaps them to a Metal2 track (PPL-0070). Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. It leaves a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T in each of the lower five rows, and padctl.tcl removes these too. They could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). Three whole rows remain above the drivers. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
+The core is 366 sites by 9 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge. pad_s and pad_t are placed on the PAD pins, 0.16 um left of their centres, where place_pin snaps them to a Metal2 track (PPL-0070). Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. It leaves a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T in each of the lower five rows, and padctl.tcl removes these too. They could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). Four whole rows remain above the drivers. The predrivers of the two drivers are fixed in the lowest of them, at the start of the row segment nearest each driver's gate pins (sites 65 and 245), because the global placer left ng_s at 149 ohm once PREDRV_X2 was added. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
 
 The rows carry Metal1 rails. Metal4 straps, 1.2 um wide with centres 2.6 um apart, run the full height of the die over each driver's VDD and VSS pins and join every rail they cross. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. After pdngen, padctl.tcl places a blockage of whole sites under every Metal4 strap that it finds on VDD and VSS, from M2.b left of the strap to M2.b right of it, and merges blockages less than 4 sites apart. The Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, so a cell there would break M2.b. Each strap pair takes 10 sites, which are left empty. An empty gap between two row cells is clean from 4 sites, because the cells' NWell overhangs their outline by 0.62 um and NW.b needs 0.62 um. The row check fails a narrower one.
 
@@ -214,21 +214,18 @@ Placement runs with `detailed_placement -disallow_one_site_gaps` and `filler_pla
 
 Signal wires may cross a driver on Metal4 and above, never on Metal1 to Metal3. The driver LEF obstructs Metal1, Metal2, Metal3, Via1 and Via2 over the whole outline, because a wire on the driver's own metal, or on Metal3 just above it, would run over or beside the drain straps that carry PAD and the gate combs that PREDRV senses. The kit's sg13g2_IOPadOut16mA obstructs every layer up to TopMetal2, which suits a pad ring but would leave no path over a driver placed inside a block. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins on Metal2 from above the driver's upper edge. In padctl no signal crosses a driver, so the coupling of a Metal4 crossing to PAD and to the gate combs has not been measured (library:block:crossing).
 
-The break-before-make bench puts 230 ohm on the outgoing gate, of which PREDRV's pin and the gate comb take up to 108.3 ohm (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from .ci/run on a clean clone of commit 9de7d56 on 2026-12-23 (build/block/padctl.rpt and the routed check). The block stage took 34 s there.
+The break-before-make bench puts 230 ohm on the outgoing gate, of which PREDRV's pin and the gate comb take up to 108.3 ohm (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` on the working tree of the commit that places PREDRV_X2 (build/block/padctl.rpt). The kit DRC and LVS of this block run in the routed check of every signoff run.
 
 | figure | value |
 |---|---|
-| die | 185.28 x 68.04 um |
-| cells | 2 drivers, 8 PREDRV, 3 INV_X4, 150 fillers |
-| row sites | 1098 in three rows, of which 60 under strap blockages |
-| row cell sites | 466, utilisation 44.9 % of the free row sites |
-| detailed routing | 0 violations after 20 iterations at most |
-| kit DRC on the merged GDS | no violation |
-| LVS | 372 devices match |
-| route pg_s, ng_s | 59.2 ohm, 3.45 fF and 62.6 ohm, 4.07 fF |
-| route pg_t, ng_t | 54.8 ohm, 2.65 fF and 61.5 ohm, 3.86 fF |
+| die | 185.28 x 75.60 um |
+| cells | 2 drivers, 8 PREDRV, 1 PREDRV_X2, 3 INV_X4, 160 fillers |
+| row sites | 1464 in four rows, of which 80 under strap blockages |
+| row cell sites | 764, utilisation 55.2 % of the free row sites |
+| route pg_s, ng_s | 47.7 ohm, 1.39 fF and 65.2 ohm, 4.51 fF |
+| route pg_t, ng_t | 47.5 ohm, 1.35 fF and 65.1 ohm, 4.50 fF |
 
-Each route carries two Via2 at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 2 to 3 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked, and the current density of the driver supply ties is open with the drivers' own (library:driver:current_density).
+Each route carries two Via2 at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 1 to 5 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked, and the current density of the driver supply ties is open with the drivers' own (library:driver:current_density).
 
 ## 8 Checks of the project's own
 
