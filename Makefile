@@ -17,13 +17,16 @@ BBM_DIR     := build/predrv_bbm
 RACE_DIR    := build/predrv_race
 RACE_DECKS  := build/race_decks
 CHAR_DIR    := build/char
+BENCH_DIR   := build/benches
+DRIVE_REPORT := doc/drive_report.md
+SIGNOFF_REPORT := build/signoff/folio/report.json
 BLOCK_DIR   := build/block
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm predrv-race race-decks characterise block sizing signoff test clean
+.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm predrv-race race-decks characterise liberty pad-cap disable-check block sizing signoff sta drive-report test clean
 
-library: gds g0-check area-check drain-cap predrv-bbm predrv-race race-decks characterise block signoff
+library: gds g0-check area-check drain-cap predrv-bbm predrv-race race-decks characterise pad-cap disable-check block signoff sta
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -102,6 +105,22 @@ characterise: gds
 	for cell in $(DRIVERS) $(LOGIC) $(FILLERS); do signoff extract signoff/folio.toml $$cell || exit 1; done
 	$(PYTHON) -m folio.characterise --lib-dir $(CHAR_DIR) --verilog-dir $(CHAR_DIR)/verilog
 
+# the views again from the figures that the last characterisation saved in build/char,
+# without simulating
+liberty: $(VENV)
+	$(PYTHON) -m folio.characterise --from-results --lib-dir $(CHAR_DIR) --verilog-dir $(CHAR_DIR)/verilog
+
+# driver-off PAD capacitance by AC admittance, against the PAD capacitance of each
+# Liberty file under CHAR_DIR, within 5 %
+pad-cap: $(VENV)
+	$(PYTHON) -m folio.bench benches/pad_cap.sp --cells $(DRIVERS) --output $(BENCH_DIR)/pad_cap.json
+	$(PYTHON) -m folio.characterise.check pad-cap $(BENCH_DIR)/pad_cap.json --lib-dir $(CHAR_DIR)
+
+# one point of each three_state_disable table under CHAR_DIR against a deck of its own
+disable-check: $(VENV)
+	$(PYTHON) -m folio.bench benches/disable_arcs.sp --cells $(DRIVERS) --output $(BENCH_DIR)/disable_arcs.json
+	$(PYTHON) -m folio.characterise.check disable $(BENCH_DIR)/disable_arcs.json --lib-dir $(CHAR_DIR)
+
 # ----------------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------------
@@ -130,6 +149,15 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/folio.toml
+
+# whole-path timing of PREDRV into each driver with OpenSTA on the committed Liberty,
+# against the break-before-make bench's figures in the sign-off's report
+sta: $(VENV)
+	$(PYTHON) -m folio.sta $(SIGNOFF_REPORT) --output $(BENCH_DIR)/sta
+
+# the drive report from the sign-off's report and the kit's Liberty
+drive-report: $(VENV)
+	$(PYTHON) -m folio.drive_report $(SIGNOFF_REPORT) --out $(DRIVE_REPORT)
 
 test: interpreter
 	$(PYTHON) -m pytest -q

@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, and R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, and R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -40,8 +40,8 @@ The findings are listed in the table below.
    * - R5
      - The class names cannot be slow-corner or VOL limits. The kit defines a class at tt with the pad at the far rail.
      - high
-     - OUTDRV_S is sized at tt, 25 C, Vds = Vgs = 3.3 V, to 16.0 mA plus 15 % for extraction. The class rows of the drive bench hold at tt only, and ss, VOL and VOH are printed without a limit until the kit cell is measured on the same bench.
-     - benches/drive.sp on the extracted OUTDRV_S and OUTDRV_T, spec rows outdrv_*_class of every signoff run. The kit cell limit at ss and at VOL is open (library:bench:kit_drive).
+     - OUTDRV_S is sized at tt, 25 C, Vds = Vgs = 3.3 V, to 16.0 mA plus 15 % for extraction. The class rows of the drive bench hold at tt only. At ss and at VOL and VOH the limit is the kit cell of the class, measured in the same deck (benches/kit_drive.sp, Q5).
+     - benches/drive.sp on the extracted OUTDRV_S and OUTDRV_T, spec rows outdrv_*_class, and the margin rows outdrv_*_kit_margin of benches/kit_drive.sp at tt and ss, of every signoff run.
    * - R6
      - Eq. 4 names CJ, CJSW and CJGATE, but the hv devices are PSP with JUNCAP2 parameters, and a whole-driver AC bench includes overlap capacitance.
      - medium
@@ -50,8 +50,8 @@ The findings are listed in the table below.
    * - R7
      - The kit pad cell cannot run on the drivers' bench, and its outline holds diodes and a level shifter.
      - medium
-     - A bench of its own and the clamp devices' area for the comparison.
-     - Not covered yet (library:bench:kit_drive, library:datasheet:ids_per_area).
+     - A bench of its own and the clamp devices' area for the comparison. The bench is benches/kit_drive.sp, a command bench that runs the kit's sg13g2_io SPICE beside the extracted drivers (R4-2). The area comparison is not built.
+     - The kit_drive bench of every signoff run. The area half is not covered yet (library:datasheet:ids_per_area).
    * - R8
      - lclayout's minimum-area fix runs z3 without a limit.
      - medium
@@ -75,8 +75,8 @@ The findings are listed in the table below.
    * - C2
      - The PAD capacitance bench is held only to its own limit, so a Liberty writer that writes twice the capacitance passes.
      - medium
-     - The bench must average the AC capacitance over PAD bias from 0 to VDD and fail when it differs from each Liberty file's PAD capacitance by more than 5 %.
-     - Not covered yet (library:bench:pad_cap).
+     - benches/pad_cap.sp takes the AC admittance at 1 MHz at 11 PAD biases from 0 V to VDD and averages it with trapezoid weights. `make pad-cap` runs it at tt and ss and fails when a driver's figure differs from the PAD capacitance of the Liberty file of that corner by more than 5 %. At tt the bench gives 149.8 fF for OUTDRV_S against the Liberty's 149.6 fF.
+     - tests/test_check.py (4.9 % and 5.1 % each way, a doubled and a halved value, a missing, garbled or incomplete Liberty file), `make pad-cap` in .ci/run (stage kit-side), and the [[fault]] pad_cap_doubled (the Liberty writer doubles PAD's capacitance, make pad-cap fails) of every signoff run.
    * - C3
      - FILL2 and FILL4 make only even widths, so a legal gap of 3, 5 or 7 sites cannot be filled.
      - medium
@@ -100,13 +100,13 @@ The findings are listed in the table below.
    * - Q4
      - With PG = 0 and NG = 1 illegal, PAD never goes straight between the rails, the arc set was unstated, and signoff does not re-simulate disable tables.
      - medium
-     - OUTDRV has two three_state_enable arcs (PG negative unate with cell_rise, NG positive unate with cell_fall) and two three_state_disable arcs on PAD held by 1 kohm to the far rail, and no combinational PAD arc. The comparison of one point of each disable table with a bench of the project's own is not built.
-     - arcs and liberty of every signoff run for the enable arcs. The disable arcs are not checked by any run (library:bench:disable_arcs).
+     - OUTDRV has two three_state_enable arcs (PG negative unate with cell_rise, NG positive unate with cell_fall) and two three_state_disable arcs on PAD held by 1 kohm to the far rail, and no combinational PAD arc. benches/disable_arcs.sp, a deck written apart from the characteriser, gives each disable arc's delay and transition at 0.2 ns and 1 pF, where PG's and NG's delays lie 25 to 34 % apart, and `make disable-check` fails when the Liberty table at that point differs by more than 5 %.
+     - arcs and liberty of every signoff run for the enable arcs; `make disable-check` in .ci/run (stage kit-side) for the disable arcs, and tests/test_check.py (a factor of 2 either way, 4 % and 6 %, PG's and NG's tables exchanged, a point between grid rows, whose interpolated value is checked).
    * - Q5
      - A [[spec]] row has one limit at every corner, so the kit cell cannot be the limit at ss and at VOL from another bench.
      - medium
-     - Not built yet. The class rows hold at tt only, with the kit's definition as their reason.
-     - Not covered yet (library:bench:kit_drive).
+     - benches/kit_drive.sp holds OUTDRV_S, OUTDRV_T and sg13g2_IOPadOut16mA in one deck and prints FOLIO less the kit for sink and source at Vds = Vgs = VDD, at VOL and at VOH, each a [[spec]] row with min = 0 at tt and ss. The class rows hold at tt only, with the kit's definition as their reason. The smallest margin is 0.64 mA (source at VOH, ss).
+     - [[spec]] rows outdrv_*_kit_margin of every signoff run.
    * - F1
      - signoff accepts a pending row under the configuration's name (folio) only for one of its own checks, so the plan's key folio:lclayout:CELL is refused with SIGNOFF ERROR.
      - low
@@ -457,6 +457,16 @@ The findings are listed in the table below.
      - high
      - The command sets the sense node itself (PG_ON, NG_OFF), which then holds until the sense of the gate clears it with a slow edge (B1).
      - As B1. The full sweep at ff finds no overlap in that sequence (benches/race/predrv_ff.result).
+   * - R4-2
+     - A `deck =` bench that instances sg13g2_IOPadOut16mA cannot run under signoff: its own sg13g2_ subcircuits are removed and kit cells are looked up only in the standard-cell netlist, and every run stopped with "the schematic of sg13g2_IOPadOut16mA has no .subckt sg13g2_IOPadOut16mA" (plan review).
+     - high
+     - kit_drive and pad_cap are `command =` benches: folio/bench.py puts the sign-off's header ($SIGNOFF_HEADER), its netlist of the extracted drivers ($SIGNOFF_NETLIST), the kit's sg13g2_io SPICE and the core supply of the kit's IO Liberty at the corner's IO supply and temperature (1.2 V at tt, 1.08 V at ss) above the deck, and runs ngspice in $SIGNOFF_DIR with the kit's spiceinit. Both ran under signoff at tt and ss, so no 'tool:' row was needed. The kit cell's level shifter needs more than 100 operating-point iterations at ss, so both decks take itl1 = 400.
+     - The benches kit_drive and pad_cap of every signoff run, tests/test_bench.py (the header and core supply of a run at tt and ss, a missing sign-off environment, a kit with no IO corner at that supply).
+   * - R4-4
+     - A disable delay to a fixed 10 % or 90 % PAD level cannot be measured for a 4 mA driver held by 1 kohm, which holds PAD at 2.63 V and 0.61 V at tt. At 16 mA and ss the PG arc timed a 45 mV move (PAD held at 2.745 V against a 2.70 V target), which gave the ss tables negative delays down to -1.34 ns, and the disable transitions were the 1 kohm pull's RC, 33.3 ns at 15 pF, which OpenSTA took as PAD's slew (plan review).
+     - high
+     - The characteriser measures the disable delay from the gate at 50 % to a PAD move of 10 % of VDD from the level held before the edge, and the disable transition on a second copy of the driver whose PAD a source holds at that level, as the time its PAD current takes to fall from 90 % to 10 % of its held value, less the displacement current of a third copy held at the rail of the device that turns off (R6-2). The transition is thus the driver's own turn-off, the same at every load. The Liberty gives PAD a max_capacitance at the grid's 50 pF and a max_transition that every enable transition meets, rounded up to 0.5 ns (10 ns at tt, 15 ns at ss). Delays below 0 remain at the slowest slews and smallest loads of the ss tables, where the device lets PAD move before its gate reaches half its swing.
+     - tests/test_characterise.py (a behavioural driver: the delay of a step is RC ln(held / (held - 0.1 VDD)) on both arcs, the transition equals a 1 ns gate ramp at 1 and 10 pF, also with 0.2 pF from each gate to PAD, where the held current alone gives 0.90 ns), `make disable-check` and `make sta` (no max_transition or max_capacitance violation) in .ci/run.
    * - R4-3
      - PREDRV with doubled output stages and unchanged senses, into two OUTDRV_S at ff, gave a fall margin of +4.9 ps with 178 ohm on the outgoing gate and -61.3 ps with 230 ohm (plan review).
      - medium
@@ -507,6 +517,51 @@ The findings are listed in the table below.
      - low
      - None. PULSE_SPAN and EDGE are constants of folio/logic/race.py.
      - tests/test_race.py (test_pulse_returns_to_its_level).
+   * - R6-1
+     - The planted fault pad_cap_doubled had a patch but no [[fault]] entry, so no run showed that make pad-cap catches a Liberty writer that doubles PAD's capacitance.
+     - high
+     - The entry is in signoff/folio.toml: the patch, build `make liberty`, command `make pad-cap`.
+     - The faults check of every signoff run.
+   * - R6-2
+     - The held copy's PAD current holds the gate ramp's displacement through the gate-drain capacitance. At 0.05 ns input slew on OUTDRV_S at tt it rose from 3.12 to 10.7 mA during the ramp and crossed 10 % exactly at the ramp's end, so the disable transition there was the ramp and not the turn-off (12 ps). At 0.5 ns the displacement was 25 % of the held current (the reviewer's scratch deck).
+     - medium
+     - A third copy with PAD held at the rail of the device that turns off carries the displacement alone, and its current is subtracted before the crossings are found, in the characteriser and in benches/disable_arcs.sp. The transition at 0.05 ns is now 33 ps at tt.
+     - tests/test_characterise.py (BDRVC, 0.2 pF from each gate to PAD: 1.00 ns with the subtraction, 0.90 ns without), `make disable-check`.
+   * - R6-3
+     - The committed Liberty still held the pull's RC as its disable transitions while the new characteriser's views were being built, so make sta and the rebuilt check would fail on them.
+     - medium
+     - The committed lib/ and verilog/ are rewritten with `make characterise CHAR_DIR=.` from the final characteriser, and make pad-cap, make disable-check and make sta ran on them at tt and ss.
+     - rebuilt of every signoff run, the kit-side and sta stages of .ci/run.
+   * - R6-4
+     - The kit cell's own figures were stretch rows, so a kit cell driven wrongly in the deck (c2p of the wrong sense, no core supply) would sink about 0 mA and every margin would pass by about 19 mA (reasoning only).
+     - medium
+     - Rows kit_16ma_sink_class and kit_16ma_source_class hold the kit cell within 5 % of 16.0 mA at tt, where the kit defines its classes. It gives 16.01 and 15.98 mA.
+     - [[spec]] rows kit_16ma_*_class of every signoff run.
+   * - R6-5
+     - OpenSTA's worst path to PAD could run through the other gate's disable arc, which also reaches PAD on each edge, and the check would compare it with the bench's enable path unseen. At tt the disable path arrives 0.8 ns sooner.
+     - low
+     - Each edge is timed through its enable arc (-through PG for PAD rising, NG for PAD falling).
+     - `make sta` in .ci/run.
+   * - R6-6
+     - PAD's max_capacitance is the grid's 50 pF and its max_transition the largest enable transition, so the STA limits can only fail outside the tables. The kit's own sg13g2_IOPadOut16mA declares a max_capacitance of 4.21 pF, below the 15 pF at which it is compared.
+     - low
+     - None. The limits state the range over which the tables were taken, which is what OpenSTA can check. The drive report says that the kit cell is compared beyond its own max_capacitance.
+     - doc/drive_report.md.
+   * - R6-7
+     - Saved results of another grid would give a Liberty whose index and values differ in size.
+     - low
+     - make liberty refuses a saved table whose rows and columns differ from the cell's grid.
+     - tests/test_characterise.py (test_results_of_another_grid_fail).
+   * - R6-8
+     - Once the displacement is taken off, PG's and NG's disable transitions lie within 2 % of each other and their delays at 0.5 ns and 15 pF within 5 %, so tables exchanged between the arcs would pass at the first bench point.
+     - low
+     - The bench point is 0.2 ns and 1 pF, where the delays lie 25 % apart at tt and 34 % at ss.
+     - tests/test_check.py (test_disable_tables_off_the_bench_fail, exchanged).
+   * - R6-9
+     - A scratch sign-off configuration lay in signoff/, the drive report carried no run yet, the test of an interpolated bench point counted misses only, and make pad-cap and make disable-check do not depend on make characterise.
+     - low
+     - The scratch configuration is removed, doc/drive_report.md is written from a named run, and the test checks the interpolated values. The two targets compare whatever Liberty lies under CHAR_DIR without rebuilding it, so that the fault pad_cap_doubled can rewrite the Liberty and run the comparison alone.
+     - tests/test_check.py (test_bench_point_off_the_grid_is_interpolated).
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

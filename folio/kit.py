@@ -13,6 +13,11 @@ RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
+IO_SPICE = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+IO_LIBERTY = "libs.ref/sg13g2_io/lib"
+
+# sg13g2_io_slow_1p08V_3p0V_125C.lib: corner, core supply, IO supply, temperature
+IO_CORNER = re.compile(r"^sg13g2_io_[a-z]+_(\d+)p(\d+)V_(\d+)p(\d+)V_(m?)(\d+)C\.lib$")
 
 # GDS layer numbers (layer, datatype) of the kit's layer table
 LAYERS = {
@@ -159,3 +164,30 @@ class Kit:
         if not layers or not vias:
             raise KitError(f"{path}: no routing layer or no via with a resistance")
         return layers, vias
+
+    # ------------------------------------------------------------------------
+    # IO cells
+    # ------------------------------------------------------------------------
+
+    def io_liberty(self, vdd, temp):
+        """(path, core supply in V) of the kit's sg13g2_io Liberty at an IO supply and
+        temperature. The kit tables each IO corner with a 1.2 V and a 1.5 V core family;
+        the lower core supply, the 1.2 V family, is taken."""
+        folder = self.path / IO_LIBERTY
+        if not folder.is_dir():
+            raise KitError(f"kit {self.name!r}: folder {folder} not found")
+        found = []
+        for path in sorted(folder.iterdir()):
+            match = IO_CORNER.match(path.name)
+            if match is None:
+                continue
+            core = float(f"{match.group(1)}.{match.group(2)}")
+            io = float(f"{match.group(3)}.{match.group(4)}")
+            degrees = float(match.group(6)) * (-1 if match.group(5) else 1)
+            if abs(io - vdd) < 1e-6 and abs(degrees - temp) < 1e-6:
+                found.append((core, path))
+        if not found:
+            raise KitError(f"kit {self.name!r}: no sg13g2_io Liberty at {vdd:g} V and "
+                           f"{temp:g} C in {folder}")
+        core, path = min(found)
+        return path, core

@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from folio.characterise import liberty, verilog
-from folio.characterise.__main__ import energy_pj, timing_job
-from folio.characterise.cells import CELLS, Arc, CellSpec, Pin
-from folio.characterise.sim import CharacteriseError, Corner, figures, ramp_seconds
+from folio.characterise.__main__ import energy_pj, load_results, save_results, timing_job
+from folio.characterise.cells import CELLS, DISABLE_OHMS, Arc, CellSpec, Pin
+from folio.characterise.sim import (DISABLE_MOVE, CharacteriseError, Corner, figures,
+                                    ramp_seconds)
 from folio.kit import Kit
 
 CASES = Path(__file__).parent / "cases/characterise"
@@ -98,3 +99,110 @@ def test_liberty_holds_every_table():
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                 "rise_power", "fall_power", 'when : "!A"', "capacitance : 0.002"):
         assert key in text
+
+
+# ----------------------------------------------------------------------------
+# disable arcs against a behavioural driver
+# ----------------------------------------------------------------------------
+
+# BDRV holds PAD with 3 mA against the 1 kohm pull: 3.0 V on PG's arc (pull to VSS)
+# and 0.3 V on NG's arc (pull to VDD). Its current follows the gate in a straight line.
+BDRV = CellSpec("BDRV", CELLS["OUTDRV_S"].pins, CELLS["OUTDRV_S"].arcs,
+                slews=(0.001, 1.0), loads=(1.0, 10.0))
+BDRV_PORTS = ["PG", "NG", "PAD", "VDD", "VSS"]
+HELD_MA = 3.0
+
+
+@pytest.mark.parametrize("related", ["PG", "NG"])
+def test_disable_delay_runs_to_a_move_from_the_held_level(tmp_path, related):
+    arc = next(arc for arc in BDRV.arcs
+               if arc.kind == "three_state_disable" and arc.related == related)
+    _, (delay, _, _) = timing_job(Kit(), BDRV, BDRV_PORTS, arc, arc.edges[0], TT,
+                                  CASES / "BDRV.spice", tmp_path)
+    held = HELD_MA * 1e-3 * DISABLE_OHMS          # distance from the pull's rail
+    move = DISABLE_MOVE * TT.vdd
+    for j, load in enumerate(BDRV.loads):
+        rc_ns = DISABLE_OHMS * load * 1e-12 * 1e9
+        # a step on the gate: PAD then relaxes towards the pull's rail with RC; a 10 % move
+        # from the held level takes RC ln(held / (held - move)), 0.117 RC, where a fixed
+        # 90 % or 10 % level would give 0.010 RC
+        expected = rc_ns * math.log(held / (held - move))
+        assert delay[0][j] == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("cell", ["BDRV", "BDRVC"])
+@pytest.mark.parametrize("related", ["PG", "NG"])
+def test_disable_transition_is_the_drivers_own_turn_off(tmp_path, related, cell):
+    spec = CellSpec(cell, BDRV.pins, BDRV.arcs, slews=BDRV.slews, loads=BDRV.loads)
+    arc = next(arc for arc in spec.arcs
+               if arc.kind == "three_state_disable" and arc.related == related)
+    _, (_, slew, _) = timing_job(Kit(), spec, BDRV_PORTS, arc, arc.edges[0], TT,
+                                 CASES / "BDRV.spice", tmp_path)
+    # the current follows the 1 ns gate ramp from 90 to 10 %, whatever the load; the
+    # pull's RC (1 and 10 ns here, 2.2 RC from 10 to 90 %) is left out, and so is the
+    # displacement current of BDRVC's gate capacitance, which would give 0.90 ns
+    for j in range(len(spec.loads)):
+        assert slew[1][j] == pytest.approx(1.0, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# PAD limits and saved results
+# ----------------------------------------------------------------------------
+
+def driver_tables(largest):
+    spec = CELLS["OUTDRV_S"]
+    rows, columns = len(spec.slews), len(spec.loads)
+    tables = {}
+    for arc in spec.arcs:
+        for edge in arc.edges:
+            top = largest if arc.kind == "three_state_enable" else 2 * largest
+            slew = [[0.5] * columns for _ in range(rows)]
+            slew[-1][-1] = top
+            tables[arc, edge] = ([[1.0] * columns for _ in range(rows)], slew,
+                                 [[0.1] * columns for _ in range(rows)])
+    return spec, tables
+
+
+@pytest.mark.parametrize("largest, limit", [(4.5, "4.5"), (4.501, "5"), (0.2, "0.5")])
+def test_pad_max_transition_covers_the_enable_tables_only(largest, limit):
+    spec, tables = driver_tables(largest)
+    lines = liberty._pad_limits(spec, spec.pins[2], tables)
+    assert lines == ["      max_capacitance : 50;", f"      max_transition : {limit};"]
+
+
+def test_saved_results_write_the_same_liberty(tmp_path):
+    spec, tables = driver_tables(4.5)
+    results = {"OUTDRV_S": {"spec": spec, "area": 2582.4, "capacitance": {"PG": 0.25, "PAD": 0.15},
+                            "leakage": {(("NG", 0), ("PG", 1)): 1.5}, "tables": tables}}
+    save_results(results, tmp_path / "tt.json")
+    again = load_results(tmp_path / "tt.json", ["OUTDRV_S"])
+    assert liberty.library("x", TT, again) == liberty.library("x", TT, results)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"OUTDRV_S": {"area": 1}}',
+                                  '{"INV_X4": {}}'])
+def test_missing_or_garbled_results_fail(tmp_path, text):
+    path = tmp_path / "tt.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError):
+        load_results(path, ["OUTDRV_S"])
+
+
+def test_results_without_a_table_fail(tmp_path):
+    spec, tables = driver_tables(4.5)
+    del tables[spec.arcs[3], "rise"]
+    save_results({"OUTDRV_S": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
+                               "tables": tables}}, tmp_path / "tt.json")
+    with pytest.raises(CharacteriseError, match="no table three_state_disable NG rise"):
+        load_results(tmp_path / "tt.json", ["OUTDRV_S"])
+
+
+def test_results_of_another_grid_fail(tmp_path):
+    spec, tables = driver_tables(4.5)
+    delay, slew, energy = tables[spec.arcs[0], "rise"]
+    tables[spec.arcs[0], "rise"] = (delay[:-1], slew, energy)
+    save_results({"OUTDRV_S": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
+                               "tables": tables}}, tmp_path / "tt.json")
+    with pytest.raises(CharacteriseError, match="is not 7 by 7"):
+        load_results(tmp_path / "tt.json", ["OUTDRV_S"])

@@ -10,7 +10,7 @@ module OUTDRV_S (PG, NG, PAD);
   bufif1 (PAD, 1'b0, NG);
 
   specify
-    (PG => PAD) = (1.0635, 0.5720);
-    (NG => PAD) = (0.6458, 1.0138);
+    (PG => PAD) = (1.0635, 1.2102);
+    (NG => PAD) = (1.1477, 1.0138);
   endspecify
 endmodule

@@ -10,7 +10,7 @@ module OUTDRV_T (PG, NG, PAD);
   bufif1 (PAD, 1'b0, NG);
 
   specify
-    (PG => PAD) = (1.0636, 0.5722);
-    (NG => PAD) = (0.6459, 1.0139);
+    (PG => PAD) = (1.0636, 1.2106);
+    (NG => PAD) = (1.1479, 1.0139);
   endspecify
 endmodule

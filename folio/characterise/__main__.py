@@ -3,22 +3,25 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from folio import runfiles
 from folio.characterise import liberty, verilog
 from folio.characterise.cells import CELLS
 from folio.characterise.sim import (CharacteriseError, Corner, capacitance_deck, figures,
-                                    leakage_deck, pad_capacitance_deck, run, timing_deck)
+                                    leakage_deck, pad_capacitance_deck, run, timing_deck,
+                                    turnoff_deck)
 from folio.kit import Kit, KitError
 from folio.ngspice import SpiceError
+from folio.runfiles import RunFileError
 
 ROOT      = Path(__file__).resolve().parents[2]
-LIMITS    = ROOT / "signoff/folio.limits.toml"
+LIMITS    = runfiles.LIMITS
 EXTRACTED = ROOT / "build/extracted"
 LEF       = ROOT / "lef"
 RUN_DIR   = ROOT / "build/char"
@@ -29,15 +32,11 @@ SIDE_STATES = {"PG": [{"NG": 0}], "NG": [{"PG": 1}]}
 
 def corners(path=LIMITS):
     """[(Corner, Liberty path)] of the specification."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path} not found")
     try:
-        table = tomllib.loads(path.read_text())
-        return [(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                        float(entry["temp"])), entry["lib"][0]) for entry in table["corner"]]
-    except (tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
-        raise CharacteriseError(f"{path}: no readable corners ({error})") from None
+        return [(Corner(corner.name, corner.process, corner.vdd, corner.temp), corner.lib)
+                for corner in runfiles.corners(path)]
+    except RunFileError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def ports(netlist, cell):
@@ -79,11 +78,20 @@ def timing_job(kit, spec, cell_ports, arc, edge, corner, netlist, folder):
     text = run(kit, timing_deck(spec, cell_ports, arc, edge, corner, netlist),
                Path(folder) / tag, tag)
     rows, columns = len(spec.slews), len(spec.loads)
-    names = [f"{kind}_{i}_{j}" for kind in "dsq" for i in range(rows) for j in range(columns)]
+    disable = arc.kind == "three_state_disable"
+    names = [f"{kind}_{i}_{j}" for kind in ("dq" if disable else "dsq")
+             for i in range(rows) for j in range(columns)]
     values = figures(text, names)
     rising = edge == "rise"
     delay = [[values[f"d_{i}_{j}"] * 1e9 for j in range(columns)] for i in range(rows)]
-    slew = [[values[f"s_{i}_{j}"] * 1e9 for j in range(columns)] for i in range(rows)]
+    if disable:
+        # the driver's own turn-off, the same at every load
+        text = run(kit, turnoff_deck(spec, cell_ports, arc, edge, corner, netlist),
+                   Path(folder) / f"{tag}_turnoff", f"{tag}_turnoff")
+        turnoff = figures(text, [f"s_{i}" for i in range(rows)])
+        slew = [[turnoff[f"s_{i}"] * 1e9] * columns for i in range(rows)]
+    else:
+        slew = [[values[f"s_{i}_{j}"] * 1e9 for j in range(columns)] for i in range(rows)]
     energy = [[energy_pj(values[f"q_{i}_{j}"], corner.vdd, load, rising)
                for j, load in enumerate(spec.loads)] for i in range(rows)]
     # a delay can be negative, where a slow input turns a large device on long before
@@ -123,46 +131,67 @@ def leakage_job(kit, spec, cell_ports, corner, netlist, folder):
     return leakage
 
 
-def characterise(kit, corner, cells, extracted=EXTRACTED, run_dir=RUN_DIR, jobs=None):
-    """Per cell: spec, area, capacitance, leakage and tables at one corner."""
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        futures = {}
+def devices(netlist):
+    """Device count of an extracted netlist, a measure of a run's length."""
+    return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "XxMm")
+
+
+def priority(kind, size):
+    """Order of submission to the pool: the timing decks of the largest cells first,
+    so that the runs that finish last are short ones. A predriver deck takes two to
+    four minutes, a driver deck about one."""
+    return (0 if kind == "tables" else 1, -size)
+
+
+def characterise(kit, corners, cells, extracted=EXTRACTED, run_dir=RUN_DIR, jobs=None):
+    """Per corner name and cell: spec, area, capacitance, leakage and tables. Every run
+    of every corner shares one pool."""
+    results = {corner.name: {} for corner in corners}
+    work = []
+    for corner in corners:
         for cell in cells:
             spec = CELLS[cell]
-            results[cell] = {"spec": spec, "area": area(cell), "capacitance": {},
-                             "leakage": {}, "tables": {}}
+            results[corner.name][cell] = {"spec": spec, "area": area(cell), "capacitance": {},
+                                          "leakage": {}, "tables": {}}
             if not spec.arcs:
                 continue
             netlist = Path(extracted) / f"{cell}.spice"
             cell_ports = ports(netlist, cell)
+            size = devices(netlist)
             folder = Path(run_dir) / corner.name / cell
+            where = (corner.name, cell)
             for arc in spec.arcs:
                 for edge in arc.edges:
-                    futures[pool.submit(timing_job, kit, spec, cell_ports, arc, edge, corner,
-                                        netlist, folder)] = (cell, "tables")
+                    work.append((priority("tables", size), where, "tables", timing_job,
+                                 (kit, spec, cell_ports, arc, edge, corner, netlist, folder)))
             pins = spec.inputs + [pin.name for pin in spec.pins if pin.three_state]
             for pin in pins:
                 if pin == "PAD":
-                    futures[pool.submit(pad_job, kit, spec, cell_ports, corner, netlist,
-                                        folder)] = (cell, "capacitance")
+                    work.append((priority("capacitance", size), where, "capacitance", pad_job,
+                                 (kit, spec, cell_ports, corner, netlist, folder)))
                 else:
-                    futures[pool.submit(capacitance_job, kit, spec, cell_ports, pin, corner,
-                                        netlist, folder)] = (cell, "capacitance")
-            futures[pool.submit(leakage_job, kit, spec, cell_ports, corner, netlist,
-                                folder)] = (cell, "leakage")
-        errors = []
-        for future, (cell, part) in futures.items():
+                    work.append((priority("capacitance", size), where, "capacitance",
+                                 capacitance_job,
+                                 (kit, spec, cell_ports, pin, corner, netlist, folder)))
+            work.append((priority("leakage", size), where, "leakage", leakage_job,
+                         (kit, spec, cell_ports, corner, netlist, folder)))
+    work.sort(key=lambda item: item[0])
+
+    errors = []
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        futures = [(pool.submit(function, *arguments), where, part)
+                   for _, where, part, function, arguments in work]
+        for future, (corner, cell), part in futures:
             try:
                 value = future.result()
             except (CharacteriseError, SpiceError) as error:
-                errors.append(f"{corner.name} {cell}: {error}")
+                errors.append(f"{corner} {cell}: {error}")
                 continue
             if part == "leakage":
-                results[cell]["leakage"] = value
+                results[corner][cell]["leakage"] = value
             else:
                 key, data = value
-                results[cell][part][key] = data
+                results[corner][cell][part][key] = data
     if errors:
         raise CharacteriseError("; ".join(errors))
     return results
@@ -176,6 +205,58 @@ def pad_job(kit, spec, cell_ports, corner, netlist, folder):
     return "PAD", (abs(values["qr"]) + abs(values["qf"])) / 2 / corner.vdd * 1e12
 
 
+# ----------------------------------------------------------------------------
+# Saved results
+# ----------------------------------------------------------------------------
+
+def save_results(results, path):
+    """The figures of one corner as JSON, from which the Liberty is written again."""
+    cells = {}
+    for cell, data in results.items():
+        spec = data["spec"]
+        cells[cell] = {
+            "area": data["area"],
+            "capacitance": data["capacitance"],
+            "leakage": [[dict(state), value] for state, value in data["leakage"].items()],
+            "tables": [{"arc": spec.arcs.index(arc), "edge": edge, "delay": delay,
+                        "slew": slew, "energy": energy}
+                       for (arc, edge), (delay, slew, energy) in data["tables"].items()]}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(cells, indent=1) + "\n")
+
+
+def load_results(path, cells):
+    """The results of save_results for cells; a missing file, cell or table fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} not found, run make characterise first")
+    try:
+        saved = json.loads(path.read_text())
+        results = {}
+        for cell in cells:
+            entry, spec = saved[cell], CELLS[cell]
+            tables = {(spec.arcs[table["arc"]], table["edge"]):
+                      (table["delay"], table["slew"], table["energy"])
+                      for table in entry["tables"]}
+            missing = [f"{arc.kind} {arc.related} {edge}" for arc in spec.arcs
+                       for edge in arc.edges if (arc, edge) not in tables]
+            if missing:
+                raise CharacteriseError(f"{path}: {cell} has no table {missing[0]}")
+            for (arc, edge), grids in tables.items():
+                if any(len(grid) != len(spec.slews) or
+                       any(len(row) != len(spec.loads) for row in grid) for grid in grids):
+                    raise CharacteriseError(f"{path}: {cell} {arc.kind} {arc.related} {edge} "
+                                            f"is not {len(spec.slews)} by {len(spec.loads)}")
+            results[cell] = {"spec": spec, "area": float(entry["area"]),
+                             "capacitance": dict(entry["capacitance"]),
+                             "leakage": {tuple(sorted(state.items())): value
+                                         for state, value in entry["leakage"]},
+                             "tables": tables}
+    except (json.JSONDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: not readable ({error!r})") from None
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m folio.characterise")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
@@ -184,6 +265,9 @@ def main(argv=None):
     parser.add_argument("--verilog-dir", type=Path, default=ROOT / "verilog")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
+    parser.add_argument("--from-results", action="store_true",
+                        help="write the views from the results that the last run saved in "
+                             "the run folder, without simulating")
     arguments = parser.parse_args(argv)
 
     try:
@@ -192,9 +276,17 @@ def main(argv=None):
             raise CharacteriseError(f"{', '.join(unknown)}: not a characterised cell")
         kit = Kit()
         typical = None
-        for corner, path in corners():
-            results = characterise(kit, corner, arguments.cells, arguments.extracted,
-                                   arguments.run_dir)
+        table = corners()
+        if arguments.from_results:
+            by_corner = {corner.name: load_results(arguments.run_dir / f"{corner.name}.json",
+                                                   arguments.cells) for corner, _ in table}
+        else:
+            by_corner = characterise(kit, [corner for corner, _ in table], arguments.cells,
+                                     arguments.extracted, arguments.run_dir)
+            for name, results in by_corner.items():
+                save_results(results, arguments.run_dir / f"{name}.json")
+        for corner, path in table:
+            results = by_corner[corner.name]
             target = arguments.lib_dir / path
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(liberty.library(Path(path).stem, corner, results))

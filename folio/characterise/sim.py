@@ -17,6 +17,12 @@ SLEW_LOW, SLEW_HIGH = 0.1, 0.9
 # the input edge starts here, after the operating point
 EDGE_START = 0.2e-9
 
+# a disable delay ends where the output has moved by this fraction of VDD from the level
+# it held before the edge; the held copies' outputs are these nets
+DISABLE_MOVE = 0.1
+OWN_NET = "pad_own"
+GATE_NET = "pad_gate"
+
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+0-9.eE]+)\b")
 
 
@@ -79,27 +85,31 @@ def nodeset(spec, state, vdd):
     return [".nodeset " + " ".join(levels)] if levels else []
 
 
-def instance(spec, ports):
+def instance(spec, ports, name="XDUT", nets=None):
     """The cell instance with its pins on nets of their own names, supplies on vdd_pin
-    and vss."""
-    nets = {"VDD": "vdd_pin", "VSS": "vss"}
-    return f"XDUT {' '.join(nets.get(port, port.lower()) for port in ports)} {spec.name}"
+    and vss unless nets maps them elsewhere."""
+    nets = dict({"VDD": "vdd_pin", "VSS": "vss"}, **(nets or {}))
+    return f"{name} {' '.join(nets.get(port, port.lower()) for port in ports)} {spec.name}"
+
+
+def input_rises(arc, edge):
+    rising_out = edge == "rise"
+    if arc.kind == "combinational":
+        return rising_out if arc.sense == "positive_unate" else not rising_out
+    if arc.kind == "three_state_enable":
+        return arc.sense == "positive_unate"
+    # disable: PG rises, or NG falls
+    return arc.related == "PG"
 
 
 def timing_deck(spec, ports, arc, edge, corner, netlist):
     """A deck that runs every slew and load of one arc and edge and prints, for each
-    point, d_I_J (delay), s_I_J (slew) and q_I_J (supply charge) in seconds and
-    coulombs."""
+    point, d_I_J (delay), s_I_J (slew, except on a disable arc) and q_I_J (supply charge)
+    in seconds and coulombs."""
     vdd = corner.vdd
     output = arc.output.lower()
     rising_out = edge == "rise"
-    if arc.kind == "combinational":
-        rising_in = rising_out if arc.sense == "positive_unate" else not rising_out
-    elif arc.kind == "three_state_enable":
-        rising_in = arc.sense == "positive_unate"
-    else:
-        # disable: PG rises, or NG falls
-        rising_in = arc.related == "PG"
+    rising_in = input_rises(arc, edge)
 
     lines = [header(corner, netlist), instance(spec, ports),
              f"VDD_SUPPLY vdd_pin 0 {vdd:g}", "VSS_SUPPLY vss 0 0"]
@@ -145,7 +155,8 @@ def timing_deck(spec, ports, arc, edge, corner, netlist):
 def stop_time(spec, arc, length, load_pf):
     """Transient length: the edge, then long enough for the slowest output."""
     if arc.kind == "three_state_disable":
-        settle = 3.0 * DISABLE_OHMS * load_pf * 1e-12 + 5e-9
+        # a 10 % move of a held output takes about 0.12 RC past the turn-off
+        settle = 0.3 * DISABLE_OHMS * load_pf * 1e-12 + 5e-9
     elif spec.loads[-1] > 5:
         settle = 5e-9 + load_pf * 1.2e-9
     else:
@@ -160,18 +171,73 @@ def measures(arc, rising_in, rising_out, vdd, i, j, stop):
     half = vdd * DELAY_AT
     low, high = vdd * SLEW_LOW, vdd * SLEW_HIGH
     first, second = (low, high) if rising_out else (high, low)
-    if arc.kind == "three_state_disable":
-        # from the gate at 50 % to a 10 % move of the output
-        target = vdd * (SLEW_LOW if rising_out else SLEW_HIGH)
-    else:
-        target = half
+    energy = f"meas tran q_{i}_{j} integ i(VDD_SUPPLY) from=0 to={stop:.4e}"
+    if arc.kind != "three_state_disable":
+        return [
+            f"meas tran d_{i}_{j} trig v({related}) val={half:g} {direction_in}=1 "
+            f"targ v({output}) val={half:g} {direction_out}=1",
+            f"meas tran s_{i}_{j} trig v({output}) val={first:g} {direction_out}=1 "
+            f"targ v({output}) val={second:g} {direction_out}=1",
+            energy]
+    # disable: from the gate at 50 % to a move of the output by DISABLE_MOVE of VDD from
+    # the level it held before the edge
+    sign = "+" if rising_out else "-"
     return [
+        f"meas tran h_{i}_{j} find v({output}) at={EDGE_START:.6e}",
+        f"let target = h_{i}_{j} {sign} {DISABLE_MOVE * vdd:g}",
         f"meas tran d_{i}_{j} trig v({related}) val={half:g} {direction_in}=1 "
-        f"targ v({output}) val={target:g} {direction_out}=1",
-        f"meas tran s_{i}_{j} trig v({output}) val={first:g} {direction_out}=1 "
-        f"targ v({output}) val={second:g} {direction_out}=1",
-        f"meas tran q_{i}_{j} integ i(VDD_SUPPLY) from=0 to={stop:.4e}",
-    ]
+        f"targ v({output}) val=$&target {direction_out}=1",
+        energy]
+
+
+def turnoff_deck(spec, ports, arc, edge, corner, netlist):
+    """The disable transition of one arc at every slew, printed as s_I in seconds: the
+    time that the driver's output current takes to fall from 90 % to 10 % of its value
+    before the edge, with the output held at the level that the pull leaves. It does
+    not depend on the load.
+
+    A pulled copy (RHOLD, no load) gives the held level. The held copy's current also
+    carries the gate ramp's displacement through the gate-drain capacitance, so a third
+    copy, its output held at the turning-off device's own rail where it carries no
+    channel current, gives that displacement to subtract. The current flows into VHOLD
+    when the PMOS holds the output high (PG's arc) and out of it when the NMOS holds it
+    low, so it falls in the first case and rises towards 0 in the second."""
+    vdd = corner.vdd
+    output = arc.output.lower()
+    rising_out = edge == "rise"
+    rising_in = input_rises(arc, edge)
+    rail = "vss" if rising_out else "vdd_pin"
+    lines = [header(corner, netlist), instance(spec, ports),
+             instance(spec, ports, "XOWN", {arc.output: OWN_NET}),
+             instance(spec, ports, "XGATE", {arc.output: GATE_NET}),
+             f"VDD_SUPPLY vdd_pin 0 {vdd:g}", "VSS_SUPPLY vss 0 0",
+             f"RHOLD {output} {'vdd_pin' if rising_out else 'vss'} {DISABLE_OHMS:g}",
+             f"VHOLD {OWN_NET} 0 0", f"VGATE {GATE_NET} {rail} 0"]
+    for name in spec.inputs:
+        if name != arc.related:
+            lines.append(f"V{name} {name.lower()} 0 {level(arc.side.get(name, 0), vdd):g}")
+    start, end = level(not rising_in, vdd), level(rising_in, vdd)
+    lines.append(f"V{arc.related} {arc.related.lower()} 0 pwl(0 {start:g} 1 {start:g})")
+
+    current = "rise" if rising_out else "fall"
+    lines += [".control", "set num_threads = 1", "optran 1 0 0 0 1u 0",
+              "op", f"let held = v({output})", "alter VHOLD dc = $&held", "destroy all"]
+    for i, slew in enumerate(spec.slews):
+        length = ramp_seconds(slew)
+        stop = EDGE_START + length + 1e-9
+        step = max(1e-13, length / 50)
+        lines += [f"alter @V{arc.related}[pwl] = [ 0 {start:g} {EDGE_START:.6e} {start:g} "
+                  f"{EDGE_START + length:.6e} {end:g} ]",
+                  f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                  "let turnoff = i(VHOLD) - i(VGATE)",
+                  f"meas tran c_{i} find turnoff at={EDGE_START:.6e}",
+                  f"let upper = {1 - SLEW_LOW:g} * c_{i}",
+                  f"let lower = {SLEW_LOW:g} * c_{i}",
+                  f"meas tran s_{i} trig turnoff val=$&upper {current}=1 "
+                  f"targ turnoff val=$&lower {current}=1",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def capacitance_deck(spec, ports, pin, state, corner, netlist):

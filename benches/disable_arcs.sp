@@ -1,0 +1,150 @@
+FOLIO driver disable arcs at one point of the Liberty tables
+* ----------------------------------------------------------------------------
+* disable_arcs.sp: one point of each three_state_disable table, simulated apart
+* from the characteriser
+* ----------------------------------------------------------------------------
+*
+* Run by `python -m folio.bench benches/disable_arcs.sp` (make disable-check),
+* which puts the models, the extracted OUTDRV_S and OUTDRV_T and vcore above
+* the body; `python -m folio.characterise.check disable` compares the figures
+* with the Liberty tables at point_slew_ns and point_load_pf. The sign-off's arcs
+* check does not simulate disable arcs.
+*
+* PG's arc: NG low, PG rises, PAD held by 1 kohm to VSS falls from its held
+* level. NG's arc: PG high, NG falls, PAD held by 1 kohm to VDD rises. The delay
+* runs from the gate at 50 % to PAD 10 % of VDD away from the level that it held
+* before the edge. The transition is the time that the driver's own current
+* takes to fall from 90 % to 10 % of its held value, in a copy whose PAD a
+* source holds at that level, so that the pull's RC is left out. The current of
+* a third copy, whose PAD sits at the rail of the device that turns off, is the
+* gate ramp's displacement alone and is taken off. At 0.2 ns and 1 pF the
+* delays of PG's and NG's arcs lie about 25 % apart, so tables exchanged
+* between the arcs fail.
+
+* iteration bound of the operating point, with no stepping fallback
+.options itl1=400 gminsteps=0 srcsteps=0 method=gear reltol=1e-4
+
+* the point: input slew 0.2 ns from 10 to 90 %, so a 0 to 100 % ramp of 0.25 ns
+* from 1 ns, and 1 pF on PAD
+.param ramp = 0.25n
+.param load = 1p
+
+VIO  vio  0 {vdd}
+VHI  high 0 {vdd}
+VLO  low  0 0
+VPG  pg_up   0 pwl(0 0 1n 0 {1n + ramp} {vdd})
+VNG  ng_down 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0)
+
+* ----------------------------------------------------------------------------
+* PG's arc: the pulled copy, the held copy and the displacement copy
+* ----------------------------------------------------------------------------
+
+XS_PG     pg_up low s_pg_pad  vio     0       OUTDRV_S
+XT_PG     pg_up low t_pg_pad  vio     0       OUTDRV_T
+RS_PG     s_pg_pad 0 1k
+RT_PG     t_pg_pad 0 1k
+CS_PG     s_pg_pad 0 {load}
+CT_PG     t_pg_pad 0 {load}
+XS_PG_OWN pg_up low s_pg_own  vio_own vss_own OUTDRV_S
+XT_PG_OWN pg_up low t_pg_own  vio_own vss_own OUTDRV_T
+VS_PG_OWN s_pg_own 0 0
+VT_PG_OWN t_pg_own 0 0
+XS_PG_CGD pg_up low s_pg_cgd  vio_own vss_own OUTDRV_S
+XT_PG_CGD pg_up low t_pg_cgd  vio_own vss_own OUTDRV_T
+VS_PG_CGD s_pg_cgd vio_own 0
+VT_PG_CGD t_pg_cgd vio_own 0
+
+* ----------------------------------------------------------------------------
+* NG's arc
+* ----------------------------------------------------------------------------
+
+XS_NG     high ng_down s_ng_pad vio     0       OUTDRV_S
+XT_NG     high ng_down t_ng_pad vio     0       OUTDRV_T
+RS_NG     s_ng_pad vio 1k
+RT_NG     t_ng_pad vio 1k
+CS_NG     s_ng_pad 0 {load}
+CT_NG     t_ng_pad 0 {load}
+XS_NG_OWN high ng_down s_ng_own vio_own vss_own OUTDRV_S
+XT_NG_OWN high ng_down t_ng_own vio_own vss_own OUTDRV_T
+VS_NG_OWN s_ng_own 0 0
+VT_NG_OWN t_ng_own 0 0
+XS_NG_CGD high ng_down s_ng_cgd vio_own vss_own OUTDRV_S
+XT_NG_CGD high ng_down t_ng_cgd vio_own vss_own OUTDRV_T
+VS_NG_CGD s_ng_cgd vss_own 0
+VT_NG_CGD t_ng_cgd vss_own 0
+
+VIO_OWN  vio_own 0 {vdd}
+VSS_OWN  vss_own 0 0
+
+.control
+set num_threads = 1
+optran 1 0 0 0 1u 0
+
+* hold each copy's PAD at the level that the pull leaves on the other
+op
+let sp = v(s_pg_pad)
+let tp = v(t_pg_pad)
+let sn = v(s_ng_pad)
+let tn = v(t_ng_pad)
+alter VS_PG_OWN dc = $&sp
+alter VT_PG_OWN dc = $&tp
+alter VS_NG_OWN dc = $&sn
+alter VT_NG_OWN dc = $&tn
+
+tran 1p 8n 0 1p
+let half = v(vio)[0] / 2
+let move = v(vio)[0] / 10
+let s_pg_i = i(vs_pg_own) - i(vs_pg_cgd)
+let t_pg_i = i(vt_pg_own) - i(vt_pg_cgd)
+let s_ng_i = i(vs_ng_own) - i(vs_ng_cgd)
+let t_ng_i = i(vt_ng_own) - i(vt_ng_cgd)
+
+* PG's arc: PAD falls, the PMOS current out of the cell falls
+meas tran s_pg_held find v(s_pg_pad) at=1n
+meas tran t_pg_held find v(t_pg_pad) at=1n
+meas tran s_pg_on find s_pg_i at=1n
+meas tran t_pg_on find t_pg_i at=1n
+let s_level = s_pg_held - move
+let t_level = t_pg_held - move
+let s_high = 0.9 * s_pg_on
+let t_high = 0.9 * t_pg_on
+let s_low = 0.1 * s_pg_on
+let t_low = 0.1 * t_pg_on
+meas tran s_pg_d trig v(pg_up) val=$&half rise=1 targ v(s_pg_pad) val=$&s_level fall=1
+meas tran t_pg_d trig v(pg_up) val=$&half rise=1 targ v(t_pg_pad) val=$&t_level fall=1
+meas tran s_pg_s trig s_pg_i val=$&s_high fall=1 targ s_pg_i val=$&s_low fall=1
+meas tran t_pg_s trig t_pg_i val=$&t_high fall=1 targ t_pg_i val=$&t_low fall=1
+
+* NG's arc: PAD rises, the NMOS current into the cell, negative here, rises to 0
+meas tran s_ng_held find v(s_ng_pad) at=1n
+meas tran t_ng_held find v(t_ng_pad) at=1n
+meas tran s_ng_on find s_ng_i at=1n
+meas tran t_ng_on find t_ng_i at=1n
+let s_level = s_ng_held + move
+let t_level = t_ng_held + move
+let s_high = 0.9 * s_ng_on
+let t_high = 0.9 * t_ng_on
+let s_low = 0.1 * s_ng_on
+let t_low = 0.1 * t_ng_on
+meas tran s_ng_d trig v(ng_down) val=$&half fall=1 targ v(s_ng_pad) val=$&s_level rise=1
+meas tran t_ng_d trig v(ng_down) val=$&half fall=1 targ v(t_ng_pad) val=$&t_level rise=1
+meas tran s_ng_s trig s_ng_i val=$&s_high rise=1 targ s_ng_i val=$&s_low rise=1
+meas tran t_ng_s trig t_ng_i val=$&t_high rise=1 targ t_ng_i val=$&t_low rise=1
+
+* figures in ns and pF
+let point_slew_ns = 0.2
+let point_load_pf = 1
+let s_pg_delay_ns = s_pg_d * 1e9
+let t_pg_delay_ns = t_pg_d * 1e9
+let s_pg_transition_ns = s_pg_s * 1e9
+let t_pg_transition_ns = t_pg_s * 1e9
+let s_ng_delay_ns = s_ng_d * 1e9
+let t_ng_delay_ns = t_ng_d * 1e9
+let s_ng_transition_ns = s_ng_s * 1e9
+let t_ng_transition_ns = t_ng_s * 1e9
+print point_slew_ns point_load_pf
+print s_pg_delay_ns s_pg_transition_ns s_ng_delay_ns s_ng_transition_ns
+print t_pg_delay_ns t_pg_transition_ns t_ng_delay_ns t_ng_transition_ns
+.endc
+
+.end

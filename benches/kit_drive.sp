@@ -1,0 +1,95 @@
+FOLIO 16 mA drivers beside the kit's sg13g2_IOPadOut16mA, pad current
+* ----------------------------------------------------------------------------
+* kit_drive.sp: driver pad current against the kit pad cell of the same class
+* ----------------------------------------------------------------------------
+*
+* Run by `python -m folio.bench benches/kit_drive.sp` as a command bench: the
+* runner puts the models, the extracted OUTDRV_S and OUTDRV_T, the kit's
+* sg13g2_io SPICE and vcore, the kit's core supply at this IO corner, above the
+* body. The kit cell's gates are driven from c2p through its own level shifter
+* (sg13g2_GateLevelUpInv) on vcore, so they swing between iovss and iovdd as
+* PG and NG do. The pad is held at the far rail (Vds = Vgs = VDD), at VOL =
+* 0.4 V or at VOH = VDD - 0.4 V.
+
+* iteration bound of the operating point, with no stepping fallback
+.options itl1=400 gminsteps=0 srcsteps=0
+
+* supplies and gate levels
+VIO   vio   0 {vdd}
+VCORE vcore 0 {vcore}
+VHI   high  0 {vdd}
+VLO   low   0 0
+
+* ----------------------------------------------------------------------------
+* OUTDRV_S and OUTDRV_T: sink with PG and NG high, source with both low
+* ----------------------------------------------------------------------------
+
+XS_SINK   high high s_sink   vio 0 OUTDRV_S
+XS_VOL    high high s_vol    vio 0 OUTDRV_S
+XS_SOURCE low  low  s_source vio 0 OUTDRV_S
+XS_VOH    low  low  s_voh    vio 0 OUTDRV_S
+VS_SINK   s_sink   0 {vdd}
+VS_VOL    s_vol    0 0.4
+VS_SOURCE s_source 0 0
+VS_VOH    s_voh    0 {vdd - 0.4}
+
+XT_SINK   high high t_sink   vio 0 OUTDRV_T
+XT_VOL    high high t_vol    vio 0 OUTDRV_T
+XT_SOURCE low  low  t_source vio 0 OUTDRV_T
+XT_VOH    low  low  t_voh    vio 0 OUTDRV_T
+VT_SINK   t_sink   0 {vdd}
+VT_VOL    t_vol    0 0.4
+VT_SOURCE t_source 0 0
+VT_VOH    t_voh    0 {vdd - 0.4}
+
+* ----------------------------------------------------------------------------
+* sg13g2_IOPadOut16mA (vss vdd iovss iovdd c2p pad): sink with c2p low, source
+* with c2p high
+* ----------------------------------------------------------------------------
+
+XK_SINK   0 vcore 0 vio 0     k_sink   sg13g2_IOPadOut16mA
+XK_VOL    0 vcore 0 vio 0     k_vol    sg13g2_IOPadOut16mA
+XK_SOURCE 0 vcore 0 vio vcore k_source sg13g2_IOPadOut16mA
+XK_VOH    0 vcore 0 vio vcore k_voh    sg13g2_IOPadOut16mA
+VK_SINK   k_sink   0 {vdd}
+VK_VOL    k_vol    0 0.4
+VK_SOURCE k_source 0 0
+VK_VOH    k_voh    0 {vdd - 0.4}
+
+.control
+set num_threads = 1
+optran 1 0 0 0 1u 0
+op
+
+* pad current in mA, sink as current out of the pad
+let s_sink_ma       = -i(vs_sink)*1e3
+let s_sink_vol_ma   = -i(vs_vol)*1e3
+let s_source_ma     = i(vs_source)*1e3
+let s_source_voh_ma = i(vs_voh)*1e3
+let t_sink_ma       = -i(vt_sink)*1e3
+let t_sink_vol_ma   = -i(vt_vol)*1e3
+let t_source_ma     = i(vt_source)*1e3
+let t_source_voh_ma = i(vt_voh)*1e3
+let k_sink_ma       = -i(vk_sink)*1e3
+let k_sink_vol_ma   = -i(vk_vol)*1e3
+let k_source_ma     = i(vk_source)*1e3
+let k_source_voh_ma = i(vk_voh)*1e3
+
+* margins, FOLIO less the kit cell
+let s_sink_margin_ma       = s_sink_ma - k_sink_ma
+let s_source_margin_ma     = s_source_ma - k_source_ma
+let s_sink_vol_margin_ma   = s_sink_vol_ma - k_sink_vol_ma
+let s_source_voh_margin_ma = s_source_voh_ma - k_source_voh_ma
+let t_sink_margin_ma       = t_sink_ma - k_sink_ma
+let t_source_margin_ma     = t_source_ma - k_source_ma
+let t_sink_vol_margin_ma   = t_sink_vol_ma - k_sink_vol_ma
+let t_source_voh_margin_ma = t_source_voh_ma - k_source_voh_ma
+
+print s_sink_ma s_source_ma s_sink_vol_ma s_source_voh_ma
+print t_sink_ma t_source_ma t_sink_vol_ma t_source_voh_ma
+print k_sink_ma k_source_ma k_sink_vol_ma k_source_voh_ma
+print s_sink_margin_ma s_source_margin_ma s_sink_vol_margin_ma s_source_voh_margin_ma
+print t_sink_margin_ma t_source_margin_ma t_sink_vol_margin_ma t_source_voh_margin_ma
+.endc
+
+.end

@@ -145,13 +145,22 @@ benches/drive.sp measures the pad current of each driver on the netlist that `si
 | sink at VOL = 0.4 V | 8.07 mA | 4.92 mA |
 | source at VOH = VDD - 0.4 V | 6.52 mA | 4.14 mA |
 
-The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit will be the kit cell of the same class on the same kind of bench, which is not built yet (library:bench:kit_drive). Until then those figures are stretch rows, printed without a limit.
+The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit is the kit cell of the same class, sg13g2_IOPadOut16mA, measured in one deck with the drivers. benches/kit_drive.sp holds both drivers and the kit cell at the four pad biases and prints the margins, FOLIO less the kit, each a [[spec]] row with a least value of 0 at tt and ss. The kit cell is the kit's own SPICE view. Its gates are driven from c2p through its level shifter on the core supply, 1.2 V at tt and 1.08 V at ss, which `python -m folio.bench` takes from the kit's sg13g2_io Liberty of the corner's IO supply and temperature. A `deck =` bench cannot hold a kit IO cell under the sign-off (design review R4-2), so kit_drive is a `command =` bench. folio/bench.py puts the sign-off's header and its netlist of the extracted drivers, the kit's sg13g2_io SPICE and the core supply above the deck, and runs ngspice in the sign-off's run folder. The kit cell's level shifter takes more than 100 iterations to its operating point at ss, so the deck allows 400. The table below gives the figures of a sign-off run of the spec check, on the working tree of the commit that adds the bench, with a scratch configuration that held only the drive, kit_drive, pad_cap and predrv_bbm benches and their rows (build/signoff/probe/spec/values.csv). OUTDRV_T gives the same currents as OUTDRV_S.
+
+| figure | OUTDRV_S, tt | kit, tt | margin, tt | OUTDRV_S, ss | kit, ss | margin, ss |
+|---|---|---|---|---|---|---|
+| sink at Vds = Vgs = VDD | 19.21 mA | 16.01 mA | 3.20 mA | 11.38 mA | 9.47 mA | 1.91 mA |
+| source at Vds = Vgs = VDD | 18.88 mA | 15.98 mA | 2.89 mA | 11.15 mA | 9.44 mA | 1.71 mA |
+| sink at VOL = 0.4 V | 8.07 mA | 6.70 mA | 1.37 mA | 4.92 mA | 4.08 mA | 0.84 mA |
+| source at VOH = VDD - 0.4 V | 6.52 mA | 5.52 mA | 1.00 mA | 4.14 mA | 3.50 mA | 0.64 mA |
+
+The drive figures of drive.sp at ss and at VOL and VOH remain stretch rows, since their limit is the margin rows of kit_drive. doc/drive_report.md sets every figure of this section and of Section 5 beside the kit cell, one table per driver, written by `make drive-report` from a sign-off run.
 
 The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
 
 ## 5 Liberty and Verilog
 
-lib/folio_tt_3p3V_25C.lib and lib/folio_ss_3p0V_125C.lib hold every cell at the two corners of the specification, and verilog/CELL.v each cell's model. Both are written by folio/characterise from ngspice runs on the netlists that `signoff extract` writes, one process and one thread per run in a pool as large as the machine. `make characterise` writes them into build/char, where the sign-off compares them with the committed ones, and `make characterise CHAR_DIR=.` rewrites the committed views. Thresholds follow the kit's sg13g2_io Liberty: 50 % for delay and 10 to 90 % for slew. An input slew is a straight ramp whose 10 to 90 % time is the index, as in the sign-off's own decks. The table below lists the grids.
+lib/folio_tt_3p3V_25C.lib and lib/folio_ss_3p0V_125C.lib hold every cell at the two corners of the specification, and verilog/CELL.v each cell's model. Both are written by folio/characterise from ngspice runs on the netlists that `signoff extract` writes, one process and one thread per run in a pool as large as the machine. Both corners share the pool, and the timing decks of the cells with the most devices are submitted first, because a predriver deck runs two to four minutes and would otherwise finish last. The figures of each corner are saved in build/char, from which `make liberty` writes the views again without simulating. `make characterise` writes them into build/char, where the sign-off compares them with the committed ones, and `make characterise CHAR_DIR=.` rewrites the committed views. Thresholds follow the kit's sg13g2_io Liberty: 50 % for delay and 10 to 90 % for slew. An input slew is a straight ramp whose 10 to 90 % time is the index, as in the sign-off's own decks. The table below lists the grids.
 
 | cells | input slew, ns | load, pF |
 |---|---|---|
@@ -160,22 +169,24 @@ lib/folio_tt_3p3V_25C.lib and lib/folio_ss_3p0V_125C.lib hold every cell at the 
 
 Each table of PREDRV is taken with the other output at the least load of its grid, 5 fF, which is what the sign-off's arcs deck puts there. With PG waiting for NG, an A-to-PG delay into the real driver, whose NG carries 0.12 pF, is longer, so A-to-PAD timing is taken from the break-before-make bench of Section 3 and not from the tables. Pin capacitance is the charge over swing of a 1 ns ramp, averaged over rise, fall and the legal states of the other inputs. Leakage is given per input state, and internal energy is the supply energy of each edge less the energy that a rising output puts into its load.
 
-OUTDRV's PAD is an inout pin with function !PG and three_state PG & !NG, and with its capacitance taken with the driver off. It has four arcs and no combinational one. The enable arcs run from PG (negative unate, PAD from 0 V to high with NG low) and from NG (positive unate, PAD from VDD to low with PG high). The disable arcs run from PG rising and NG falling, with PAD held by 1 kohm to the far rail, from the gate at 50 % to a 10 % move of PAD. The sign-off does not simulate disable arcs, and no bench of the project's own checks them yet. A delay can be negative at the slowest input slews and smallest loads, where the output device switches PAD long before its gate reaches half its swing. The Verilog models are continuous assignments for the logic cells and a bufif0 and a bufif1 for the drivers, with specify delays from the centre of each table. The fillers are modules with VDD and VSS only.
+OUTDRV's PAD is an inout pin with function !PG and three_state PG & !NG, and with its capacitance taken with the driver off. It has four arcs and no combinational one. The enable arcs run from PG (negative unate, PAD from 0 V to high with NG low) and from NG (positive unate, PAD from VDD to low with PG high). The disable arcs run from PG rising and NG falling, with PAD held by 1 kohm to the far rail and the table's load. Their delay runs from the gate at 50 % to a move of PAD by 10 % of VDD from the level that it held before the edge, because an enabled driver against 1 kohm does not reach a fixed 10 % or 90 % level (at ss the 16 mA driver holds PAD at 2.745 V, 45 mV above 90 %). Their transition is the driver's own turn-off, taken once per input slew in a deck of its own. There a copy of the driver has its PAD held by a source at the level that the pull leaves on a pulled copy, and the transition is the time that its PAD current takes to fall from 90 % to 10 % of its held value. A third copy, with PAD held at the rail of the device that turns off, carries no channel current, and its PAD current, the gate ramp's displacement through the gate-drain capacitance, is taken off the held copy's before the crossings are found. Without that step the transition at 0.05 ns input slew ended with the ramp (12 ps against 33 ps). The transition is the same at every load, and it leaves out the pull's RC, which OpenSTA would otherwise take as PAD's slew (33 ns at 15 pF). The disable delay at 15 pF is mostly the pull's RC, about 1.8 ns at 0.5 ns input slew. A delay can be negative at the slowest input slews and smallest loads of the ss tables, where the output device lets PAD move before its gate reaches half its swing. PAD carries a max_capacitance of 50 pF, the largest load of the grid, and a max_transition that every enable transition of the tables meets, rounded up to 0.5 ns. The Verilog models are continuous assignments for the logic cells and a bufif0 and a bufif1 for the drivers, with specify delays from the centre of each table. The fillers are modules with VDD and VSS only.
+
+Two figures of the driver Liberty are simulated again apart from the characteriser, because the sign-off's arcs check does not simulate disable tables and holds a pin capacitance only within a factor of 1.35. `make disable-check` runs benches/disable_arcs.sp, a deck of its own with both drivers, both disable arcs and their held and displacement copies at 0.2 ns input slew and 1 pF, at tt and ss, and fails when a delay or transition of a disable table differs from it by more than 5 % at that point. There the delays of PG's and NG's arcs lie 25 % apart at tt and 34 % at ss, so tables exchanged between the arcs fail, as does a factor of 2. `make pad-cap` runs benches/pad_cap.sp, which takes PAD's capacitance with the driver off as the imaginary part of its admittance at 1 MHz over 2 pi f, at 11 biases from 0 V to VDD, averaged with trapezoid weights. It fails when a driver's figure differs from the PAD capacitance of the Liberty file of that corner, the charge over swing of a ramp from rail to rail, by more than 5 %. Both compare the Liberty under CHAR_DIR (build/char by default) and run through `python -m folio.bench` on build/extracted. The sign-off also runs pad_cap at tt and ss as a `command =` bench, with the kit's sg13g2_IOPadTriOut16mA held off beside the drivers, and prints each figure as a stretch row. The kit's sg13g2_IOPadOut16mA has no off state, and its three-state form holds the same clamp devices and diodes. The [[fault]] pad_cap_doubled doubles the PAD capacitance in the Liberty writer, rewrites the Liberty from the figures that the last characterisation saved (`make liberty`), and `make pad-cap` must fail.
 
 The sign-off's logic check cannot prove that PAD floats with the driver off, because its pull cannot move the 150 to 180 fF on PAD within its step (folio:logic:OUTDRV_S/* and OUTDRV_T/* in signoff/pending, with the voltages seen). benches/outdrv_off.sp stands in: with PG at VDD and NG at 0 V, the PAD current with PAD forced to either rail must stay below 1 uA at tt and ss, the project's own bound, three decades below the on current. The largest is 1.71 nA, at ss with PAD at 0 V, in .ci/run on a clean clone of commit 24d69dd on 2026-12-23.
 
 CharLib was not used. The project's own decks serve every cell with the same ramp, thresholds and side loads as the sign-off's, and they also cover the three-state arcs, which CharLib 1.0.0 writes without characterising. CharLib was not tried on INV_X4.
 
-The table below gives PREDRV into OUTDRV_S at 15 pF from the tables, chained through the driver's gate capacitance and PREDRV's output slew, beside the bench of Section 3 and the kit. The Liberty chain is faster than the bench because its PREDRV tables carry 5 fF on the other output and no route.
+`make sta` times PREDRV into OUTDRV_S and PREDRV into OUTDRV_T with OpenSTA on the committed Liberty of each corner, with 15 pF on PAD and the bench's A edge (0.08 ns from 10 to 90 %) on the inputs and no route. Each PAD edge is timed through its enable arc. The A-to-PAD delay and the PAD slew of each edge must lie within 5 % of the break-before-make bench of Section 3 at the same corner, read from the sign-off's values table, and no pin may break its max_transition or max_capacitance (`report_check_types -max_slew -max_capacitance -violators`). The table below gives the OUTDRV_S figures of `make sta` on the committed Liberty of the commit that adds the check, against the bench figures of the same sign-off run as the kit_drive table of Section 4. OUTDRV_T lies within 1 ps of them, and no pin breaks a limit.
 
-| figure | Liberty, tt | bench, tt | kit, typ | Liberty, ss | bench, ss | kit, slow |
-|---|---|---|---|---|---|---|
-| A to PAD rise | 2.31 ns | 2.38 ns | 3.12 ns | 3.57 ns | 3.64 ns | 5.08 ns |
-| A to PAD fall | 2.17 ns | 2.40 ns | 2.77 ns | 3.35 ns | 3.71 ns | 4.85 ns |
-| PAD rise, 10 to 90 % | 2.89 ns | 3.00 ns | 3.55 ns | 4.47 ns | 4.62 ns | 5.45 ns |
-| PAD fall, 90 to 10 % | 2.62 ns | 2.69 ns | 3.27 ns | 4.11 ns | 4.23 ns | 5.13 ns |
+| figure | OpenSTA, tt | bench, tt | OpenSTA, ss | bench, ss |
+|---|---|---|---|---|
+| A to PAD rise | 2.618 ns (+1.1 %) | 2.588 ns | 4.023 ns (+1.5 %) | 3.965 ns |
+| A to PAD fall | 2.538 ns (+1.0 %) | 2.513 ns | 3.968 ns (+1.3 %) | 3.919 ns |
+| PAD rise, 10 to 90 % | 2.914 ns (-3.0 %) | 3.004 ns | 4.527 ns (-2.2 %) | 4.628 ns |
+| PAD fall, 90 to 10 % | 2.644 ns (-1.7 %) | 2.689 ns | 4.162 ns (-1.8 %) | 4.238 ns |
 
-The Liberty figures are read from lib/*.lib of commit 24d69dd, the bench figures from the run named in Section 3.
+OpenSTA's chain runs through the driver's gate capacitance and PREDRV's output slew, while its PREDRV tables carry 5 fF on the other output and the bench 150 ohm on each gate. A figure that missed 5 % would stand in signoff/pending as library:sta:NAME, and none does. With the disable transitions of the first characterisation, which were the pull's RC, OpenSTA gave PAD a slew of 33.6 ns at 15 pF and failed max_transition on both PAD pins (tests/fixtures/sta).
 
 ## 6 Area model
 
@@ -250,6 +261,8 @@ After drawing, `make g0-check` measures every slice on the GDS. It follows the P
 
 After routing, `python -m folio.block` reads the block's DEF and fails a row cell off a row or off the site grid, two cells on one site, a one-site gap, an unfilled gap outside a placement blockage, an empty gap narrower than 4 sites between two cells, a row within a driver's halo, a driver off the site grid, and a PG or NG route above 120 ohm. A DEF statement that it cannot read stops it.
 
+After characterisation, `make pad-cap` and `make disable-check` compare the built Liberty with benches of their own (Section 5), and `make sta` compares OpenSTA's whole-path figures with the break-before-make bench. Each fails on a figure beyond 5 %, on a missing or unreadable Liberty file, pin, arc or table, and on a bench that printed no figure. A whole-path figure beyond 5 % that stands in signoff/pending as library:sta:NAME is printed and does not fail, and such a row under which nothing misses fails.
+
 Each planted fault of the table below is a patch on a copy of the project, which signoff's faults check applies and rebuilds. Each patch says in its first lines that it is a deliberate test bug.
 
 | fault | patch | must fail |
@@ -266,10 +279,11 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
 | drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
 | drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
+| pad_cap_doubled | the Liberty writer doubles the capacitance of a three-state pin, and `make liberty` rewrites the Liberty | `make pad-cap` (PAD capacitance +99.7 to +99.8 % against the AC bench) |
 
 ## 9 Tools
 
-The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Yosys and OpenROAD as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
+The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD and OpenSTA (sta) as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
 
 ## 10 Use
 
@@ -278,7 +292,7 @@ Both commands set up .venv and .venv-lclayout on a fresh machine before they run
     make library
     make test
 
-`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench and the break-before-make bench at the outer corners, characterises every cell into build/char, builds the routed block padctl into build/block, prints signoff/pending and runs `signoff run signoff/folio.toml`. GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, and `make predrv-bbm BBM_RESULT=benches/predrv_bbm.result` rewrites the committed break-before-make result after a change to PREDRV or the drivers. .ci/run installs, runs the tests, builds the cells and then the routed block into build/block, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm and the characterisation into build/char, signs off and prints signoff/pending. It prints the time of each stage.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench, the break-before-make bench at the outer corners and the race sweep, characterises every cell into build/char, compares the built Liberty with the PAD capacitance and disable benches (`make pad-cap disable-check`), builds the routed block padctl into build/block, prints signoff/pending, runs `signoff run signoff/folio.toml`, and then times PREDRV into each driver with OpenSTA (`make sta`, Section 5). GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, `make drive-report` rewrites doc/drive_report.md from the last sign-off run, and `make predrv-bbm BBM_DIR=benches` rewrites the committed break-before-make results after a change to a predriver or the drivers. `make liberty` writes the Liberty and Verilog again from the figures that the last characterisation saved in build/char, without simulating. .ci/run installs, runs the tests, builds the cells and then the routed block into build/block, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm, the race sweep into build/predrv_race and the characterisation into build/char, compares the Liberty with the PAD capacitance and disable benches (stage kit-side), signs off, runs `make sta` and writes the drive report into build/drive_report.md (stage sta), and prints signoff/pending. It prints the time of each stage.
 
 ## 11 Open items
 
