@@ -136,8 +136,10 @@ class Figures:
 # ----------------------------------------------------------------------------
 
 def relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    """A path of a project's build folder from the project's root, whichever clone it
+    lies in."""
+    parts = Path(path).resolve().parts
+    return str(Path(*parts[parts.index("build"):])) if "build" in parts else str(path)
 
 
 def number(value, digits):
@@ -213,14 +215,18 @@ def table(lines, heading, columns, names, rows):
     lines.append("")
 
 
-def document(figures):
-    head, changed = commit()
-    tree = "with changes not yet committed" if changed else "with a clean tree"
+def document(figures, run=None):
+    """The report. run names the run that made the figures; without it the report names
+    the commit of this tree."""
+    if run is None:
+        head, changed = commit()
+        tree = "with changes not yet committed" if changed else "with a clean tree"
+        run = f"on commit {head} {tree}"
     names = [corner.name for corner in figures.corners]
     kit_files = ", ".join(path.name for path, _ in figures.kit_libraries.values())
     lines = [FIRST_LINE, "", "# FOLIO drive report", "", "## 1 Run", "",
              f"The figures come from the sign-off run of {relative(figures.path)}, made by "
-             f"signoff {figures.report['version']} on commit {head} {tree}, ending "
+             f"signoff {figures.report['version']} {run}, ending "
              f"SIGNOFF {figures.report['verdict']}, with make disable-check and make sta on "
              f"the same build. The report was written on {date.today().isoformat()}. "
              f"The kit's figures come from {kit_files}, at {KIT_SLEW_NS:g} ns input slew "
@@ -252,9 +258,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc/drive_report.md")
     parser.add_argument("--bench-dir", type=Path, default=BENCH_DIR)
     parser.add_argument("--lib-dir", type=Path, default=ROOT)
+    parser.add_argument("--run", help="the run that made the figures, as the report names "
+                                      "it, in place of the commit of this tree")
     arguments = parser.parse_args(argv)
     try:
-        text = document(Figures(arguments.report, arguments.bench_dir, arguments.lib_dir))
+        text = document(Figures(arguments.report, arguments.bench_dir, arguments.lib_dir),
+                        arguments.run)
         arguments.out.parent.mkdir(parents=True, exist_ok=True)
         arguments.out.write_text(text)
     except (ReportError, LibertyError, KitError, OSError) as error:
