@@ -91,7 +91,7 @@ def run_sta(liberty, folder):
     """The text of OpenSTA's reports on one Liberty file."""
     if shutil.which("sta") is None:
         raise StaError("sta (OpenSTA) not found on PATH")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "sta_path.v"
     netlist.write_text(NETLIST)

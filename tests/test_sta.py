@@ -119,3 +119,11 @@ def test_committed_liberty_times_every_edge_without_a_violation(tmp_path, corner
     # transition of a few ns at 15 pF
     assert all(0.5 < figures[f"{letter}_{edge}_slew"] < 6.0
                for letter in sta.DRIVERS for edge in sta.EDGES)
+
+
+def test_relative_output_folder(tmp_path, monkeypatch):
+    # make sta passes build/benches/sta, and OpenSTA runs inside that folder
+    monkeypatch.chdir(tmp_path)
+    relative = sta.corners()["tt"]
+    figures, violations = parse_report(sta.run_sta(sta.ROOT / relative, Path("out/tt")))
+    assert figures and violations == []
