@@ -8,7 +8,7 @@ PYTHON3 := /usr/bin/python3
 PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
-DRIVERS := OUTDRV_S OUTDRV_T
+DRIVERS := OUTDRV_S_16MA OUTDRV_T_16MA
 LOGIC   := INV_X4 PREDRV PREDRV_X2
 PREDRIVERS := PREDRV PREDRV_X2
 FILLERS := FILL2 FILL3 FILL4
@@ -24,9 +24,12 @@ BLOCK_DIR   := build/block
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library interpreter gds views g0-check extract area-check drain-cap area-report predrv-bbm predrv-race race-decks characterise liberty pad-cap disable-check block sizing signoff sta drive-report test clean
+# the style letter of a driver, which names its rows of the drive bench (s or t)
+style = $(shell echo $(1) | sed -E 's/^OUTDRV_([ST])_.*/\1/' | tr A-Z a-z)
 
-library: gds g0-check area-check drain-cap predrv-bbm predrv-race race-decks characterise pad-cap disable-check block signoff sta
+.PHONY: library interpreter gds views g0-check comb-check shapes current-density extract area-check drain-cap area-report predrv-bbm predrv-race race-decks characterise liberty pad-cap disable-check block sizing signoff sta drive-report test clean
+
+library: gds g0-check comb-check area-check drain-cap predrv-bbm predrv-race race-decks characterise pad-cap disable-check block signoff sta current-density
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -64,6 +67,16 @@ views: gds
 g0-check: $(VENV)
 	$(PYTHON) -m folio.driver.g0check $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds $(BUILD)/gds/$(cell).g0.json)
 
+# gate comb from pin to farthest gate, within 50 ohm and covered by the bench's route
+comb-check: $(VENV)
+	$(PYTHON) -m folio.driver.comb $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds) \
+	    --deck benches/predrv_bbm.sp --json $(BUILD)/comb/comb.json
+
+# the finger shapes of least driver height, which folio/driver/cells.py must hold, and
+# those of least slice area
+shapes: $(VENV)
+	$(PYTHON) -m folio.driver.shapes $(DRIVERS) --json $(BUILD)/shapes/shapes.json
+
 # netlists of signoff extract, one run per driver so that each keeps its Magic folder
 extract: gds
 	for cell in $(DRIVERS); do signoff extract signoff/folio.toml $$cell || exit 1; done
@@ -74,13 +87,13 @@ area-check: extract
 drain-cap: extract
 	$(PYTHON) -m folio.area.drain_cap $(DRIVERS)
 
-area-report: area-check drain-cap
+area-report: area-check drain-cap shapes
 	$(PYTHON) -m folio.area.area_report --out $(AREA_REPORT)
 
 # break before make of both predrivers at the corners outside the sign-off's, into
 # build; the sign-off compares the results with the committed ones in benches/
 predrv-bbm: gds
-	for cell in $(PREDRIVERS) OUTDRV_S OUTDRV_T; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	for cell in $(PREDRIVERS) OUTDRV_S_16MA OUTDRV_T_16MA; do signoff extract signoff/folio.toml $$cell || exit 1; done
 	$(PYTHON) -m folio.logic.bbm --cell PREDRV --output $(BBM_DIR)/predrv_bbm.result & \
 	$(PYTHON) -m folio.logic.bbm --cell PREDRV_X2 --output $(BBM_DIR)/predrv_x2_bbm.result; \
 	second=$$?; wait $$!; first=$$?; test $$first -eq 0 -a $$second -eq 0
@@ -88,7 +101,7 @@ predrv-bbm: gds
 # the input race sweep of both predrivers at ff, 10 ps steps, split across the cores;
 # the sign-off compares the results with benches/race/*_ff.result
 predrv-race: gds
-	for cell in $(PREDRIVERS) OUTDRV_S; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	for cell in $(PREDRIVERS) OUTDRV_S_16MA; do signoff extract signoff/folio.toml $$cell || exit 1; done
 	for cell in $(PREDRIVERS); do \
 	    $(PYTHON) -m folio.logic.race $$cell --output $(RACE_DIR)/$$(echo $$cell | tr A-Z a-z)_ff.result \
 	        > /dev/null || exit 1; done
@@ -154,6 +167,12 @@ signoff:
 # against the break-before-make bench's figures in the sign-off's report
 sta: $(VENV)
 	$(PYTHON) -m folio.sta $(SIGNOFF_REPORT) --output $(BENCH_DIR)/sta
+
+# current density of the drawn drivers at the rated sink and source of the drive bench
+current-density: $(VENV)
+	$(PYTHON) -m folio.driver.density $(dir $(SIGNOFF_REPORT))spec/values.csv \
+	    $(foreach cell,$(DRIVERS),$(cell)=$(BUILD)/gds/$(cell).gds=$(call style,$(cell))) \
+	    --json $(BENCH_DIR)/current_density.json
 
 # the drive report from the sign-off's report and the kit's Liberty
 drive-report: $(VENV)

@@ -5,7 +5,7 @@ FOLIO driver disable arcs at one point of the Liberty tables
 * ----------------------------------------------------------------------------
 *
 * Run by `python -m folio.bench benches/disable_arcs.sp` (make disable-check),
-* which puts the models, the extracted OUTDRV_S and OUTDRV_T and vcore above
+* which puts the models, the extracted OUTDRV_S_16MA and OUTDRV_T_16MA and vcore above
 * the body; `python -m folio.characterise.check disable` compares the figures
 * with the Liberty tables at point_slew_ns and point_load_pf. The sign-off's arcs
 * check does not simulate disable arcs.
@@ -39,18 +39,18 @@ VNG  ng_down 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0)
 * PG's arc: the pulled copy, the held copy and the displacement copy
 * ----------------------------------------------------------------------------
 
-XS_PG     pg_up low s_pg_pad  vio     0       OUTDRV_S
-XT_PG     pg_up low t_pg_pad  vio     0       OUTDRV_T
+XS_PG     pg_up low s_pg_pad  vio     0       OUTDRV_S_16MA
+XT_PG     pg_up low t_pg_pad  vio     0       OUTDRV_T_16MA
 RS_PG     s_pg_pad 0 1k
 RT_PG     t_pg_pad 0 1k
 CS_PG     s_pg_pad 0 {load}
 CT_PG     t_pg_pad 0 {load}
-XS_PG_OWN pg_up low s_pg_own  vio_own vss_own OUTDRV_S
-XT_PG_OWN pg_up low t_pg_own  vio_own vss_own OUTDRV_T
+XS_PG_OWN pg_up low s_pg_own  vio_own vss_own OUTDRV_S_16MA
+XT_PG_OWN pg_up low t_pg_own  vio_own vss_own OUTDRV_T_16MA
 VS_PG_OWN s_pg_own 0 0
 VT_PG_OWN t_pg_own 0 0
-XS_PG_CGD pg_up low s_pg_cgd  vio_own vss_own OUTDRV_S
-XT_PG_CGD pg_up low t_pg_cgd  vio_own vss_own OUTDRV_T
+XS_PG_CGD pg_up low s_pg_cgd  vio_own vss_own OUTDRV_S_16MA
+XT_PG_CGD pg_up low t_pg_cgd  vio_own vss_own OUTDRV_T_16MA
 VS_PG_CGD s_pg_cgd vio_own 0
 VT_PG_CGD t_pg_cgd vio_own 0
 
@@ -58,18 +58,18 @@ VT_PG_CGD t_pg_cgd vio_own 0
 * NG's arc
 * ----------------------------------------------------------------------------
 
-XS_NG     high ng_down s_ng_pad vio     0       OUTDRV_S
-XT_NG     high ng_down t_ng_pad vio     0       OUTDRV_T
+XS_NG     high ng_down s_ng_pad vio     0       OUTDRV_S_16MA
+XT_NG     high ng_down t_ng_pad vio     0       OUTDRV_T_16MA
 RS_NG     s_ng_pad vio 1k
 RT_NG     t_ng_pad vio 1k
 CS_NG     s_ng_pad 0 {load}
 CT_NG     t_ng_pad 0 {load}
-XS_NG_OWN high ng_down s_ng_own vio_own vss_own OUTDRV_S
-XT_NG_OWN high ng_down t_ng_own vio_own vss_own OUTDRV_T
+XS_NG_OWN high ng_down s_ng_own vio_own vss_own OUTDRV_S_16MA
+XT_NG_OWN high ng_down t_ng_own vio_own vss_own OUTDRV_T_16MA
 VS_NG_OWN s_ng_own 0 0
 VT_NG_OWN t_ng_own 0 0
-XS_NG_CGD high ng_down s_ng_cgd vio_own vss_own OUTDRV_S
-XT_NG_CGD high ng_down t_ng_cgd vio_own vss_own OUTDRV_T
+XS_NG_CGD high ng_down s_ng_cgd vio_own vss_own OUTDRV_S_16MA
+XT_NG_CGD high ng_down t_ng_cgd vio_own vss_own OUTDRV_T_16MA
 VS_NG_CGD s_ng_cgd vss_own 0
 VT_NG_CGD t_ng_cgd vss_own 0
 

@@ -4,15 +4,16 @@ FOLIO 16 mA drivers beside the kit's sg13g2_IOPadOut16mA, pad current
 * ----------------------------------------------------------------------------
 *
 * Run by `python -m folio.bench benches/kit_drive.sp` as a command bench: the
-* runner puts the models, the extracted OUTDRV_S and OUTDRV_T, the kit's
+* runner puts the models, the extracted OUTDRV_S_16MA and OUTDRV_T_16MA, the kit's
 * sg13g2_io SPICE and vcore, the kit's core supply at this IO corner, above the
 * body. The kit cell's gates are driven from c2p through its own level shifter
 * (sg13g2_GateLevelUpInv) on vcore, so they swing between iovss and iovdd as
 * PG and NG do. The pad is held at the far rail (Vds = Vgs = VDD), at VOL =
 * 0.4 V or at VOH = VDD - 0.4 V.
 
-* iteration bound of the operating point, with no stepping fallback
-.options itl1=400 gminsteps=0 srcsteps=0
+* iteration bound of the operating point, with no stepping fallback. With the
+* drivers of the drive series in the deck, the ss point took more than 400.
+.options itl1=1000 gminsteps=0 srcsteps=0
 
 * supplies and gate levels
 VIO   vio   0 {vdd}
@@ -21,22 +22,22 @@ VHI   high  0 {vdd}
 VLO   low   0 0
 
 * ----------------------------------------------------------------------------
-* OUTDRV_S and OUTDRV_T: sink with PG and NG high, source with both low
+* OUTDRV_S_16MA and OUTDRV_T_16MA: sink with PG and NG high, source with both low
 * ----------------------------------------------------------------------------
 
-XS_SINK   high high s_sink   vio 0 OUTDRV_S
-XS_VOL    high high s_vol    vio 0 OUTDRV_S
-XS_SOURCE low  low  s_source vio 0 OUTDRV_S
-XS_VOH    low  low  s_voh    vio 0 OUTDRV_S
+XS_SINK   high high s_sink   vio 0 OUTDRV_S_16MA
+XS_VOL    high high s_vol    vio 0 OUTDRV_S_16MA
+XS_SOURCE low  low  s_source vio 0 OUTDRV_S_16MA
+XS_VOH    low  low  s_voh    vio 0 OUTDRV_S_16MA
 VS_SINK   s_sink   0 {vdd}
 VS_VOL    s_vol    0 0.4
 VS_SOURCE s_source 0 0
 VS_VOH    s_voh    0 {vdd - 0.4}
 
-XT_SINK   high high t_sink   vio 0 OUTDRV_T
-XT_VOL    high high t_vol    vio 0 OUTDRV_T
-XT_SOURCE low  low  t_source vio 0 OUTDRV_T
-XT_VOH    low  low  t_voh    vio 0 OUTDRV_T
+XT_SINK   high high t_sink   vio 0 OUTDRV_T_16MA
+XT_VOL    high high t_vol    vio 0 OUTDRV_T_16MA
+XT_SOURCE low  low  t_source vio 0 OUTDRV_T_16MA
+XT_VOH    low  low  t_voh    vio 0 OUTDRV_T_16MA
 VT_SINK   t_sink   0 {vdd}
 VT_VOL    t_vol    0 0.4
 VT_SOURCE t_source 0 0

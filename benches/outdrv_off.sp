@@ -13,34 +13,34 @@ VHI  high 0 {vdd}
 VLO  low  0 0
 
 * ----------------------------------------------------------------------------
-* OUTDRV_S
+* OUTDRV_S_16MA
 * ----------------------------------------------------------------------------
 
 * off: PG high, NG low, PAD held at 0 V and at VDD
-XS_OFF_LOW   high low  s_off_low   vdd vss OUTDRV_S
-XS_OFF_HIGH  high low  s_off_high  vdd vss OUTDRV_S
+XS_OFF_LOW   high low  s_off_low   vdd vss OUTDRV_S_16MA
+XS_OFF_HIGH  high low  s_off_high  vdd vss OUTDRV_S_16MA
 VS_OFF_LOW   s_off_low   0 0
 VS_OFF_HIGH  s_off_high  0 {vdd}
 
 * on, each way, with PAD at the far rail
 * The on copies are read like the off ones and carry six decades more, so a
 * bench that reads the wrong node or sign shows by its size.
-XS_ON_SINK   high high s_on_sink   vdd vss OUTDRV_S
-XS_ON_SOURCE low  low  s_on_source vdd vss OUTDRV_S
+XS_ON_SINK   high high s_on_sink   vdd vss OUTDRV_S_16MA
+XS_ON_SOURCE low  low  s_on_source vdd vss OUTDRV_S_16MA
 VS_ON_SINK   s_on_sink   0 {vdd}
 VS_ON_SOURCE s_on_source 0 0
 
 * ----------------------------------------------------------------------------
-* OUTDRV_T
+* OUTDRV_T_16MA
 * ----------------------------------------------------------------------------
 
-XT_OFF_LOW   high low  t_off_low   vdd vss OUTDRV_T
-XT_OFF_HIGH  high low  t_off_high  vdd vss OUTDRV_T
+XT_OFF_LOW   high low  t_off_low   vdd vss OUTDRV_T_16MA
+XT_OFF_HIGH  high low  t_off_high  vdd vss OUTDRV_T_16MA
 VT_OFF_LOW   t_off_low   0 0
 VT_OFF_HIGH  t_off_high  0 {vdd}
 
-XT_ON_SINK   high high t_on_sink   vdd vss OUTDRV_T
-XT_ON_SOURCE low  low  t_on_source vdd vss OUTDRV_T
+XT_ON_SINK   high high t_on_sink   vdd vss OUTDRV_T_16MA
+XT_ON_SOURCE low  low  t_on_source vdd vss OUTDRV_T_16MA
 VT_ON_SINK   t_on_sink   0 {vdd}
 VT_ON_SOURCE t_on_source 0 0
 

@@ -4,7 +4,7 @@ FOLIO driver-off PAD capacitance beside the kit's sg13g2_IOPadTriOut16mA
 * ----------------------------------------------------------------------------
 *
 * Run by `python -m folio.bench benches/pad_cap.sp` as a command bench: the
-* runner puts the models, the extracted OUTDRV_S and OUTDRV_T, the kit's
+* runner puts the models, the extracted OUTDRV_S_16MA and OUTDRV_T_16MA, the kit's
 * sg13g2_io SPICE and vcore above the body. The method is apart from the
 * Liberty writer's charge over swing: at each of 11 PAD biases from 0 V to VDD
 * the capacitance is the imaginary part of the PAD admittance at 1 MHz over
@@ -24,8 +24,8 @@ VHI   high  0 {vdd}
 VLO   low   0 0
 
 * PAD of each cell at the bias, with a 1 V AC part
-XS high low s_pad vio 0 OUTDRV_S
-XT high low t_pad vio 0 OUTDRV_T
+XS high low s_pad vio 0 OUTDRV_S_16MA
+XT high low t_pad vio 0 OUTDRV_T_16MA
 * sg13g2_IOPadTriOut16mA (vss vdd iovss iovdd c2p c2p_en pad)
 XK 0 vcore 0 vio low low k_pad sg13g2_IOPadTriOut16mA
 VS s_pad 0 dc 0 ac 1

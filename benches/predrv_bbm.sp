@@ -8,14 +8,21 @@ FOLIO PREDRV break before make into OUTDRV
 
 * Route between PREDRV and the driver. The gate comb is distributed, so the copies
 * that judge the order put the longest path on the outgoing gate and none on the
-* incoming one: its nearest finger on a route of no length. route_far is a route
-* of 120 ohm, the bound of the routed block, PREDRV's own Metal2 pin (up to 7.8
-* ohm) and the comb from pin to its farthest gate (up to 100.5 ohm, OUTDRV_T PG,
-* at the tech LEF's metal and via figures with GatPoly at 7 ohm/sq). The copies
-* that give delay, transition and the EN figures put route_r on both gates, the
-* route bound with the comb's C-weighted 30 to 40 ohm. The route's capacitance is
-* left out, because PREDRV senses the near end, which moves faster without it.
-.param route_far = 230
+* incoming one: its nearest finger on a route of no length. The longest path is a
+* route of 120 ohm, the bound of the routed block, PREDRV's own Metal2 pin (up to
+* 7.8 ohm) and the driver's comb from its pin to the farthest gate. The combs come
+* from python -m folio.driver.comb on the drawn drivers, rounded up to 0.1 ohm, and
+* make comb-check fails when one lies below its extraction. The copies that give
+* delay, transition and the EN figures put route_r on both gates, the route bound
+* with 30 ohm for the comb. The route's
+* capacitance is left out, because PREDRV senses the near end, which moves faster
+* without it.
+.param route_block = 120
+.param pin_predrv  = 7.8
+.param comb_s16_pg = 28.0
+.param comb_s16_ng = 20.5
+.param comb_t16_pg = 28.0
+.param comb_t16_ng = 22.3
 .param route_r   = 150
 
 * Supplies. The copies' supply and EN rise from 0 V in the first 1 ns, and the
@@ -41,7 +48,7 @@ VEN  en  0 pwl(0 0 1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
 XPREDRV a en pg ng vdd vss PREDRV
 RPG  pg  pgd {route_r}
 RNG  ng  ngd {route_r}
-XDRIVER pgd ngd pad vdd_pin vss_pin OUTDRV_S
+XDRIVER pgd ngd pad vdd_pin vss_pin OUTDRV_S_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -51,7 +58,7 @@ CPAD pad 0 {cload}
 XPREDRV a en pg ng vdd vss PREDRV
 RPG  pg  pgd {route_r}
 RNG  ng  ngd {route_r}
-XDRIVER pgd ngd pad vdd_pin vss_pin OUTDRV_T
+XDRIVER pgd ngd pad vdd_pin vss_pin OUTDRV_T_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -60,8 +67,8 @@ CPAD pad 0 {cload}
 * the longest path on NG, outgoing when A rises, and on PG, outgoing when A falls
 .subckt BBM_S_R a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
-RNG  ng  ngd {route_far}
-XDRIVER pg ngd pad vdd_pin vss_pin OUTDRV_S
+RNG  ng  ngd {route_block + pin_predrv + comb_s16_ng}
+XDRIVER pg ngd pad vdd_pin vss_pin OUTDRV_S_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -69,8 +76,8 @@ CPAD pad 0 {cload}
 
 .subckt BBM_S_F a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
-RPG  pg  pgd {route_far}
-XDRIVER pgd ng pad vdd_pin vss_pin OUTDRV_S
+RPG  pg  pgd {route_block + pin_predrv + comb_s16_pg}
+XDRIVER pgd ng pad vdd_pin vss_pin OUTDRV_S_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -78,8 +85,8 @@ CPAD pad 0 {cload}
 
 .subckt BBM_T_R a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
-RNG  ng  ngd {route_far}
-XDRIVER pg ngd pad vdd_pin vss_pin OUTDRV_T
+RNG  ng  ngd {route_block + pin_predrv + comb_t16_ng}
+XDRIVER pg ngd pad vdd_pin vss_pin OUTDRV_T_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -87,8 +94,8 @@ CPAD pad 0 {cload}
 
 .subckt BBM_T_F a en pad vdd vss cload=15p
 XPREDRV a en pg ng vdd vss PREDRV
-RPG  pg  pgd {route_far}
-XDRIVER pgd ng pad vdd_pin vss_pin OUTDRV_T
+RPG  pg  pgd {route_block + pin_predrv + comb_t16_pg}
+XDRIVER pgd ng pad vdd_pin vss_pin OUTDRV_T_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -114,13 +121,13 @@ XT15 a en pad_t15 vdd vss BBM_T cload=15p
 * Off level
 * ----------------------------------------------------------------------------
 
-* Each device of OUTDRV_S alone, the other held off, PAD at the far rail.
+* Each device of OUTDRV_S_16MA alone, the other held off, PAD at the far rail.
 VGN    gate_n 0 0
 VPAD_N pad_n  0 {vdd}
-XOFF_N vddo gate_n pad_n vddo vss OUTDRV_S
+XOFF_N vddo gate_n pad_n vddo vss OUTDRV_S_16MA
 VGP    gate_p 0 {vdd}
 VPAD_P pad_p  0 0
-XOFF_P gate_p vss pad_p vddo vss OUTDRV_S
+XOFF_P gate_p vss pad_p vddo vss OUTDRV_S_16MA
 
 .control
 set num_threads = 1

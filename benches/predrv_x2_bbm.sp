@@ -1,19 +1,20 @@
-FOLIO PREDRV_X2 break before make into two OUTDRV_S
+FOLIO PREDRV_X2 break before make into two OUTDRV_S_16MA
 * ----------------------------------------------------------------------------
-* predrv_x2_bbm.sp: PREDRV_X2 gate order, shoot-through and delay into two OUTDRV_S
+* predrv_x2_bbm.sp: PREDRV_X2 gate order, shoot-through and delay into two OUTDRV_S_16MA
 * ----------------------------------------------------------------------------
 
 * PREDRV_X2 serves the 30 mA class. Until the 30 mA drivers exist, its load is two
-* OUTDRV_S in parallel, the gate load of that class, behind one route.
+* OUTDRV_S_16MA in parallel, the gate load of that class, behind one route.
 
 * iteration bound of the operating point, with no stepping fallback
 .options itl1=300 gminsteps=0 srcsteps=0
 
-* Route between PREDRV_X2 and the drivers, as in benches/predrv_bbm.sp: the copies
-* that judge the order put route_far on the outgoing gate and none on the incoming
-* one; the copies that give delay, transition and the EN figures put route_r on
-* both. route_near is route_far less the 52 ohm of the present comb: the 120 ohm
-* route bound, PREDRV_X2's pin and the 50 ohm comb that the drive series will hold.
+* Route between PREDRV_X2 and the drivers: the copies that judge the order put
+* route_far on the outgoing gate and none on the incoming one; the copies that give
+* delay, transition and the EN figures put route_r on both. route_far is kept at the
+* 230 ohm of the drivers before the drive series, above the 120 ohm route bound,
+* PREDRV_X2's pin and the 25 ohm comb of OUTDRV_S_16MA. route_near is the route
+* bound, the pin and the 50 ohm comb limit of the drive series.
 .param route_far  = 230
 .param route_near = 178
 .param route_r    = 150
@@ -35,8 +36,8 @@ VEN  en  0 pwl(0 0 1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd}
 XPREDRV a en pg ng vdd vss PREDRV_X2
 RPG  pg  pgd {route_r}
 RNG  ng  ngd {route_r}
-XDRIVER1 pgd ngd pad vdd_pin vss_pin OUTDRV_S
-XDRIVER2 pgd ngd pad vdd_pin vss_pin OUTDRV_S
+XDRIVER1 pgd ngd pad vdd_pin vss_pin OUTDRV_S_16MA
+XDRIVER2 pgd ngd pad vdd_pin vss_pin OUTDRV_S_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -46,8 +47,8 @@ CPAD pad 0 {cload}
 .subckt BBM_X_R a en pad vdd vss cload=15p route=230
 XPREDRV a en pg ng vdd vss PREDRV_X2
 RNG  ng  ngd {route}
-XDRIVER1 pg ngd pad vdd_pin vss_pin OUTDRV_S
-XDRIVER2 pg ngd pad vdd_pin vss_pin OUTDRV_S
+XDRIVER1 pg ngd pad vdd_pin vss_pin OUTDRV_S_16MA
+XDRIVER2 pg ngd pad vdd_pin vss_pin OUTDRV_S_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -56,8 +57,8 @@ CPAD pad 0 {cload}
 .subckt BBM_X_F a en pad vdd vss cload=15p route=230
 XPREDRV a en pg ng vdd vss PREDRV_X2
 RPG  pg  pgd {route}
-XDRIVER1 pgd ng pad vdd_pin vss_pin OUTDRV_S
-XDRIVER2 pgd ng pad vdd_pin vss_pin OUTDRV_S
+XDRIVER1 pgd ng pad vdd_pin vss_pin OUTDRV_S_16MA
+XDRIVER2 pgd ng pad vdd_pin vss_pin OUTDRV_S_16MA
 VDD_PIN vdd vdd_pin 0
 VSS_PIN vss_pin vss 0
 CPAD pad 0 {cload}
@@ -85,15 +86,15 @@ XX30 a en pad_x30 vdd vss BBM_X cload=30p
 * Off level
 * ----------------------------------------------------------------------------
 
-* Each device of two OUTDRV_S alone, the other held off, PAD at the far rail.
+* Each device of two OUTDRV_S_16MA alone, the other held off, PAD at the far rail.
 VGN    gate_n 0 0
 VPAD_N pad_n  0 {vdd}
-XOFF_N1 vddo gate_n pad_n vddo vss OUTDRV_S
-XOFF_N2 vddo gate_n pad_n vddo vss OUTDRV_S
+XOFF_N1 vddo gate_n pad_n vddo vss OUTDRV_S_16MA
+XOFF_N2 vddo gate_n pad_n vddo vss OUTDRV_S_16MA
 VGP    gate_p 0 {vdd}
 VPAD_P pad_p  0 0
-XOFF_P1 gate_p vss pad_p vddo vss OUTDRV_S
-XOFF_P2 gate_p vss pad_p vddo vss OUTDRV_S
+XOFF_P1 gate_p vss pad_p vddo vss OUTDRV_S_16MA
+XOFF_P2 gate_p vss pad_p vddo vss OUTDRV_S_16MA
 
 .control
 set num_threads = 1

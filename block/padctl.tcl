@@ -14,7 +14,7 @@ set out build/block
 
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/folio_site.lef
-foreach cell {INV_X4 PREDRV PREDRV_X2 FILL2 FILL3 FILL4 OUTDRV_S OUTDRV_T} {
+foreach cell {INV_X4 PREDRV PREDRV_X2 FILL2 FILL3 FILL4 OUTDRV_S_16MA OUTDRV_T_16MA} {
     read_lef lef/$cell.lef
 }
 read_liberty lib/folio_tt_3p3V_25C.lib
@@ -44,8 +44,7 @@ make_tracks
 # Drivers: fixed macros on the site grid, with a halo
 # ----------------------------------------------------------------------------
 
-# Origins in sites from the core's left edge. 186 sites apart, the Metal4 straps of
-# the supply grid below fall on both drivers' VDD and VSS pins.
+# Origins in sites from the core's left edge
 set drivers {u_drv_s 4 u_drv_t 190}
 
 # The halo is set in block/rows.tcl.
@@ -62,7 +61,7 @@ foreach {name site} $drivers {
 cut_rows -halo_width_x $halo_x -halo_width_y $halo_y
 
 # Rows beside the drivers are removed. The segments that cut_rows leaves there, 12
-# sites between the drivers and 6 right of OUTDRV_T, hold little more than fillers,
+# sites between the drivers and 6 right of OUTDRV_T_16MA, hold little more than fillers,
 # and pdngen would join their rails with Metal4 straps of its own, whose rail vias
 # a row cell can meet within M2.b.
 set band 0
@@ -75,10 +74,13 @@ foreach row [$block getRows] {
     }
 }
 
-# Supply straps, drawn below: the first VDD strap is centred on OUTDRV_S's VDD pin
-# (25.63 um from its origin), and the pairs repeat every 180 sites.
-set strap_x0    [expr {$core_x0 + [lindex $drivers 1] * $site_width + 25.63}]
-set strap_pitch 86.4
+# Supply straps, drawn below: one Metal4 strap of each net on each driver, over
+# the ends of its VSS and VDD pins that face each other. Each pin is the source
+# plate of a slice, so the two straps stand about 16 um apart.
+proc pin_span {block inst_name pin_name} {
+    set box [[[$block findInst $inst_name] findITerm $pin_name] getBBox]
+    return [list [ord::dbu_to_microns [$box xMin]] [ord::dbu_to_microns [$box xMax]]]
+}
 
 # ----------------------------------------------------------------------------
 # Supplies: Metal1 rails joined by Metal4 straps, and the drivers' pins
@@ -90,12 +92,17 @@ global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -starts_with POWER
 add_pdn_stripe -grid core -layer Metal1 -width 0.60 -followpins
-# Metal4 straps only on the drivers' supply pins, 1.2 um wide with centres 2.6 um
-# apart as the pins are. 180 sites after OUTDRV_S's pair, OUTDRV_T's pins lie 0.16
-# um off the next pair, within the 0.4 um that their 2 um width leaves. The straps run up
-# through the rows and join every rail they cross.
-add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.40 -pitch $strap_pitch \
-    -offset [expr {$strap_x0 - $core_x0}] -extend_to_boundary
+# Metal4 straps only on the drivers' supply pins, 1.2 um wide and 2 um inside the
+# pin's end. The straps run up through the rows and join every rail they cross.
+# add_pdn_stripe asks for a pitch even for a single strap.
+foreach {name site} $drivers {
+    lassign [pin_span $block $name VSS] left right
+    add_pdn_stripe -grid core -layer Metal4 -width 1.20 -nets VSS -number_of_straps 1 -pitch 10 \
+        -offset [expr {$right - 2.0 - 0.6 - $core_x0}] -extend_to_boundary
+    lassign [pin_span $block $name VDD] left right
+    add_pdn_stripe -grid core -layer Metal4 -width 1.20 -nets VDD -number_of_straps 1 -pitch 10 \
+        -offset [expr {$left + 2.0 - 0.6 - $core_x0}] -extend_to_boundary
+}
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
@@ -216,24 +223,37 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude bottom:*
 # -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
 # detailed placement mends a one-site gap between cells with it or without it, and
 # that filler placement stops (DPL-0002) on a one-site gap at the end of a row
-# The predrivers of the two drivers stand in the first row above them, at the start
-# of the row segment nearest each driver's gate pins, so that their PG and NG routes
-# stay within the route limit; left to the global placer, ng_s came out at 149 ohm.
+# The predrivers of the two drivers stand in the first row above them, at the first
+# site right of the driver's VDD strap and its blockage, between its NG pin at the
+# driver's left end and its PG pin at the right, so that their PG and NG routes stay
+# within the route limit; left to the global placer, ng_s once came out at 149 ohm.
 set near_row ""
 foreach row [$block getRows] {
     if {$near_row == "" || [[$row getBBox] yMin] < [[$near_row getBBox] yMin]} {
         set near_row $row
     }
 }
-foreach {name site} {u_channel0 65 u_channel1 245} {
-    set inst [$block findInst $name]
+foreach {name site} $drivers channel {u_channel0 u_channel1} {
+    set inst [$block findInst $channel]
     if {$inst == "NULL"} {
-        error "padctl: no instance $name"
+        error "padctl: no instance $channel"
+    }
+    lassign [pin_span $block $name VDD] left right
+    set strap [expr {($left + 2.0 - $core_x0) / $site_width}]
+    set first ""
+    foreach span $merged {
+        if {[lindex $span 0] <= $strap && $strap <= [lindex $span 1]} {
+            set first [lindex $span 1]
+        }
+    }
+    if {$first == ""} {
+        error "padctl: no blockage over the VDD strap of $name"
     }
     $inst setOrient [$near_row getOrient]
-    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + $site * $site_width}]] \
+    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + $first * $site_width}]] \
         [[$near_row getBBox] yMin]
     $inst setPlacementStatus FIRM
+    puts "padctl: $channel at site $first"
 }
 
 global_placement -density 0.8

@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // padctl.v: eight PREDRV channels and a PREDRV_X2 channel with a shared
-// output enable, two of them driving an OUTDRV_S and an OUTDRV_T
+// output enable, two of them driving an OUTDRV_S_16MA and an OUTDRV_T_16MA
 // ----------------------------------------------------------------------------
 
 module padctl (a, oe, pg, ng, pad_s, pad_t);
@@ -33,6 +33,6 @@ module padctl (a, oe, pg, ng, pad_s, pad_t);
   PREDRV_X2 u_channel8 (.A(a[8]), .EN(en_high), .PG(pg[8]), .NG(ng[8]));
 
   // output drivers of channels 0 and 1, placed as fixed macros
-  OUTDRV_S u_drv_s (.PG(pg_s), .NG(ng_s), .PAD(pad_s));
-  OUTDRV_T u_drv_t (.PG(pg_t), .NG(ng_t), .PAD(pad_t));
+  OUTDRV_S_16MA u_drv_s (.PG(pg_s), .NG(ng_s), .PAD(pad_s));
+  OUTDRV_T_16MA u_drv_t (.PG(pg_t), .NG(ng_t), .PAD(pad_t));
 endmodule

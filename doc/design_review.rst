@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, and R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth, D1 to D11 from building the first step of the drive series (the 16 mA pair at least height), and D-R rows from a review of that step by a ninth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -120,8 +120,8 @@ The findings are listed in the table below.
    * - F3
      - The supply current of each slice reaches its pin through the Metal1 guard ring band and a few Metal2 straps. Current density is not a signoff check, and no own check has been written.
      - medium
-     - None yet. The inner ring band is widened into G1 to about 1.3 um.
-     - Not covered (library:driver:current_density).
+     - In the 16 mA drivers of the drive series every inner source column is collected on a Metal2 stripe to a source plate, and only the outer sources reach the plate through the ring band. `make current-density` checks every column, the ring band and cuts and the pins at the rated current of the drive bench (row D3).
+     - `make current-density` in .ci/run, tests/test_density.py.
    * - F4
      - The plan places every pin at the slice top. The kit pad cell has its pad pin at the bottom edge and its core pins at the top.
      - low
@@ -150,7 +150,7 @@ The findings are listed in the table below.
    * - V5
      - Folding was replaced by a refusal with no pending row, the height refusal gave no area, and current density (F3) had no pending row.
      - medium
-     - Pending rows library:driver:folding and library:driver:current_density. The height refusal gives the slice area.
+     - Pending rows library:driver:folding and one for current density, which the current-density check of the drive series closed (row D3). The height refusal gives the slice area.
      - signoff/pending, printed by every CI run.
    * - V6
      - The G0 check did not hold measured d to the ballast floor and did not measure w.
@@ -351,7 +351,7 @@ The findings are listed in the table below.
      - pdngen's macro grid made no via between the drivers' Metal2 supply pins and the Metal4 straps that cross them (PDN-0232, then PDN-0233), with the pins' direction given either way and with a Metal3 stripe in the macro grid. It joins a macro pin only to the next layer up.
      - medium
      - block/padctl.tcl draws each tie itself: 2 x 2 Via2 and Via3 of the kit at the via array rules' 0.48 um cut pitch with a Metal3 pad, where the one strap of the pin's net crosses the pin, and it stops when a pin is crossed by no strap or by two. The straps are placed on the pins: OUTDRV_T's pins lie 0.16 um off, within their 2 um width.
-     - `make block`, and the kit DRC and LVS of padctl (372 devices) in the routed check of every signoff run. The current density of the ties is open (library:driver:current_density).
+     - `make block`, and the kit DRC and LVS of padctl (372 devices) in the routed check of every signoff run. The current density of the ties is open (library:block:tie_current).
    * - F22
      - The first routed padctl broke M2.b and V1.b at (93.02, 45.51) um, where pdngen had dropped a Via1 stack from a Metal4 strap onto a rail over an INV_X4. The Metal2 of a rail via reaches 0.1 um from the cell edge, and INV_X4 draws Metal2 0.15 um inside its own edge. `cut_rows` also leaves a row that already holds a fixed cell uncut under a driver.
      - medium
@@ -562,6 +562,101 @@ The findings are listed in the table below.
      - low
      - The scratch configuration is removed, doc/drive_report.md is written from a named run, and the test checks the interpolated values. The two targets compare whatever Liberty lies under CHAR_DIR without rebuilding it, so that the fault pad_cap_doubled can rewrite the Liberty and run the comparison alone.
      - tests/test_check.py (test_bench_point_off_the_grid_is_interpolated).
+   * - D1
+     - The comb figures of K4 (93.5 to 100.5 ohm) came from scripts outside the project. The project's own extraction, which solves nine points along every gate against the pin, gives 135.7 and 139.7 ohm (NG and PG of the first OUTDRV_S) and 137.1 and 142.9 ohm (OUTDRV_T) to the far end of a 7 um finger fed from one end: one Via1 of 20 ohm at the comb, one contact of 22 ohm per finger and 12 squares of GatPoly. The 230 ohm route_far of the break-before-make bench was short of the farthest gate by up to 42 ohm.
+     - medium
+     - The comb is computed by folio/driver/comb.py from every drawn driver, benches/predrv_bbm.sp takes route_far per driver and gate as 120 ohm, PREDRV's pin (7.8 ohm) and that comb, and `make comb-check` fails a bench value below the extraction. PREDRV_X2's bench keeps 230 ohm and the race sweep takes 178 ohm (row D11), both above every path of the drive series (at most 155.8 ohm).
+     - tests/test_comb.py (hand sums within 1 %, the committed bench covers the drivers), `make comb-check` in .ci/run.
+   * - D2
+     - A finger fed from one end cannot meet the 50 ohm comb bound at the least-height widths: 4.2 um at L = 0.6 um is 49 ohm of GatPoly and 22 ohm of contact. Bringing the poly out at both ends puts a comb across the sources' Metal1 straps to the ring.
+     - high
+     - Every finger is fed from both ends, with two contacts over each gate in each bar, and the sources no longer run to the ring on Metal1: each inner source column rises on a Metal2 stripe to a source plate, and only the two outer sources join the ring. The combs measure 20.4 to 28.0 ohm.
+     - `make comb-check`, signoff drc and lvs of both drivers in every signoff run.
+   * - D3
+     - In the first drivers every source column reached the ring on a 0.26 um Metal1 strap. An inner NMOS source column carries two of six finger shares of the 8.07 mA sink at VOL, 2.7 mA, about ten times the strap's 0.26 mA.
+     - high
+     - The source stripes of D2, and `make current-density` on the drawn drivers at the rated current of the drive bench (Section 8 of the README). The largest share is 82 % of its limit in OUTDRV_S_16MA (the VDD plate) and 87 % in OUTDRV_T_16MA (the VSS plate).
+     - `make current-density` in .ci/run, tests/test_density.py (each limit just inside and just past, a missing layout, value or pin).
+   * - D4
+     - The least-height pair quoted for the first step (NMOS 4.2 um x 10 with PMOS 5.25 um x 24, 14.12 um) is not the least: the driver is as high as its taller slice, and a narrower NMOS slice of 3.5 um x 12 still fits beside the PMOS slice (79.04 of 80 um) at 13.99 um.
+     - low
+     - The search takes both slices together and orders the fitting pairs by driver height.
+     - tests/test_shapes.py (the least in either order, a pair just inside and just past the pad width, the cell table equals the search).
+   * - D5
+     - The sizing deck took, among the sizes of least W, the one of fewest fingers, so with 15.75 um PMOS fingers in the sweep it recommended 15.75 um x 8 where the cell table holds 5.25 um x 24 at the same W.
+     - low
+     - Among equal W the finger width of OUTDRV_S_16MA is taken, then the fewest fingers. The sizing deck sets W, and the shape search the finger width.
+     - tests/test_sizing.py (a preferred width breaks a tie in either order, the class takes the recommended W).
+   * - D6
+     - With the supply pins now the slices' source plates, about 14 um apart at their facing ends, one strap pair centred between them had no pin under one strap, and straps centred on each plate split the lowest rows into segments narrower than PREDRV_X2 (122 sites), where detailed placement failed on u_channel8.
+     - medium
+     - One Metal4 strap per supply and driver, 2 um inside the facing end of its pin, and each driver's PREDRV fixed at the first site right of its VDD strap's blockage.
+     - `make block` in .ci/run and the routed check of every signoff run.
+   * - D7
+     - OUTDRV_S_16MA and OUTDRV_T_16MA no longer hold the same NMOS devices (12 x 3.5 um and 10 x 4.2 um), so one reference NMOS of the drive bench could match only one of them.
+     - low
+     - benches/drive.sp holds a reference device per driver, sized as that driver.
+     - tests/test_drive_bench.py, spec rows outdrv_*_reference of every signoff run.
+   * - D8
+     - The generator draws side-by-side pairs only. A class whose slices need to be stacked, or a slice wider than the pad cell, is refused.
+     - medium
+     - None yet. The search reports stacked pairs, and the refusal gives the slice area.
+     - library:driver:folding in signoff/pending.
+   * - D9
+     - Each supply pin of a driver in padctl is tied to its Metal4 strap by 2 x 2 Via2 and Via3, 1.6 mA at the Via1 figure of 0.4 mA per cut, against the 7.95 mA sink at VOL of OUTDRV_S_16MA.
+     - medium
+     - None yet. The pad ring, not the block, feeds a driver on a chip.
+     - library:block:tie_current in signoff/pending.
+   * - D10
+     - The drain plates, which cover the space below the fingers, and the PAD Metal2 between the slices raise the PAD wiring from 22.6 fF to 48.0 fF, and the driver-off PAD capacitance at tt from 149.8 fF to 175.8 fF (OUTDRV_S_16MA), above the 160.1 fF of the kit's sg13g2_IOPadTriOut16mA in the same bench.
+     - low
+     - None. The specification sets no PAD capacitance limit, the plates carry the drain current at the current-density limits, and the figure is reported beside the kit's.
+     - doc/area_report.md (Table 6), `make pad-cap`, doc/drive_report.md.
+   * - D11
+     - With Metal1 comb bars as deep as G0 allowed, the extracted gate wiring of OUTDRV_S_16MA was 62.4 fF on PG and 30.6 fF on NG, against 21.1 and 9.8 fF in the first drivers. PREDRV_X2 into two such drivers left PG 0.539 V from its final level 3 ns after the last edge at ss in race deck 1 (230 ohm on the later edge's gate), and 0.515 V with 178 ohm, against the 0.45 V bar.
+     - high
+     - The comb Metal1 covers the contacts only, and widens to the ring only under the spine, which brings PG to 43.3 fF and NG to 21.3 fF and the combs from 24.9 to 27.9 ohm. The race sweep takes 178 ohm on the later edge's gate, the 120 ohm route bound, the pin and the 50 ohm comb limit that every driver holds, in place of the first drivers' 230 ohm. A probe of decks 1 and 3 at tt and ss then gave at most 0.445 V, 5 mV inside the bar. PREDRV_X2's output stages were not resized.
+     - [[spec]] rows predrv_race_* and predrv_x2_race_* of every signoff run, `make predrv-race` at ff.
+   * - D-R1
+     - The views were not yet rebuilt when the change was reviewed: lib/ and verilog/ still named OUTDRV_S and OUTDRV_T, so Yosys stopped on block/synth.ys, four tests failed, and the scratch run of the routed block had used a copy of the first drivers' Liberty with the names changed.
+     - high
+     - `make characterise CHAR_DIR=.` rewrote lib/ and verilog/ for the new cells before the commit.
+     - [[rebuilt]] of lib/ and verilog/ and `make block` in .ci/run.
+   * - D-R2
+     - At the new shapes the drive bench's sink and source currents at the far rail lie 0.16 % apart at tt (0.23 % at ss), and the reference rows allowed 0.1 %, so a sink printed as a source was no longer clearly caught.
+     - high
+     - The reference rows are held to 0.05 %, where the first drivers departed from their reference device by at most 0.016 %, and the comments give the new distances.
+     - tests/test_drive_bench.py (the bound lies below half the distance at both corners), [[fault]] drive_swap.
+   * - D-R3
+     - PAD was a 1.5 um Metal2 bar between the slices, 3 mA, and the current-density check measured the pin's length. A tap at one end sends either slice's current across it. The supply plates were measured along their pins, not across their height.
+     - medium
+     - The gap between the drain plates is filled with PAD Metal2 up to the ring straps (9.08 um in OUTDRV_S_16MA, 9.98 um in OUTDRV_T_16MA), and the straps moved to the top of the rings. The check takes PAD's height between the slices and each supply plate's least height along its pin.
+     - tests/test_density.py (test_pad_cut_between_the_slices_fails), `make current-density`.
+   * - D-R4
+     - Nothing checked the metal ties of the outer rings. LVS passed a PMOS outer ring with the Via1 of its strap removed, because the taps are wires to the substrate and well in the kit's LVS. Each outer ring has one strap.
+     - medium
+     - A test follows each supply from its pin through Metal2, Via1 and Metal1 and requires every ring on its own supply and off the other. A second strap per ring is not drawn, because the rings carry no DC current.
+     - tests/test_outdrv.py (test_every_ring_reaches_its_supply_in_metal, test_outer_ring_without_its_strap_is_found).
+   * - D-R5
+     - The README gave the first drivers' figures under the new names (slice areas, the T over S ratios, 230 ohm and 100.5 ohm, the block's routes and sites), a hand-sum agreement of 0.1 % where one case is 0.26 % off, and 14 um between the block's straps where they stand 16.2 and 16.5 um apart.
+     - medium
+     - The README figures are taken from the runs of this change, and each names its run.
+     - README.
+   * - D-R6
+     - Review row K4 is contradicted by the project's own comb extraction, so the first bench's 230 ohm lay about 40 ohm below the first drivers' longest path (270.7 ohm).
+     - low
+     - Row D1.
+     - tests/test_comb.py.
+   * - D-R7
+     - The hand sums of the comb put the pin over every via, so the metal sheet figures were never summed by hand, and the 50 ohm limit itself was tested only through a limit passed in. A bench comb above the extraction passes.
+     - low
+     - A hand sum through 20 squares of Metal1 and of Metal2, and gates of 49.x and 50.x ohm through the check's own limit. A bench comb above the extraction is on the safe side and stays allowed.
+     - tests/test_comb.py (test_metal_strips_by_hand, test_default_limit_just_inside_and_just_past).
+   * - D-R8
+     - The shape search drew every candidate in the 16 mA pad cell whatever its class, and its current-density filter takes the columns only.
+     - low
+     - The search draws each candidate in its class's pad cell. The ring, PAD and pin items depend on the drawn driver and are checked by `make current-density` after the sign-off.
+     - tests/test_shapes.py.
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

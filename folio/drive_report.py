@@ -35,7 +35,7 @@ KIT_TRISTATE = "sg13g2_IOPadTriOut16mA"
 KIT_SLEW_NS  = 0.02
 LOAD_PF      = 15.0
 
-DRIVERS = {"OUTDRV_S": "s", "OUTDRV_T": "t"}
+DRIVERS = {"OUTDRV_S_16MA": "s", "OUTDRV_T_16MA": "t"}
 
 
 class ReportError(Exception):
@@ -149,7 +149,7 @@ def number(value, digits):
 def driver_rows(figures, cell):
     """(figure, unit, digits, {corner: (FOLIO, kit)}) of one driver."""
     d = DRIVERS[cell]
-    name = cell.lower()
+    name = f"outdrv_{d}"
     rows = []
 
     def per_corner(function):

@@ -5,7 +5,7 @@
 #   python -m folio.sta REPORT [--lib-dir DIR] [--output DIR]
 #
 # OpenSTA reads the Liberty file of each corner of the specification and a netlist of
-# PREDRV into OUTDRV_S and of PREDRV into OUTDRV_T, with PAD_LOAD_PF on each PAD and
+# PREDRV into OUTDRV_S_16MA and of PREDRV into OUTDRV_T_16MA, with PAD_LOAD_PF on each PAD and
 # the break-before-make bench's A edge on the inputs. The A-to-PAD delay and the PAD
 # slew of each edge must lie within TOLERANCE of the bench's figures at tt and ss,
 # read from the values table beside REPORT, the sign-off's report.json; and no pin
@@ -48,9 +48,9 @@ module sta_path (a, en, pad_s, pad_t);
   inout pad_s, pad_t;
   wire pg_s, ng_s, pg_t, ng_t;
   PREDRV u_s (.A(a), .EN(en), .PG(pg_s), .NG(ng_s));
-  OUTDRV_S d_s (.PG(pg_s), .NG(ng_s), .PAD(pad_s));
+  OUTDRV_S_16MA d_s (.PG(pg_s), .NG(ng_s), .PAD(pad_s));
   PREDRV u_t (.A(a), .EN(en), .PG(pg_t), .NG(ng_t));
-  OUTDRV_T d_t (.PG(pg_t), .NG(ng_t), .PAD(pad_t));
+  OUTDRV_T_16MA d_t (.PG(pg_t), .NG(ng_t), .PAD(pad_t));
 endmodule
 """
 

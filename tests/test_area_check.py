@@ -129,8 +129,8 @@ def test_no_gds(tmp_path):
 
 
 def test_no_top_cell(tmp_path):
-    with pytest.raises(CheckError, match="no cell OUTDRV_S"):
-        slice_boxes(case(tmp_path) / "SLICES.gds", "OUTDRV_S")
+    with pytest.raises(CheckError, match="no cell OUTDRV_S_16MA"):
+        slice_boxes(case(tmp_path) / "SLICES.gds", "OUTDRV_S_16MA")
 
 
 def test_garbled_gds(tmp_path):

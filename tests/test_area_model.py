@@ -13,7 +13,9 @@ import pytest
 from folio.area.area_model import CORNER_LIB, PARM_LIB, Junction, ModelError, contact, \
     drain_area, drain_capacitance, drain_perimeter, island_width, junction, model_slice, \
     slice_area
-from folio.driver.cells import OUTDRV_S, OUTDRV_T
+from folio.driver.cells import DRIVERS
+
+OUTDRV_S_16MA, OUTDRV_T_16MA = DRIVERS["OUTDRV_S_16MA"], DRIVERS["OUTDRV_T_16MA"]
 from folio.driver.slice import SliceSpec
 from folio.kit import Kit, KitError
 
@@ -67,18 +69,19 @@ def test_hand_case_tells_exchanged_d_and_s_and_a_factor_of_2(change):
 
 
 def test_model_slice_of_the_16ma_drivers():
-    plain = model_slice("OUTDRV_S__nmos0", OUTDRV_S["nmos"], KIT)
-    islands = model_slice("OUTDRV_T__nmos0", OUTDRV_T["nmos"], KIT)
+    plain = model_slice("OUTDRV_S_16MA__nmos0", OUTDRV_S_16MA["nmos"], KIT)
+    islands = model_slice("OUTDRV_T_16MA__nmos0", OUTDRV_T_16MA["nmos"], KIT)
 
-    assert (plain.ad, plain.pd) == pytest.approx((42 * 1.08, 42 + 12 * 1.08))
+    # twelve fingers of 3.5 um: 42 um of gate edge and 24 drain ends of d + c/2
+    assert (plain.ad, plain.pd) == pytest.approx((42 * 1.08, 42 + 24 * 1.08))
     assert plain.area_islands == plain.area
     assert islands.area_islands > islands.area
 
 
 def test_island_width_of_outdrv_t():
-    # two islands, each two 0.40 um strips and a 0.34 um island in place of 2 S + c
-    assert island_width(OUTDRV_T["nmos"], KIT) == pytest.approx(2 * (0.80 + 0.34 - 0.38))
-    assert island_width(OUTDRV_S["nmos"], KIT) == 0.0
+    # four islands, each two 0.40 um strips and a 0.34 um island in place of 2 S + c
+    assert island_width(OUTDRV_T_16MA["nmos"], KIT) == pytest.approx(4 * (0.80 + 0.34 - 0.38))
+    assert island_width(OUTDRV_S_16MA["nmos"], KIT) == 0.0
 
 
 # ----------------------------------------------------------------------------

@@ -20,12 +20,12 @@ def slice_entry(name, device, W, box, ad_extracted=45.36, pd_extracted=54.96):
 
 def run(commit="abc1234", changed=False):
     return {"commit": commit, "changed": changed, "date": "2026-12-22",
-            "netlists": {"OUTDRV_S": "0123456789abcdef"}}
+            "netlists": {"OUTDRV_S_16MA": "0123456789abcdef"}}
 
 
 def adpd(first_error=0.003, second_error=0.008, changed=False):
     cells = {}
-    for cell, width, error in (("OUTDRV_S", 10.0, first_error), ("OUTDRV_T", 11.0, second_error)):
+    for cell, width, error in (("OUTDRV_S_16MA", 10.0, first_error), ("OUTDRV_T_16MA", 11.0, second_error)):
         cells[cell] = {"inputs": {"gds": "g", "netlist": "n", "work": "w"}, "slices": [
             slice_entry(f"{cell}__nmos0", "sg13_hv_nmos", 42.0, (0, 0, width, 20.0),
                         ad_extracted=45.36 * (1 + error)),
@@ -35,7 +35,7 @@ def adpd(first_error=0.003, second_error=0.008, changed=False):
 
 def drain_cap():
     errors = {"junction": 0.015, "bottom": 0.012, "STI edge": 0.04, "gate edge": 0.003}
-    item = {"cell": "OUTDRV_S", "device": "sg13_hv_nmos", "corner": "tt", "temperature": 21.0,
+    item = {"cell": "OUTDRV_S_16MA", "device": "sg13_hv_nmos", "corner": "tt", "temperature": 21.0,
             "vdd": 3.3, "pad_bias": 0.0, "eq4": 40e-15, "eq4_bottom": 39e-15,
             "eq4_sidewall": 0.4e-15, "eq4_gate": 0.6e-15, "extracted": 145e-15,
             "removed": 105e-15, "sidewall_doubled": 145.4e-15, "gate_doubled": 145.6e-15,
@@ -51,8 +51,8 @@ def test_report_names_its_generator_and_commit():
     assert "on commit abc1234, with a clean tree, on 2026-12-22" in text
 
 
-@pytest.mark.parametrize("errors, name", [((0.003, 0.008), "OUTDRV_T__nmos0"),
-                                          ((0.008, 0.003), "OUTDRV_S__nmos0")])
+@pytest.mark.parametrize("errors, name", [((0.003, 0.008), "OUTDRV_T_16MA__nmos0"),
+                                          ((0.008, 0.003), "OUTDRV_S_16MA__nmos0")])
 def test_largest_error_in_both_orders(errors, name):
     text = render(adpd(*errors), drain_cap())
 
@@ -62,7 +62,7 @@ def test_largest_error_in_both_orders(errors, name):
 def test_slice_outside_the_limit_is_marked():
     text = render(adpd(0.0101, 0.0, changed=True), drain_cap())
 
-    assert "| OUTDRV_S__nmos0 | 6 | 45.360 | 45.818 | +1.01 % |" in text
+    assert "| OUTDRV_S_16MA__nmos0 | 6 | 45.360 | 45.818 | +1.01 % |" in text
     assert "**no**" in text
     assert "with changes to tracked files not yet committed" in text
 
@@ -88,7 +88,7 @@ def test_missing_or_garbled_input(tmp_path):
 
 
 @pytest.mark.parametrize("other", [run(commit="def5678"), run(changed=True),
-                                   dict(run(), netlists={"OUTDRV_S": "fedcba9876543210"})])
+                                   dict(run(), netlists={"OUTDRV_S_16MA": "fedcba9876543210"})])
 def test_inputs_of_different_runs_are_refused(other):
     drain = drain_cap()
     drain["run"] = other
@@ -111,3 +111,48 @@ def test_main_refuses_an_empty_report(tmp_path, capsys):
                              str(tmp_path / "drain_cap.json"), "--out", str(out)]) == 1
     assert "no slice" in capsys.readouterr().err
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# shapes and current per area
+# ----------------------------------------------------------------------------
+
+def shape(device, w, fingers, box, group=None):
+    return {"device": device, "w_um": w, "N": fingers, "group": group, "box_um": box,
+            "area_um2": round(box[0] * box[1], 3)}
+
+
+SHAPES = {"OUTDRV_S_16MA": {
+    "arrangement": "side by side", "outline_um": [80.0, 13.99],
+    "least_height": {"nmos": shape("sg13_hv_nmos", 3.5, 12, [28.08, 12.42]),
+                     "pmos": shape("sg13_hv_pmos", 5.25, 24, [49.34, 12.99])},
+    "least_area": {"nmos": shape("sg13_hv_nmos", 4.2, 10, [24.34, 13.12]),
+                   "pmos": shape("sg13_hv_pmos", 15.75, 8, [19.42, 23.49])}}}
+SWEEP = {"nmos": {3.5: {12: 19.049}, 4.2: {10: 19.095}},
+         "pmos": {5.25: {24: 19.019}, 15.75: {8: 19.2}}}
+
+
+def test_current_per_area_by_hand():
+    # 19.049 mA over 28.08 x 12.42 um = 348.75 um2 is 54.62 uA/um2
+    text = area_report.shapes_section(SHAPES, SWEEP)
+    assert "| OUTDRV_S_16MA | least height | sg13_hv_nmos | 3.5 x 12 | 28.08 x 12.42 | 348.8 | 19.05 | 54.6 |" in text
+    # 19.019 mA over 49.34 x 12.99 um = 640.93 um2 is 29.67 uA/um2
+    assert "| 5.25 x 24 | 49.34 x 12.99 | 640.9 | 19.02 | 29.7 |" in text
+    assert "| OUTDRV_S_16MA | side by side | 80.00 x 13.99 |" in text
+
+
+def test_shape_missing_from_the_sweep_fails():
+    sweep = {"nmos": SWEEP["nmos"], "pmos": {5.25: {24: 19.019}}}
+    with pytest.raises(ReportError, match="no pmos w = 15.75 um x 8"):
+        area_report.shapes_section(SHAPES, sweep)
+
+
+def test_committed_sizing_result_is_read(tmp_path):
+    sweep = area_report.sizing_sweep(area_report.ROOT / "benches/sizing/outdrv_16ma.result")
+    assert sweep["nmos"][3.5][12] == pytest.approx(19.049)
+    with pytest.raises(ReportError, match="not found"):
+        area_report.sizing_sweep(tmp_path / "none.result")
+    garbled = tmp_path / "garbled.result"
+    garbled.write_text("not a result\n")
+    with pytest.raises(ReportError, match="garbled.result"):
+        area_report.sizing_sweep(garbled)

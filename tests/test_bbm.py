@@ -62,21 +62,21 @@ def test_deck_order(tmp_path):
                          ".param vdd = 3.6"]
     starts = [lines.index(f".subckt {cell} A B") for cell in bbm.CELLS]
     assert starts == sorted(starts) and starts[0] == 5
-    assert lines[lines.index(".ends OUTDRV_T") + 1:] == BENCH_TEXT.splitlines()[1:]
+    assert lines[lines.index(".ends OUTDRV_T_16MA") + 1:] == BENCH_TEXT.splitlines()[1:]
     assert sum(line == "TITLE OF THE BENCH" for line in lines) == 1
 
 
 def test_missing_extracted_netlist(tmp_path):
-    write_cells(tmp_path, ["PREDRV", "OUTDRV_S"])
-    with pytest.raises(BbmError, match=r"OUTDRV_T.spice not found, run "
-                                       r"`signoff extract signoff/folio.toml OUTDRV_T`"):
+    write_cells(tmp_path, ["PREDRV", "OUTDRV_S_16MA"])
+    with pytest.raises(BbmError, match=r"OUTDRV_T_16MA.spice not found, run "
+                                       r"`signoff extract signoff/folio.toml OUTDRV_T_16MA`"):
         extracted_cells(tmp_path)
 
 
 def test_extracted_netlist_of_another_cell(tmp_path):
     write_cells(tmp_path)
-    (tmp_path / "OUTDRV_S.spice").write_text(".subckt OUTDRV_T A B\n.ends OUTDRV_T\n")
-    with pytest.raises(BbmError, match="no subcircuit OUTDRV_S"):
+    (tmp_path / "OUTDRV_S_16MA.spice").write_text(".subckt OUTDRV_T_16MA A B\n.ends OUTDRV_T_16MA\n")
+    with pytest.raises(BbmError, match="no subcircuit OUTDRV_S_16MA"):
         extracted_cells(tmp_path)
 
 

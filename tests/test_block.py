@@ -62,9 +62,9 @@ def test_fixture_fills_every_row(tmp_path, sizes):
     rows = check_rows(read_def(out), sizes, block_main.halo())
     assert rows.problems == []
     assert rows.gaps == []
-    # rows 2 to 7 are cut at the halo: 16 sites left of the driver, 10 right
+    # rows 2 to 5 are cut at the halo: 16 sites left of the driver, 10 right
     cut = sorted((r.x, r.count) for r in read_def(out).rows if r.count < 200)
-    assert cut == [(0, 16)] * 6 + [(91200, 10)] * 6
+    assert cut == [(0, 16)] * 4 + [(91200, 10)] * 4
     assert placed(out, "at_halo").x == 91200
 
 
@@ -190,7 +190,7 @@ def test_least_empty_gap_from_the_overhang_and_the_rules():
 
 @pytest.mark.parametrize("x, y, off", [(9600, 7560, False), (9601, 7560, True), (9600, 7561, True)])
 def test_macro_on_and_off_the_site_grid(tmp_path, sizes, x, y, off):
-    found = problems(tmp_path, sizes, [f"drv OUTDRV_S + FIXED ( {x} {y} ) N"])
+    found = problems(tmp_path, sizes, [f"drv OUTDRV_S_16MA + FIXED ( {x} {y} ) N"])
     assert (f"block drv at ({x}, {y}) is off the site grid" in found) == off
 
 
@@ -212,7 +212,7 @@ def test_cell_off_the_site_grid_fails(tmp_path, sizes):
 def test_row_just_inside_and_just_outside_the_halo(tmp_path, sizes, offset, inside):
     # the row ends at 20 sites = 9.6 um; a driver the halo (1.48 um) further on
     # leaves the row outside its halo, and 1 nm nearer puts it inside
-    parts = [f"drv OUTDRV_S + FIXED ( {9600 + 1480 + offset} 0 ) N"] + \
+    parts = [f"drv OUTDRV_S_16MA + FIXED ( {9600 + 1480 + offset} 0 ) N"] + \
             [cell(f"f{i}", "FILL4", 4 * i) for i in range(5)]
     found = [line for line in problems(tmp_path, sizes, parts) if "off the site grid" not in line]
     assert found == (["row R0 lies within the halo of drv"] if inside else [])
@@ -365,7 +365,7 @@ def test_garbled_rows_tcl_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_merge_fails_without_the_cell_gds(tmp_path, capsys):
-    with pytest.raises(FileNotFoundError, match="OUTDRV_S.gds not found"):
+    with pytest.raises(FileNotFoundError, match="OUTDRV_S_16MA.gds not found"):
         merge.merge(CASES / "gaps.def", tmp_path / "out.gds", gds=tmp_path)
     assert merge.main([str(tmp_path / "none.def"), str(tmp_path / "out.gds")]) == 1
     assert not (tmp_path / "out.gds").exists()

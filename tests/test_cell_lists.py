@@ -101,24 +101,24 @@ def test_logic_and_filler_lists_agree():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("first, second", [
-    (["OUTDRV_S", "OUTDRV_M"], ["OUTDRV_S"]),
-    (["OUTDRV_S"], ["OUTDRV_S", "OUTDRV_M"]),
-    (["OUTDRV_S"], ["OUTDRV_M"]),
-    (["OUTDRV_M"], ["OUTDRV_S"]),
+    (["OUTDRV_S_16MA", "OUTDRV_M"], ["OUTDRV_S_16MA"]),
+    (["OUTDRV_S_16MA"], ["OUTDRV_S_16MA", "OUTDRV_M"]),
+    (["OUTDRV_S_16MA"], ["OUTDRV_M"]),
+    (["OUTDRV_M"], ["OUTDRV_S_16MA"]),
 ])
 def test_unequal_lists_fail(first, second):
-    with pytest.raises(CellListError, match="OUTDRV_M missing|OUTDRV_S missing"):
+    with pytest.raises(CellListError, match="OUTDRV_M missing|OUTDRV_S_16MA missing"):
         same_cells({"first": first, "second": second})
 
 
 def test_equal_lists_in_any_order_pass():
-    same_cells({"first": ["OUTDRV_S", "OUTDRV_M"], "second": ["OUTDRV_M", "OUTDRV_S"]})
+    same_cells({"first": ["OUTDRV_S_16MA", "OUTDRV_M"], "second": ["OUTDRV_M", "OUTDRV_S_16MA"]})
 
 
-@pytest.mark.parametrize("names", [[], ["OUTDRV_S", "OUTDRV_S"]])
+@pytest.mark.parametrize("names", [[], ["OUTDRV_S_16MA", "OUTDRV_S_16MA"]])
 def test_empty_or_repeated_list_fails(names):
     with pytest.raises(CellListError):
-        same_cells({"first": names, "second": ["OUTDRV_S"]})
+        same_cells({"first": names, "second": ["OUTDRV_S_16MA"]})
 
 
 # ----------------------------------------------------------------------------
@@ -126,12 +126,12 @@ def test_empty_or_repeated_list_fails(names):
 # ----------------------------------------------------------------------------
 
 def test_makefile_list_over_two_lines():
-    assert makefile_drivers("DRIVERS := OUTDRV_S \\\n           OUTDRV_M\n") == ["OUTDRV_S", "OUTDRV_M"]
+    assert makefile_drivers("DRIVERS := OUTDRV_S_16MA \\\n           OUTDRV_M\n") == ["OUTDRV_S_16MA", "OUTDRV_M"]
 
 
 @pytest.mark.parametrize("text", [
     "PYTHON := python3\n",
-    "DRIVERS := OUTDRV_S\nDRIVERS += OUTDRV_M\n",
+    "DRIVERS := OUTDRV_S_16MA\nDRIVERS += OUTDRV_M\n",
     "DRIVERS := $(CELLS)\n",
 ])
 def test_unreadable_makefile_list_fails(text):
@@ -140,17 +140,17 @@ def test_unreadable_makefile_list_fails(text):
 
 
 def test_signoff_list_skips_row_cells():
-    text = ('[library]\ncells = ["OUTDRV_S", "INV_X1"]\n'
-            '[[cell]]\nname = "OUTDRV_S"\nrow = false\n'
+    text = ('[library]\ncells = ["OUTDRV_S_16MA", "INV_X1"]\n'
+            '[[cell]]\nname = "OUTDRV_S_16MA"\nrow = false\n'
             '[[cell]]\nname = "INV_X1"\nrow = true\n')
-    assert signoff_drivers(text) == ["OUTDRV_S"]
+    assert signoff_drivers(text) == ["OUTDRV_S_16MA"]
 
 
 @pytest.mark.parametrize("text", [
-    '[[cell]]\nname = "OUTDRV_S"\nrow = false\n',
-    '[library]\ncells = ["OUTDRV_S"]\n[[cell]]\nname = "OUTDRV_M"\nrow = false\n',
-    '[library]\ncells = ["OUTDRV_S"]\n[[cell]]\nname = "OUTDRV_S"\nrow = "false"\n',
-    '[library]\ncells = ["OUTDRV_S"]\n[[cell]]\nrow = false\n',
+    '[[cell]]\nname = "OUTDRV_S_16MA"\nrow = false\n',
+    '[library]\ncells = ["OUTDRV_S_16MA"]\n[[cell]]\nname = "OUTDRV_M"\nrow = false\n',
+    '[library]\ncells = ["OUTDRV_S_16MA"]\n[[cell]]\nname = "OUTDRV_S_16MA"\nrow = "false"\n',
+    '[library]\ncells = ["OUTDRV_S_16MA"]\n[[cell]]\nrow = false\n',
 ])
 def test_unreadable_signoff_list_fails(text):
     with pytest.raises(CellListError):
@@ -159,7 +159,7 @@ def test_unreadable_signoff_list_fails(text):
 
 def test_garbled_signoff_file_fails():
     with pytest.raises(tomllib.TOMLDecodeError):
-        signoff_drivers('[library\ncells = ["OUTDRV_S"]\n')
+        signoff_drivers('[library\ncells = ["OUTDRV_S_16MA"]\n')
 
 
 # ----------------------------------------------------------------------------

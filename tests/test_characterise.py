@@ -107,7 +107,7 @@ def test_liberty_holds_every_table():
 
 # BDRV holds PAD with 3 mA against the 1 kohm pull: 3.0 V on PG's arc (pull to VSS)
 # and 0.3 V on NG's arc (pull to VDD). Its current follows the gate in a straight line.
-BDRV = CellSpec("BDRV", CELLS["OUTDRV_S"].pins, CELLS["OUTDRV_S"].arcs,
+BDRV = CellSpec("BDRV", CELLS["OUTDRV_S_16MA"].pins, CELLS["OUTDRV_S_16MA"].arcs,
                 slews=(0.001, 1.0), loads=(1.0, 10.0))
 BDRV_PORTS = ["PG", "NG", "PAD", "VDD", "VSS"]
 HELD_MA = 3.0
@@ -150,7 +150,7 @@ def test_disable_transition_is_the_drivers_own_turn_off(tmp_path, related, cell)
 # ----------------------------------------------------------------------------
 
 def driver_tables(largest):
-    spec = CELLS["OUTDRV_S"]
+    spec = CELLS["OUTDRV_S_16MA"]
     rows, columns = len(spec.slews), len(spec.loads)
     tables = {}
     for arc in spec.arcs:
@@ -172,37 +172,37 @@ def test_pad_max_transition_covers_the_enable_tables_only(largest, limit):
 
 def test_saved_results_write_the_same_liberty(tmp_path):
     spec, tables = driver_tables(4.5)
-    results = {"OUTDRV_S": {"spec": spec, "area": 2582.4, "capacitance": {"PG": 0.25, "PAD": 0.15},
+    results = {"OUTDRV_S_16MA": {"spec": spec, "area": 2582.4, "capacitance": {"PG": 0.25, "PAD": 0.15},
                             "leakage": {(("NG", 0), ("PG", 1)): 1.5}, "tables": tables}}
     save_results(results, tmp_path / "tt.json")
-    again = load_results(tmp_path / "tt.json", ["OUTDRV_S"])
+    again = load_results(tmp_path / "tt.json", ["OUTDRV_S_16MA"])
     assert liberty.library("x", TT, again) == liberty.library("x", TT, results)
 
 
-@pytest.mark.parametrize("text", [None, "{", '{"OUTDRV_S": {"area": 1}}',
+@pytest.mark.parametrize("text", [None, "{", '{"OUTDRV_S_16MA": {"area": 1}}',
                                   '{"INV_X4": {}}'])
 def test_missing_or_garbled_results_fail(tmp_path, text):
     path = tmp_path / "tt.json"
     if text is not None:
         path.write_text(text)
     with pytest.raises(CharacteriseError):
-        load_results(path, ["OUTDRV_S"])
+        load_results(path, ["OUTDRV_S_16MA"])
 
 
 def test_results_without_a_table_fail(tmp_path):
     spec, tables = driver_tables(4.5)
     del tables[spec.arcs[3], "rise"]
-    save_results({"OUTDRV_S": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
+    save_results({"OUTDRV_S_16MA": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
                                "tables": tables}}, tmp_path / "tt.json")
     with pytest.raises(CharacteriseError, match="no table three_state_disable NG rise"):
-        load_results(tmp_path / "tt.json", ["OUTDRV_S"])
+        load_results(tmp_path / "tt.json", ["OUTDRV_S_16MA"])
 
 
 def test_results_of_another_grid_fail(tmp_path):
     spec, tables = driver_tables(4.5)
     delay, slew, energy = tables[spec.arcs[0], "rise"]
     tables[spec.arcs[0], "rise"] = (delay[:-1], slew, energy)
-    save_results({"OUTDRV_S": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
+    save_results({"OUTDRV_S_16MA": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
                                "tables": tables}}, tmp_path / "tt.json")
     with pytest.raises(CharacteriseError, match="is not 7 by 7"):
-        load_results(tmp_path / "tt.json", ["OUTDRV_S"])
+        load_results(tmp_path / "tt.json", ["OUTDRV_S_16MA"])

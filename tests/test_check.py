@@ -13,7 +13,7 @@ from folio.characterise.sim import Corner
 from folio.libparse import LibertyError
 
 CORNERS = {"tt": Corner("tt", "tt", 3.3, 25), "ss": Corner("ss", "ss", 3.0, 125)}
-SLEWS, LOADS = CELLS["OUTDRV_S"].slews, CELLS["OUTDRV_S"].loads
+SLEWS, LOADS = CELLS["OUTDRV_S_16MA"].slews, CELLS["OUTDRV_S_16MA"].loads
 
 # bench figures of the shape that benches/pad_cap.sp and benches/disable_arcs.sp print
 # at tt; PG's and NG's disable delays lie 25 % apart, their transitions 1.3 %
@@ -24,7 +24,7 @@ POINT = (0.2, 1.0)
 
 def tables(scale_pg=1.0, scale_ng=1.0, exchange=False):
     """Driver tables whose disable entries hold the bench's figures at POINT."""
-    spec = CELLS["OUTDRV_S"]
+    spec = CELLS["OUTDRV_S_16MA"]
     result = {}
     for arc in spec.arcs:
         for edge in arc.edges:
@@ -45,7 +45,7 @@ def tables(scale_pg=1.0, scale_ng=1.0, exchange=False):
 def write_libs(folder, pad_scale=1.0, **table_options):
     for name, corner in CORNERS.items():
         cells = {}
-        for cell, letter in (("OUTDRV_S", "s"), ("OUTDRV_T", "t")):
+        for cell, letter in (("OUTDRV_S_16MA", "s"), ("OUTDRV_T_16MA", "t")):
             cells[cell] = {"spec": CELLS[cell], "area": 1.0,
                            "capacitance": {"PAD": PAD_FF[letter] * pad_scale / 1e3},
                            "leakage": {}, "tables": tables(**table_options)}
@@ -84,7 +84,7 @@ def test_pad_capacitance_of_one_driver_doubled_fails(tmp_path):
     data = figures()
     data["ss"]["t_pad_ff"] /= 2
     _, found = compare("pad-cap", data, tmp_path, limits)
-    assert len(found) == 1 and found[0].startswith("ss OUTDRV_T PAD capacitance")
+    assert len(found) == 1 and found[0].startswith("ss OUTDRV_T_16MA PAD capacitance")
 
 
 def test_missing_liberty_file_fails(tmp_path):
@@ -96,7 +96,7 @@ def test_missing_liberty_file_fails(tmp_path):
 
 def test_garbled_liberty_file_fails(tmp_path):
     limits = write_libs(tmp_path)
-    (tmp_path / "tt.lib").write_text("library (tt) { cell (OUTDRV_S) { area : ; }")
+    (tmp_path / "tt.lib").write_text("library (tt) { cell (OUTDRV_S_16MA) { area : ; }")
     with pytest.raises(LibertyError):
         compare("pad-cap", figures(), tmp_path, limits)
 

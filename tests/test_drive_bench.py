@@ -16,8 +16,8 @@ DECK    = ROOT / "benches/drive.sp"
 SIGNOFF = ROOT / "signoff/folio.toml"
 SIZING  = ROOT / "benches/sizing/run_sizing.py"
 
-REFERENCE = re.compile(r"^XREF_(N|P|VOL|VOH)\s+.*\b(sg13_hv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=(\d+)\s*$",
-                       re.M)
+REFERENCE = re.compile(r"^XREF_(S|T)_(N|P|VOL|VOH)\s+.*\b(sg13_hv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u"
+                       r"\s+ng=(\d+)\s*$", re.M)
 DEVICE    = {"N": "nmos", "VOL": "nmos", "P": "pmos", "VOH": "pmos"}
 
 
@@ -26,11 +26,11 @@ def rows():
     return {row["name"]: row for row in tomllib.loads(SIGNOFF.read_text())["spec"]}
 
 
-def references():
+def references(style):
     found = [(DEVICE[kind], (model, float(w), float(l), int(ng)))
-             for kind, model, w, l, ng in REFERENCE.findall(DECK.read_text())]
+             for owner, kind, model, w, l, ng in REFERENCE.findall(DECK.read_text()) if owner == style]
     assert sorted(kind for kind, _ in found) == ["nmos", "nmos", "pmos", "pmos"], \
-        "drive.sp lacks one of XREF_N, XREF_VOL, XREF_P and XREF_VOH"
+        f"drive.sp lacks one of XREF_{style}_N, _VOL, _P and _VOH"
     return found
 
 
@@ -40,7 +40,7 @@ def references():
 
 @pytest.mark.parametrize("name", sorted(DRIVERS))
 def test_reference_is_sized_as_the_driver(name):
-    for kind, (model, w, l, ng) in references():
+    for kind, (model, w, l, ng) in references(name.split("_")[1]):
         spec = DRIVERS[name][kind]
         assert model == spec.model
         assert (w, l, ng) == (spec.W, spec.L, spec.fingers), f"{name} {kind}"
@@ -50,8 +50,8 @@ def test_pad_biases():
     # each driver condition and its bare device hold the pad at the same voltage
     biases = {"SINK": "{vdd}", "VOL": "0.4", "SOURCE": "0", "VOH": "{vdd - 0.4}",
               "N": "{vdd}", "P": "0"}
-    sources = re.findall(r"^V(S|T|REF)_(\w+)\s+\S+\s+0\s+(.+?)\s*$", DECK.read_text(), re.M)
-    assert len(sources) == 12
+    sources = re.findall(r"^V(S|T|REF_S|REF_T)_(\w+)\s+\S+\s+0\s+(.+?)\s*$", DECK.read_text(), re.M)
+    assert len(sources) == 16
     for owner, condition, value in sources:
         assert value == biases[condition], f"V{owner}_{condition}"
 
@@ -74,7 +74,7 @@ def test_reference_bound_separates_sink_from_source(rows):
 
 @pytest.mark.parametrize("name", sorted(DRIVERS))
 def test_every_condition_instances_its_own_driver(name):
-    # drive figures of OUTDRV_S and OUTDRV_T are equal, so only the deck tells them apart
+    # drive figures of OUTDRV_S_16MA and OUTDRV_T_16MA are equal, so only the deck tells them apart
     key = name.split("_")[1].upper()
     text = DECK.read_text()
     for condition, gates in (("SINK", "high high"), ("VOL", "high high"),

@@ -70,8 +70,8 @@ def test_magic_netlist(tmp_path):
 
 
 def test_wrong_cell(tmp_path):
-    with pytest.raises(ExtractionError, match="subcircuit SLICES, expected OUTDRV_S"):
-        read_netlist(case(tmp_path) / "SLICES.spice", "OUTDRV_S")
+    with pytest.raises(ExtractionError, match="subcircuit SLICES, expected OUTDRV_S_16MA"):
+        read_netlist(case(tmp_path) / "SLICES.spice", "OUTDRV_S_16MA")
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -17,7 +17,7 @@ from folio.driver.g0check import G0CheckError, check, main
 from folio.kit import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP = "OUTDRV_T"
+TOP = "OUTDRV_T_16MA"
 NMOS = f"{TOP}__nmos0"
 PMOS = f"{TOP}__pmos0"
 
@@ -503,10 +503,10 @@ def test_garbled_gds_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "{\"cell\": \"OUTDRV_T\", \"grid\": 0.005, \"slices\": {",
+    "{\"cell\": \"OUTDRV_T_16MA\", \"grid\": 0.005, \"slices\": {",
     "[]",
-    "{\"cell\": \"OUTDRV_T\", \"grid\": 0.005, \"slices\": {}}",
-    "{\"cell\": \"OUTDRV_T\", \"slices\": {\"OUTDRV_T__nmos0\": {}}}",
+    "{\"cell\": \"OUTDRV_T_16MA\", \"grid\": 0.005, \"slices\": {}}",
+    "{\"cell\": \"OUTDRV_T_16MA\", \"slices\": {\"OUTDRV_T_16MA__nmos0\": {}}}",
 ])
 def test_garbled_request_fails(tmp_path, text):
     gds, request = write_case(tmp_path, {NMOS: {}})

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sizing.py: tests of the OUTDRV_S sizing result
+# test_sizing.py: tests of the OUTDRV_S_16MA sizing result
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from folio.driver.cells import OUTDRV_S
+from folio.driver.cells import CLASSES, DRIVERS
 from folio.driver.slice import RuleError, SliceDrawer, SliceSpec
 from folio import ngspice
 from folio.kit import Kit
@@ -35,7 +35,7 @@ def text():
 
 def draw(device, w, fingers):
     """Slice width in nm from the generator itself."""
-    cell = OUTDRV_S[device]
+    cell = DRIVERS["OUTDRV_S_16MA"][device]
     spec = SliceSpec(device, W=w * fingers, w=w, d=cell.d, S=cell.S, G0=cell.G0, G1=cell.G1,
                      L=cell.L)
     layout = db.Layout()
@@ -56,13 +56,21 @@ def test_result_parses(text):
 
     assert set(result["recommended"]) == {"nmos", "pmos"}
     assert set(result["sweep"]) == {"nmos", "pmos"}
-    assert len(result["smallest"]) == 8
+    assert len(result["smallest"]) == 14
 
 
-def test_cell_table_takes_the_recommended_sizes(text):
+def test_class_takes_the_recommended_width(text):
     for device, row in run_sizing.parse_result(text)["recommended"].items():
-        spec = OUTDRV_S[device]
-        assert (spec.w, spec.fingers) == (row["w_um"], row["N"]), device
+        assert CLASSES["16MA"]["W"][device] == row["W_um"], device
+
+
+def test_every_cell_shape_meets_the_target(text):
+    sweep = run_sizing.parse_result(text)["sweep"]
+    for name, slices in DRIVERS.items():
+        for device, spec in slices.items():
+            current = sweep[device].get(spec.w, {}).get(spec.fingers)
+            assert current is not None, f"{name} {device} w = {spec.w} x {spec.fingers} not swept"
+            assert current >= run_sizing.TARGET, f"{name} {device}"
 
 
 def test_recommended_sizes_meet_class_with_margin(text):
@@ -92,7 +100,7 @@ def test_recommended_sizes_are_smallest(text):
     for device, row in result["recommended"].items():
         smallest = run_sizing.smallest_sizes(result["sweep"][device])
         best = run_sizing.recommend(run_sizing.measure(device, smallest, KIT),
-                                    run_sizing.pad_width(KIT))
+                                    run_sizing.pad_width(KIT), DRIVERS["OUTDRV_S_16MA"][device].w)
         assert (row["w_um"], row["N"]) == (best.w, best.fingers)
 
 
@@ -116,6 +124,12 @@ def test_slice_at_limit_does_not_fit():
 def test_smallest_channel_width_wins_in_either_order(order):
     best = run_sizing.recommend(sizes((7, 6, 17000), (6, 8, 21000))[::order], LIMIT)
     assert (best.w, best.fingers) == (7, 6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_preferred_width_breaks_a_tie_in_either_order(order):
+    best = run_sizing.recommend(sizes((6, 8, 21000), (8, 6, 18000))[::order], LIMIT, preferred=6)
+    assert (best.w, best.fingers) == (6, 8)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -174,11 +188,11 @@ def garble_width(text):
 
 def garble_current(text):
     head, tail = text.split("[recommended]")
-    return head + "[recommended]" + tail.replace("18.878", "18.978")
+    return head + "[recommended]" + tail.replace("19.019", "19.119")
 
 
 def garble_odd_fingers(text):
-    return text.replace("\n2        3.634", "\n3        3.634")
+    return text.replace("\n2        3.174", "\n3        3.174")
 
 
 def garble_slice(text):
@@ -191,7 +205,7 @@ def garble_refused_without_reason(text):
 
 def garble_refused_recommendation(text):
     head, tail = text.split("[recommended]")
-    return head + "[recommended]" + tail.replace("16.860", "refused")
+    return head + "[recommended]" + tail.replace("28.080", "refused")
 
 
 def garble_unknown_section(text):
@@ -212,7 +226,7 @@ def test_garbled_result_fails(text, garble):
 
 def test_refused_size_with_its_reason_parses(text):
     refused = text.replace("28.080", "refused", 1)
-    refused += f"\n[{run_sizing.REFUSED}]\nnmos             4        12  LU.b: too far\n"
+    refused += f"\n[{run_sizing.REFUSED}]\nnmos           3.5        12  LU.b: too far\n"
 
     rows = run_sizing.parse_result(refused)["smallest"]
     assert [row["slice_um"] for row in rows if row["device"] == "nmos"][0] is None

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from folio.kit import Kit
-from folio.driver.outdrv import Driver
+from folio.driver.outdrv import EDGE_MARGIN, Driver
 from folio.driver.slice import (RuleError, SliceDrawer, SliceSpec, Rules, check_spec, finger_span, nm,
                                 row_plan)
 
@@ -49,8 +49,8 @@ def test_finger_width_holds_a_contact():
 
 
 def test_finger_width_holds_a_via():
-    passes(replace(NMOS, w=0.64, W=1.28))
-    fails(replace(NMOS, w=0.635, W=1.27), "V1.a")
+    passes(replace(NMOS, w=0.64, W=2.56))
+    fails(replace(NMOS, w=0.635, W=2.54), "V1.a")
 
 
 @pytest.mark.parametrize("device, rule", [("nmos", "LU.b"), ("pmos", "LU.a")])
@@ -59,12 +59,6 @@ def test_latch_up_reach(device, rule):
     spec = replace(NMOS, device=device, w=30.0, W=720.0, G0=5.0)
     passes(spec)
     fails(replace(spec, G0=5.005), rule)
-
-
-def test_drain_strap_without_slits():
-    # the 74th Via1 row takes the drain Metal2 from 29.81 um to 30.22 um
-    passes(replace(NMOS, w=30.555, W=611.1))
-    fails(replace(NMOS, w=30.56, W=611.2), "Slt.c")
 
 
 def test_ballast_floor():
@@ -95,7 +89,8 @@ def test_grid():
 
 
 def test_finger_count():
-    passes(replace(NMOS, W=4.0))
+    passes(replace(NMOS, W=8.0))
+    fails(replace(NMOS, W=4.0), "at least 4 fingers")
     fails(replace(NMOS, W=2.0), "even")
     fails(replace(NMOS, W=6.0), "even")
     fails(replace(NMOS, W=8.005), "multiple of w")
@@ -170,25 +165,25 @@ def test_planned_span_is_drawn(spec):
 # Fit in the pad cell
 # ----------------------------------------------------------------------------
 
-# twelve fingers leave room for the PAD trunk and the supply straps
+# twelve fingers of 2 um in each slice stand side by side in the pad width
 FIT_NMOS = replace(NMOS, W=24.0)
 FIT_PMOS = replace(PMOS, W=24.0)
 
-def slice_width(spec):
-    """Drawn width of a slice, from the driver that holds it."""
-    driver = Driver("FIT", spec, FIT_PMOS, KIT)
+
+def side_by_side(nmos):
+    """Width of both slices and the gap between them, from the driver that holds them."""
+    driver = Driver("FIT", nmos, FIT_PMOS, KIT)
     driver.build()
-    return driver.placed["nmos"].width()
+    return driver.placed["pmos"].right - driver.placed["nmos"].left
 
 
 def test_width_fit():
-    wide = replace(NMOS, W=72.0)
-    spare = nm(80.0) - slice_width(wide)
+    spare = nm(80.0) - 2 * EDGE_MARGIN - side_by_side(FIT_NMOS)
     assert spare > 0 and spare % 10 == 0
-    inside = replace(wide, G1=round(wide.G1 + spare / 2000, 3))
-    assert slice_width(inside) == nm(80.0)
+    inside = replace(FIT_NMOS, G1=round(FIT_NMOS.G1 + spare / 2000, 3))
+    assert side_by_side(inside) == nm(80.0) - 2 * EDGE_MARGIN
     past = replace(inside, G1=round(inside.G1 + 0.005, 3))
-    with pytest.raises(RuleError, match="wide"):
+    with pytest.raises(RuleError, match="side by side"):
         Driver("FIT", past, FIT_PMOS, KIT).build()
 
 
@@ -197,12 +192,15 @@ def test_height_fit():
     driver.build()
     spare = nm(180.0) - driver.outline.height()
     assert spare > 0 and spare % 10 == 0
-    tall = replace(FIT_PMOS, G0=round(PMOS.G0 + spare / 2000, 3))
-    driver = Driver("FIT", FIT_NMOS, tall, KIT)
+
+    def grown(step):
+        return [replace(spec, G0=round(spec.G0 + step, 3)) for spec in (FIT_NMOS, FIT_PMOS)]
+
+    driver = Driver("FIT", *grown(spare / 2000), KIT)
     driver.build()
     assert driver.outline.height() == nm(180.0)
     with pytest.raises(RuleError, match="height"):
-        Driver("FIT", FIT_NMOS, replace(tall, G0=round(tall.G0 + 0.005, 3)), KIT).build()
+        Driver("FIT", *grown(spare / 2000 + 0.005), KIT).build()
 
 
 def test_outline_is_the_pad_width():

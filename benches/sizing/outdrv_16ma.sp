@@ -1,6 +1,6 @@
-OUTDRV_S 16 mA output device sizing at tt and ss
+OUTDRV_S_16MA 16 mA output device sizing at tt and ss
 * ----------------------------------------------------------------------------
-* outdrv_16ma.sp: OUTDRV_S sink and source current sweep
+* outdrv_16ma.sp: OUTDRV_S_16MA sink and source current sweep
 * ----------------------------------------------------------------------------
 
 .lib cornerMOShv.lib mos_tt
@@ -19,7 +19,7 @@ OUTDRV_S 16 mA output device sizing at tt and ss
 .param enclosure  = 0.07
 
 * swept sizes, finger width in um and finger count
-.param wn = 4   nn = 2
+.param wn = 3.5 nn = 2
 .param wp = 5   np = 2
 .param vsupply = 3.3
 
@@ -55,17 +55,17 @@ set num_threads = 1
 optran 1 0 0 0 1u 0
 
 * chosen sizes, finger width in um and finger count
-set nmos_w = 7
-set nmos_n = 6
-set pmos_w = 7
-set pmos_n = 18
+set nmos_w = 3.5
+set nmos_n = 12
+set pmos_w = 5.25
+set pmos_n = 24
 
 * ----------------------------------------------------------------------------
 * typical sweep
 * ----------------------------------------------------------------------------
 
 * Each row is "sweep tt device w N W current_mA".
-foreach w 4 5 6 7
+foreach w 3.5 4 4.2 5 6 7
   foreach n 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32
     alterparam wn = $w
     alterparam nn = $n
@@ -77,7 +77,7 @@ foreach w 4 5 6 7
   end
 end
 
-foreach w 5 6 7 8
+foreach w 5 5.25 6 6.3 7 8 10.5 15.75
   foreach n 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32
     alterparam wp = $w
     alterparam np = $n
@@ -125,7 +125,7 @@ let pmos_ad = @n.xmp.nsg13_hv_pmos[ad]
 let pmos_pd = @n.xmp.nsg13_hv_pmos[pd]
 let pmos_as = @n.xmp.nsg13_hv_pmos[as]
 let pmos_ps = @n.xmp.nsg13_hv_pmos[ps]
-echo "* OUTDRV_S chosen sizes at the slow corner" > slow.cir
+echo "* OUTDRV_S_16MA chosen sizes at the slow corner" > slow.cir
 echo ".lib cornerMOShv.lib mos_ss" >> slow.cir
 echo ".temp 125" >> slow.cir
 echo ".options itl1=100 gminsteps=0 srcsteps=0" >> slow.cir

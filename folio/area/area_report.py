@@ -4,6 +4,7 @@
 
 import argparse
 import hashlib
+import importlib.util
 import json
 import subprocess
 import sys
@@ -148,29 +149,86 @@ def drain_section(adpd):
 
 def per_width_section(adpd):
     cells = adpd["cells"]
-    if not {"OUTDRV_S", "OUTDRV_T"} <= set(cells):
+    if not {"OUTDRV_S_16MA", "OUTDRV_T_16MA"} <= set(cells):
         return None
     results = {(cell, result["device"]): result
-               for cell in ("OUTDRV_S", "OUTDRV_T") for result in cells[cell]["slices"]}
+               for cell in ("OUTDRV_S_16MA", "OUTDRV_T_16MA") for result in cells[cell]["slices"]}
     rows, both = [], {}
     for device in sorted({device for _, device in results}):
         per_w = {}
-        for cell in ("OUTDRV_S", "OUTDRV_T"):
+        for cell in ("OUTDRV_S_16MA", "OUTDRV_T_16MA"):
             result = results[(cell, device)]
             per_w[cell] = result["area_drawn"] / result["W"]
             area, width = both.get(cell, (0.0, 0.0))
             both[cell] = (area + result["area_drawn"], width + result["W"])
-        rows.append((device, f"{per_w['OUTDRV_S']:.2f}", f"{per_w['OUTDRV_T']:.2f}",
-                     f"{per_w['OUTDRV_T'] / per_w['OUTDRV_S']:.3f}"))
+        rows.append((device, f"{per_w['OUTDRV_S_16MA']:.2f}", f"{per_w['OUTDRV_T_16MA']:.2f}",
+                     f"{per_w['OUTDRV_T_16MA'] / per_w['OUTDRV_S_16MA']:.3f}"))
     per_w = {cell: area / width for cell, (area, width) in both.items()}
-    rows.append(("both slices", f"{per_w['OUTDRV_S']:.2f}", f"{per_w['OUTDRV_T']:.2f}",
-                 f"{per_w['OUTDRV_T'] / per_w['OUTDRV_S']:.3f}"))
+    rows.append(("both slices", f"{per_w['OUTDRV_S_16MA']:.2f}", f"{per_w['OUTDRV_T_16MA']:.2f}",
+                 f"{per_w['OUTDRV_T_16MA'] / per_w['OUTDRV_S_16MA']:.3f}"))
     return "\n\n".join([
         "## 4 Area per unit width",
         "Table 4 gives the drawn slice area per um of channel width. It is taken from the "
         "slice boxes, because the driver outline is the pad cell width for every style.",
         "Table 4. Slice area per unit W",
-        table(("device", "OUTDRV_S (um2/um)", "OUTDRV_T (um2/um)", "T / S"), rows)])
+        table(("device", "OUTDRV_S_16MA (um2/um)", "OUTDRV_T_16MA (um2/um)", "T / S"), rows)])
+
+
+def sizing_sweep(path):
+    """{device: {w: {N: mA}}} of the sizing deck's result file, at tt and Vds = Vgs = VDD."""
+    script = ROOT / "benches/sizing/run_sizing.py"
+    specification = importlib.util.spec_from_file_location("run_sizing", script)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    try:
+        return module.parse_result(path.read_text())["sweep"]
+    except module.SizingError as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+def current_per_area(shape, sweep):
+    """Ids at tt in mA and Ids per drawn slice area in uA/um2 of a shape record."""
+    kind = "nmos" if shape["device"].endswith("nmos") else "pmos"
+    current = sweep.get(kind, {}).get(shape["w_um"], {}).get(shape["N"])
+    if current is None:
+        raise ReportError(f"the sizing sweep holds no {kind} w = {shape['w_um']:g} um x {shape['N']}")
+    return current, 1000 * current / shape["area_um2"]
+
+
+def shapes_section(shapes, sweep):
+    outline_rows, rows = [], []
+    for cell, entry in shapes.items():
+        width, height = entry["outline_um"]
+        outline_rows.append((cell, entry["arrangement"], f"{width:.2f} x {height:.2f}"))
+        for choice in ("least_height", "least_area"):
+            for kind in ("nmos", "pmos"):
+                shape = entry[choice][kind]
+                current, density = current_per_area(shape, sweep)
+                group = f", islands every {shape['group']}" if shape["group"] else ""
+                rows.append((cell, choice.replace("_", " "), shape["device"],
+                             f"{shape['w_um']:g} x {shape['N']}{group}",
+                             "{:.2f} x {:.2f}".format(*shape["box_um"]), f"{shape['area_um2']:.1f}",
+                             f"{current:.2f}", f"{density:.1f}"))
+    return "\n\n".join([
+        "## 6 Shapes and current per area",
+        "The finger shapes come from the shape search (make shapes, build/shapes/shapes.json). "
+        "Each driver takes the pair of least driver height that fits the pad cell, "
+        "side by side where the two slices fit its width, among the shapes that the rules and "
+        "the current-density limits allow and whose gate combs stay within 50 ohm. Table 7 "
+        "gives the outlines.",
+        "Table 7. Driver outline",
+        table(("cell", "slices", "outline (um)"), outline_rows),
+        "Table 8 sets the shapes of least height beside those of least drawn slice area, which "
+        "are the paper's comparison and are not built. Ids is the sizing deck's current at tt, "
+        "25 C and Vds = Vgs = 3.3 V (benches/sizing/outdrv_16ma.result), divided by the drawn "
+        "slice box. A least-area shape is held to the rules and the current-density limits but "
+        "not to the comb limit.",
+        "Table 8. Ids per drawn slice area",
+        table(("cell", "shape", "device", "w x N (um)", "slice box (um)", "area (um2)",
+               "Ids (mA)", "Ids / area (uA/um2)"), rows)])
 
 
 def capacitance_section(drain):
@@ -214,7 +272,7 @@ def capacitance_section(drain):
               rest_rows)])
 
 
-NOT_COMPARED = """## 6 Not compared
+NOT_COMPARED = """## 7 Not compared
 
 Eq. 1 is printed beside the drawn box with no limit. Eq. 4 is compared at the typical corner and
 at 0 V junction bias only. At the slow corner each junction parameter is scaled by the factor
@@ -232,13 +290,16 @@ def same_run(adpd, drain):
                           f"({second}) come from different runs")
 
 
-def render(adpd, drain):
+def render(adpd, drain, shapes=None, sweep=None):
     parts = [FIRST_LINE, "# FOLIO area report", run_section(adpd),
              area_section(adpd), drain_section(adpd)]
     per_width = per_width_section(adpd)
     if per_width:
         parts.append(per_width)
-    parts += [capacitance_section(drain), NOT_COMPARED]
+    parts.append(capacitance_section(drain))
+    if shapes is not None:
+        parts.append(shapes_section(shapes, sweep))
+    parts.append(NOT_COMPARED)
     return "\n\n".join(parts) + "\n"
 
 
@@ -246,6 +307,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m folio.area_report")
     parser.add_argument("--adpd", default="build/area/adpd.json")
     parser.add_argument("--drain-cap", default="build/area/drain_cap.json")
+    parser.add_argument("--shapes", default="build/shapes/shapes.json")
+    parser.add_argument("--sizing", default="benches/sizing/outdrv_16ma.result")
     parser.add_argument("--out", default="doc/area_report.md")
     args = parser.parse_args(argv)
 
@@ -255,7 +318,10 @@ def main(argv=None):
         if not adpd["cells"] or not drain["measurements"]:
             raise ReportError("no slice or no measurement to report")
         same_run(adpd, drain)
-        text = render(adpd, drain)
+        shapes = load(args.shapes, ())
+        if not shapes:
+            raise ReportError(f"{args.shapes}: no driver")
+        text = render(adpd, drain, shapes, sizing_sweep(args.sizing))
     except (ReportError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ LIMITS = runfiles.LIMITS
 TOLERANCE = 0.05
 
 # bench prefix of each driver
-DRIVERS = {"s": "OUTDRV_S", "t": "OUTDRV_T"}
+DRIVERS = {"s": "OUTDRV_S_16MA", "t": "OUTDRV_T_16MA"}
 
 # disable arcs: bench prefix, related pin, delay and transition tables
 DISABLE_ARCS = {"pg": ("PG", "cell_fall", "fall_transition"),

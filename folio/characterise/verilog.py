@@ -8,8 +8,8 @@ BODIES = {
     "INV_X4":   ["  assign Y = ~A;"],
     "PREDRV":   ["  assign PG = ~(A & EN);", "  assign NG = ~A & EN;"],
     "PREDRV_X2": ["  assign PG = ~(A & EN);", "  assign NG = ~A & EN;"],
-    "OUTDRV_S": ["  bufif0 (PAD, 1'b1, PG);", "  bufif1 (PAD, 1'b0, NG);"],
-    "OUTDRV_T": ["  bufif0 (PAD, 1'b1, PG);", "  bufif1 (PAD, 1'b0, NG);"],
+    "OUTDRV_S_16MA": ["  bufif0 (PAD, 1'b1, PG);", "  bufif1 (PAD, 1'b0, NG);"],
+    "OUTDRV_T_16MA": ["  bufif0 (PAD, 1'b1, PG);", "  bufif1 (PAD, 1'b0, NG);"],
 }
 
 

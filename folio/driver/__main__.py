@@ -9,7 +9,7 @@ from pathlib import Path
 
 from folio.kit import Kit, KitError
 from folio.lef import LefError, write_lef
-from folio.driver.cells import DRIVERS
+from folio.driver.cells import DRIVERS, pad_cell
 from folio.driver.outdrv import BLANKET, PORTS, Driver
 from folio.driver.slice import RuleError
 
@@ -29,7 +29,7 @@ def main(argv=None):
             if name not in DRIVERS:
                 raise RuleError(f"{name}: not a driver cell ({', '.join(sorted(DRIVERS))})")
             slices = DRIVERS[name]
-            gds = Driver(name, slices["nmos"], slices["pmos"], kit).write(args.folder)
+            gds = Driver(name, slices["nmos"], slices["pmos"], kit, pad_cell(name)).write(args.folder)
             print(f"wrote {gds}")
             if args.lef:
                 lef = Path(args.lef) / f"{name}.lef"

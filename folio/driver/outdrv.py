@@ -26,11 +26,10 @@ PORTS = {
 BLANKET = ("Metal1", "Metal2", "Metal3", "Via1", "Via2")
 
 # Routing widths in nm
-GATE_WIRE = 500
-PAD_WIRE = 4000
-SUPPLY_WIRE = 2000
-PIN_DEPTH = 1000
+SUPPLY_WIRE = 1000
+PIN_DEPTH   = 1000
 EDGE_MARGIN = 500
+PAD_OVERLAP = 1000
 
 
 class Driver:
@@ -58,12 +57,15 @@ class Driver:
         grid = self.rules["grid"]
         return (value // grid) * grid
 
-    def _vias(self, box):
-        """Via1 array in a horizontal Metal1 band crossed by a Metal2 strap."""
+    def _vias(self, box, vertical=False):
+        """Via1 array where a Metal2 strap crosses a Metal1 ring band."""
         r = self.rules
         # array spacing everywhere, so no array needs a second look
         size, space, grid = r["V1.a"], r["V1.b1"], r["grid"]
-        inner = box.enlarged(-r["V1.c1"], -r["V1.c"])
+        if vertical:
+            inner = box.enlarged(-r["V1.c"], -r["V1.c1"])
+        else:
+            inner = box.enlarged(-r["V1.c1"], -r["V1.c"])
         if inner.width() < size or inner.height() < size:
             raise RuleError(f"{self.name}: no room for Via1 in {box}")
         columns = (inner.width() + space) // (size + space)
@@ -99,30 +101,29 @@ class Driver:
             cells[kind] = self.layout.create_cell(f"{self.name}__{kind}0")
             geometry[kind] = self.drawers[kind].draw(self.layout, cells[kind])
 
-        # placement: NMOS mirrored so its comb faces the PAD edge
+        # side by side: NMOS on the left, PMOS mirrored so that both spines face out
         nbox, pbox = geometry["nmos"].box, geometry["pmos"].box
-        for kind, box in (("nmos", nbox), ("pmos", pbox)):
-            if box.width() > self.width:
-                raise RuleError(f"{self.name}: the {kind} slice is {um(box.width()):.3f} um wide, "
-                                f"more than the {um(self.width):.3f} um of {self.pad} "
-                                f"(slice area {um(box.width()) * um(box.height()):.1f} um2)")
         gap = r["NW.f1"]
-        needed = EDGE_MARGIN + nbox.height() + gap + pbox.height() + EDGE_MARGIN
-        if needed > self.height:
+        needed = EDGE_MARGIN + nbox.width() + gap + pbox.width() + EDGE_MARGIN
+        if needed > self.width:
             area = sum(um(box.width()) * um(box.height()) for box in (nbox, pbox))
-            raise RuleError(f"{self.name}: the slices need {um(needed):.3f} um of height, more "
-                            f"than the {um(self.height):.3f} um of {self.pad} "
-                            f"(slice area {area:.1f} um2)")
-        ntrans = db.Trans(db.Trans.M0, self._snap((self.width - nbox.width()) // 2) - nbox.left,
-                          EDGE_MARGIN + nbox.top)
-        placed_n = nbox.transformed(ntrans)
-        ptrans = db.Trans(0, False, self._snap((self.width - pbox.width()) // 2) - pbox.left,
-                          placed_n.top + gap - pbox.bottom)
-        placed_p = pbox.transformed(ptrans)
+            raise RuleError(f"{self.name}: the slices need {um(needed):.3f} um side by side, more "
+                            f"than the {um(self.width):.3f} um of {self.pad}, and stacked slices "
+                            f"are not drawn (slice area {area:.1f} um2)")
+        height = EDGE_MARGIN + max(nbox.height(), pbox.height()) + EDGE_MARGIN
+        if height > self.height:
+            raise RuleError(f"{self.name}: the slices need {um(height):.3f} um of height, more "
+                            f"than the {um(self.height):.3f} um of {self.pad}")
+        x0 = self._snap((self.width - needed) // 2) + EDGE_MARGIN
+        ntrans = db.Trans(0, False, x0 - nbox.left, EDGE_MARGIN - nbox.bottom)
+        ptrans = db.Trans(db.Trans.M90, x0 + nbox.width() + gap + pbox.right,
+                          EDGE_MARGIN - pbox.bottom)
         self.top.insert(db.CellInstArray(cells["nmos"].cell_index(), ntrans))
         self.top.insert(db.CellInstArray(cells["pmos"].cell_index(), ptrans))
-        self.outline = db.Box(0, 0, self.width, placed_p.top + EDGE_MARGIN)
-        self.placed = {"nmos": placed_n, "pmos": placed_p}
+        self.outline = db.Box(0, 0, self.width, height)
+        self.placed = {"nmos": nbox.transformed(ntrans), "pmos": pbox.transformed(ptrans)}
+        self.geometry = geometry
+        self.transforms = {"nmos": ntrans, "pmos": ptrans}
 
         self._route(geometry, ntrans, ptrans)
 
@@ -135,96 +136,45 @@ class Driver:
 
     def _route(self, geometry, ntrans, ptrans):
         r = self.rules
-
-        # every pair of Metal2 nets is kept at the space of lines over 10 um
         wide_space = r["Mn.f"]
-        via = r["V1.a"]
         n, p = geometry["nmos"], geometry["pmos"]
+        top = self.outline.top
 
-        # gate takeoffs at the first finger of each comb
-        def gate_via(geo, trans):
-            bar = geo.comb_m1.transformed(trans)
-            x = bar.left + r["V1.c1"]
-            cy = bar.center().y
-            cut = db.Box(x, cy - via // 2, x + via, cy - via // 2 + via)
-            self._box("Via1", cut)
-            return bar, cut
+        # gate spines and source plates up to the core edge
+        for net, geo, trans in (("NG", n, ntrans), ("PG", p, ptrans)):
+            spine = geo.spine.transformed(trans)
+            self._pin(net, db.Box(spine.left, spine.bottom, spine.right, top))
+        for net, plate in (("VSS", n.source_m2.transformed(ntrans)),
+                           ("VDD", p.source_m2.transformed(ptrans))):
+            self._pin(net, db.Box(plate.left, plate.top - PIN_DEPTH, plate.right, top))
 
-        nbar, ncut = gate_via(n, ntrans)
-        pbar, pcut = gate_via(p, ptrans)
-
-        # NG: left along the comb, then up the left side
-        pdrain = p.drain_m2.transformed(ptrans)
-        ndrain = n.drain_m2.transformed(ntrans)
-        trunk_right = min(ncut.left, pcut.left) - wide_space
-        trunk = db.Box(trunk_right - GATE_WIRE, ncut.center().y - GATE_WIRE // 2,
-                       trunk_right, self.outline.top)
-        if trunk.left < 0:
-            raise RuleError(f"{self.name}: no room left of the slices for the NG trunk")
-        self._box("Metal2", db.Box(trunk.left, ncut.center().y - GATE_WIRE // 2,
-                                   ncut.right + r["Vn.c1"], ncut.center().y + GATE_WIRE // 2))
-        self._pin("NG", trunk)
-
-        # PG: straight up from the PMOS comb
-        self._pin("PG", db.Box(pcut.left - r["Vn.c1"], pcut.bottom - r["Vn.c1"],
-                               pcut.left - r["Vn.c1"] + GATE_WIRE, self.outline.top))
-
-        # PAD: the NMOS drain strap down to the pad edge, up to the PMOS strap
-        left = max(ndrain.left, pdrain.left, ncut.right + wide_space)
-        right = min(ndrain.right, pdrain.right)
-        if right - left < PAD_WIRE:
-            raise RuleError(f"{self.name}: the drain straps overlap by {um(right - left):.3f} um, "
-                            f"less than the {um(PAD_WIRE)} um PAD trunk")
-        centre = self._snap((left + right) // 2)
-        pad_left, pad_right = centre - PAD_WIRE // 2, centre + PAD_WIRE // 2
-        self._box("Metal2", db.Box(pad_left, ndrain.bottom, pad_right, pdrain.top))
-        self._pin("PAD", db.Box(pad_left, 0, pad_right, ndrain.top))
-        self.pad_trunk = (pad_left, pad_right)
-
-        # supplies between the slices
+        # the outer rings to the other supply: two straps across the gap, at the top of
+        # the rings that face each other
         def band(ring_m1, trans, side):
             hole, edge = (b.transformed(trans) for b in ring_m1)
-            if side == "top":
-                return db.Box(edge.left, hole.top, edge.right, edge.top)
-            return db.Box(edge.left, edge.bottom, edge.right, hole.bottom)
+            if side == "right":
+                return db.Box(hole.right, edge.bottom, edge.right, edge.top)
+            return db.Box(edge.left, edge.bottom, hole.left, edge.top)
 
-        n_inner_top = band(n.inner_ring_m1, ntrans, "top")
-        n_outer_top = band(n.outer_ring_m1, ntrans, "top")
-        p_inner_bottom = band(p.inner_ring_m1, ptrans, "bottom")
-        p_outer_bottom = band(p.outer_ring_m1, ptrans, "bottom")
-        p_inner_top = band(p.inner_ring_m1, ptrans, "top")
-        p_outer_top = band(p.outer_ring_m1, ptrans, "top")
+        n_inner, n_outer = band(n.inner_ring_m1, ntrans, "right"), band(n.outer_ring_m1, ntrans, "right")
+        p_inner, p_outer = band(p.inner_ring_m1, ptrans, "left"), band(p.outer_ring_m1, ptrans, "left")
+        high = min(n_outer.top, p_outer.top)
+        straps = (("VDD", n_outer, p_inner, high - SUPPLY_WIRE),
+                  ("VSS", n_inner, p_outer, high - 2 * SUPPLY_WIRE - wide_space))
+        for net, left, right, y in straps:
+            self._box("Metal2", db.Box(left.left, y, right.right, y + SUPPLY_WIRE))
+            for ring in (left, right):
+                self._vias(db.Box(ring.left, y, ring.right, y + SUPPLY_WIRE), vertical=True)
 
-        low = max(n_inner_top.left, p_inner_bottom.left, trunk.right + wide_space)
-        high = min(n_inner_top.right, p_inner_bottom.right)
-        step = SUPPLY_WIRE + wide_space
-        x, nets = low, ["VSS", "VDD"]
-        placed = 0
-        while x + SUPPLY_WIRE <= high:
-            if x + SUPPLY_WIRE + wide_space > pad_left and x < pad_right + wide_space:
-                x = pad_right + wide_space
-                continue
-            net = nets[placed % 2]
-            if net == "VSS":
-                lower, upper = n_inner_top, p_outer_bottom
-            else:
-                lower, upper = n_outer_top, p_inner_bottom
-            strap = db.Box(x, lower.bottom, x + SUPPLY_WIRE, upper.top)
-            self._box("Metal2", strap)
-            self._vias(db.Box(x, lower.bottom, x + SUPPLY_WIRE, lower.top))
-            self._vias(db.Box(x, upper.bottom, x + SUPPLY_WIRE, upper.top))
-            placed += 1
-            x += step
-        if placed < 2:
-            raise RuleError(f"{self.name}: no room for VDD and VSS straps between the slices")
-
-        # supply pins from the PMOS rings to the core edge
-        x_vdd = max(pcut.left - r["Vn.c1"] + GATE_WIRE + wide_space, p_inner_top.left)
-        x_vss = x_vdd + SUPPLY_WIRE + wide_space
-        self._vias(db.Box(x_vdd, p_inner_top.bottom, x_vdd + SUPPLY_WIRE, p_inner_top.top))
-        self._pin("VDD", db.Box(x_vdd, p_inner_top.bottom, x_vdd + SUPPLY_WIRE, self.outline.top))
-        self._vias(db.Box(x_vss, p_outer_top.bottom, x_vss + SUPPLY_WIRE, p_outer_top.top))
-        self._pin("VSS", db.Box(x_vss, p_outer_top.bottom, x_vss + SUPPLY_WIRE, self.outline.top))
+        # PAD: both drain plates joined along the pad edge, and the gap between them
+        # filled up to the straps, so that PAD may be tapped anywhere along its pin
+        ndrain, pdrain = n.drain_m2.transformed(ntrans), p.drain_m2.transformed(ptrans)
+        pad = db.Box(ndrain.left, 0, pdrain.right, EDGE_MARGIN + PAD_OVERLAP)
+        gap_top = straps[1][3] - wide_space
+        if gap_top < pad.top:
+            raise RuleError(f"{self.name}: no room for PAD between the slices")
+        self._box("Metal2", db.Box(ndrain.right, 0, pdrain.left, gap_top))
+        self._pin("PAD", pad)
 
     # ------------------------------------------------------------------------
     # outputs

@@ -13,6 +13,11 @@ DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 # Drain ballast: the generator refuses a drain contact closer to the gate.
 BALLAST_FLOOR = 1.0
 
+# Gate comb and Metal2, nm
+COMB_ROWS = 2       # contacts over each end of a gate
+STRIPE    = 1000    # Metal2 over a via column
+SPINE     = 1400    # gate Metal2 beside the fingers
+
 NM = 1000
 
 
@@ -60,7 +65,7 @@ class Rules:
              "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
              "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.e", "pSD.f",
              "pSD.i1", "pSD.j1", "pSD.k",
-             "NW.e1", "NW.f1", "NBL.a", "TGO.a", "LU.a", "LU.b", "Slt.c",
+             "NW.e1", "NW.f1", "NBL.a", "TGO.a", "LU.a", "LU.b",
              "M1.a", "M1.b", "M1.e", "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
              "Mn.a", "Mn.b", "Mn.f", "Vn.c1")
 
@@ -151,7 +156,6 @@ def check_spec(spec, kit):
         raise RuleError(f"V1.a: w = {spec.w} um gives a {um(strap):.3f} um drain strap, too short "
                         f"for a {um(rules['V1.a'])} um Via1 with {um(rules['V1.c1'])} um of "
                         "Metal1 at each end")
-    strap = vias[-1] + rules["V1.a"] - vias[0] + 2 * rules["Vn.c1"]
 
     # latch-up: the centre of the fingers to the inner ring, islands not counted
     tie = "LU.a" if spec.device == "pmos" else "LU.b"
@@ -160,11 +164,10 @@ def check_spec(spec, kit):
         raise RuleError(f"{tie}: the centre of the fingers lies {um(reach):.3f} um from the "
                         f"inner ring, more than {um(rules[tie])} um")
 
-    # a drain strap wider than Slt.c both ways would need slits
-    drains = plan.drains[-1][2] - plan.drains[0][2] + rules["Cnt.a"] + 2 * rules["V1.c1"]
-    if min(drains, strap) > rules["Slt.c"]:
-        raise RuleError(f"Slt.c: the drain Metal2 would be {um(drains):.3f} by {um(strap):.3f} um, "
-                        f"wider than {um(rules['Slt.c'])} um both ways without slits")
+    # the source Metal2 rises from the inner columns
+    if len(plan.sources) + len(plan.islands) < 3:
+        raise RuleError(f"finger count: N = {spec.fingers} leaves no inner source column for "
+                        "the source Metal2, at least 4 fingers are needed")
 
     return rules, plan
 
@@ -280,7 +283,8 @@ def _column(low, high, size, space, grid):
 
 @dataclass
 class SliceGeometry:
-    """Coordinates in nm, in the slice cell."""
+    """Coordinates in nm, in the slice cell. The drains are collected at the bottom, the
+    sources at the top, and the gate spine runs up the left side."""
     box: db.Box = None
     activ: db.Box = None
     gates: list = field(default_factory=list)
@@ -291,9 +295,11 @@ class SliceGeometry:
     inner_ring_m1: tuple = None    # (inner box, outer box) of its Metal1 band
     outer_ring: db.Box = None
     outer_ring_m1: tuple = None
-    comb_m1: db.Box = None
-    comb_vias: list = field(default_factory=list)
-    drain_m2: db.Box = None
+    comb_m1: tuple = None          # (bottom, top) Metal1 bars of the gate comb
+    spine: db.Box = None           # gate Metal2, to the top edge of the slice
+    drain_m2: db.Box = None        # drain plate, to the bottom edge
+    source_m2: db.Box = None       # source plate, to the top edge
+    stripes: list = field(default_factory=list)   # (net, Metal2 box) of every via column
 
 
 class SliceDrawer:
@@ -335,8 +341,9 @@ class SliceDrawer:
         grid = r["grid"]
         c, ce = r["Cnt.a"], r["Cnt.c"]
         w, G0, G1 = nm(s.w), nm(s.G0), nm(s.G1)
-        m1 = max(r["M1.a"], c)
-        m1_enclosure = r["V1.c1"]          # Metal1 over every cut, all four sides
+        enclosure = r["V1.c1"]             # metal over every cut, all four sides
+        wide_m2 = r["Mn.f"]
+        via = r["V1.a"]
         geometry = SliceGeometry()
         pmos = s.device == "pmos"
 
@@ -349,34 +356,7 @@ class SliceDrawer:
         for left, right in zip(edges[::2], edges[1::2]):
             self._box(cell, "Activ", left, 0, right, w)
 
-        # contact columns
-        rows, via_rows = drain_rows(w, r)
-        column_low = rows[0] - m1_enclosure
-        column_high = rows[-1] + c + m1_enclosure
-        for _, _, cx in geometry.drains + geometry.sources:
-            for y in rows:
-                self._box(cell, "Cont", cx, y, cx + c, y + c)
-
-        # gate comb above the fingers
-        comb_gap = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"],
-                       r["M1.b"] + 2 * m1_enclosure - ce - r["Cnt.d"])
-        comb_gap = -(-comb_gap // grid) * grid
-        comb_low = w + comb_gap
-        comb_high = comb_low + c + 2 * r["Cnt.d"]
-        for x1, x2 in geometry.gates:
-            self._box(cell, "GatPoly", x1, -r["Gat.c"], x2, comb_high)
-        self._box(cell, "GatPoly", geometry.gates[0][0], comb_low, geometry.gates[-1][1], comb_high)
-        comb_cuts = []
-        for x1, x2 in geometry.gates:
-            cx = x1 + _snap_down((x2 - x1 - c) // 2, grid)
-            comb_cuts.append(cx)
-            self._box(cell, "Cont", cx, comb_low + r["Cnt.d"], cx + c, comb_low + r["Cnt.d"] + c)
-        geometry.comb_m1 = db.Box(comb_cuts[0] - m1_enclosure, comb_low + r["Cnt.d"] - m1_enclosure,
-                                  comb_cuts[-1] + c + m1_enclosure,
-                                  comb_low + r["Cnt.d"] + c + m1_enclosure)
-        self._box(cell, "Metal1", *_edges(geometry.comb_m1))
-
-        # inner ring
+        # inner and outer rings
         ring_width = c + 2 * ce
         space_x = ring_space(s.device, r)
         inner_hole = db.Box(-space_x, -G0, width + space_x, w + G0)
@@ -384,68 +364,105 @@ class SliceDrawer:
         geometry.inner_ring = inner_edge
         self._ring(cell, "Activ", inner_hole, inner_edge)
         self._ring_contacts(cell, inner_edge, inner_hole)
-
-        # outer ring
         outer_hole = inner_edge.enlarged(G1, G1)
         outer_edge = outer_hole.enlarged(ring_width, ring_width)
         geometry.outer_ring = outer_edge
         self._ring(cell, "Activ", outer_hole, outer_edge)
         self._ring_contacts(cell, outer_edge, outer_hole)
 
-        # ring Metal1: the inner band widens into G1 to carry the source current
-        trim = ce - m1_enclosure
+        # ring Metal1: the inner band widens into G1 to carry the outer sources
+        trim = ce - enclosure
         inner_m1_hole = inner_hole.enlarged(trim, trim)
         outer_m1_hole = outer_hole.enlarged(trim, trim)
-        wide_space = r["M1.e"]
-        inner_m1_edge = outer_m1_hole.enlarged(-wide_space, -wide_space)
+        inner_m1_edge = outer_m1_hole.enlarged(-r["M1.e"], -r["M1.e"])
         outer_m1_edge = outer_edge.enlarged(-trim, -trim)
         geometry.inner_ring_m1 = (inner_m1_hole, inner_m1_edge)
         geometry.outer_ring_m1 = (outer_m1_hole, outer_m1_edge)
         self._ring(cell, "Metal1", inner_m1_hole, inner_m1_edge)
         self._ring(cell, "Metal1", outer_m1_hole, outer_m1_edge)
 
-        # source straps to the inner ring below the fingers
-        for _, _, cx in geometry.sources:
-            self._box(cell, "Metal1", cx - m1_enclosure, inner_m1_hole.bottom - m1,
-                      cx + c + m1_enclosure, column_high)
-
-        # tap islands: Activ, contacts and a strap to the inner ring, as the sources
-        holes = []
+        # contact columns, each strapped on Metal1
+        rows, via_rows = drain_rows(w, r)
+        column_low = rows[0] - enclosure
+        column_high = rows[-1] + c + enclosure
+        columns = [("drain", cx) for _, _, cx in plan.drains]
+        columns += [("source", cx) for _, _, cx in plan.sources[1:-1]]
+        columns += [("source", cx) for _, _, cx in plan.islands]
         for left, right, cx in plan.islands:
             geometry.islands.append((left, right, cx))
             self._box(cell, "Activ", left, 0, right, w)
-            for y in rows:
-                self._box(cell, "Cont", cx, y, cx + c, y + c)
-            self._box(cell, "Metal1", cx - m1_enclosure, inner_m1_hole.bottom - m1,
-                      cx + c + m1_enclosure, column_high)
-            if pmos:
-                holes.append((left, right))
-            else:
+            if not pmos:
                 end = island_implant_end(r)
                 self._box(cell, "pSD", left, -end, right, w + end)
+        for _, _, cx in plan.drains + plan.sources + plan.islands:
+            for y in rows:
+                self._box(cell, "Cont", cx, y, cx + c, y + c)
+            self._box(cell, "Metal1", cx - enclosure, column_low, cx + c + enclosure, column_high)
 
-        # drain straps, vias and the drain Metal2
-        via = r["V1.a"]
-        for _, _, cx in geometry.drains:
-            self._box(cell, "Metal1", cx - m1_enclosure, column_low, cx + c + m1_enclosure, column_high)
-            vx = cx + c // 2 - via // 2
-            vx = _snap_down(vx, grid)
+        # the outer sources join the inner ring on Metal1
+        first, last = plan.sources[0][2], plan.sources[-1][2]
+        self._box(cell, "Metal1", inner_m1_hole.left, column_low, first + c + enclosure, column_high)
+        self._box(cell, "Metal1", last - enclosure, column_low, inner_m1_hole.right, column_high)
+
+        # gate comb: a poly bar at each end of the fingers, contacted over every gate
+        comb_gap = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"],
+                       r["M1.b"] + 2 * enclosure - ce - r["Cnt.d"])
+        comb_gap = -(-comb_gap // grid) * grid
+        bar = 2 * r["Cnt.d"] + COMB_ROWS * c + (COMB_ROWS - 1) * r["Cnt.b"]
+        top_bar = (w + comb_gap, w + comb_gap + bar)
+        bottom_bar = (-comb_gap - bar, -comb_gap)
+        for x1, x2 in plan.gates:
+            self._box(cell, "GatPoly", x1, bottom_bar[0], x2, top_bar[1])
+        for low, high in (bottom_bar, top_bar):
+            self._box(cell, "GatPoly", plan.gates[0][0], low, plan.gates[-1][1], high)
+            for x1, x2 in plan.gates:
+                cx = x1 + _snap_down((x2 - x1 - c) // 2, grid)
+                for row in range(COMB_ROWS):
+                    y = low + r["Cnt.d"] + row * (c + r["Cnt.b"])
+                    self._box(cell, "Cont", cx, y, cx + c, y + c)
+
+        # comb Metal1 over the contacts; it is as deep as the ring allows only under the
+        # spine, because each um2 over the well adds to the gate's load
+        m1_left = inner_m1_hole.left + r["M1.e"]
+        m1_right = inner_m1_hole.right - r["M1.e"]
+        top_m1 = db.Box(m1_left, top_bar[0] + r["Cnt.d"] - enclosure,
+                        m1_right, top_bar[1] - r["Cnt.d"] + enclosure)
+        bottom_m1 = db.Box(m1_left, bottom_bar[0] + r["Cnt.d"] - enclosure,
+                           m1_right, bottom_bar[1] - r["Cnt.d"] + enclosure)
+        geometry.comb_m1 = (bottom_m1, top_m1)
+        for box in (bottom_m1, top_m1):
+            self._box(cell, "Metal1", *_edges(box))
+        top_deep = inner_m1_hole.top - r["M1.e"]
+        bottom_deep = inner_m1_hole.bottom + r["M1.e"]
+
+        # via columns and their Metal2 stripes: drains down, sources up
+        half = STRIPE // 2
+        stripe_low = via_rows[0] - r["Vn.c1"]
+        stripe_high = via_rows[-1] + via + r["Vn.c1"]
+        drain_plate_top = stripe_low - wide_m2
+        source_plate_bottom = stripe_high + wide_m2
+        for net, cx in sorted(columns, key=lambda column: column[1]):
+            vx = _snap_down(cx + c // 2 - via // 2, grid)
             for y in via_rows:
                 self._box(cell, "Via1", vx, y, vx + via, y + via)
-        first, last = geometry.drains[0][2], geometry.drains[-1][2]
-        # the rule table has no Mn.c1, so the Metal2 end over Via1 takes Vn.c1 (same value)
-        geometry.drain_m2 = db.Box(first - m1_enclosure, via_rows[0] - r["Vn.c1"],
-                                   last + c + m1_enclosure, via_rows[-1] + via + r["Vn.c1"])
-        self._box(cell, "Metal2", *_edges(geometry.drain_m2))
+            centre = _snap_down(cx + c // 2, grid)
+            if net == "drain":
+                stripe = db.Box(centre - half, drain_plate_top, centre + half, stripe_high)
+            else:
+                stripe = db.Box(centre - half, stripe_low, centre + half, source_plate_bottom)
+            geometry.stripes.append((net, stripe))
+            self._box(cell, "Metal2", *_edges(stripe))
+        teeth = [box for net, box in geometry.stripes if net == "drain"]
+        strips = [box for net, box in geometry.stripes if net == "source"]
 
         # implants and wells
         if pmos:
             psd_y = max(r["pSD.c"], r["pSD.i1"])
-            top = max(w + psd_y, comb_high + r["Cnt.d"])
+            top = max(w + psd_y, top_bar[1] + r["Cnt.d"])
             # an ntap island butts the P+ sources, so pSD stops at its edges
-            implant = db.Region(db.Box(-r["pSD.c"], -psd_y, width + r["pSD.c"], top))
-            for left, right in holes:
-                implant -= db.Region(db.Box(left, -psd_y, right, top))
+            implant = db.Region(db.Box(-r["pSD.c"], -(top - w), width + r["pSD.c"], top))
+            for left, right, _ in plan.islands:
+                implant -= db.Region(db.Box(left, -(top - w), right, top))
             self._region(cell, "pSD", implant)
             self._region(cell, "pSD", db.Region(outer_edge.enlarged(r["pSD.c1"], r["pSD.c1"]))
                          - db.Region(outer_hole.enlarged(-r["pSD.c1"], -r["pSD.c1"])))
@@ -461,10 +478,47 @@ class SliceDrawer:
                 raise RuleError("NBL.a: the NWell of the outer ntap ring is narrower than "
                                 f"{um(r['NBL.a'])} um")
             self._ring(cell, "NWell", well_inner, well_outer)
+        box = cell.bbox()
 
-        geometry.comb_vias = comb_cuts
+        # plates to the bottom and top edges
+        geometry.drain_m2 = db.Box(teeth[0].left, box.bottom, teeth[-1].right, drain_plate_top)
+        geometry.source_m2 = db.Box(strips[0].left, source_plate_bottom, strips[-1].right, box.top)
+        for plate in (geometry.drain_m2, geometry.source_m2):
+            self._box(cell, "Metal2", *_edges(plate))
+
+        # the inner ring joins the source plate over its top band
+        band = db.Box(max(inner_m1_edge.left, geometry.source_m2.left), inner_m1_hole.top,
+                      min(inner_m1_edge.right, geometry.source_m2.right), inner_m1_edge.top)
+        self._via_array(cell, band)
+
+        # gate spine on the left, with vias into both comb bars
+        spine_right = min(teeth[0].left, strips[0].left) - wide_m2
+        spine = db.Box(spine_right - SPINE, bottom_deep, spine_right, box.top)
+        if spine.left < box.left:
+            raise RuleError("spine: no room for the gate spine left of the fingers")
+        top_tab = db.Box(spine.left, stripe_high + wide_m2, strips[0].left - wide_m2, top_deep)
+        geometry.spine = spine
+        for part in (spine, top_tab):
+            self._box(cell, "Metal2", *_edges(part))
+        bottom_pad = db.Box(m1_left, bottom_deep, spine.right, bottom_m1.top)
+        top_pad = db.Box(m1_left, top_m1.bottom, top_tab.right, top_deep)
+        for pad in (bottom_pad, top_pad):
+            self._box(cell, "Metal1", *_edges(pad))
+        self._via_array(cell, bottom_pad & spine)
+        self._via_array(cell, top_pad & top_tab)
         geometry.box = cell.bbox()
         return geometry
+
+    def _via_array(self, cell, box):
+        """Via1 at the array space in a box that both metals cover."""
+        r = self.rules
+        size, space, grid = r["V1.a"], r["V1.b1"], r["grid"]
+        inner = box.enlarged(-r["V1.c1"], -r["V1.c1"])
+        if inner.empty() or inner.width() < size or inner.height() < size:
+            raise RuleError(f"V1.a: no room for a Via1 in {box}")
+        for x in _column(inner.left, inner.right, size, space, grid):
+            for y in _column(inner.bottom, inner.top, size, space, grid):
+                self._box(cell, "Via1", x, y, x + size, y + size)
 
 
 def _edges(box):

@@ -52,7 +52,7 @@ FINE_SPAN   = 800               # fine steps within this skew of the first edge
 COARSE      = (900, 1000)       # coarse skews beyond it, 100 ps apart
 PULSE_SPAN  = (50, 1000)        # least and largest pulse
 
-ROUTE_FAR   = 230               # ohm, as in benches/predrv_bbm.sp
+ROUTE_FAR   = 178               # ohm: the route bound, the pin and the 50 ohm comb limit
 PAD_LOAD    = "0.1p"
 FIGURES     = ("overlap_ps", "charge_fc", "settle_v")
 COPIES      = ("pg", "ng")      # the gate behind route_far
@@ -416,10 +416,10 @@ def format_result(cell, corner, step, all_points, figures):
 # ----------------------------------------------------------------------------
 
 # the driver load of each predriver: PREDRV drives one 16 mA driver; PREDRV_X2 the gate
-# load of the 30 mA class, two OUTDRV_S in parallel until the 30 mA drivers exist
+# load of the 30 mA class, two OUTDRV_S_16MA in parallel until the 30 mA drivers exist
 DRIVERS = {
-    "PREDRV":    ["OUTDRV_S"],
-    "PREDRV_X2": ["OUTDRV_S", "OUTDRV_S"],
+    "PREDRV":    ["OUTDRV_S_16MA"],
+    "PREDRV_X2": ["OUTDRV_S_16MA", "OUTDRV_S_16MA"],
 }
 
 

@@ -1,7 +1,7 @@
 # gaps.def: placed fixture of the gap and filler test (tests/test_block.py)
 # Nine rows of 200 FolioHvSite. Row 0: fixed INV_X4 with gaps of 2 to 7 sites and an
 # odd remainder of 131 sites. Row 1: a fixed INV_X4 and one_site_1 one site after it.
-# OUTDRV_S drv fixed at (9.6, 22.68) um, whose halo cuts rows 2 to 7. Row 3: at_halo
+# OUTDRV_S_16MA drv fixed at (9.6, 22.68) um, whose halo cuts rows 2 to 5. Row 3: at_halo
 # placed where the cut row starts right of the halo. Row 4: one_site_halo one site
 # short of the halo. Row 5: one_site_edge one site short of the core edge.
 VERSION 5.8 ;
@@ -29,7 +29,7 @@ COMPONENTS 13 ;
     - gap_6 INV_X4 + FIXED ( 30240 0 ) N ;
     - row1_a INV_X4 + FIXED ( 0 7560 ) FS ;
     - one_site_1 INV_X4 + PLACED ( 3360 7560 ) FS ;
-    - drv OUTDRV_S + FIXED ( 9600 22680 ) N ;
+    - drv OUTDRV_S_16MA + FIXED ( 9600 22680 ) N ;
     - at_halo INV_X4 + PLACED ( 91200 22680 ) FS ;
     - one_site_halo INV_X4 + PLACED ( 4320 30240 ) N ;
     - one_site_edge INV_X4 + PLACED ( 92640 37800 ) FS ;

@@ -12,7 +12,7 @@ set drop      $::env(GAPS_DROP)
 source block/rows.tcl
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/folio_site.lef
-foreach cell {INV_X4 FILL2 FILL3 FILL4 OUTDRV_S} {
+foreach cell {INV_X4 FILL2 FILL3 FILL4 OUTDRV_S_16MA} {
     read_lef lef/$cell.lef
 }
 read_def tests/cases/block/gaps.def

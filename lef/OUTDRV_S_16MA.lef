@@ -2,18 +2,18 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-MACRO OUTDRV_T
+MACRO OUTDRV_S_16MA
     CLASS BLOCK ;
     ORIGIN 0.000 0.000 ;
-    FOREIGN OUTDRV_T 0.000 0.000 ;
-    SIZE 80.000 BY 32.680 ;
+    FOREIGN OUTDRV_S_16MA 0.000 0.000 ;
+    SIZE 80.000 BY 13.990 ;
     SYMMETRY X Y ;
   PIN PG
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.490 31.680 20.990 32.680 ;
+        RECT 76.020 12.990 77.420 13.990 ;
     END
   END PG
   PIN NG
@@ -21,7 +21,7 @@ MACRO OUTDRV_T
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.440 31.680 19.940 32.680 ;
+        RECT 3.170 12.990 4.570 13.990 ;
     END
   END NG
   PIN PAD
@@ -29,7 +29,7 @@ MACRO OUTDRV_T
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.000 0.000 42.000 1.000 ;
+        RECT 5.170 0.000 75.420 1.000 ;
     END
   END PAD
   PIN VDD
@@ -37,7 +37,7 @@ MACRO OUTDRV_T
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 21.590 31.680 23.590 32.680 ;
+        RECT 35.150 12.990 73.550 13.990 ;
     END
   END VDD
   PIN VSS
@@ -45,21 +45,21 @@ MACRO OUTDRV_T
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 24.190 31.870 26.190 32.680 ;
+        RECT 7.040 12.990 23.000 13.990 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 80.000 32.680 ;
+      RECT 0.000 0.000 80.000 13.990 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 80.000 32.680 ;
+      RECT 0.000 0.000 80.000 13.990 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 80.000 32.680 ;
+      RECT 0.000 0.000 80.000 13.990 ;
     LAYER Via1 ;
-      RECT 0.000 0.000 80.000 32.680 ;
+      RECT 0.000 0.000 80.000 13.990 ;
     LAYER Via2 ;
-      RECT 0.000 0.000 80.000 32.680 ;
+      RECT 0.000 0.000 80.000 13.990 ;
   END
-END OUTDRV_T
+END OUTDRV_S_16MA
 
 END LIBRARY

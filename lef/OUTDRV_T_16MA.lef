@@ -2,18 +2,18 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-MACRO OUTDRV_S
+MACRO OUTDRV_T_16MA
     CLASS BLOCK ;
     ORIGIN 0.000 0.000 ;
-    FOREIGN OUTDRV_S 0.000 0.000 ;
-    SIZE 80.000 BY 32.280 ;
+    FOREIGN OUTDRV_T_16MA 0.000 0.000 ;
+    SIZE 80.000 BY 14.320 ;
     SYMMETRY X Y ;
   PIN PG
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 23.530 31.280 24.030 32.280 ;
+        RECT 76.430 13.320 77.830 14.320 ;
     END
   END PG
   PIN NG
@@ -21,7 +21,7 @@ MACRO OUTDRV_S
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.480 31.280 22.980 32.280 ;
+        RECT 2.760 13.320 4.160 14.320 ;
     END
   END NG
   PIN PAD
@@ -29,7 +29,7 @@ MACRO OUTDRV_S
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.000 0.000 42.000 1.000 ;
+        RECT 4.760 0.000 75.830 1.000 ;
     END
   END PAD
   PIN VDD
@@ -37,7 +37,7 @@ MACRO OUTDRV_S
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 24.630 31.280 26.630 32.280 ;
+        RECT 34.040 13.320 73.960 14.320 ;
     END
   END VDD
   PIN VSS
@@ -45,21 +45,21 @@ MACRO OUTDRV_S
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 27.230 31.470 29.230 32.280 ;
+        RECT 7.010 13.320 21.510 14.320 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 80.000 32.280 ;
+      RECT 0.000 0.000 80.000 14.320 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 80.000 32.280 ;
+      RECT 0.000 0.000 80.000 14.320 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 80.000 32.280 ;
+      RECT 0.000 0.000 80.000 14.320 ;
     LAYER Via1 ;
-      RECT 0.000 0.000 80.000 32.280 ;
+      RECT 0.000 0.000 80.000 14.320 ;
     LAYER Via2 ;
-      RECT 0.000 0.000 80.000 32.280 ;
+      RECT 0.000 0.000 80.000 14.320 ;
   END
-END OUTDRV_S
+END OUTDRV_T_16MA
 
 END LIBRARY

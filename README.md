@@ -4,18 +4,22 @@ FOLIO is a library of 3.3 V output drivers and thick-oxide predriver logic for t
 
 ## 1 Design
 
-A driver is two slices stacked in an outline as wide as the kit pad cell of its class, read from the sg13g2_io LEF. The NMOS slice lies at the pad edge, mirrored so that its gate comb faces the PAD pin. The PMOS slice lies above it, with its comb at the core edge. Each slice has N even gate fingers, sources at both outer ends, an inner guard ring tied to its source supply and an outer ring of the other type. ThickGateOx covers both slices.
+A driver is two slices side by side in an outline as wide as the kit pad cell of its class, read from the sg13g2_io LEF, and as high as its taller slice plus 0.5 um at each edge. The NMOS slice stands on the left and the PMOS slice, mirrored, on the right, both on the pad edge. Each slice has N even gate fingers, sources at both outer ends, an inner guard ring tied to its source supply and an outer ring of the other type. ThickGateOx covers both slices.
 
-The cells built so far are listed in the table below, with the outline and slice boxes of the GDS that `make gds` builds.
+Every finger is fed from both ends, by a poly bar above and below the fingers with two contacts over each gate, under a Metal1 bar that covers the contacts. A Metal2 spine at the slice's outer side joins both bars through Via1 arrays, where the Metal1 widens to the ring, and is the gate pin. The Metal1 bars stay narrow elsewhere, because the gate's wiring capacitance slows the predriver (design review D11). Every drain and every inner source column is strapped on Metal1 and joined by a Via1 column to a 1 um Metal2 stripe. The drain stripes run down to a drain plate, and the drain plates of both slices meet in a Metal2 bar along the pad edge, which is the PAD pin. The source stripes run up to a source plate, which is the supply pin at the core edge. The two outer source columns are joined to the inner ring on Metal1, and the ring reaches the source plate through Via1 on its top band. Two Metal2 straps across the gap between the slices tie each outer ring to the other supply.
+
+The finger shapes come from a search of the project's own (`make shapes`, folio/driver/shapes.py). For the W of a class it tries every even finger count whose finger width lies on the 5 nm grid and, with islands, every group size, keeps the slices that the generator draws and whose columns carry the rated current (Section 8), and takes the pair of least driver height that fits the pad width, side by side where it fits and stacked otherwise. Ties go to the most islands and then the least slice area. Each candidate pair is drawn as a driver, and one whose gate comb exceeds 50 ohm is passed over. The generator draws side-by-side pairs only, and refuses a pair that needs stacked slices (library:driver:folding). folio/driver/cells.py holds the shapes that the search finds, and a test requires them. The cells built so far are listed in the table below, with the outline and slice boxes of the GDS that `make gds` builds.
 
 | cell | class | NMOS (w x N) | PMOS (w x N) | outline | slice boxes (NMOS, PMOS) |
 |---|---|---|---|---|---|
-| OUTDRV_S | 16 mA, fingers only | 7 um x 6 | 7 um x 18 | 80.00 x 32.28 um | 16.86 x 15.92 um, 38.12 x 14.74 um |
-| OUTDRV_T | 16 mA, tap islands | 7 um x 6 | 7 um x 18 | 80.00 x 32.68 um | 18.38 x 16.12 um, 44.20 x 14.94 um |
+| OUTDRV_S_16MA | 16 mA, fingers only | 3.5 um x 12 | 5.25 um x 24 | 80.00 x 13.99 um | 28.08 x 12.42 um, 49.34 x 12.99 um |
+| OUTDRV_T_16MA | 16 mA, tap islands | 4.2 um x 10, island every 2 | 5.25 um x 24, island every 8 | 80.00 x 14.32 um | 27.38 x 13.32 um, 50.86 x 13.19 um |
 
-All slices use L = 0.6 um, d = 1.0 um, S = 0.11 um and G1 = 1.24 um. G0 is 2.0 um in OUTDRV_S and 2.1 um in OUTDRV_T. The sizes come from the schematic sizing deck benches/sizing/outdrv_16ma.sp (`make sizing`), which picks the least W that gives 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction. Its result file, benches/sizing/outdrv_16ma.result, gives 19.21 mA sink and 18.88 mA source at tt, 25 C and Vds = Vgs = 3.3 V, and 11.38 mA and 11.15 mA at ss, 125 C and 3.0 V. Every operating point of the deck is bounded by 100 Newton iterations (itl1), with gmin stepping, source stepping and transient op turned off, so a point that does not converge fails the run.
+The first drivers, with 7 um fingers in stacked slices, were 32.28 and 32.68 um high. The kit's sg13g2_IOPadOut16mA holds its output devices in two cells, sg13g2_Clamp_N8N8D and sg13g2_Clamp_P8N8D, 11.14 and 19.62 um high (30.76 um together), as read from the kit's sg13g2_io GDS. At the first drivers' shapes the island style needed 85.1 um side by side, so OUTDRV_T_16MA takes its own least-height shape, with an island after every two NMOS fingers and every eight PMOS fingers. Its NMOS slice holds 10 fingers of 4.2 um where OUTDRV_S_16MA holds 12 of 3.5 um, because a 3.5 um NMOS slice with islands is too wide beside the PMOS slice.
 
-OUTDRV_T places a tap island after every two fingers, so each drain sits between two islands (2 in the NMOS slice, 8 in the PMOS slice). An island is a ptap1 strip in the NMOS slice and an ntap1 strip in the PMOS slice, butted to the uncontacted source strips of the finger pairs beside it. The silicide joins source and tap, so the island contact serves both sources. The island sizes follow from the kit rules in the table below.
+All slices use L = 0.6 um, d = 1.0 um, S = 0.11 um and G1 = 1.24 um. G0 is 2.0 um in OUTDRV_S_16MA and 2.1 um in OUTDRV_T_16MA. The class width W, 42 um of NMOS and 126 um of PMOS, comes from the schematic sizing deck benches/sizing/outdrv_16ma.sp (`make sizing`), which picks the least W that gives 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction, and among equal W the finger width of OUTDRV_S_16MA. Its result file, benches/sizing/outdrv_16ma.result, gives 19.05 mA sink and 19.02 mA source at tt, 25 C and Vds = Vgs = 3.3 V for OUTDRV_S_16MA's shapes, and 11.25 mA and 11.22 mA at ss, 125 C and 3.0 V. Every operating point of the deck is bounded by 100 Newton iterations (itl1), with gmin stepping, source stepping and transient op turned off, so a point that does not converge fails the run.
+
+An island is a ptap1 strip in the NMOS slice and an ntap1 strip in the PMOS slice, butted to the uncontacted source strips of the finger groups beside it. The silicide joins source and tap, so the island contact serves both sources. Each island column carries a Via1 column and a Metal2 stripe, as a source column does. The island sizes follow from the kit rules in the table below.
 
 | part | width | rule |
 |---|---|---|
@@ -23,7 +27,14 @@ OUTDRV_T places a tap island after every two fingers, so each drain sits between
 | island | 0.34 um | a 0.16 um contact with Cnt.g2 (NMOS) or Cnt.g1 (PMOS) of 0.09 um on each side |
 | island pSD beyond the finger Activ (NMOS) | 0.03 um | pSD.c1 |
 
-An island source is served at 0.40 + 0.09 = 0.49 um from its gate, so the G0 rule asks for G0 above 1.0 + 0.6 + 0.49 = 2.09 um, and OUTDRV_T takes 2.1 um. Over OUTDRV_S, the islands widen the NMOS slice by 9 % and the PMOS slice by 16 %, and the wider G0 adds 0.2 um to the height of each, so the slice areas grow by 10 % and 18 %. OUTDRV_T holds exactly the devices of OUTDRV_S, so its CDL differs only in its name. signoff's LVS takes ptap1 and ntap1 as wires, so an island that is missing shows as two source strips on nets of their own.
+An island source is served at 0.40 + 0.09 = 0.49 um from its gate, so the G0 rule asks for G0 above 1.0 + 0.6 + 0.49 = 2.09 um, and OUTDRV_T_16MA takes 2.1 um. signoff's LVS takes ptap1 and ntap1 as wires, so an island that is missing shows as two source strips on nets of their own.
+
+The gate comb's resistance from the pin to the farthest gate is computed from the drawn driver by folio/driver/comb.py (`make comb-check`). The net under the pin label is followed through Via1, Metal1 and Cont into GatPoly and turned into a resistor network by KLayout's R extractor (klayout.pex, square counting), at the technology LEF's RPERSQ of Metal1 and Metal2 and RESISTANCE of Cont (22 ohm) and Via1 (20 ohm), and GatPoly at 7 ohm/sq from the kit's parasitic technology file (libs.tech/parasitics/itf/sg13g2_typ.itf). Nine points along the centre line of every gate are solved against the pin as one node, and the comb figure is the largest. A driver past 50 ohm fails, and so does a comb figure of benches/predrv_bbm.sp below the extraction rounded up to 0.1 ohm. The table below gives the figures of `make comb-check` on the working tree of the commit that adds the drive series' first step. A hand sum over one finger fed from one end and from both ends is kept in tests/test_comb.py and agrees within 0.1 %.
+
+| cell | PG comb | NG comb |
+|---|---|---|
+| OUTDRV_S_16MA | 27.9 ohm | 20.4 ohm |
+| OUTDRV_T_16MA | 28.0 ohm | 22.2 ohm |
 
 The driver ports are listed in the next table. PAD is on Metal2 at the bottom edge, the other pins at the top edge.
 
@@ -85,7 +96,7 @@ Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The 
 
 lclayout cannot build these cells (on the first interlocked PREDRV of 39 devices its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations). PREDRV (55 devices, 78 sites) and PREDRV_X2 (89 devices, 122 sites) are drawn by folio/logic/fallback.py and stand in signoff/pending as library:lclayout:PREDRV and library:lclayout:PREDRV_X2.
 
-benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S and OUTDRV_T, with 15 pF and with 0.1 pF on PAD, and benches/predrv_x2_bbm.sp drives PREDRV_X2 into two OUTDRV_S in parallel, the gate load of the 30 mA class until its drivers exist, with 15, 30 and 0.1 pF. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path is 230 ohm (route_far): a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb from its pin to the farthest gate (up to 100.5 ohm on PG of OUTDRV_T). The comb figures come from a resistance extraction with KLayout at the technology LEF's metal and via figures and GatPoly at 7 ohm/sq, which the kit's Magic technology file leaves at zero (design review K4). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with the comb's C-weighted 30 to 40 ohm. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
+benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S_16MA and OUTDRV_T_16MA, with 15 pF and with 0.1 pF on PAD, and benches/predrv_x2_bbm.sp drives PREDRV_X2 into two OUTDRV_S_16MA in parallel, the gate load of the 30 mA class until its drivers exist, with 15, 30 and 0.1 pF. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path of each copy is a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb of that driver's outgoing gate from its pin to the farthest gate (Section 1), 148.3 to 155.8 ohm. The kit's Magic technology file leaves GatPoly at zero, so the comb comes from the project's own extraction. PREDRV_X2's bench keeps the 230 ohm of the first drivers, and the race sweep takes 178 ohm, the route bound, the pin and the 50 ohm comb limit of the drive series, both above every path of the drive series (design review D1 and D11). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with 30 ohm for the comb. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
 
 | figure | definition | limit |
 |---|---|---|
@@ -102,29 +113,29 @@ signoff runs both decks at tt and ss. `make predrv-bbm` runs them at ff (3.6 V, 
 
 | corner | PREDRV rise | PREDRV fall | PREDRV_X2 rise | PREDRV_X2 fall | first PREDRV rise | first PREDRV fall |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, 25 C | 333.5 ps | 171.8 ps | 543.7 ps | 423.2 ps | 186.3 ps | 107.2 ps |
-| ss, 3.0 V, 125 C | 583.0 ps | 389.3 ps | 944.9 ps | 854.5 ps | 352.2 ps | 271.5 ps |
-| ff, 3.6 V, -40 C | 204.8 ps | 64.8 ps | 329.4 ps | 208.2 ps | 102.0 ps | 17.0 ps |
-| ffh, 3.6 V, 125 C | 309.6 ps | 162.7 ps | 493.6 ps | 396.8 ps | 172.0 ps | 83.9 ps |
-| sf, 3.3 V, 25 C | 330.6 ps | 178.0 ps | 540.0 ps | 419.7 ps | 179.1 ps | 117.1 ps |
-| fs, 3.3 V, 25 C | 339.5 ps | 164.6 ps | 552.5 ps | 423.6 ps | 194.9 ps | 96.6 ps |
+| tt, 3.3 V, 25 C | 352.4 ps | 193.2 ps | 550.2 ps | 403.3 ps | 186.3 ps | 107.2 ps |
+| ss, 3.0 V, 125 C | 610.2 ps | 407.6 ps | 961.6 ps | 834.4 ps | 352.2 ps | 271.5 ps |
+| ff, 3.6 V, -40 C | 220.7 ps | 90.6 ps | 330.4 ps | 187.2 ps | 102.0 ps | 17.0 ps |
+| ffh, 3.6 V, 125 C | 329.5 ps | 188.6 ps | 497.2 ps | 377.7 ps | 172.0 ps | 83.9 ps |
+| sf, 3.3 V, 25 C | 348.3 ps | 201.5 ps | 545.2 ps | 402.1 ps | 179.1 ps | 117.1 ps |
+| fs, 3.3 V, 25 C | 359.8 ps | 183.8 ps | 560.4 ps | 401.8 ps | 194.9 ps | 96.6 ps |
 
-The ff, ffh, sf and fs columns come from `make predrv-bbm` on the working tree that became the commit that adds PREDRV_X2 (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), the tt and ss figures from `signoff sim` of the same decks on that tree, and PREDRV_X2's tt figures from the signoff stage of .ci/run on a clean clone of commit b24b733 (build/signoff/folio/spec/values.csv). The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56.
+The PREDRV and PREDRV_X2 columns drive OUTDRV_S_16MA and OUTDRV_T_16MA (PREDRV_X2 two OUTDRV_S_16MA). Their ff, ffh, sf and fs figures come from `make predrv-bbm` on the working tree of the commit that adds the drive series' first step (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), and their tt and ss figures from a sign-off run of the spec check on that tree (build/signoff/folio/spec/values.csv). The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56, into the first drivers.
 
-The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S, with OUTDRV_T within 3 ps.
+The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S_16MA, with OUTDRV_T_16MA within 3 ps.
 
-| figure | PREDRV and OUTDRV_S, tt | kit, typ | PREDRV and OUTDRV_S, ss | kit, slow |
+| figure | PREDRV and OUTDRV_S_16MA, tt | kit, typ | PREDRV and OUTDRV_S_16MA, ss | kit, slow |
 |---|---|---|---|---|
-| A to PAD rise, 50 % | 2.59 ns | 3.12 ns | 3.97 ns | 5.08 ns |
-| A to PAD fall, 50 % | 2.51 ns | 2.77 ns | 3.92 ns | 4.85 ns |
+| A to PAD rise, 50 % | 2.65 ns | 3.12 ns | 4.06 ns | 5.08 ns |
+| A to PAD fall, 50 % | 2.58 ns | 2.77 ns | 4.04 ns | 4.85 ns |
 | PAD rise, 10 to 90 % | 3.00 ns | 3.55 ns | 4.63 ns | 5.45 ns |
-| PAD fall, 90 to 10 % | 2.69 ns | 3.27 ns | 4.24 ns | 5.13 ns |
+| PAD fall, 90 to 10 % | 2.73 ns | 3.27 ns | 4.32 ns | 5.13 ns |
 
-The set/reset senses add 0.21 ns (rise) and 0.11 ns (fall) to the A-to-PAD delay at tt over the first PREDRV (2.38 and 2.40 ns), with the fall 0.26 ns inside the kit's.
+The set/reset senses and the drivers of the drive series give 0.27 ns (rise) and 0.18 ns (fall) more A-to-PAD delay at tt than the first PREDRV into the first drivers (2.38 and 2.40 ns), with the fall 0.19 ns inside the kit's.
 
-PREDRV_X2 into two OUTDRV_S with 30 pF gives an A-to-PAD delay of 4.56 ns (rise) and 4.50 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.25 ns (kit 5.98 and 5.69 ns). At tt it gives 2.98 and 2.88 ns, with transitions of 3.03 and 2.70 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns), in the run of b24b733. At ff, ffh, sf and fs its 30 pF delays are 2.12 to 3.09 ns (rise) and 2.05 to 3.02 ns (fall). PREDRV_X2 drives channel 8 of padctl (Section 7).
+PREDRV_X2 into two OUTDRV_S_16MA with 30 pF gives an A-to-PAD delay of 4.66 ns (rise) and 4.61 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.33 ns (kit 5.98 and 5.69 ns). At tt it gives 3.04 and 2.94 ns, with transitions of 3.03 and 2.74 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns). At ff, ffh, sf and fs its 30 pF delays are 2.16 to 3.15 ns (rise) and 2.09 to 3.10 ns (fall). These figures come from the runs named above the margin table. PREDRV_X2 drives channel 8 of padctl (Section 7).
 
-The race sweep (folio/logic/race.py) drives each predriver through every pairing of an A edge with an EN edge, the EN edge from 1 ns before to 1 ns after the A edge, in 10 ps steps within 0.8 ns of the first edge and 100 ps steps beyond, and through A and EN pulses from 0.05 to 1 ns in 10 ps steps, each from the state that leads to it (PAD high, PAD low, or Z with PAD left at the level the pairing drives it away from). Input edges take 20 ps. Each point runs two copies with 0.1 pF on PAD, one with route_far on PG and one on NG, so that the gate which the later edge turns off sits behind the longest path. The table below lists its figures per point and copy.
+The race sweep (folio/logic/race.py) drives each predriver through every pairing of an A edge with an EN edge, the EN edge from 1 ns before to 1 ns after the A edge, in 10 ps steps within 0.8 ns of the first edge and 100 ps steps beyond, and through A and EN pulses from 0.05 to 1 ns in 10 ps steps, each from the state that leads to it (PAD high, PAD low, or Z with PAD left at the level the pairing drives it away from). Input edges take 20 ps. Each point runs two copies with 0.1 pF on PAD, one with route_far on PG and one on NG, so that the gate which the later edge turns off sits behind the longest path. route_far is 178 ohm, the 120 ohm route bound, the pin and the 50 ohm comb limit that every driver of the drive series holds. The table below lists its figures per point and copy.
 
 | figure | definition | limit |
 |---|---|---|
@@ -132,31 +143,31 @@ The race sweep (folio/logic/race.py) drives each predriver through every pairing
 | charge_fc | the lesser supply-pin current, integrated over that time | 0 |
 | settle_v | a gate's distance from its final level 3 ns after the last edge | below 0.45 V |
 
-`make predrv-race` runs the full sweep of both predrivers at ff, 1428 points each, split into 32 decks across the cores, writes build/predrv_race/predrv_ff.result and predrv_x2_ff.result, and fails on any miss; the sign-off compares them with the committed ones in benches/race. `make race-decks` writes the same points at 20 ps steps (724 points) as 12 decks per predriver, which signoff runs at tt and ss as the benches predrv_race_01 to _12 and predrv_x2_race_01 to _12, each figure a [[spec]] row. The committed decks in benches/race must equal the written ones. In the signoff stage of .ci/run on a clean clone of commit b24b733, every overlap and charge of the 20 ps decks was 0 at tt and ss, and settle_v reached 0.380 V (PREDRV_X2 deck 1 at ss), below its 0.45 V bar. Both sweeps at ff gave no overlap and no charge at any point, with settle_v at most 0.002 V (PREDRV) and 0.011 V (PREDRV_X2), in the run of `make predrv-race` on the working tree that became the commit named below; the stage took 6 min 14 s on 8 cores with the gate builds and extraction. Overlap 0 is not a margin. The closest points the review of the race-closed predrivers found leave 11 to 35 ps between the gates (PREDRV_X2 at ff, the incoming gate behind a comb of 0 to 100 ohm), where a single edge leaves about 330 ps, and the sweep prints no such gap (library:predrv:race_margin). The [[fault]] race_guard_removed removes the command gates and their set and clear devices from PREDRV's schematic and layout, and deck 4 (A falling, EN rising) then overlaps by 140 ps at tt and 120 ps at ss.
+`make predrv-race` runs the full sweep of both predrivers at ff, 1428 points each, split into 32 decks across the cores, writes build/predrv_race/predrv_ff.result and predrv_x2_ff.result, and fails on any miss; the sign-off compares them with the committed ones in benches/race. `make race-decks` writes the same points at 20 ps steps (724 points) as 12 decks per predriver, which signoff runs at tt and ss as the benches predrv_race_01 to _12 and predrv_x2_race_01 to _12, each figure a [[spec]] row. The committed decks in benches/race must equal the written ones. In a sign-off run of the spec check on the working tree of the commit that adds the drive series' first step, every overlap and charge of the 20 ps decks was 0 at tt and ss, and settle_v reached 0.445 V (PREDRV_X2 deck 1 at ss), 5 mV below its 0.45 V bar (design review D11). Both sweeps at ff gave no overlap and no charge at any point, with settle_v at most 0.002 V (PREDRV) and 0.011 V (PREDRV_X2), in the run of `make predrv-race` on the working tree of the commit that adds the drive series' first step. Overlap 0 is not a margin. The closest points the review of the race-closed predrivers found leave 11 to 35 ps between the gates (PREDRV_X2 at ff, the incoming gate behind a comb of 0 to 100 ohm), where a single edge leaves about 330 ps, and the sweep prints no such gap (library:predrv:race_margin). The [[fault]] race_guard_removed removes the command gates and their set and clear devices from PREDRV's schematic and layout, and deck 4 (A falling, EN rising) then overlaps by 140 ps at tt and 120 ps at ss.
 
 ## 4 Drive
 
-benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from the signoff stage of .ci/run on a clean clone of commit 26a5bf3, on 2026-12-22 (build/signoff/folio/spec/values.csv). Both drivers give the same currents to five digits, because they hold the same devices and the extraction has no wire resistance.
+benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from a sign-off run of the spec check on the working tree of the commit that adds the drive series' first step, on 2026-12-24 (build/signoff/folio/spec/values.csv). The PMOS slices of both drivers hold the same devices and give the same source currents. The NMOS slices differ (12 fingers of 3.5 um and 10 of 4.2 um), and so do their sink currents, by 0.25 % at the far rail.
 
-| figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C |
-|---|---|---|
-| sink at Vds = Vgs = VDD | 19.21 mA | 11.38 mA |
-| source at Vds = Vgs = VDD | 18.88 mA | 11.15 mA |
-| sink at VOL = 0.4 V | 8.07 mA | 4.92 mA |
-| source at VOH = VDD - 0.4 V | 6.52 mA | 4.14 mA |
+| figure | OUTDRV_S_16MA, tt | OUTDRV_T_16MA, tt | OUTDRV_S_16MA, ss | OUTDRV_T_16MA, ss |
+|---|---|---|---|---|
+| sink at Vds = Vgs = VDD | 19.04 mA | 19.09 mA | 11.25 mA | 11.29 mA |
+| source at Vds = Vgs = VDD | 19.02 mA | 19.02 mA | 11.22 mA | 11.22 mA |
+| sink at VOL = 0.4 V | 7.95 mA | 7.98 mA | 4.83 mA | 4.86 mA |
+| source at VOH = VDD - 0.4 V | 6.57 mA | 6.57 mA | 4.16 mA | 4.16 mA |
 
-The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit is the kit cell of the same class, sg13g2_IOPadOut16mA, measured in one deck with the drivers. benches/kit_drive.sp holds both drivers and the kit cell at the four pad biases and prints the margins, FOLIO less the kit, each a [[spec]] row with a least value of 0 at tt and ss. The kit cell is the kit's own SPICE view. Its gates are driven from c2p through its level shifter on the core supply, 1.2 V at tt and 1.08 V at ss, which `python -m folio.bench` takes from the kit's sg13g2_io Liberty of the corner's IO supply and temperature. A `deck =` bench cannot hold a kit IO cell under the sign-off (design review R4-2), so kit_drive is a `command =` bench. folio/bench.py puts the sign-off's header and its netlist of the extracted drivers, the kit's sg13g2_io SPICE and the core supply above the deck, and runs ngspice in the sign-off's run folder. The kit cell's level shifter takes more than 100 iterations to its operating point at ss, so the deck allows 400. The table below gives the figures of a sign-off run of the spec check, on the working tree of the commit that adds the bench, with a scratch configuration that held only the drive, kit_drive, pad_cap and predrv_bbm benches and their rows (build/signoff/probe/spec/values.csv). OUTDRV_T gives the same currents as OUTDRV_S.
+The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit is the kit cell of the same class, sg13g2_IOPadOut16mA, measured in one deck with the drivers. benches/kit_drive.sp holds both drivers and the kit cell at the four pad biases and prints the margins, FOLIO less the kit, each a [[spec]] row with a least value of 0 at tt and ss. The kit cell is the kit's own SPICE view. Its gates are driven from c2p through its level shifter on the core supply, 1.2 V at tt and 1.08 V at ss, which `python -m folio.bench` takes from the kit's sg13g2_io Liberty of the corner's IO supply and temperature. A `deck =` bench cannot hold a kit IO cell under the sign-off (design review R4-2), so kit_drive is a `command =` bench. folio/bench.py puts the sign-off's header and its netlist of the extracted drivers, the kit's sg13g2_io SPICE and the core supply above the deck, and runs ngspice in the sign-off's run folder. The kit cell's level shifter takes more than 100 iterations to its operating point at ss, and the deck with the drivers of the drive series more than 400, so the deck allows 1000. The table below gives the figures of the same run for OUTDRV_S_16MA. OUTDRV_T_16MA's margins lie within 0.05 mA of them.
 
-| figure | OUTDRV_S, tt | kit, tt | margin, tt | OUTDRV_S, ss | kit, ss | margin, ss |
+| figure | OUTDRV_S_16MA, tt | kit, tt | margin, tt | OUTDRV_S_16MA, ss | kit, ss | margin, ss |
 |---|---|---|---|---|---|---|
-| sink at Vds = Vgs = VDD | 19.21 mA | 16.01 mA | 3.20 mA | 11.38 mA | 9.47 mA | 1.91 mA |
-| source at Vds = Vgs = VDD | 18.88 mA | 15.98 mA | 2.89 mA | 11.15 mA | 9.44 mA | 1.71 mA |
-| sink at VOL = 0.4 V | 8.07 mA | 6.70 mA | 1.37 mA | 4.92 mA | 4.08 mA | 0.84 mA |
-| source at VOH = VDD - 0.4 V | 6.52 mA | 5.52 mA | 1.00 mA | 4.14 mA | 3.50 mA | 0.64 mA |
+| sink at Vds = Vgs = VDD | 19.04 mA | 16.01 mA | 3.03 mA | 11.25 mA | 9.47 mA | 1.78 mA |
+| source at Vds = Vgs = VDD | 19.02 mA | 15.98 mA | 3.04 mA | 11.22 mA | 9.44 mA | 1.78 mA |
+| sink at VOL = 0.4 V | 7.95 mA | 6.70 mA | 1.25 mA | 4.83 mA | 4.08 mA | 0.76 mA |
+| source at VOH = VDD - 0.4 V | 6.57 mA | 5.52 mA | 1.05 mA | 4.16 mA | 3.50 mA | 0.66 mA |
 
 The drive figures of drive.sp at ss and at VOL and VOH remain stretch rows, since their limit is the margin rows of kit_drive. doc/drive_report.md sets every figure of this section and of Section 5 beside the kit cell, one table per driver, written by `make drive-report` from a sign-off run.
 
-The deck also simulates bare multi-finger devices with the drivers' W, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.1 % of the bare device at the same bias, at both corners. The largest departure is -0.016 % (sink at the far rail, tt). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 1.7 % apart at tt and 2.0 % at ss with the present sizes, which is still enough for drive_swap.
+The deck also simulates bare multi-finger devices sized as each driver, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.05 % of its bare device at the same bias, at both corners. The largest departure is -0.033 % (sink at the far rail, tt, OUTDRV_S_16MA). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 0.16 % apart at tt and 0.23 % at ss with the present shapes, more than twice the bound, which drive_swap needs (design review D-R2).
 
 ## 5 Liberty and Verilog
 
@@ -165,7 +176,7 @@ lib/folio_tt_3p3V_25C.lib and lib/folio_ss_3p0V_125C.lib hold every cell at the 
 | cells | input slew, ns | load, pF |
 |---|---|---|
 | INV_X4, PREDRV | 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2 | 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 |
-| OUTDRV_S, OUTDRV_T | 0.05, 0.1, 0.2, 0.5, 1, 2, 4 | 1, 2, 5, 10, 15, 25, 50 |
+| OUTDRV_S_16MA, OUTDRV_T_16MA | 0.05, 0.1, 0.2, 0.5, 1, 2, 4 | 1, 2, 5, 10, 15, 25, 50 |
 
 Each table of PREDRV is taken with the other output at the least load of its grid, 5 fF, which is what the sign-off's arcs deck puts there. With PG waiting for NG, an A-to-PG delay into the real driver, whose NG carries 0.12 pF, is longer, so A-to-PAD timing is taken from the break-before-make bench of Section 3 and not from the tables. Pin capacitance is the charge over swing of a 1 ns ramp, averaged over rise, fall and the legal states of the other inputs. Leakage is given per input state, and internal energy is the supply energy of each edge less the energy that a rising output puts into its load.
 
@@ -173,70 +184,77 @@ OUTDRV's PAD is an inout pin with function !PG and three_state PG & !NG, and wit
 
 Two figures of the driver Liberty are simulated again apart from the characteriser, because the sign-off's arcs check does not simulate disable tables and holds a pin capacitance only within a factor of 1.35. `make disable-check` runs benches/disable_arcs.sp, a deck of its own with both drivers, both disable arcs and their held and displacement copies at 0.2 ns input slew and 1 pF, at tt and ss, and fails when a delay or transition of a disable table differs from it by more than 5 % at that point. There the delays of PG's and NG's arcs lie 25 % apart at tt and 34 % at ss, so tables exchanged between the arcs fail, as does a factor of 2. `make pad-cap` runs benches/pad_cap.sp, which takes PAD's capacitance with the driver off as the imaginary part of its admittance at 1 MHz over 2 pi f, at 11 biases from 0 V to VDD, averaged with trapezoid weights. It fails when a driver's figure differs from the PAD capacitance of the Liberty file of that corner, the charge over swing of a ramp from rail to rail, by more than 5 %. Both compare the Liberty under CHAR_DIR (build/char by default) and run through `python -m folio.bench` on build/extracted. The sign-off also runs pad_cap at tt and ss as a `command =` bench, with the kit's sg13g2_IOPadTriOut16mA held off beside the drivers, and prints each figure as a stretch row. The kit's sg13g2_IOPadOut16mA has no off state, and its three-state form holds the same clamp devices and diodes. The [[fault]] pad_cap_doubled doubles the PAD capacitance in the Liberty writer, rewrites the Liberty from the figures that the last characterisation saved (`make liberty`), and `make pad-cap` must fail.
 
-The sign-off's logic check cannot prove that PAD floats with the driver off, because its pull cannot move the 150 to 180 fF on PAD within its step (folio:logic:OUTDRV_S/* and OUTDRV_T/* in signoff/pending, with the voltages seen). benches/outdrv_off.sp stands in: with PG at VDD and NG at 0 V, the PAD current with PAD forced to either rail must stay below 1 uA at tt and ss, the project's own bound, three decades below the on current. The largest is 1.71 nA, at ss with PAD at 0 V, in .ci/run on a clean clone of commit 24d69dd on 2026-12-23.
+The sign-off's logic check cannot prove that PAD floats with the driver off, because its pull cannot move the 175 to 195 fF on PAD within its step (folio:logic:OUTDRV_S_16MA/* and OUTDRV_T_16MA/* in signoff/pending, with the voltages seen). benches/outdrv_off.sp stands in: with PG at VDD and NG at 0 V, the PAD current with PAD forced to either rail must stay below 1 uA at tt and ss, the project's own bound, three decades below the on current. The largest is 1.71 nA, at ss with PAD at 0 V, in .ci/run on a clean clone of commit 24d69dd on 2026-12-23.
 
 CharLib was not used. The project's own decks serve every cell with the same ramp, thresholds and side loads as the sign-off's, and they also cover the three-state arcs, which CharLib 1.0.0 writes without characterising. CharLib was not tried on INV_X4.
 
-`make sta` times PREDRV into OUTDRV_S and PREDRV into OUTDRV_T with OpenSTA on the committed Liberty of each corner, with 15 pF on PAD and the bench's A edge (0.08 ns from 10 to 90 %) on the inputs and no route. Each PAD edge is timed through its enable arc. The A-to-PAD delay and the PAD slew of each edge must lie within 5 % of the break-before-make bench of Section 3 at the same corner, read from the sign-off's values table, and no pin may break its max_transition or max_capacitance (`report_check_types -max_slew -max_capacitance -violators`). The table below gives the OUTDRV_S figures of `make sta` on the committed Liberty of the commit that adds the check, against the bench figures of the same sign-off run as the kit_drive table of Section 4. OUTDRV_T lies within 1 ps of them, and no pin breaks a limit.
+`make sta` times PREDRV into OUTDRV_S_16MA and PREDRV into OUTDRV_T_16MA with OpenSTA on the committed Liberty of each corner, with 15 pF on PAD and the bench's A edge (0.08 ns from 10 to 90 %) on the inputs and no route. Each PAD edge is timed through its enable arc. The A-to-PAD delay and the PAD slew of each edge must lie within 5 % of the break-before-make bench of Section 3 at the same corner, read from the sign-off's values table, and no pin may break its max_transition or max_capacitance (`report_check_types -max_slew -max_capacitance -violators`). The table below gives the OUTDRV_S_16MA figures of `make sta` on the Liberty of the commit that adds the drive series' first step, against the bench figures of the same sign-off run as the kit_drive table of Section 4. OUTDRV_T_16MA lies within 11 ps of them, and no pin breaks a limit.
 
 | figure | OpenSTA, tt | bench, tt | OpenSTA, ss | bench, ss |
 |---|---|---|---|---|
-| A to PAD rise | 2.618 ns (+1.1 %) | 2.588 ns | 4.023 ns (+1.5 %) | 3.965 ns |
-| A to PAD fall | 2.538 ns (+1.0 %) | 2.513 ns | 3.968 ns (+1.3 %) | 3.919 ns |
-| PAD rise, 10 to 90 % | 2.914 ns (-3.0 %) | 3.004 ns | 4.527 ns (-2.2 %) | 4.628 ns |
-| PAD fall, 90 to 10 % | 2.644 ns (-1.7 %) | 2.689 ns | 4.162 ns (-1.8 %) | 4.238 ns |
+| A to PAD rise | 2.662 ns (+0.6 %) | 2.646 ns | 4.098 ns (+1.0 %) | 4.060 ns |
+| A to PAD fall | 2.592 ns (+0.3 %) | 2.583 ns | 4.065 ns (+0.6 %) | 4.042 ns |
+| PAD rise, 10 to 90 % | 2.908 ns (-3.2 %) | 3.005 ns | 4.521 ns (-2.4 %) | 4.634 ns |
+| PAD fall, 90 to 10 % | 2.686 ns (-1.7 %) | 2.734 ns | 4.243 ns (-1.8 %) | 4.323 ns |
 
 OpenSTA's chain runs through the driver's gate capacitance and PREDRV's output slew, while its PREDRV tables carry 5 fF on the other output and the bench 150 ohm on each gate. A figure that missed 5 % would stand in signoff/pending as library:sta:NAME, and none does. With the disable transitions of the first characterisation, which were the pull's RC, OpenSTA gave PAD a slew of 33.6 ns at 15 pF and failed max_transition on both PAD pins (tests/fixtures/sta).
 
 ## 6 Area model
 
-folio/area/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on commit 1db302f on 2026-12-22. Areas are in um2 and capacitances in fF.
+folio/area/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slice, from the generator's inputs. The contact width c is Cnt.a, and the junction capacitances of Eq. 4 are the JUNCAP2 parameters cjorbot, cjorsti and cjorgat of the hv model cards times their corner factor, all read from the kit. `make area-check` and `make drain-cap` hold every slice of every driver to the model, and `make area-report` writes the figures to doc/area_report.md. The table below is taken from that report, made on the working tree of the commit that adds the drive series' first step, on 2026-12-24. Areas are in um2 and capacitances in fF.
 
 | slice | Eq. 1 | drawn slice box | AD and PD error | Eq. 4 | simulated junction |
 |---|---|---|---|---|---|
-| OUTDRV_S NMOS | 184.7 | 268.4 | 0.00 %, 0.00 % | 39.84 | 40.31 (+1.18 %) |
-| OUTDRV_S PMOS | 487.2 | 561.9 | 0.00 %, 0.00 % | 115.72 | 117.55 (+1.59 %) |
-| OUTDRV_T NMOS | 187.4 (208.2 with islands) | 296.3 | 0.00 %, 0.00 % | 39.84 | 40.31 (+1.18 %) |
-| OUTDRV_T PMOS | 494.4 (577.6 with islands) | 660.3 | 0.00 %, 0.00 % | 115.72 | 117.55 (+1.59 %) |
+| OUTDRV_S_16MA NMOS | 248.7 | 348.8 | 0.00 %, 0.00 % | 40.16 | 40.64 (+1.19 %) |
+| OUTDRV_S_16MA PMOS | 555.5 | 640.9 | 0.00 %, 0.00 % | 116.27 | 118.11 (+1.59 %) |
+| OUTDRV_T_16MA NMOS | 230.4 (263.5 with islands) | 364.7 | 0.00 %, 0.00 % | 40.06 | 40.53 (+1.19 %) |
+| OUTDRV_T_16MA PMOS | 565.0 (583.1 with islands) | 670.8 | 0.00 %, 0.00 % | 116.27 | 118.11 (+1.59 %) |
 
-Eq. 1 leaves out the ring widths, the NWell of the outer NMOS ring and the gate comb, so it is printed beside the drawn box with no limit. Per unit W, the OUTDRV_T slices take 1.104 times the area of OUTDRV_S for the NMOS, 1.175 times for the PMOS and 1.152 times for both, from the slice boxes and not from the outline.
+Eq. 1 leaves out the ring widths, the NWell of the outer NMOS ring and the gate comb, so it is printed beside the drawn box with no limit. Per unit W, the OUTDRV_T_16MA slices take 1.046 times the area of OUTDRV_S_16MA for the NMOS, 1.047 times for the PMOS and 1.046 times for both, from the slice boxes and not from the outline. The two drivers hold their least-height shapes, so this is the island cost between them and not at equal shapes. The report also gives Ids per drawn slice area, the sizing deck's current at tt over the slice box, for the least-height shapes and for the shapes of least slice area that the search finds (Table 8 of the report). The least-area shapes are held to the rules and the current-density limits but not to the comb limit, and are not built.
+
+| cell | shape | NMOS | PMOS |
+|---|---|---|---|
+| OUTDRV_S_16MA | least height | 3.5 um x 12, 54.6 uA/um2 | 5.25 um x 24, 29.7 uA/um2 |
+| OUTDRV_S_16MA | least area | 4.2 um x 10, 59.8 uA/um2 | 15.75 um x 8, 40.8 uA/um2 |
+| OUTDRV_T_16MA | least height | 4.2 um x 10, island every 2, 52.4 uA/um2 | 5.25 um x 24, island every 8, 28.4 uA/um2 |
+| OUTDRV_T_16MA | least area | 3.5 um x 12, island every 6, 52.3 uA/um2 | 15.75 um x 8, island every 4, 39.0 uA/um2 |
 
 AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side terminal area and perimeter in the netlist that `signoff extract` writes, within 1 %. That netlist carries no positions, so each device is matched to its record in Magic's .ext file of the same run, and it belongs to the slice whose drawn box holds that record. Every slice must hold exactly N devices.
 
-benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term.
+benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, with 0 V across the measured junction, at the tt corner and at 21 degC, the reference temperature of the junction parameters. The extracted netlist is run as extracted, with AD = PD = 0 on the PAD side, and with the corner factor of cjorsti and then of cjorgat doubled, which separates the bottom, STI-edge and gate-edge parts. Each part and their sum must lie within 5 % of its term of Eq. 4. The model's smoothing of the junction voltage near 0 V raises every part by 1.17 to 1.19 % for sg13_hv_nmos and by 1.59 % for sg13_hv_pmos, which Eq. 4 does not describe, and the NMOS STI-edge part lies 3.97 % above its term. The PAD wiring of the extracted drivers is 48.0 fF (OUTDRV_S_16MA) and 47.7 fF (OUTDRV_T_16MA), against 22.6 fF in the first drivers, because the drain plates and the PAD bar now cover the space below the fingers and the gap between the slices (design review D10).
 
 ## 7 Routed block
 
-padctl is a nine-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S and an OUTDRV_T. Channels 0 to 7 are PREDRV, and channel 8 is PREDRV_X2, whose 30 mA driver does not exist yet. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
+padctl is a nine-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S_16MA and an OUTDRV_T_16MA. Channels 0 to 7 are PREDRV, and channel 8 is PREDRV_X2, whose 30 mA driver does not exist yet. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
 
 | port | direction | function |
 |---|---|---|
 | a[8:0] | input | data of channels 0 to 8 |
 | oe | input | output enable of all channels, buffered by three INV_X4 |
 | pg[8:2], ng[8:2] | output | gate drives of channels 2 to 8 |
-| pad_s, pad_t | inout | PAD of OUTDRV_S (channel 0) and OUTDRV_T (channel 1) |
+| pad_s, pad_t | inout | PAD of OUTDRV_S_16MA (channel 0) and OUTDRV_T_16MA (channel 1) |
 | VDD, VSS | supply | Metal4 straps at the die's upper and lower edges |
 
-The core is 366 sites by 9 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge. pad_s and pad_t are placed on the PAD pins, 0.16 um left of their centres, where place_pin snaps them to a Metal2 track (PPL-0070). Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. It leaves a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T in each of the lower five rows, and padctl.tcl removes these too. They could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). Four whole rows remain above the drivers. The predrivers of the two drivers are fixed in the lowest of them, at the start of the row segment nearest each driver's gate pins (sites 65 and 245), because the global placer left ng_s at 149 ohm once PREDRV_X2 was added. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
+The core is 366 sites by 9 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge. pad_s and pad_t are placed on the PAD pins, 0.02 and 0.03 um right of their centres, where place_pin snaps them to a Metal2 track (PPL-0070). Each PAD pin runs most of the driver's width along the die edge. Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. It leaves a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T_16MA in each of the lower three rows, and padctl.tcl removes these too. They could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). Six whole rows remain above the drivers. A driver's NG pin lies at its left end and its PG pin at its right end. The predrivers of the two drivers are fixed in the lowest row, at the first site right of the blockage under the driver's VDD strap (sites 82 and 266), because the global placer once left ng_s at 149 ohm. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
 
-The rows carry Metal1 rails. Metal4 straps, 1.2 um wide with centres 2.6 um apart, run the full height of the die over each driver's VDD and VSS pins and join every rail they cross. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. After pdngen, padctl.tcl places a blockage of whole sites under every Metal4 strap that it finds on VDD and VSS, from M2.b left of the strap to M2.b right of it, and merges blockages less than 4 sites apart. The Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, so a cell there would break M2.b. Each strap pair takes 10 sites, which are left empty. An empty gap between two row cells is clean from 4 sites, because the cells' NWell overhangs their outline by 0.62 um and NW.b needs 0.62 um. The row check fails a narrower one.
+The rows carry Metal1 rails. One Metal4 strap of each supply, 1.2 um wide, runs the full height of the die over each driver, 2 um inside the ends of its VSS and VDD pins that face each other, and joins every rail it crosses. The pins are the source plates of the slices, so the two straps of a driver stand about 16 um apart. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. After pdngen, padctl.tcl places a blockage of whole sites under every Metal4 strap that it finds on VDD and VSS, from M2.b left of the strap to M2.b right of it, and merges blockages less than 4 sites apart. The Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, so a cell there would break M2.b. Each strap takes 4 or 5 sites, which are left empty. An empty gap between two row cells is clean from 4 sites, because the cells' NWell overhangs their outline by 0.62 um and NW.b needs 0.62 um. The row check fails a narrower one.
 
 Placement runs with `detailed_placement -disallow_one_site_gaps` and `filler_placement FILL4 FILL3 FILL2`. The flag is deprecated in this OpenROAD. The gap test (tests/test_block.py on tests/cases/block/gaps.def) shows that detailed placement mends a one-site gap between two cells with the flag or without it, and one at the core's edge, but leaves a one-site gap between a cell and the end of a row cut at a halo. Filler placement then stops with DPL-0002, so the build stops rather than leaving the gap. The fixture also fills gaps of 2 to 7 sites and a 131-site remainder at a row end, and fills rows that end at a driver's halo.
 
 Signal wires may cross a driver on Metal4 and above, never on Metal1 to Metal3. The driver LEF obstructs Metal1, Metal2, Metal3, Via1 and Via2 over the whole outline, because a wire on the driver's own metal, or on Metal3 just above it, would run over or beside the drain straps that carry PAD and the gate combs that PREDRV senses. The kit's sg13g2_IOPadOut16mA obstructs every layer up to TopMetal2, which suits a pad ring but would leave no path over a driver placed inside a block. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins on Metal2 from above the driver's upper edge. In padctl no signal crosses a driver, so the coupling of a Metal4 crossing to PAD and to the gate combs has not been measured (library:block:crossing).
 
-The break-before-make bench puts 230 ohm on the outgoing gate, of which PREDRV's pin and the gate comb take up to 108.3 ohm (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` on the working tree of the commit that places PREDRV_X2 (build/block/padctl.rpt). The kit DRC and LVS of this block run in the routed check of every signoff run.
+The break-before-make bench puts on the outgoing gate 120 ohm of route, PREDRV's pin and the driver's gate comb (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` on the working tree of the commit that adds the drive series' first step (build/block/padctl.rpt). The kit DRC and LVS of this block run in the routed check of every signoff run.
 
 | figure | value |
 |---|---|
 | die | 185.28 x 75.60 um |
-| cells | 2 drivers, 8 PREDRV, 1 PREDRV_X2, 3 INV_X4, 160 fillers |
-| row sites | 1464 in four rows, of which 80 under strap blockages |
-| row cell sites | 764, utilisation 55.2 % of the free row sites |
-| route pg_s, ng_s | 47.7 ohm, 1.39 fF and 65.2 ohm, 4.51 fF |
-| route pg_t, ng_t | 47.5 ohm, 1.35 fF and 65.1 ohm, 4.50 fF |
+| cells | 2 drivers, 8 PREDRV, 1 PREDRV_X2, 3 INV_X4, 342 fillers |
+| row sites | 2196 in six rows, of which 108 under strap blockages |
+| row cell sites | 764, utilisation 36.6 % of the free row sites |
+| route pg_s, ng_s | 56.8 ohm, 3.01 fF and 80.5 ohm, 7.24 fF |
+| route pg_t, ng_t | 57.5 ohm, 3.14 fF and 80.2 ohm, 7.20 fF |
 
-Each route carries two Via2 at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 1 to 5 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked, and the current density of the driver supply ties is open with the drivers' own (library:driver:current_density).
+Each route carries two Via2 at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 3 to 7 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked. Each supply tie carries a driver's supply current through 2 x 2 Via2 and Via3, 1.6 mA at the Via1 figure of 0.4 mA per cut, against the 7.95 mA sink at VOL of OUTDRV_S_16MA, so the ties stand open (library:block:tie_current).
 
 ## 8 Checks of the project's own
 
@@ -247,17 +265,21 @@ The slice generator refuses a request that breaks one of the limits below, with 
 | grid | every length on the 5 nm grid |
 | Gat.a3, Gat.a4 | L of sg13_hv_nmos, sg13_hv_pmos |
 | Cnt.c, V1.a | w holds a contact and a Via1 on the drain strap |
+| finger count | at least 4 fingers, so that an inner source column carries the source Metal2 |
 | Cnt.f | S |
 | NW.e1 + NW.f1 | G1 |
 | LU.a, LU.b | centre of the fingers to the inner ring, islands not counted |
-| Slt.c | drain Metal2 without slits |
 | ballast floor | d of at least 1.0 um |
 | G0 rule | G0 > d + L + S, or d + L + 0.49 um where an island serves the source |
 | group | an even number of fingers of 2 or more, dividing N into two or more groups |
 | pSD.k | island pSD of an NMOS slice (0.34 um by w + 0.06 um) |
-| pad cell | slices within the width and height of the kit pad cell |
+| pad cell | both slices side by side within the width, and within the height, of the kit pad cell |
 
 After drawing, `make g0-check` measures every slice on the GDS. It follows the PAD net from its label through Metal2, Via1, Metal1 and contacts, and requires PAD on every drain and on no source. It requires w, L, d, S and G0 to equal their requests on the 5 nm grid, d to hold the ballast floor, and the smallest G0 to exceed the largest distance from a drain contact to the contact that serves its source. A source served from further than S must be served by a tap contact, inside pSD in an NMOS slice and clear of pSD in a PMOS slice.
+
+`make comb-check` computes each driver's gate comb from the GDS (Section 1) and fails a comb past 50 ohm, and a comb parameter of benches/predrv_bbm.sp that is missing or below the extraction rounded up to 0.1 ohm. `make shapes` runs the shape search and fails when its shapes differ from those of folio/driver/cells.py.
+
+After the sign-off, `make current-density` checks every driver at its rated DC current, the sink at VOL and the source at VOH of the drive bench at tt, read from the sign-off's values table. The limits are those of the SG13G2 Process Specification, Section 2.15 (11 years at 105 C): Metal1 1 mA/um, and below 0.36 um of width the lower of that and 0.36 mA, Metal2 2 mA/um, 0.3 mA per contact and 0.4 mA per Via1. Each finger carries an equal share of the rated current, so a column between two gates carries two shares. The check takes every contacted column of each slice from the GDS and compares its contacts, its Via1, its Metal2 stripe and the largest current along its Metal1 strap, which runs between the contact rows and the Via1 rows, with their limits. For an outer source it takes the Metal1 that joins it to the ring, the ring band beside it and the ring's Via1 to the source plate, and for the driver the width of the PAD, VDD and VSS pins. A missing layout, value or pin fails. The shape search applies the same column limits at a rated current of the class, in folio/driver/cells.py, before it draws a shape.
 
 After routing, `python -m folio.block` reads the block's DEF and fails a row cell off a row or off the site grid, two cells on one site, a one-site gap, an unfilled gap outside a placement blockage, an empty gap narrower than 4 sites between two cells, a row within a driver's halo, a driver off the site grid, and a PG or NG route above 120 ohm. A DEF statement that it cannot read stops it.
 
@@ -274,16 +296,16 @@ Each planted fault of the table below is a patch on a copy of the project, which
 | pg_ng_swap_logic | the same patch | logic of PREDRV |
 | pg_ng_swap_bbm | the same patch | spec row predrv_s15_rise_margin |
 | race_guard_removed | tests/faults/race_guard_removed.patch: PREDRV's command gates and set and clear devices removed | spec row predrv_race_04_overlap |
-| pad_on_sources | NMOS supply straps on the drains, PAD on the sources | `make g0-check` |
-| island_deleted | the first tap island of the OUTDRV_T NMOS slice not drawn | lvs of OUTDRV_T |
+| pad_on_sources | in an NMOS slice without islands, the drain columns on the source plate and the inner source columns on PAD | `make g0-check` |
+| island_deleted | the first tap island of the OUTDRV_T_16MA NMOS slice not drawn | lvs of OUTDRV_T_16MA |
 | island_implant_dropped | the NMOS tap islands drawn without pSD, which drc and lvs pass | `make g0-check` |
-| drive_swap | the OUTDRV_S source current printed as its sink current | spec row outdrv_s_sink_reference |
-| drive_swap_vol | the OUTDRV_T source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
+| drive_swap | the OUTDRV_S_16MA source current printed as its sink current | spec row outdrv_s_sink_reference |
+| drive_swap_vol | the OUTDRV_T_16MA source current at VOH printed as its sink current at VOL | spec row outdrv_t_vol_reference |
 | pad_cap_doubled | the Liberty writer doubles the capacitance of a three-state pin, and `make liberty` rewrites the Liberty | `make pad-cap` (PAD capacitance +99.7 to +99.8 % against the AC bench) |
 
 ## 9 Tools
 
-The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD and OpenSTA (sta) as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12 and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
+The project needs the command `signoff`, installed on the machine, which is its sign-off: the kit's DRC and LVS, extraction, LEF, originality, logic, Liberty and arcs checks, the benches and the planted faults. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD and OpenSTA (sta) as installed on the machine, and Python 3 with venv. The Python packages (klayout 0.30.12, NumPy 2.5.5 for the comb's network solve, and pytest) are pinned in requirements.txt and installed into .venv by the Makefile. LibreCell's lclayout 0.0.18 runs in an environment of its own, .venv-lclayout, pinned in requirements-lclayout.txt with klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30 in its notch filling (a PolygonWithProperties cannot be added to a Region).
 
 ## 10 Use
 
@@ -292,7 +314,7 @@ Both commands set up .venv and .venv-lclayout on a fresh machine before they run
     make library
     make test
 
-`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check, the AD/PD comparison, the drain capacitance bench, the break-before-make bench at the outer corners and the race sweep, characterises every cell into build/char, compares the built Liberty with the PAD capacitance and disable benches (`make pad-cap disable-check`), builds the routed block padctl into build/block, prints signoff/pending, runs `signoff run signoff/folio.toml`, and then times PREDRV into each driver with OpenSTA (`make sta`, Section 5). GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make area-report` rewrites doc/area_report.md, `make drive-report` rewrites doc/drive_report.md from the last sign-off run, and `make predrv-bbm BBM_DIR=benches` rewrites the committed break-before-make results after a change to a predriver or the drivers. `make liberty` writes the Liberty and Verilog again from the figures that the last characterisation saved in build/char, without simulating. .ci/run installs, runs the tests, builds the cells and then the routed block into build/block, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm, the race sweep into build/predrv_race and the characterisation into build/char, compares the Liberty with the PAD capacitance and disable benches (stage kit-side), signs off, runs `make sta` and writes the drive report into build/drive_report.md (stage sta), and prints signoff/pending. It prints the time of each stage.
+`make library` builds the driver, logic and filler GDS under build/gds and their LEF under build/lef (lclayout runs one folder per cell under build/logic), runs the as-drawn G0 check and the comb check, the AD/PD comparison, the drain capacitance bench, the break-before-make bench at the outer corners and the race sweep, characterises every cell into build/char, compares the built Liberty with the PAD capacitance and disable benches (`make pad-cap disable-check`), builds the routed block padctl into build/block, prints signoff/pending, runs `signoff run signoff/folio.toml`, and then times PREDRV into each driver with OpenSTA (`make sta`, Section 5) and checks the drivers' current density (`make current-density`, Section 8). GDS, extraction and waveforms are never committed. After a layout change, `make views` copies the rebuilt LEF over the committed one, which the sign-off compares with the rebuilt view. `make sizing` reruns the sizing deck, `make shapes` reruns the shape search, `make area-report` rewrites doc/area_report.md, `make drive-report` rewrites doc/drive_report.md from the last sign-off run, and `make predrv-bbm BBM_DIR=benches` rewrites the committed break-before-make results after a change to a predriver or the drivers. `make liberty` writes the Liberty and Verilog again from the figures that the last characterisation saved in build/char, without simulating. .ci/run installs, runs the tests, builds the cells and checks their G0 and combs, then builds the routed block into build/block, runs the area checks into build/area, the break-before-make bench into build/predrv_bbm, the race sweep into build/predrv_race and the characterisation into build/char, compares the Liberty with the PAD capacitance and disable benches (stage kit-side), signs off, runs `make sta` and `make current-density` and writes the drive report into build/drive_report.md (stage sta), and prints signoff/pending. It prints the time of each stage.
 
 ## 11 Open items
 
