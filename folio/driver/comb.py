@@ -24,6 +24,7 @@ import klayout.pex as pex
 import numpy
 
 from folio.kit import LAYERS, TECH_LEF, Kit, KitError
+from folio.driver.g0check import label_points
 from folio.driver.slice import RuleError
 
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
@@ -95,15 +96,7 @@ def _region(layout, cell, name):
 
 def _pin(layout, top, label, path):
     """The Metal2 pin shape under a label, in top coordinates."""
-    index = layout.find_layer(*LAYERS["Metal2.text"])
-    points = []
-    if index is not None:
-        texts = top.begin_shapes_rec(index)
-        while not texts.at_end():
-            shape = texts.shape()
-            if shape.is_text() and shape.text.string == label:
-                points.append(texts.trans() * shape.text.trans.disp.to_p())
-            texts.next()
+    points = label_points(layout, top, label)
     if len(points) != 1:
         raise CombError(f"{path}: {len(points)} {label} labels on Metal2 in {top.name}, expected 1")
     pins = _region(layout, top, "Metal2.pin").merged()

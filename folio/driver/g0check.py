@@ -181,8 +181,8 @@ def _end_gaps(region, box):
 # pad net
 # ----------------------------------------------------------------------------
 
-def _pad_pieces(layout, top, label, path):
-    """Diffusion pieces wired to the labelled Metal2 net, in top coordinates."""
+def label_points(layout, top, label):
+    """Positions of every Metal2 text of a label under the top cell, in top coordinates."""
     index = layout.find_layer(*LAYERS["Metal2.text"])
     points = []
     if index is not None:
@@ -192,6 +192,12 @@ def _pad_pieces(layout, top, label, path):
             if shape.is_text() and shape.text.string == label:
                 points.append(texts.trans() * shape.text.trans.disp.to_p())
             texts.next()
+    return points
+
+
+def _pad_pieces(layout, top, label, path):
+    """Diffusion pieces wired to the labelled Metal2 net, in top coordinates."""
+    points = label_points(layout, top, label)
     if not points:
         raise G0CheckError(f"layout {path}: no {label} label on Metal2 in {top.name}")
 

@@ -57,15 +57,12 @@ class Driver:
         grid = self.rules["grid"]
         return (value // grid) * grid
 
-    def _vias(self, box, vertical=False):
-        """Via1 array where a Metal2 strap crosses a Metal1 ring band."""
+    def _vias(self, box):
+        """Via1 array where a horizontal Metal2 strap crosses a vertical Metal1 ring band."""
         r = self.rules
         # array spacing everywhere, so no array needs a second look
         size, space, grid = r["V1.a"], r["V1.b1"], r["grid"]
-        if vertical:
-            inner = box.enlarged(-r["V1.c"], -r["V1.c1"])
-        else:
-            inner = box.enlarged(-r["V1.c1"], -r["V1.c"])
+        inner = box.enlarged(-r["V1.c"], -r["V1.c1"])
         if inner.width() < size or inner.height() < size:
             raise RuleError(f"{self.name}: no room for Via1 in {box}")
         columns = (inner.width() + space) // (size + space)
@@ -164,7 +161,7 @@ class Driver:
         for net, left, right, y in straps:
             self._box("Metal2", db.Box(left.left, y, right.right, y + SUPPLY_WIRE))
             for ring in (left, right):
-                self._vias(db.Box(ring.left, y, ring.right, y + SUPPLY_WIRE), vertical=True)
+                self._vias(db.Box(ring.left, y, ring.right, y + SUPPLY_WIRE))
 
         # PAD: both drain plates joined along the pad edge, and the gap between them
         # filled up to the straps, so that PAD may be tapped anywhere along its pin
