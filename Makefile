@@ -8,7 +8,7 @@ PYTHON3 := /usr/bin/python3
 PYTHON  := .venv/bin/python
 VENV    := .venv/installed
 BUILD   := build
-DRIVERS := OUTDRV_S_16MA OUTDRV_T_16MA
+DRIVERS := OUTDRV_S_4MA OUTDRV_T_4MA OUTDRV_S_16MA OUTDRV_T_16MA OUTDRV_S_30MA OUTDRV_T_30MA
 LOGIC   := INV_X4 PREDRV PREDRV_X2
 PREDRIVERS := PREDRV PREDRV_X2
 FILLERS := FILL2 FILL3 FILL4
@@ -24,8 +24,9 @@ BLOCK_DIR   := build/block
 
 export PDK_ROOT ?= /opt/pdk
 
-# the style letter of a driver, which names its rows of the drive bench (s or t)
-style = $(shell echo $(1) | sed -E 's/^OUTDRV_([ST])_.*/\1/' | tr A-Z a-z)
+# the prefix of a driver's rows in the drive bench: its style letter, and its class but
+# for the 16 mA one (s, t, s4, t30)
+prefix = $(shell echo $(1) | sed -E 's/^OUTDRV_([ST])_16MA$$/\1/; s/^OUTDRV_([ST])_([0-9]+)MA$$/\1\2/' | tr A-Z a-z)
 
 .PHONY: library interpreter gds views g0-check comb-check shapes current-density extract area-check drain-cap area-report predrv-bbm predrv-race race-decks characterise liberty pad-cap disable-check block sizing signoff sta drive-report test clean
 
@@ -67,10 +68,13 @@ views: gds
 g0-check: $(VENV)
 	$(PYTHON) -m folio.driver.g0check $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds $(BUILD)/gds/$(cell).g0.json)
 
-# gate comb from pin to farthest gate, within 50 ohm and covered by the bench's route
+# gate comb from pin to farthest gate, within 50 ohm and covered by the route of the
+# bench of the driver's predriver
 comb-check: $(VENV)
-	$(PYTHON) -m folio.driver.comb $(foreach cell,$(DRIVERS),$(BUILD)/gds/$(cell).gds) \
+	$(PYTHON) -m folio.driver.comb $(foreach cell,$(filter-out %_30MA,$(DRIVERS)),$(BUILD)/gds/$(cell).gds) \
 	    --deck benches/predrv_bbm.sp --json $(BUILD)/comb/comb.json
+	$(PYTHON) -m folio.driver.comb $(foreach cell,$(filter %_30MA,$(DRIVERS)),$(BUILD)/gds/$(cell).gds) \
+	    --deck benches/predrv_x2_bbm.sp --json $(BUILD)/comb/comb_x2.json
 
 # the finger shapes of least driver height, which folio/driver/cells.py must hold, and
 # those of least slice area
@@ -93,7 +97,8 @@ area-report: area-check drain-cap shapes
 # break before make of both predrivers at the corners outside the sign-off's, into
 # build; the sign-off compares the results with the committed ones in benches/
 predrv-bbm: gds
-	for cell in $(PREDRIVERS) OUTDRV_S_16MA OUTDRV_T_16MA; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	for cell in $(PREDRIVERS) OUTDRV_S_4MA OUTDRV_T_4MA OUTDRV_S_16MA OUTDRV_T_16MA OUTDRV_S_30MA OUTDRV_T_30MA; do \
+	    signoff extract signoff/folio.toml $$cell || exit 1; done
 	$(PYTHON) -m folio.logic.bbm --cell PREDRV --output $(BBM_DIR)/predrv_bbm.result & \
 	$(PYTHON) -m folio.logic.bbm --cell PREDRV_X2 --output $(BBM_DIR)/predrv_x2_bbm.result; \
 	second=$$?; wait $$!; first=$$?; test $$first -eq 0 -a $$second -eq 0
@@ -101,7 +106,7 @@ predrv-bbm: gds
 # the input race sweep of both predrivers at ff, 10 ps steps, split across the cores;
 # the sign-off compares the results with benches/race/*_ff.result
 predrv-race: gds
-	for cell in $(PREDRIVERS) OUTDRV_S_16MA; do signoff extract signoff/folio.toml $$cell || exit 1; done
+	for cell in $(PREDRIVERS) OUTDRV_S_4MA OUTDRV_S_16MA OUTDRV_T_30MA; do signoff extract signoff/folio.toml $$cell || exit 1; done
 	for cell in $(PREDRIVERS); do \
 	    $(PYTHON) -m folio.logic.race $$cell --output $(RACE_DIR)/$$(echo $$cell | tr A-Z a-z)_ff.result \
 	        > /dev/null || exit 1; done
@@ -149,10 +154,11 @@ block: gds
 	$(PYTHON) -m folio.block.merge $(BLOCK_DIR)/6_final.def $(BLOCK_DIR)/6_final.gds
 	$(PYTHON) -m folio.block $(BLOCK_DIR)/6_final.def --lef lef/folio_site.lef \
 	    $(foreach cell,$(DRIVERS) $(LOGIC) $(FILLERS),lef/$(cell).lef) \
-	    --nets pg_s ng_s pg_t ng_t --report $(BLOCK_DIR)/padctl.rpt
+	    --nets pg_s4 ng_s4 pg_t4 ng_t4 pg_s16 ng_s16 pg_t16 ng_t16 pg_s30 ng_s30 pg_t30 ng_t30 \
+	    --report $(BLOCK_DIR)/padctl.rpt
 
 sizing: $(VENV)
-	$(PYTHON) benches/sizing/run_sizing.py
+	for class in 4MA 16MA 30MA; do $(PYTHON) benches/sizing/run_sizing.py --class $$class || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -171,7 +177,7 @@ sta: $(VENV)
 # current density of the drawn drivers at the rated sink and source of the drive bench
 current-density: $(VENV)
 	$(PYTHON) -m folio.driver.density $(dir $(SIGNOFF_REPORT))spec/values.csv \
-	    $(foreach cell,$(DRIVERS),$(cell)=$(BUILD)/gds/$(cell).gds=$(call style,$(cell))) \
+	    $(foreach cell,$(DRIVERS),$(cell)=$(BUILD)/gds/$(cell).gds=$(call prefix,$(cell))) \
 	    --json $(BENCH_DIR)/current_density.json
 
 # the drive report from the sign-off's report and the kit's Liberty

@@ -4,7 +4,7 @@
 # Run from the project's root, after block/synth.ys (make block does both):
 #   openroad -exit -no_init block/padctl.tcl
 # Writes build/block/6_final.odb, .def and .v. No step draws a random number; the
-# router's limit is a count of iterations.
+# router's limits are counts of iterations and threads.
 
 set out build/block
 
@@ -14,24 +14,52 @@ set out build/block
 
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/folio_site.lef
-foreach cell {INV_X4 PREDRV PREDRV_X2 FILL2 FILL3 FILL4 OUTDRV_S_16MA OUTDRV_T_16MA} {
+foreach cell {INV_X4 PREDRV PREDRV_X2 FILL2 FILL3 FILL4
+              OUTDRV_S_4MA OUTDRV_T_4MA OUTDRV_S_16MA OUTDRV_T_16MA OUTDRV_S_30MA OUTDRV_T_30MA} {
     read_lef lef/$cell.lef
 }
 read_liberty lib/folio_tt_3p3V_25C.lib
 read_verilog $out/padctl.v
 link_design padctl
 
+# Pin access takes one thread for each cell, orientation and track offset, so
+# three threads let PREDRV_X2, the slowest, run beside the PREDRV cases.
+set_thread_count 3
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
 source block/rows.tcl
+set block [ord::get_db_block]
 
-# Core of 366 sites by 9 rows. The core starts at the die's lower edge, where the
-# drivers stand with PAD on the edge; the die adds 10 sites left and right and one
-# row on top for the signal pins.
-set core_sites 366
-set core_rows  9
+# Drivers in slots of 186 sites along the die's lower edge, each origin 4 sites
+# into its slot: the 4 and 16 mA drivers first, the 30 mA drivers at the right end,
+# so that the rows over the lower drivers run unbroken from the left edge.
+set slot_sites 186
+set drivers {
+    u_drv_s4  0
+    u_drv_t4  1
+    u_drv_s16 2
+    u_drv_t16 3
+    u_drv_s30 4
+    u_drv_t30 5
+}
+
+# Core of six slots and 4 sites, by the rows beside the tallest driver and its
+# halo and two more. The core starts at the die's lower edge, where the drivers
+# stand with PAD on the edge; the die adds 10 sites left and right and one row on
+# top for the signal pins.
+set tallest 0
+foreach {name slot} $drivers {
+    set inst [$block findInst $name]
+    if {$inst == "NULL"} {
+        error "padctl: no instance $name"
+    }
+    set tallest [expr {max($tallest, [ord::dbu_to_microns [[$inst getMaster] getHeight]])}]
+}
+set core_sites [expr {[llength $drivers] / 2 * $slot_sites + 4}]
+set core_rows  [expr {int(ceil(($tallest + $halo_y) / $row_height)) + 2}]
 set core_x0    [expr {10 * $site_width}]
 set core_x1    [expr {$core_x0 + $core_sites * $site_width}]
 set core_y1    [expr {$core_rows * $row_height}]
@@ -39,39 +67,54 @@ initialize_floorplan -site FolioHvSite \
     -die_area  [list 0 0 [expr {$core_x1 + $core_x0}] [expr {$core_y1 + $row_height}]] \
     -core_area [list $core_x0 0 $core_x1 $core_y1]
 make_tracks
+puts "padctl: core of $core_sites sites by $core_rows rows"
+
+# Metal2 tracks on every second site edge. PREDRV and PREDRV_X2 bring their pins
+# out on 15 to 56 um of horizontal Metal2, and pin access tries a Via2 on every
+# Metal2 track across a pin and checks every pair of points on neighbouring pins.
+# Every second track halves the points and quarters the pairs: the pin access of
+# PREDRV_X2 alone fell from 482 s to 114 s.
+set metal2       [[[ord::get_db] getTech] findLayer Metal2]
+set metal2_pitch [expr {2 * $site_width}]
+odb::dbTrackGrid_destroy [$block findTrackGrid $metal2]
+make_tracks Metal2 -x_offset $metal2_pitch -x_pitch $metal2_pitch -y_offset $site_width -y_pitch $site_width
 
 # ----------------------------------------------------------------------------
 # Drivers: fixed macros on the site grid, with a halo
 # ----------------------------------------------------------------------------
 
-# Origins in sites from the core's left edge
-set drivers {u_drv_s 4 u_drv_t 190}
-
 # The halo is set in block/rows.tcl.
-set block [ord::get_db_block]
-foreach {name site} $drivers {
+foreach {name slot} $drivers {
     set inst [$block findInst $name]
-    if {$inst == "NULL"} {
-        error "padctl: no instance $name"
-    }
-    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + $site * $site_width}]] 0
+    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + ($slot * $slot_sites + 4) * $site_width}]] 0
     $inst setOrient R0
     $inst setPlacementStatus FIRM
 }
 cut_rows -halo_width_x $halo_x -halo_width_y $halo_y
 
-# Rows beside the drivers are removed. The segments that cut_rows leaves there, 12
-# sites between the drivers and 6 right of OUTDRV_T_16MA, hold little more than fillers,
-# and pdngen would join their rails with Metal4 straps of its own, whose rail vias
-# a row cell can meet within M2.b.
-set band 0
-foreach {name site} $drivers {
-    set band [expr {max($band, [[[$block findInst $name] getBBox] yMax] + [ord::microns_to_dbu $halo_y])}]
+# Rows stand over the drivers only. A row segment that cut_rows leaves beside a
+# driver, with no driver under it, is removed: between the drivers and right of the
+# last one it could hold little more than fillers, and pdngen would join its rails
+# with Metal4 straps of its own, whose rail vias a row cell can meet within M2.b.
+proc drivers_under {block drivers row} {
+    set box [$row getBBox]
+    set found 0
+    foreach {name slot} $drivers {
+        set macro [[$block findInst $name] getBBox]
+        if {[$macro xMin] < [$box xMax] && [$box xMin] < [$macro xMax] && [$macro yMax] <= [$box yMin]} {
+            incr found
+        }
+    }
+    return $found
 }
 foreach row [$block getRows] {
-    if {[[$row getBBox] yMin] < $band} {
+    if {[drivers_under $block $drivers $row] == 0} {
         odb::dbRow_destroy $row
     }
+}
+set lowest_row [ord::microns_to_dbu $core_y1]
+foreach row [$block getRows] {
+    set lowest_row [expr {min($lowest_row, [[$row getBBox] yMin])}]
 }
 
 # Supply straps, drawn below: one Metal4 strap of each net on each driver, over
@@ -95,7 +138,7 @@ add_pdn_stripe -grid core -layer Metal1 -width 0.60 -followpins
 # Metal4 straps only on the drivers' supply pins, 1.2 um wide and 2 um inside the
 # pin's end. The straps run up through the rows and join every rail they cross.
 # add_pdn_stripe asks for a pitch even for a single strap.
-foreach {name site} $drivers {
+foreach {name slot} $drivers {
     lassign [pin_span $block $name VSS] left right
     add_pdn_stripe -grid core -layer Metal4 -width 1.20 -nets VSS -number_of_straps 1 -pitch 10 \
         -offset [expr {$right - 2.0 - 0.6 - $core_x0}] -extend_to_boundary
@@ -156,7 +199,7 @@ proc tie_driver_pins {block inst_name} {
         }
     }
 }
-foreach {name site} $drivers {
+foreach {name slot} $drivers {
     tie_driver_pins $block $name
 }
 
@@ -194,46 +237,43 @@ foreach span [lsort -integer -index 0 $spans] {
 foreach span $merged {
     lassign $span first last
     odb::dbBlockage_create $block \
-        [ord::microns_to_dbu [expr {$core_x0 + $first * $site_width}]] $band \
+        [ord::microns_to_dbu [expr {$core_x0 + $first * $site_width}]] $lowest_row \
         [ord::microns_to_dbu [expr {$core_x0 + $last * $site_width}]] [ord::microns_to_dbu $core_y1]
     puts "padctl: placement blockage over sites $first to $last"
 }
 
 # ----------------------------------------------------------------------------
 # Pins: PAD on each driver's PAD pin at the die's lower edge, the rest on the
-# other three edges
+# upper edge and on the sides above the drivers' halos
 # ----------------------------------------------------------------------------
 
+# place_pin moves a port's centre to the nearest Metal2 track, up to half the
+# track pitch, so each port is one pitch narrower than its PAD pin and stays on it.
 set_routing_layers -signal Metal2-Metal4
-foreach {port name} {pad_s u_drv_s pad_t u_drv_t} {
+set pitch [ord::microns_to_dbu $metal2_pitch]
+foreach {port name} {pad_s4 u_drv_s4 pad_t4 u_drv_t4 pad_s16 u_drv_s16 pad_t16 u_drv_t16
+                     pad_s30 u_drv_s30 pad_t30 u_drv_t30} {
     set pad [[[$block findInst $name] findITerm PAD] getBBox]
     place_pin -pin_name $port -layer Metal2 \
         -location [list [ord::dbu_to_microns [expr {([$pad xMin] + [$pad xMax]) / 2}]] \
                         [ord::dbu_to_microns [expr {([$pad yMin] + [$pad yMax]) / 2}]]] \
-        -pin_size [list [ord::dbu_to_microns [expr {[$pad xMax] - [$pad xMin]}]] \
+        -pin_size [list [ord::dbu_to_microns [expr {[$pad xMax] - [$pad xMin] - $pitch}]] \
                         [ord::dbu_to_microns [expr {[$pad yMax] - [$pad yMin]}]]] \
         -force_to_die_boundary
 }
-place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude bottom:*
+set halo_top [expr {$tallest + $halo_y}]
+place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude bottom:* \
+    -exclude left:0-$halo_top -exclude right:0-$halo_top
 
 # ----------------------------------------------------------------------------
 # Placement: no one-site gap, then fillers largest first
 # ----------------------------------------------------------------------------
 
-# -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
-# detailed placement mends a one-site gap between cells with it or without it, and
-# that filler placement stops (DPL-0002) on a one-site gap at the end of a row
-# The predrivers of the two drivers stand in the first row above them, at the first
-# site right of the driver's VDD strap and its blockage, between its NG pin at the
-# driver's left end and its PG pin at the right, so that their PG and NG routes stay
-# within the route limit; left to the global placer, ng_s once came out at 149 ohm.
-set near_row ""
-foreach row [$block getRows] {
-    if {$near_row == "" || [[$row getBBox] yMin] < [[$near_row getBBox] yMin]} {
-        set near_row $row
-    }
-}
-foreach {name site} $drivers channel {u_channel0 u_channel1} {
+# The predriver of each driver stands in the lowest row over it, at the first site
+# right of the driver's VDD strap and its blockage, near the driver's gate pins, so
+# that its PG and NG routes stay within the route limit; left to the global placer,
+# the NG route of a 16 mA driver once came out at 149 ohm.
+foreach {name slot} $drivers channel {u_channel0 u_channel1 u_channel2 u_channel3 u_channel4 u_channel5} {
     set inst [$block findInst $channel]
     if {$inst == "NULL"} {
         error "padctl: no instance $channel"
@@ -249,13 +289,42 @@ foreach {name site} $drivers channel {u_channel0 u_channel1} {
     if {$first == ""} {
         error "padctl: no blockage over the VDD strap of $name"
     }
+
+    # the lowest row that holds the predriver's sites over this driver
+    set x0 [ord::microns_to_dbu [expr {$core_x0 + $first * $site_width}]]
+    set x1 [expr {$x0 + [[$inst getMaster] getWidth]}]
+    set top [[[$block findInst $name] getBBox] yMax]
+    set near_row ""
+    foreach row [$block getRows] {
+        set box [$row getBBox]
+        if {[$box yMin] < $top || [$box xMin] > $x0 || [$box xMax] < $x1} {
+            continue
+        }
+        if {$near_row == "" || [$box yMin] < [[$near_row getBBox] yMin]} {
+            set near_row $row
+        }
+    }
+    if {$near_row == ""} {
+        error "padctl: no row over $name holds $channel from site $first"
+    }
+
+    # clear of every strap blockage
+    set last [expr {$first + [[$inst getMaster] getWidth] / [ord::microns_to_dbu $site_width]}]
+    foreach span $merged {
+        if {[lindex $span 0] < $last && $first < [lindex $span 1]} {
+            error "padctl: $channel from site $first meets the blockage over sites [join $span { to }]"
+        }
+    }
+
     $inst setOrient [$near_row getOrient]
-    $inst setLocation [ord::microns_to_dbu [expr {$core_x0 + $first * $site_width}]] \
-        [[$near_row getBBox] yMin]
+    $inst setLocation $x0 [[$near_row getBBox] yMin]
     $inst setPlacementStatus FIRM
-    puts "padctl: $channel at site $first"
+    puts "padctl: $channel at site $first of row [$near_row getName]"
 }
 
+# -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
+# detailed placement mends a one-site gap between cells with it or without it, and
+# that filler placement stops (DPL-0002) on a one-site gap at the end of a row.
 global_placement -density 0.8
 detailed_placement -disallow_one_site_gaps
 filler_placement {FILL4 FILL3 FILL2}

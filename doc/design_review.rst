@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth, D1 to D11 from building the first step of the drive series (the 16 mA pair at least height), and D-R rows from a review of that step by a ninth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth, D1 to D11 from building the first step of the drive series (the 16 mA pair at least height), D-R rows from a review of that step by a ninth reviewer who had not worked on it, D12 onwards from building the second step (the 4 mA and 30 mA classes), and D-S rows from a review of that step by a tenth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -316,7 +316,7 @@ The findings are listed in the table below.
      - The 30 mA class doubles PREDRV's gate load, and the outgoing gate's swing adds to every PAD edge.
      - high
      - Two OUTDRV_S in parallel behind one PREDRV kept both margins at tt, ss, ffh, sf and fs but not at ff (-38.5 ps), so the 30 mA class has a predriver of its own, PREDRV_X2, with twice the output stages and its PG sense sized with them. benches/predrv_x2_bbm.sp drives it into two OUTDRV_S with 15, 30 and 0.1 pF, 230 ohm on the outgoing gate, and prints the margins at 178 ohm too. The two-driver copies behind PREDRV are removed.
-     - [[spec]] rows predrv_x2_* of every signoff run, benches/predrv_x2_bbm.result (ff, ffh, sf, fs) rebuilt in every CI run, and the race sweep of PREDRV_X2 (make predrv-race, rows predrv_x2_race_*). The 30 mA drivers wait for library:cell:OUTDRV_S_30MA.
+     - [[spec]] rows predrv_x2_* of every signoff run, benches/predrv_x2_bbm.result (ff, ffh, sf, fs) rebuilt in every CI run, and the race sweep of PREDRV_X2 (make predrv-race, rows predrv_x2_race_*). The 30 mA drivers are built since the drive series' second step, and PREDRV_X2's benches drive them (D-S3).
    * - P6
      - Once PG waits for NG, the A-to-PG delay depends on the load on NG, which a table indexed by PG's load cannot hold.
      - medium
@@ -470,7 +470,7 @@ The findings are listed in the table below.
    * - R4-3
      - PREDRV with doubled output stages and unchanged senses, into two OUTDRV_S at ff, gave a fall margin of +4.9 ps with 178 ohm on the outgoing gate and -61.3 ps with 230 ohm (plan review).
      - medium
-     - PREDRV_X2 has its own senses and command gates. At ff its smallest margins into two OUTDRV_S are 329.4 ps (rise) and 208.2 ps (fall) with 230 ohm, and 349.0 and 253.2 ps with 178 ohm. The 50 ohm comb bound waits for the drivers of the drive series (library:cell:OUTDRV_S_30MA).
+     - PREDRV_X2 has its own senses and command gates. At ff its smallest margins into two OUTDRV_S are 329.4 ps (rise) and 208.2 ps (fall) with 230 ohm, and 349.0 and 253.2 ps with 178 ohm. Since the drive series' second step PREDRV_X2 drives the 30 mA drivers with their own combs (D-S3).
      - [[spec]] rows predrv_x2_*_margin (min 0 at 230 ohm) and the stretch rows predrv_x2_n*_margin (178 ohm) of every signoff run, and benches/predrv_x2_bbm.result.
    * - R4-5
      - A race sweep over every copy, corner and fault rerun of the single-edge bench would cost hours (about 0.6 s of one thread a point at ff).
@@ -600,8 +600,8 @@ The findings are listed in the table below.
    * - D8
      - The generator draws side-by-side pairs only. A class whose slices need to be stacked, or a slice wider than the pad cell, is refused.
      - medium
-     - None yet. The search reports stacked pairs, and the refusal gives the slice area.
-     - library:driver:folding in signoff/pending.
+     - Stacked pairs are drawn since the drive series' second step (D12). A slice wider than the pad cell is still refused with its slice area and not folded into rows.
+     - library:driver:folding in signoff/pending; tests/test_slice.py (test_slice_needing_a_fold_is_folded, an expected failure).
    * - D9
      - Each supply pin of a driver in padctl is tied to its Metal4 strap by 2 x 2 Via2 and Via3, 1.6 mA at the Via1 figure of 0.4 mA per cut, against the 7.95 mA sink at VOL of OUTDRV_S_16MA.
      - medium
@@ -657,6 +657,96 @@ The findings are listed in the table below.
      - low
      - The search draws each candidate in its class's pad cell. The ring, PAD and pin items depend on the drawn driver and are checked by `make current-density` after the sign-off.
      - tests/test_shapes.py.
+   * - D12
+     - Every 30 mA pair that fits side by side carries a PMOS comb of 54.6 to 60.4 ohm, past the 50 ohm limit, and no OUTDRV_T_30MA pair fits side by side at all.
+     - high
+     - The generator stacks the slices: the NMOS at the bottom edge with PAD along it, the PMOS above at the right edge with PG and VDD at the top edge, a Metal2 column right of the NMOS that takes the PMOS drains down to PAD, and NG and VSS columns left of the PMOS up to the top edge. A Metal2 stub ties the PMOS outer ring to the VSS column, and a Metal3 L over the PAD column ties the NMOS outer ring to the PMOS inner ring. The 30 mA drivers are 40.22 um high.
+     - tests/test_outdrv.py, tests/test_shapes.py (test_cell_table_holds_the_searched_shapes), drc and lvs of OUTDRV_S_30MA and OUTDRV_T_30MA in every signoff run.
+   * - D13
+     - The shape search kept the class width W of the sizing deck but chose any finger width, and narrow fingers carry less current per um: the first least-height NMOS of OUTDRV_S_4MA, 14 fingers of 0.75 um, gave 4.52 mA at tt against the deck's 4.60 mA target.
+     - medium
+     - Each sizing deck prints the current of every finger count of its class width, and the search refuses a shape below the target. The 4 mA drivers take 1.75 um NMOS fingers (4.70 mA).
+     - tests/test_sizing.py (test_every_cell_shape_meets_the_target), tests/test_shapes.py.
+   * - D14
+     - The side-by-side ring straps sat at the top of the lower outer ring, above the top of the PMOS inner ring's band where the PMOS slice is the shorter. In OUTDRV_T_4MA the cuts stood off the band (V1.c1) and LVS found VDD and VSS shorted.
+     - high
+     - Each strap stays below the top of both bands that it lands on. OUTDRV_T_16MA's straps moved with it, OUTDRV_S_16MA's did not.
+     - drc and lvs of every driver in every signoff run.
+   * - D15
+     - The drive bench compared each driver with one kit device of ng fingers. A device of ng fingers departs from its separate fingers by -0.033 % at 12 fingers and -0.079 % at 28, past the 0.05 % bound for the 30 mA class, though the extraction is exact.
+     - medium
+     - The reference is one finger of the driver's width with the kit device's own multiplier m, the finger count. The scratch run gave at most 4e-5 %. No subcircuit of the project's own carries m.
+     - [[spec]] rows outdrv_*_reference, tests/test_drive_bench.py (test_reference_is_sized_as_the_driver), [[fault]] drive_swap and drive_swap_vol.
+   * - D16
+     - With six drivers the CI job would pass its 60 minutes: the first step's clean-clone run took 52.7 min with two drivers, and characterisation alone took 111 min of CPU with six drivers at 7 x 7 and 5 x 5 grids, most of it in PREDRV_X2's tables.
+     - high
+     - The drivers' grids are thinned from 7 x 7 to 5 x 5 (input slews 0.05, 0.2, 1, 2 and 4 ns, loads 1, 5, 10, 15 and 50 pF), keeping the 10 and 15 pF of the kit comparisons. The logic grids stay 7 x 7. The sign-off's arcs check takes one grid point of each table and its sharp bends, so it judges the thinned tables as it judged the full ones.
+     - The stage times of .ci/run on a clean clone, given in the closing note of the drive series' second step.
+   * - D17
+     - The routed block spent 482 s of its 8.5 min in the detailed router's pin access to PREDRV_X2, whose pins are 15 to 56 um of Metal2, and the six-driver die would add to it.
+     - medium
+     - padctl.tcl lays the Metal2 tracks on every second site edge (0.96 um) and runs pin access on three threads; the block routes with no violation in about 2.5 min. A pin window in the predrivers' LEF would serve better and is not drawn.
+     - `make block` and the routed check of every signoff run.
+   * - D18
+     - A lighter gate load could race where the 16 mA load does not, so the race sweep of PREDRV into OUTDRV_S_16MA alone did not cover the 4 mA class.
+     - medium
+     - PREDRV's race sweep runs copies into OUTDRV_S_16MA and into OUTDRV_S_4MA, each with route_far on either gate; at ff the 4 mA load brought the gates closest on an A pulse high and the 16 mA load in the sequences with A falling. PREDRV_X2's sweep runs into OUTDRV_T_30MA, which came within 5 mV of OUTDRV_S_30MA in every sequence and closer.
+     - `make predrv-race` at ff and the predrv_race_* and predrv_x2_race_* rows at tt and ss.
+   * - D-S1
+     - In the stacked 30 mA drivers only the 1.5 um PAD bar of the pin joined the NMOS drain plate to the PAD column (3 mA against the 14.8 mA sink), and the NMOS drain plate (4.57 um) carried the sink to either end of the pin. The density check passed, because it measured PAD between the slices only.
+     - high
+     - The NMOS of a stacked pair stands high enough that the PAD Metal2 below and beside its drain plate carries the larger rated current, filled up to the plate's top from its end to the column. The check walks the PAD pin and takes, at each x, the height of the PAD Metal2 that holds the pin against the larger share of one slice's current on either side of x.
+     - tests/test_density.py (test_along_the_pin_by_hand, test_stacked_pad_bar_cut_to_the_pin_fails), `make current-density`.
+   * - D-S2
+     - The same walk along the pin found OUTDRV_S_16MA's PMOS drain plate and bar, 3.995 um, carrying the NMOS sink to a tap at the right end: 101 % at the 8.1 mA rating.
+     - medium
+     - Side-by-side slices stand above the edge margin where their drain plates are too low for the larger rated current: OUTDRV_S_16MA by 55 nm, to 14.045 um. The other side-by-side drivers are unchanged.
+     - `make current-density` after every sign-off; tests/test_density.py.
+   * - D-S3
+     - benches/predrv_bbm.sp had no comb parameters for the new drivers, so `make comb-check` failed, and PREDRV_X2 was still proven into two OUTDRV_S_16MA, whose NG wiring (42.6 fF) lies below that of the 30 mA drivers (44.5 and 49.3 fF).
+     - high
+     - The benches and the race sweep drive the new drivers: PREDRV the 4 mA pair, PREDRV_X2 the 30 mA pair, each copy with its own comb.
+     - `make comb-check`, tests/test_comb.py, the predrv_* and predrv_x2_* rows at tt and ss, `make predrv-bbm` and `make predrv-race`.
+   * - D-S4
+     - The views, the pending rows and the README still described the first step.
+     - medium
+     - LEF, Liberty and Verilog are rebuilt for all six drivers, the four 'not built yet' rows are removed, and the README takes its figures from a named run.
+     - lef and [[rebuilt]] in every signoff run.
+   * - D-S5
+     - The 30 mA columns and plates were sized to typed ratings (14.8 and 12.4 mA) that no run gave.
+     - medium
+     - The ratings of the new classes are rounded up from the drive bench of a spec run on the working tree (14.480 and 12.270 mA at 30 mA, 1.944 and 1.732 mA at 4 mA), and the columns follow them.
+     - `make current-density`, which fails when the bench's figure passes a rating.
+   * - D-S6
+     - The search ranked stacked pairs by a height without the grown plates and bars (29.53 um against 37.78 um drawn).
+     - low
+     - The search and the generator take the rises of the plates from the same functions, so a pair's height is that of its drawn driver.
+     - tests/test_shapes.py (test_cell_table_holds_the_searched_shapes compares the pair's height with the drawn outline).
+   * - D-S7
+     - The Metal3 tie of the NMOS outer ring was the box over both ties, 249 um2 of VDD over PAD.
+     - low
+     - It is an L of 1 um Metal3 from tie to tie, 38 um2.
+     - drc and lvs; tests/test_outdrv.py (test_stacked_outer_ring_without_its_metal3_tie_is_found).
+   * - D-S8
+     - For stacked slices two density items measured nothing: the VSS pin's 'plate', which is the column's length, and a pin width.
+     - low
+     - The stacked VSS pin is measured as its column between the slices and the VSS plate along the NMOS. The PAD pin width item stays beside the walk along the pin.
+     - tests/test_density.py (test_drivers_carry_their_rated_current).
+   * - D-S9
+     - The 4 mA sizing result could not be rebuilt, because the cell table's finger widths, which break ties in the deck's choice, were not in its sweep, and `make sizing` ran the 16 mA class only.
+     - low
+     - The sweeps hold the cell table's widths, the decks choose as the search does, and `make sizing` runs all three classes.
+     - tests/test_sizing.py (test_recommended_sizes_are_smallest, per class).
+   * - D-S10
+     - The VSS stub of the stacked PMOS outer ring had no removal test.
+     - low
+     - A test deletes the stub's cuts and requires the ring to fall off VSS.
+     - tests/test_outdrv.py (test_stacked_outer_ring_without_its_vss_stub_is_found).
+   * - D-S11
+     - The plan gives each drain strap its finger's share of the class current, while the project rates the density checks at the sink at VOL and the source at VOH (D3). At 30 mA the class currents are 2.35 and 2.86 times those ratings.
+     - low
+     - None. A driver that holds PAD near the far rail against a load is outside its rated DC use; the ratings are the DC currents at the kit's VOL and VOH, as D3 gives.
+     - This row.
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

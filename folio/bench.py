@@ -11,8 +11,10 @@
 # every figure that the deck printed as "name = value".
 #
 # Without the sign-off (make pad-cap, make disable-check) it writes the same header
-# itself from the specification's corners, takes the cells from build/extracted, runs
-# every corner and writes the figures by corner to a JSON file.
+# itself from the specification's corners, takes the cells that the deck instances from
+# build/extracted, runs every corner and writes the figures by corner to a JSON file.
+# Either way a cell that the deck instances and the netlist lacks stops the run before
+# ngspice, with its name.
 
 import argparse
 import json
@@ -37,6 +39,10 @@ SECTIONS = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{proc
 
 # a whole printed figure: "name = number" and nothing else on the line
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# name prefixes of kit devices (sg13_hv_nmos) and kit IO cells (sg13g2_IOPadOut4mA)
+KIT_PREFIX    = "sg13"
+KIT_IO_PREFIX = "sg13g2_"
 
 
 class BenchError(Exception):
@@ -64,6 +70,51 @@ def figures(text):
     if not found:
         raise BenchError("ngspice printed no figure")
     return found
+
+
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def deck_cells(text):
+    """(project cells, kit cells) that the instance lines of a deck name, each once and in
+    order, leaving out the subcircuits that the deck defines itself. The subcircuit is the
+    last word of the line that is not a parameter."""
+    own, kit = [], []
+    body = re.split(r"(?im)^\.control\b", text)[0]
+    body = re.sub(r"\n\+", " ", body)
+    local = subcircuits(body)
+    for line in body.splitlines()[1:]:
+        words = line.split("*")[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        if len(names) < 2:
+            raise BenchError(f"instance line {line.strip()!r} names no subcircuit")
+        name = names[-1]
+        if name.lower() in local:
+            continue
+        found = kit if name.lower().startswith(KIT_PREFIX) else own
+        if name not in found:
+            found.append(name)
+    return own, kit
+
+
+def require_cells(bench_text, netlist, io_spice):
+    """Fail unless the netlist defines every cell of the deck and the kit's IO SPICE
+    every kit IO cell, so a cell left off a list is named before ngspice runs."""
+    own, kit = deck_cells(bench_text)
+    defined = subcircuits(Path(netlist).read_text())
+    missing = [cell for cell in own if cell.lower() not in defined]
+    if missing:
+        raise BenchError(f"{netlist} holds no subcircuit {', '.join(missing)}, which the bench "
+                         f"instances: add it to the bench's cell list")
+    kit_defined = subcircuits(Path(io_spice).read_text())
+    missing = [cell for cell in kit
+               if cell.startswith(KIT_IO_PREFIX) and cell.lower() not in kit_defined]
+    if missing:
+        raise BenchError(f"{io_spice} holds no subcircuit {', '.join(missing)}")
 
 
 def own_header(kit, corner):
@@ -97,9 +148,13 @@ def run(kit, bench, header, netlist, folder, vdd, temp):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / Path(bench).name
+    text = Path(bench).read_text()
+    io_spice = kit.file(IO_SPICE).resolve()
+    require_cells(text, netlist, io_spice)
+
     # ngspice runs in the folder, so every include is taken by its full path
-    deck.write_text(deck_text(Path(bench).read_text(), Path(header).resolve(),
-                              Path(netlist).resolve(), kit.file(IO_SPICE).resolve(), core))
+    deck.write_text(deck_text(text, Path(header).resolve(), Path(netlist).resolve(), io_spice,
+                              core))
     return figures(ngspice.run(kit, deck, folder))
 
 
@@ -142,8 +197,10 @@ def netlist_of(cells, extracted, folder):
 
 
 def own_runs(kit, bench, cells, run_dir, extracted=EXTRACTED, limits=None):
-    """Figures by corner name, every corner in a thread of its own."""
+    """Figures by corner name, every corner in a thread of its own. Without cells, the
+    project cells that the deck instances are taken."""
     run_dir = Path(run_dir)
+    cells = cells or deck_cells(Path(bench).read_text())[0]
 
     def one(corner):
         folder = run_dir / corner.name
@@ -174,7 +231,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m folio.bench")
     parser.add_argument("bench", type=Path)
     parser.add_argument("--cells", nargs="+",
-                        help="without the sign-off: the extracted cells that the bench holds")
+                        help="without the sign-off: the extracted cells that the bench holds, "
+                             "by default those that it instances")
     parser.add_argument("--output", type=Path,
                         help="without the sign-off: the JSON file of the figures by corner")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
@@ -187,12 +245,13 @@ def main(argv=None):
             for name, value in under_signoff(kit, arguments.bench).items():
                 print(f"{name} = {value:.6g}")
             return 0
-        if not arguments.cells or not arguments.output:
-            raise BenchError("without the sign-off, --cells and --output are needed")
+        if not arguments.output:
+            raise BenchError("without the sign-off, --output is needed")
         run_dir = arguments.output.parent / arguments.output.stem
-        results = own_runs(kit, arguments.bench, arguments.cells, run_dir, arguments.extracted)
-        arguments.output.write_text(
-            json.dumps({"bench": str(arguments.bench), "corners": results}, indent=1) + "\n")
+        cells = arguments.cells or deck_cells(arguments.bench.read_text())[0]
+        results = own_runs(kit, arguments.bench, cells, run_dir, arguments.extracted)
+        arguments.output.write_text(json.dumps(
+            {"bench": str(arguments.bench), "cells": cells, "corners": results}, indent=1) + "\n")
         print(f"wrote {arguments.output}")
     except (BenchError, SpiceError, KitError, OSError) as error:
         print(f"bench: {error}", file=sys.stderr)

@@ -163,6 +163,15 @@ def timing(library, cell, pin_name, related, timing_type):
     return found[0]
 
 
+def internal_power(library, cell, pin_name, related):
+    """The internal_power groups of a pin from a related pin, one per supply pin."""
+    found = [group for group in pin(library, cell, pin_name).find("internal_power")
+             if group.attributes.get("related_pin") == related]
+    if not found:
+        raise LibertyError(f"cell {cell} pin {pin_name}: no internal_power from {related}")
+    return found
+
+
 def _floats(text, where):
     try:
         return [float(value) for value in text.replace(",", " ").split()]

@@ -6,14 +6,14 @@ MACRO OUTDRV_S_16MA
     CLASS BLOCK ;
     ORIGIN 0.000 0.000 ;
     FOREIGN OUTDRV_S_16MA 0.000 0.000 ;
-    SIZE 80.000 BY 13.990 ;
+    SIZE 80.000 BY 14.045 ;
     SYMMETRY X Y ;
   PIN PG
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 76.020 12.990 77.420 13.990 ;
+        RECT 76.020 13.045 77.420 14.045 ;
     END
   END PG
   PIN NG
@@ -21,7 +21,7 @@ MACRO OUTDRV_S_16MA
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.170 12.990 4.570 13.990 ;
+        RECT 3.170 13.045 4.570 14.045 ;
     END
   END NG
   PIN PAD
@@ -37,7 +37,7 @@ MACRO OUTDRV_S_16MA
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 35.150 12.990 73.550 13.990 ;
+        RECT 35.150 13.045 73.550 14.045 ;
     END
   END VDD
   PIN VSS
@@ -45,20 +45,20 @@ MACRO OUTDRV_S_16MA
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 7.040 12.990 23.000 13.990 ;
+        RECT 7.040 13.045 23.000 14.045 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 80.000 13.990 ;
+      RECT 0.000 0.000 80.000 14.045 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 80.000 13.990 ;
+      RECT 0.000 0.000 80.000 14.045 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 80.000 13.990 ;
+      RECT 0.000 0.000 80.000 14.045 ;
     LAYER Via1 ;
-      RECT 0.000 0.000 80.000 13.990 ;
+      RECT 0.000 0.000 80.000 14.045 ;
     LAYER Via2 ;
-      RECT 0.000 0.000 80.000 13.990 ;
+      RECT 0.000 0.000 80.000 14.045 ;
   END
 END OUTDRV_S_16MA
 

@@ -128,31 +128,36 @@ SHAPES = {"OUTDRV_S_16MA": {
                      "pmos": shape("sg13_hv_pmos", 5.25, 24, [49.34, 12.99])},
     "least_area": {"nmos": shape("sg13_hv_nmos", 4.2, 10, [24.34, 13.12]),
                    "pmos": shape("sg13_hv_pmos", 15.75, 8, [19.42, 23.49])}}}
-SWEEP = {"nmos": {3.5: {12: 19.049}, 4.2: {10: 19.095}},
-         "pmos": {5.25: {24: 19.019}, 15.75: {8: 19.2}}}
+SIZING = {"16MA": {"shapes": {"nmos": {12: (3.5, 19.049), 10: (4.2, 19.095)},
+                               "pmos": {24: (5.25, 19.019), 8: (15.75, 19.2)}}}}
+PADS = {"OUTDRV_S_16MA": ("sg13g2_IOPadOut16mA", 180.0)}
 
 
 def test_current_per_area_by_hand():
     # 19.049 mA over 28.08 x 12.42 um = 348.75 um2 is 54.62 uA/um2
-    text = area_report.shapes_section(SHAPES, SWEEP)
+    text = area_report.shapes_section(SHAPES, SIZING, PADS)
     assert "| OUTDRV_S_16MA | least height | sg13_hv_nmos | 3.5 x 12 | 28.08 x 12.42 | 348.8 | 19.05 | 54.6 |" in text
     # 19.019 mA over 49.34 x 12.99 um = 640.93 um2 is 29.67 uA/um2
     assert "| 5.25 x 24 | 49.34 x 12.99 | 640.9 | 19.02 | 29.7 |" in text
-    assert "| OUTDRV_S_16MA | side by side | 80.00 x 13.99 |" in text
+    # 13.99 um against the 180 um of the kit cell
+    assert "| OUTDRV_S_16MA | side by side | 80.00 x 13.99 | sg13g2_IOPadOut16mA | 180.00 | 0.078 |" in text
 
 
 def test_shape_missing_from_the_sweep_fails():
-    sweep = {"nmos": SWEEP["nmos"], "pmos": {5.25: {24: 19.019}}}
+    sizing = {"16MA": {"shapes": {"nmos": SIZING["16MA"]["shapes"]["nmos"],
+                                  "pmos": {24: (5.25, 19.019)}}}}
     with pytest.raises(ReportError, match="no pmos w = 15.75 um x 8"):
-        area_report.shapes_section(SHAPES, sweep)
+        area_report.shapes_section(SHAPES, sizing, PADS)
+    with pytest.raises(ReportError, match="no sizing result of the 16MA class"):
+        area_report.shapes_section(SHAPES, {}, PADS)
 
 
 def test_committed_sizing_result_is_read(tmp_path):
-    sweep = area_report.sizing_sweep(area_report.ROOT / "benches/sizing/outdrv_16ma.result")
-    assert sweep["nmos"][3.5][12] == pytest.approx(19.049)
+    results = area_report.sizing_results([area_report.ROOT / "benches/sizing/outdrv_16ma.result"])
+    assert results["16MA"]["shapes"]["nmos"][12] == (3.5, pytest.approx(19.049))
     with pytest.raises(ReportError, match="not found"):
-        area_report.sizing_sweep(tmp_path / "none.result")
-    garbled = tmp_path / "garbled.result"
+        area_report.sizing_results([tmp_path / "none.result"])
+    garbled = tmp_path / "outdrv_16ma.result"
     garbled.write_text("not a result\n")
-    with pytest.raises(ReportError, match="garbled.result"):
-        area_report.sizing_sweep(garbled)
+    with pytest.raises(ReportError, match="outdrv_16ma.result"):
+        area_report.sizing_results([garbled])

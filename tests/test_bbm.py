@@ -67,7 +67,7 @@ def test_deck_order(tmp_path):
 
 
 def test_missing_extracted_netlist(tmp_path):
-    write_cells(tmp_path, ["PREDRV", "OUTDRV_S_16MA"])
+    write_cells(tmp_path, ["PREDRV", "OUTDRV_S_4MA", "OUTDRV_T_4MA", "OUTDRV_S_16MA"])
     with pytest.raises(BbmError, match=r"OUTDRV_T_16MA.spice not found, run "
                                        r"`signoff extract signoff/folio.toml OUTDRV_T_16MA`"):
         extracted_cells(tmp_path)
@@ -80,15 +80,27 @@ def test_extracted_netlist_of_another_cell(tmp_path):
         extracted_cells(tmp_path)
 
 
-def test_table_matches_the_print_lines():
-    printed = [name for line in BENCH.read_text().splitlines()
+@pytest.mark.parametrize("cell", sorted(bbm.BENCHES))
+def test_table_matches_the_print_lines(cell):
+    which = bbm.BENCHES[cell]
+    printed = [name for line in which.deck.read_text().splitlines()
                if re.match(r"print\s", line) for name in line.split()[1:]]
-    assert printed == [name for name, _, _ in FIGURES]
+    assert printed == [name for name, _, _ in which.figures]
 
 
-def test_off_level_is_the_decks():
-    assert float(re.search(r"(?m)^let off = (\S+)$", BENCH.read_text()).group(1)) == \
-        bbm.OFF_LEVEL
+@pytest.mark.parametrize("cell", sorted(bbm.BENCHES))
+def test_off_level_is_the_decks(cell):
+    text = bbm.BENCHES[cell].deck.read_text()
+    assert float(re.search(r"(?m)^let off = (\S+)$", text).group(1)) == bbm.OFF_LEVEL
+
+
+@pytest.mark.parametrize("cell", sorted(bbm.BENCHES))
+def test_bench_loads_the_cells_it_instances(cell):
+    """The predriver and every driver that the deck instances are extracted, and no other."""
+    which = bbm.BENCHES[cell]
+    instanced = set(re.findall(r"(?m)^X\w+\s.*\s(OUTDRV_\w+|PREDRV\w*)\s*$",
+                               which.deck.read_text()))
+    assert instanced == set(which.cells)
 
 
 # ----------------------------------------------------------------------------
@@ -127,14 +139,21 @@ def test_passing_figures():
 
 
 @pytest.mark.parametrize("name, failing, passing", [
-    ("s15_rise_margin_ps", -0.001, 0.0),
-    ("t01_fall_margin_ps", -0.001, 0.0),
-    ("s01_ng_kick_v",      0.45,   0.449),
-    ("s15_en_pg_kick_v",   0.45,   0.449),
-    ("s15_overlap_ps",     0.1,    0.0),
-    ("t01_overlap_ps",     0.1,    0.0),
-    ("n_off_pct",          0.1,    0.0999),
-    ("p_off_pct",          0.1,    0.0999),
+    ("s15_rise_margin_ps",   -0.001, 0.0),
+    ("t01_fall_margin_ps",   -0.001, 0.0),
+    ("s4_01_fall_margin_ps", -0.001, 0.0),
+    ("t4_10_rise_margin_ps", -0.001, 0.0),
+    ("s01_ng_kick_v",        0.45,   0.449),
+    ("t4_01_pg_kick_v",      0.45,   0.449),
+    ("s15_en_pg_kick_v",     0.45,   0.449),
+    ("s4_10_en_ng_kick_v",   0.45,   0.449),
+    ("s15_overlap_ps",       0.1,    0.0),
+    ("t01_overlap_ps",       0.1,    0.0),
+    ("s4_01_overlap_ps",     0.1,    0.0),
+    ("n_off_pct",            0.1,    0.0999),
+    ("p_off_pct",            0.1,    0.0999),
+    ("n4_off_pct",           0.1,    0.0999),
+    ("p4_off_pct",           0.1,    0.0999),
 ])
 def test_bar_edges(name, failing, passing):
     lines = failures(figures(**{name: failing}))
@@ -149,29 +168,97 @@ def x2_figures(**changes):
     return values
 
 
-@pytest.mark.parametrize("name, value", [("n15_fall_margin_ps", -50.0),
-                                         ("n01_rise_margin_ps", -50.0)])
-def test_stretch_figures_not_judged(name, value):
-    """PREDRV_X2's margins at 178 ohm are printed only."""
-    assert failures(x2_figures(**{name: value}), bbm.BENCHES["PREDRV_X2"]) == []
-
-
-@pytest.mark.parametrize("name", ["x30_fall_margin_ps", "x01_rise_margin_ps"])
-def test_x2_margins_judged(name):
-    lines = failures(x2_figures(**{name: -0.001}), bbm.BENCHES["PREDRV_X2"])
+@pytest.mark.parametrize("name, failing, passing", [
+    ("s30_fall_margin_ps", -0.001, 0.0),
+    ("t01_rise_margin_ps", -0.001, 0.0),
+    ("t15_ng_kick_v",      0.45,   0.449),
+    ("t30_en_pg_kick_v",   0.45,   0.449),
+    ("s01_overlap_ps",     0.1,    0.0),
+    ("n_off_pct",          0.1,    0.0999),
+    ("p_off_pct",          0.1,    0.0999),
+])
+def test_x2_bar_edges(name, failing, passing):
+    which = bbm.BENCHES["PREDRV_X2"]
+    lines = failures(x2_figures(**{name: failing}), which)
     assert len(lines) == 1 and lines[0].startswith(f"{name} = ")
+    assert failures(x2_figures(**{name: passing}), which) == []
 
 
-def test_x2_table_matches_the_print_lines():
-    printed = [name for line in bbm.BENCH_X2.read_text().splitlines()
-               if re.match(r"print\s", line) for name in line.split()[1:]]
-    assert printed == [name for name, _, _ in bbm.FIGURES_X2]
-
-
-def test_x2_log_lacks_a_predrv_figure():
+def test_logs_of_the_two_benches_are_not_exchanged():
     """A PREDRV log read as PREDRV_X2's fails, and the other way round."""
-    with pytest.raises(BbmError, match="printed no x15_rise_margin_ps"):
+    with pytest.raises(BbmError, match="printed no s30_rise_margin_ps"):
         parse_log(log(), bbm.BENCHES["PREDRV_X2"])
+    x2_log = "\n".join(f"{name} = {value:e}" for name, value in x2_figures().items())
+    with pytest.raises(BbmError, match="printed no s01_en_pg_kick_v"):
+        parse_log(x2_log, bbm.BENCHES["PREDRV"])
+
+
+# ----------------------------------------------------------------------------
+# Route parameters
+# ----------------------------------------------------------------------------
+
+SHEET = 0.103           # ohm/sq, the kit's Metal2
+
+LEF = """MACRO CELL
+  PIN PG
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 1.000 10.000 1.200 ;
+    END
+  END PG
+  PIN NG
+    PORT
+      LAYER Metal2 ;
+        RECT 2.000 0.000 2.200 4.000 ;
+    END
+  END NG
+END CELL
+"""
+
+
+def pins(pg, ng):
+    return f"TITLE\n.param route_block = 120\n.param pin_pg = {pg}\n.param pin_ng = {ng}\n.end\n"
+
+
+@pytest.mark.parametrize("cell", sorted(bbm.BENCHES))
+def test_committed_benches_cover_the_pins(cell):
+    from folio.kit import Kit
+    sheet = Kit().wire_figures()[0]["Metal2"][1]
+    lef = (bbm.ROOT / "lef" / f"{cell}.lef").read_text()
+    assert bbm.pin_misses(bbm.BENCHES[cell].deck.read_text(), lef, sheet) == []
+
+
+def test_pin_by_hand():
+    # 50 squares (5.15 ohm) along x and 20 squares (2.06 ohm) along y
+    assert bbm.pin_ohms(LEF, "PG", SHEET) == 5.2
+    assert bbm.pin_ohms(LEF, "NG", SHEET) == 2.1
+
+
+def test_pin_param_just_inside_and_just_past():
+    assert bbm.pin_misses(pins(5.2, 2.1), LEF, SHEET) == []
+    lines = bbm.pin_misses(pins(5.1, 2.1), LEF, SHEET)
+    assert lines == ["pin_pg = 5.1 ohm, below the 5.2 ohm of the PG pin"]
+    lines = bbm.pin_misses(pins(5.2, 2.0), LEF, SHEET)
+    assert lines == ["pin_ng = 2 ohm, below the 2.1 ohm of the NG pin"]
+
+
+def test_pin_param_missing_or_garbled():
+    assert bbm.pin_misses("TITLE\n.param pin_pg = 5.2\n", LEF, SHEET) == ["no .param pin_ng (2.1 ohm)"]
+    with pytest.raises(BbmError, match="pin_ng = 'wide' is not a number"):
+        bbm.pin_misses(pins(5.2, "wide"), LEF, SHEET)
+
+
+@pytest.mark.parametrize("lef, message", [
+    (LEF.replace("PIN NG", "PIN EN").replace("END NG", "END EN"), "no pin NG"),
+    (LEF.replace("RECT 2.000 0.000 2.200 4.000 ;",
+                 "RECT 2.000 0.000 2.200 4.000 ;\n        RECT 2.000 5.000 2.200 6.000 ;"),
+     "not one Metal2 rectangle"),
+    (LEF.replace("LAYER Metal2 ;\n        RECT 2.000", "LAYER Metal1 ;\n        RECT 2.000"),
+     "not one Metal2 rectangle"),
+])
+def test_garbled_pin_fails(lef, message):
+    with pytest.raises(BbmError, match=message):
+        bbm.pin_misses(pins(5.2, 2.1), lef, SHEET)
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_block.py: gap and filler placement through OpenROAD, the row check, the
-# route resistance and capacitance, and the driver halo
+# test_block.py: placement, rows, gate nets, routes and sources of padctl
 # ----------------------------------------------------------------------------
 
 import math
@@ -17,7 +16,7 @@ from folio.block import __main__ as block_main
 from folio.block import merge
 from folio.block.deffile import DefError, macro_sizes, read_def
 from folio.block.placement import EMPTY_GAP_SITES, check_rows
-from folio.block.routes import ROUTE_LIMIT_OHM, route
+from folio.block.routes import ROUTE_LIMIT_OHM, gate_problems, route
 from folio.kit import LAYERS, Kit, KitError
 from folio.logic import filler
 from folio.logic.row import row
@@ -365,7 +364,109 @@ def test_garbled_rows_tcl_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_merge_fails_without_the_cell_gds(tmp_path, capsys):
-    with pytest.raises(FileNotFoundError, match="OUTDRV_S_16MA.gds not found"):
+    with pytest.raises(FileNotFoundError, match="OUTDRV_S_4MA.gds not found"):
         merge.merge(CASES / "gaps.def", tmp_path / "out.gds", gds=tmp_path)
     assert merge.main([str(tmp_path / "none.def"), str(tmp_path / "out.gds")]) == 1
     assert not (tmp_path / "out.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# the driver gate nets
+# ----------------------------------------------------------------------------
+
+GATES = ["n4 ( drv NG ) ( pre NG ) + USE SIGNAL", "p4 ( drv PG ) ( pre PG ) + USE SIGNAL",
+         "n16 ( drw NG ) ( prf NG ) + USE SIGNAL", "p16 ( drw PG ) ( prf PG ) + USE SIGNAL"]
+PAIR  = ["drv OUTDRV_S_16MA + FIXED ( 0 0 ) N", "drw OUTDRV_T_16MA + FIXED ( 96000 0 ) N",
+         cell("pre", "PREDRV", 0, y=22680), cell("prf", "PREDRV", 200, y=22680)]
+
+
+def gates(tmp_path, sizes, nets, names):
+    return gate_problems(read_def(write_def(tmp_path, PAIR, nets=nets)), sizes, names)
+
+
+def test_every_gate_net_checked_passes(tmp_path, sizes):
+    assert gates(tmp_path, sizes, GATES, ["n4", "p4", "n16", "p16"]) == []
+
+
+@pytest.mark.parametrize("left_out", ["n4", "p16"])
+def test_gate_net_left_out_fails(tmp_path, sizes, left_out):
+    names = [name for name in ("n4", "p4", "n16", "p16") if name != left_out]
+    pin = {"n4": "drv pin NG", "p16": "drw pin PG"}[left_out]
+    assert gates(tmp_path, sizes, GATES, names) == \
+        [f"gate net {left_out} of driver {pin} is not among the checked nets"]
+
+
+def test_checked_net_off_the_drivers_fails(tmp_path, sizes):
+    nets = GATES + ["x ( pre A ) ( prf A ) + USE SIGNAL"]
+    assert gates(tmp_path, sizes, nets, ["n4", "p4", "n16", "p16", "x"]) == \
+        ["checked net x reaches no driver gate pin"]
+
+
+def test_gate_pin_on_no_net_fails(tmp_path, sizes):
+    nets = GATES[:3] + ["p16 ( prf PG ) + USE SIGNAL"]
+    assert gates(tmp_path, sizes, nets, ["n4", "p4", "n16", "p16"]) == \
+        ["driver drw pin PG is on no net", "checked net p16 reaches no driver gate pin"]
+
+
+def test_garbled_connections_fail(tmp_path):
+    with pytest.raises(DefError, match="net n: connections .* not read"):
+        read_def(write_def(tmp_path, [], nets=["n ( a A ) ( b + USE SIGNAL"]))
+
+
+def test_connections_are_read(tmp_path):
+    design = read_def(write_def(tmp_path, [], nets=["n ( PIN n ) ( a A ) + USE SIGNAL", "m"]))
+    assert design.nets["n"].pins == [("PIN", "n"), ("a", "A")]
+    assert design.nets["m"].pins == []
+
+
+# ----------------------------------------------------------------------------
+# the block's sources: drivers, their predrivers and the checked nets
+# ----------------------------------------------------------------------------
+
+PREDRIVER = {"4MA": "PREDRV", "16MA": "PREDRV", "30MA": "PREDRV_X2"}
+
+
+def instances(path=ROOT / "block/padctl.v"):
+    """Instance name to (master, {pin: net}) of the block's Verilog."""
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    found = {}
+    for master, name, body in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", text, re.M):
+        if master != "module":
+            found[name] = (master, dict(re.findall(r"\.(\w+)\(\s*([^)]*?)\s*\)", body)))
+    return found
+
+
+def test_one_driver_of_each_class_and_style_each_behind_its_predriver():
+    found = instances()
+    drivers = {name: (master, pins) for name, (master, pins) in found.items() if master.startswith("OUTDRV_")}
+    assert sorted(master for master, _ in drivers.values()) == \
+        sorted(f"OUTDRV_{style}_{klass}" for style in "ST" for klass in PREDRIVER)
+    for name, (master, pins) in drivers.items():
+        for pin in ("PG", "NG"):
+            behind = [other for other, (kind, wires) in found.items()
+                      if kind.startswith("PREDRV") and wires.get(pin) == pins[pin]]
+            assert [found[other][0] for other in behind] == [PREDRIVER[master.rsplit("_", 1)[1]]], (name, pin)
+
+
+def test_makefile_checks_every_driver_gate_net():
+    recipe = re.search(r"^block:.*?(?=^\S)", (ROOT / "Makefile").read_text(), re.M | re.S).group(0)
+    nets = re.search(r"--nets ((?:[\w\[\]]+ |\\\n\s*)+)--report", recipe).group(1).split()
+    gate = [pins[pin] for master, pins in instances().values() if master.startswith("OUTDRV_")
+            for pin in ("PG", "NG")]
+    assert sorted(net for net in nets if net != "\\") == sorted(gate)
+
+
+def test_padctl_tcl_sets_each_predriver_beside_its_own_driver():
+    text = (ROOT / "block/padctl.tcl").read_text()
+    drivers = re.search(r"^set drivers \{(.*?)\}", text, re.M | re.S).group(1).split()[::2]
+    channels = re.search(r"foreach \{name slot\} \$drivers channel \{([^}]*)\}", text).group(1).split()
+    found = instances()
+    assert sorted(drivers) == sorted(name for name, (master, _) in found.items() if master.startswith("OUTDRV_"))
+    for driver, channel in zip(drivers, channels, strict=True):
+        assert found[channel][1]["PG"] == found[driver][1]["PG"]
+        assert found[channel][1]["NG"] == found[driver][1]["NG"]
+
+
+def test_merge_takes_every_master_of_the_block():
+    masters = {master for master, _ in instances().values()}
+    assert masters | {"FILL2", "FILL3", "FILL4"} == set(merge.CELLS)

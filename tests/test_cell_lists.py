@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from folio.bench import BenchError, deck_cells, require_cells
 from folio.driver.cells import DRIVERS
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -55,6 +56,21 @@ def signoff_drivers(text):
     return names
 
 
+def command_benches(text):
+    """{bench name: (cell list, deck path)} of every command bench; the deck is the one
+    .sp file that the command names."""
+    found = {}
+    for entry in tomllib.loads(text).get("bench", []):
+        if "command" not in entry:
+            continue
+        decks = [word for word in entry["command"].split() if word.endswith(".sp")]
+        if len(decks) != 1 or not isinstance(entry.get("cell"), list):
+            raise CellListError(f"folio.toml: bench {entry.get('name')} names no one deck "
+                                f"and cell list")
+        found[entry["name"]] = (entry["cell"], decks[0])
+    return found
+
+
 def same_cells(lists):
     """Raise unless every list names the same cells, each once."""
     for source, names in lists.items():
@@ -80,6 +96,14 @@ def test_driver_lists_agree():
         "folio/driver/cells.py": list(DRIVERS),
         "signoff/folio.toml": signoff_drivers(SIGNOFF.read_text()),
     })
+
+
+@pytest.mark.parametrize("name", ["kit_drive", "pad_cap"])
+def test_command_bench_lists_the_cells_of_its_deck(name):
+    cells, deck = command_benches(SIGNOFF.read_text())[name]
+    same_cells({f"folio.toml bench {name}": cells,
+                deck: deck_cells((ROOT / deck).read_text())[0],
+                "folio/driver/cells.py": list(DRIVERS)})
 
 
 def test_logic_and_filler_lists_agree():
@@ -155,6 +179,99 @@ def test_signoff_list_skips_row_cells():
 def test_unreadable_signoff_list_fails(text):
     with pytest.raises(CellListError):
         signoff_drivers(text)
+
+
+BENCH = '[[bench]]\nname = "pad_cap"\ncommand = "python -m folio.bench {deck}"\n{cells}'
+
+
+def test_bench_list_read():
+    text = BENCH.format(deck="benches/pad_cap.sp", cells='cell = ["OUTDRV_S_4MA"]\n')
+    assert command_benches(text) == {"pad_cap": (["OUTDRV_S_4MA"], "benches/pad_cap.sp")}
+
+
+@pytest.mark.parametrize("deck, cells", [
+    ("benches/pad_cap.sp", ""),
+    ("benches/pad_cap.py", 'cell = ["OUTDRV_S_4MA"]\n'),
+    ("a.sp b.sp", 'cell = ["OUTDRV_S_4MA"]\n'),
+    ("benches/pad_cap.sp", 'cell = "OUTDRV_S_4MA"\n'),
+])
+def test_unreadable_bench_list_fails(deck, cells):
+    with pytest.raises(CellListError, match="names no one deck"):
+        command_benches(BENCH.format(deck=deck, cells=cells))
+
+
+@pytest.mark.parametrize("listed, instanced", [
+    (["OUTDRV_S_4MA"], ["OUTDRV_S_4MA", "OUTDRV_T_30MA"]),
+    (["OUTDRV_S_4MA", "OUTDRV_T_30MA"], ["OUTDRV_S_4MA"]),
+])
+def test_bench_list_short_of_its_deck_fails(listed, instanced):
+    deck = "T\n" + "".join(f"X{i} a b c d e {cell}\n" for i, cell in enumerate(instanced))
+    with pytest.raises(CellListError, match="OUTDRV_T_30MA missing"):
+        same_cells({"bench": listed, "deck": deck_cells(deck)[0]})
+
+
+# ----------------------------------------------------------------------------
+# cells of a deck
+# ----------------------------------------------------------------------------
+
+DECK = """Title line
+XS4 high low s4_pad vio 0 OUTDRV_S_4MA
+XK4 0 vcore 0 vio low low k4_pad sg13g2_IOPadTriOut4mA  * three-state kit cell
+XREF n high 0 0 sg13_hv_nmos w=10.5u l=0.6u ng=14
+XT30 high low
++ t30_pad vio 0 OUTDRV_T_30MA
+XW a b WRAP
+.subckt WRAP a b
+XS4B a b c d e OUTDRV_S_4MA
+.ends
+.control
+* XNOT a b NOT_A_CELL
+.endc
+"""
+
+
+def test_deck_cells_read():
+    assert deck_cells(DECK) == (["OUTDRV_S_4MA", "OUTDRV_T_30MA"],
+                                ["sg13g2_IOPadTriOut4mA", "sg13_hv_nmos"])
+
+
+def test_instance_without_a_subcircuit_fails():
+    with pytest.raises(BenchError, match="names no subcircuit"):
+        deck_cells("Title\nXS4 w=1u\n")
+
+
+@pytest.fixture
+def files(tmp_path):
+    # the netlist names one cell in lower case, as ngspice does not mind
+    netlist, io_spice = tmp_path / "cells.spice", tmp_path / "io.spi"
+    netlist.write_text(".subckt OUTDRV_S_4MA PG NG PAD VDD VSS\n.ends\n"
+                       ".SUBCKT outdrv_t_30ma PG NG PAD VDD VSS\n.ENDS\n")
+    io_spice.write_text(".subckt sg13g2_IOPadTriOut4mA vss vdd iovss iovdd c2p c2p_en pad\n.ends\n")
+    return netlist, io_spice
+
+
+def test_deck_cells_all_defined_pass(files):
+    require_cells(DECK, *files)
+
+
+def test_deck_cell_missing_from_the_netlist_fails(files):
+    netlist, io_spice = files
+    netlist.write_text(".subckt OUTDRV_S_4MA PG NG PAD VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="no subcircuit OUTDRV_T_30MA, which the bench"):
+        require_cells(DECK, netlist, io_spice)
+
+
+def test_kit_cell_missing_from_the_kit_fails(files):
+    deck = DECK.replace("sg13g2_IOPadTriOut4mA", "sg13g2_IOPadTriOut30mA")
+    with pytest.raises(BenchError, match="no subcircuit sg13g2_IOPadTriOut30mA"):
+        require_cells(deck, *files)
+
+
+def test_missing_netlist_fails(files):
+    netlist, io_spice = files
+    netlist.unlink()
+    with pytest.raises(OSError):
+        require_cells(DECK, netlist, io_spice)
 
 
 def test_garbled_signoff_file_fails():

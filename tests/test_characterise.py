@@ -12,6 +12,7 @@ from folio.characterise.__main__ import energy_pj, load_results, save_results, t
 from folio.characterise.cells import CELLS, DISABLE_OHMS, Arc, CellSpec, Pin
 from folio.characterise.sim import (DISABLE_MOVE, CharacteriseError, Corner, figures,
                                     ramp_seconds)
+from folio.driver.cells import DRIVERS
 from folio.kit import Kit
 
 CASES = Path(__file__).parent / "cases/characterise"
@@ -76,6 +77,29 @@ def test_empty_log_of_a_real_deck_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # views
 # ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["OUTDRV_S_4MA", "OUTDRV_T_4MA", "OUTDRV_S_16MA",
+                                  "OUTDRV_T_16MA", "OUTDRV_S_30MA", "OUTDRV_T_30MA"])
+def test_every_driver_is_a_three_state_driver(name):
+    spec, first = CELLS[name], CELLS["OUTDRV_S_16MA"]
+    assert name in DRIVERS
+    assert (spec.pins, spec.arcs, spec.states) == (first.pins, first.arcs, first.states)
+    assert (spec.slews, spec.loads) == (first.slews, first.loads)
+
+    rows, columns = len(spec.slews), len(spec.loads)
+    grid = [[0.1 * (i + j) for j in range(columns)] for i in range(rows)]
+    tables = {(arc, edge): (grid,) * 3 for arc in spec.arcs for edge in arc.edges}
+    text = verilog.module(spec, tables)
+    centre = 0.1 * (rows // 2 + columns // 2)
+    assert f"module {name} (PG, NG, PAD);" in text
+    assert "bufif0 (PAD, 1'b1, PG);" in text and "bufif1 (PAD, 1'b0, NG);" in text
+    assert f"(PG => PAD) = ({centre:.4f}, {centre:.4f});" in text
+
+
+def test_every_driver_of_the_table_is_characterised():
+    assert sorted(name for name in CELLS if name.startswith("OUTDRV")) == sorted(DRIVERS)
+    assert sorted(name for name in verilog.BODIES if name.startswith("OUTDRV")) == sorted(DRIVERS)
+
 
 def test_filler_module_has_supply_ports_only():
     text = verilog.module(CELLS["FILL2"], {})
@@ -204,5 +228,6 @@ def test_results_of_another_grid_fail(tmp_path):
     tables[spec.arcs[0], "rise"] = (delay[:-1], slew, energy)
     save_results({"OUTDRV_S_16MA": {"spec": spec, "area": 1.0, "capacitance": {}, "leakage": {},
                                "tables": tables}}, tmp_path / "tt.json")
-    with pytest.raises(CharacteriseError, match="is not 7 by 7"):
+    with pytest.raises(CharacteriseError,
+                       match=f"is not {len(spec.slews)} by {len(spec.loads)}"):
         load_results(tmp_path / "tt.json", ["OUTDRV_S_16MA"])

@@ -185,6 +185,8 @@ def deck(tmp_path, text):
 
 def test_deck_param_names():
     assert comb.deck_param("OUTDRV_T_16MA", "NG") == "comb_t16_ng"
+    assert comb.deck_param("OUTDRV_S_4MA", "PG") == "comb_s4_pg"
+    assert comb.deck_param("OUTDRV_T_30MA", "PG") == "comb_t30_pg"
     with pytest.raises(comb.CombError):
         comb.deck_param("PREDRV", "PG")
 
@@ -204,14 +206,25 @@ def test_deck_without_the_param_or_garbled_fails(tmp_path):
         comb.deck_misses(tmp_path / "none.sp", results(20.0))
 
 
-def test_committed_bench_covers_the_drivers(tmp_path):
+# the bench of each driver's predriver, which holds its comb parameters
+BENCHES = {"4MA": "benches/predrv_bbm.sp", "16MA": "benches/predrv_bbm.sp",
+           "30MA": "benches/predrv_x2_bbm.sp"}
+
+
+def test_every_driver_has_a_bench():
+    assert {name.rsplit("_", 1)[-1] for name in DRIVERS} == set(BENCHES)
+
+
+@pytest.mark.parametrize("klass", sorted(BENCHES))
+def test_committed_bench_covers_the_drivers(tmp_path, klass):
     paths = []
     for name, slices in sorted(DRIVERS.items()):
-        driver = Driver(name, slices["nmos"], slices["pmos"], KIT, pad_cell(name))
-        paths.append(driver.write(tmp_path))
+        if name.endswith(f"_{klass}"):
+            driver = Driver(name, slices["nmos"], slices["pmos"], KIT, pad_cell(name))
+            paths.append(driver.write(tmp_path))
     found, failures = comb.check(paths, FIGURES)
     assert failures == []
-    assert comb.deck_misses(ROOT / "benches/predrv_bbm.sp", found) == []
+    assert comb.deck_misses(ROOT / BENCHES[klass], found) == []
 
 
 # ----------------------------------------------------------------------------

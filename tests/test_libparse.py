@@ -88,3 +88,30 @@ def test_missing_cell_pin_or_arc_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LibertyError, match="not found"):
         libparse.read(tmp_path / "none.lib")
+
+
+POWER = TEXT.replace("""      timing () {""", """      internal_power () {
+        related_pin : "PG";
+        related_pg_pin : VDD;
+        rise_power (t2) {
+          values ("2, 4", "6, 8");
+        }
+      }
+      internal_power () {
+        related_pin : "PG";
+        related_pg_pin : VDDC;
+        rise_power (t2) {
+          values ("1, 1", "1, 1");
+        }
+      }
+      timing () {""")
+
+
+def test_internal_power_groups_of_each_supply():
+    library = libparse.parse(POWER)
+    groups = libparse.internal_power(library, "DRV", "PAD", "PG")
+    assert [group.attributes["related_pg_pin"] for group in groups] == ["VDD", "VDDC"]
+    tables = [libparse.table(group, "rise_power", libparse.templates(library)) for group in groups]
+    assert sum(table.at(0.55, 5.5) for table in tables) == pytest.approx(6.0)
+    with pytest.raises(LibertyError, match="no internal_power from NG"):
+        libparse.internal_power(library, "DRV", "PAD", "NG")

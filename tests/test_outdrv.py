@@ -6,15 +6,22 @@ import klayout.db as db
 import pytest
 
 from folio.kit import LAYERS, Kit
-from folio.driver.cells import DRIVERS, pad_cell
+from folio.driver.cells import CLASSES, DRIVERS, KINDS, pad_cell
 from folio.driver.g0check import check
 from folio.driver.outdrv import PORTS, Driver
 
 # smallest G0, largest d + L + S, island count and finger count per slice
 EXPECTED = {
+    "OUTDRV_S_4MA":  {"nmos": (2.0, 1.71, 0, 6), "pmos": (2.0, 1.71, 0, 12)},
+    "OUTDRV_T_4MA":  {"nmos": (2.1, 2.09, 2, 6), "pmos": (2.1, 2.09, 9, 20)},
     "OUTDRV_S_16MA": {"nmos": (2.0, 1.71, 0, 12), "pmos": (2.0, 1.71, 0, 24)},
     "OUTDRV_T_16MA": {"nmos": (2.1, 2.09, 4, 10), "pmos": (2.1, 2.09, 2, 24)},
+    "OUTDRV_S_30MA": {"nmos": (2.0, 1.71, 0, 28), "pmos": (2.0, 1.71, 0, 28)},
+    "OUTDRV_T_30MA": {"nmos": (2.1, 2.09, 13, 28), "pmos": (2.1, 2.09, 6, 28)},
 }
+
+# the 30 mA slices do not fit side by side, so they are stacked
+STACKED = {"OUTDRV_S_30MA", "OUTDRV_T_30MA"}
 
 
 @pytest.fixture(scope="module", params=sorted(DRIVERS))
@@ -79,21 +86,30 @@ def test_outline_is_the_pad_cell_width(built):
     assert outline.height() <= 180000
 
 
-def test_both_styles_hold_the_class_width():
+@pytest.mark.parametrize("klass", sorted(CLASSES))
+def test_both_styles_hold_the_class_width(klass):
     for kind in ("nmos", "pmos"):
-        plain, islands = DRIVERS["OUTDRV_S_16MA"][kind], DRIVERS["OUTDRV_T_16MA"][kind]
+        plain, islands = (DRIVERS[f"OUTDRV_{style}_{klass}"][kind] for style in "ST")
         assert (plain.W, plain.d, plain.S, plain.L) == (islands.W, islands.d, islands.S, islands.L)
+        assert plain.W == CLASSES[klass]["W"][kind]
         assert plain.group is None and islands.group
 
 
-def test_slices_stand_side_by_side(built):
-    _, _, _, layout = built
-    placed = sorted((inst.bbox().left, inst.bbox(), inst.cell.name)
-                    for inst in layout.top_cell().each_inst())
-    (_, left, left_name), (_, right, right_name) = placed
-    assert left_name.endswith("__nmos0") and right_name.endswith("__pmos0")
-    assert left.right < right.left
-    assert left.bottom == right.bottom
+def test_every_driver_fills_the_pad_cell_of_its_class():
+    for name in DRIVERS:
+        assert pad_cell(name) == f"sg13g2_IOPadOut{KINDS[name][0][:-2]}mA"
+
+
+def test_slices_stand_side_by_side_or_stacked(built):
+    name, _, _, layout = built
+    placed = {inst.cell.name.rsplit("__", 1)[1]: inst.bbox() for inst in layout.top_cell().each_inst()}
+    nmos, pmos = placed["nmos0"], placed["pmos0"]
+    if name in STACKED:
+        assert nmos.top < pmos.bottom
+        assert nmos.left < pmos.left and nmos.right < pmos.right
+    else:
+        assert nmos.right < pmos.left
+        assert nmos.bottom == pmos.bottom
 
 
 # ----------------------------------------------------------------------------
@@ -106,24 +122,27 @@ RINGS = {("nmos", "inner"): "VSS", ("nmos", "outer"): "VDD",
 
 
 def metal_net(driver, label):
-    """Metal1 reached from a labelled Metal2 pin through Metal2 and Via1."""
+    """Metal1 reached from a labelled Metal2 pin through Metal2, Via1, Via2 and Metal3."""
     layout, top = driver.layout, driver.top
 
     def region(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
-    metal1, via1, metal2 = region("Metal1"), db.Region(top.begin_shapes_rec(
-        layout.layer(*LAYERS["Via1"]))), region("Metal2")
+    metal1, metal2, metal3 = region("Metal1"), region("Metal2"), region("Metal3")
+    via1 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via1"])))
+    via2 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Via2"])))
     texts = [shape.text for shape in top.shapes(layout.layer(*LAYERS["Metal2.text"])).each()
              if shape.is_text() and shape.text.string == label]
     point = texts[0].trans.disp.to_p()
-    upper = metal2.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
-    lower = db.Region()
-    for _ in range(metal1.count() + metal2.count() + 1):
-        size = upper.count() + lower.count()
-        lower = metal1.interacting(via1.interacting(upper))
-        upper = metal2.interacting(via1.interacting(lower))
-        if upper.count() + lower.count() == size:
+    middle = metal2.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    lower, upper = db.Region(), db.Region()
+    for _ in range(metal1.count() + metal2.count() + metal3.count() + 1):
+        size = middle.count() + lower.count() + upper.count()
+        lower = metal1.interacting(via1.interacting(middle))
+        upper = metal3.interacting(via2.interacting(middle))
+        middle = metal2.interacting(via1.interacting(lower)) + metal2.interacting(via2.interacting(upper))
+        middle = middle.merged()
+        if middle.count() + lower.count() + upper.count() == size:
             return lower
     raise AssertionError(f"{label} net did not settle")
 
@@ -158,3 +177,35 @@ def test_outer_ring_without_its_strap_is_found():
         if nets[supply].interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty():
             found.append((kind, ring))
     assert sorted(found) == [("nmos", "outer"), ("pmos", "outer")]
+
+
+def test_stacked_outer_ring_without_its_metal3_tie_is_found():
+    name = "OUTDRV_S_30MA"
+    driver = Driver(name, DRIVERS[name]["nmos"], DRIVERS[name]["pmos"], Kit(), pad_cell(name))
+    driver.build()
+    # the VDD tie of the NMOS outer ring is the only Via2 of the driver
+    driver.top.shapes(driver.layout.layer(*LAYERS["Via2"])).clear()
+    vdd = metal_net(driver, "VDD")
+    hole, edge = driver.geometry["nmos"].outer_ring_m1
+    point = driver.transforms["nmos"] * db.Point(edge.center().x, (hole.bottom + edge.bottom) // 2)
+    assert vdd.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+
+
+def test_stacked_outer_ring_without_its_vss_stub_is_found():
+    name = "OUTDRV_T_30MA"
+    driver = Driver(name, DRIVERS[name]["nmos"], DRIVERS[name]["pmos"], Kit(), pad_cell(name))
+    driver.build()
+    # the stub's cuts lie on the PMOS outer ring's left band, below the spine
+    hole, edge = (box.transformed(driver.transforms["pmos"])
+                  for box in driver.geometry["pmos"].outer_ring_m1)
+    band = db.Region(db.Box(edge.left, edge.bottom, hole.left, edge.top))
+    shapes = driver.top.shapes(driver.layout.layer(*LAYERS["Via1"]))
+    cuts = [shape for shape in shapes.each() if not band.interacting(db.Region(shape.box)).is_empty()]
+    assert cuts
+    for shape in cuts:
+        shapes.erase(shape)
+    vss = metal_net(driver, "VSS")
+    point = driver.transforms["pmos"] * db.Point(
+        driver.geometry["pmos"].outer_ring_m1[1].center().x,
+        (driver.geometry["pmos"].outer_ring_m1[0].bottom + driver.geometry["pmos"].outer_ring_m1[1].bottom) // 2)
+    assert vss.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()

@@ -7,20 +7,25 @@ import re
 import pytest
 
 from folio.logic import race
-from folio.logic.race import (COPIES, DECK_DIR, SEQUENCES, Figures, Point, RaceError, chunks,
-                              deck_body, failures, final_levels, format_result, parse_log,
-                              points, toggle_times, values, waveforms, worst, write_decks)
+from folio.logic.race import (DECK_DIR, SEQUENCES, Copy, Figures, Point, RaceError, chunks,
+                              copies, deck_body, failures, final_levels, format_result,
+                              parse_log, points, toggle_times, values, waveforms, worst,
+                              write_decks)
 
 SKEW = next(sequence for sequence in SEQUENCES if sequence.name == "a_fall_en_rise")
 PULSE = next(sequence for sequence in SEQUENCES if sequence.name == "a_high_pad_low")
+COPIES = copies("PREDRV")
 
 
 def figures(count, changes=None):
     """Passing figures of count points; changes maps (index, name) to the values of
-    both copies."""
-    table = {index: Figures([0.0, 0.0], [0.0, 0.0], [0.001, 0.002]) for index in range(count)}
-    for (index, name), pair in (changes or {}).items():
-        setattr(table[index], name, list(pair))
+    the first copies."""
+    width = len(COPIES)
+    table = {index: Figures([0.0] * width, [0.0] * width, [0.001] * width)
+             for index in range(count)}
+    for (index, name), first in (changes or {}).items():
+        values = getattr(table[index], name)
+        values[:len(first)] = first
     return table
 
 
@@ -107,14 +112,43 @@ def test_chunks_refused(parts):
         chunks(list(enumerate(points(100)))[:164], parts)
 
 
-def test_deck_prints_each_figure_per_copy():
+@pytest.mark.parametrize("cell", sorted(race.DRIVERS))
+def test_deck_prints_each_figure_per_copy(cell):
     chunk = list(enumerate(points(100)))[:3]
-    text = deck_body("TITLE", "PREDRV_X2", race.DRIVERS["PREDRV_X2"], chunk)
+    text = deck_body("TITLE", cell, chunk)
     assert text.startswith("TITLE\n") and text.rstrip().endswith(".end")
+    count = 2 * len(race.DRIVERS[cell])
     for name in race.FIGURES:
-        assert len(re.findall(rf"(?m)^print {name}$", text)) == len(chunk) * len(COPIES)
-    assert len(re.findall(r"(?m)^XDRIVER\d OUTDRV|^XDRIVER\d \S+ \S+ pad", text)) == 4
-    assert "RPG pg pgd {route_far}" in text and "RNG ng ngd {route_far}" in text
+        assert len(re.findall(rf"(?m)^print {name}$", text)) == len(chunk) * count
+    drivers = re.findall(r"(?m)^XDRIVER \S+ \S+ pad vdd_pin vss_pin (\S+)$", text)
+    assert sorted(drivers) == sorted(race.DRIVERS[cell] * 2)
+    assert text.count("RPG pg pgd {route_far_pg}") == text.count("RNG ng ngd {route_far_ng}") \
+        == len(race.DRIVERS[cell])
+
+
+def test_copies_of_every_load_and_gate():
+    assert [copy.name for copy in copies("PREDRV")] == ["pg_s16ma", "ng_s16ma", "pg_s4ma", "ng_s4ma"]
+    assert Copy("ng", "OUTDRV_T_4MA").label == "OUTDRV_T_4MA, route_far on NG"
+    with pytest.raises(RaceError, match="no driver load known for INV_X4"):
+        copies("INV_X4")
+
+
+@pytest.mark.parametrize("cell, pg, ng", [("PREDRV", 17.8, 10.8), ("PREDRV_X2", 29.1, 15.3)])
+def test_route_far_is_the_bound_the_pin_and_the_comb_limit(cell, pg, ng):
+    assert race.route_far(cell) == {"pg": pytest.approx(120 + pg + 50),
+                                    "ng": pytest.approx(120 + ng + 50)}
+    text = deck_body("TITLE", cell, list(enumerate(points(100)))[:1])
+    assert f".param route_far_pg = {120 + pg + 50:g}" in text
+    assert f".param route_far_ng = {120 + ng + 50:g}" in text
+
+
+def test_route_far_without_the_pin_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("TITLE\n.param route_block = 120\n.param pin_pg = 17.8\n.end\n")
+    monkeypatch.setitem(race.BENCHES, "PREDRV",
+                        race.BENCHES["PREDRV"].__class__("PREDRV", deck, (), [], ()))
+    with pytest.raises(RaceError, match="bench.sp has no .param pin_ng"):
+        race.route_far("PREDRV")
 
 
 def test_committed_decks_are_the_generators(tmp_path):
@@ -130,35 +164,36 @@ def test_committed_decks_are_the_generators(tmp_path):
 
 def test_log_parses():
     chunk = list(enumerate(points(100)))[4:7]
-    table = parse_log(log(chunk, {(5, "overlap_ps", 1): "3.75e+00"}), chunk)
+    table = parse_log(log(chunk, {(5, "overlap_ps", 1): "3.75e+00"}), chunk, len(COPIES))
     assert sorted(table) == [4, 5, 6]
-    assert table[5].overlap_ps == [0.0, 3.75]
+    assert table[5].overlap_ps == [0.0, 3.75, 0.0, 0.0]
 
 
 def test_missing_point():
     chunk = list(enumerate(points(100)))[:3]
     text = log(chunk).replace("race point 1:", "race point 9:")
     with pytest.raises(RaceError, match="no point 1"):
-        parse_log(text, chunk)
+        parse_log(text, chunk, len(COPIES))
 
 
 def test_missing_copy():
     chunk = list(enumerate(points(100)))[:2]
-    with pytest.raises(RaceError, match="point 1: 1 values of charge_fc"):
-        parse_log(log(chunk, {(1, "charge_fc", 0): None}), chunk)
+    with pytest.raises(RaceError, match=f"point 1: {len(COPIES) - 1} values of charge_fc, "
+                                        f"expected {len(COPIES)}"):
+        parse_log(log(chunk, {(1, "charge_fc", 0): None}), chunk, len(COPIES))
 
 
 @pytest.mark.parametrize("value", ["nan", "1.2.3", "inf"])
 def test_garbled_value(value):
     chunk = list(enumerate(points(100)))[:2]
     with pytest.raises(RaceError, match="point 0"):
-        parse_log(log(chunk, {(0, "settle_v", 1): value}), chunk)
+        parse_log(log(chunk, {(0, "settle_v", 1): value}), chunk, len(COPIES))
 
 
 def test_figure_before_any_point():
     chunk = list(enumerate(points(100)))[:1]
     with pytest.raises(RaceError, match="before any point"):
-        parse_log("overlap_ps = 0\n" + log(chunk), chunk)
+        parse_log("overlap_ps = 0\n" + log(chunk), chunk, len(COPIES))
 
 
 # ----------------------------------------------------------------------------
@@ -172,18 +207,19 @@ def test_figure_before_any_point():
 ])
 def test_bar_edges(name, failing, passing):
     all_points = points(100)
-    assert failures(figures(3), all_points) == []
-    lines = failures(figures(3, {(1, name): (passing, failing)}), all_points)
-    assert len(lines) == 1 and "point 1" in lines[0] and "route_far on NG" in lines[0]
-    assert failures(figures(3, {(1, name): (passing, passing)}), all_points) == []
+    assert failures(figures(3), all_points, COPIES) == []
+    lines = failures(figures(3, {(1, name): (passing, failing)}), all_points, COPIES)
+    assert len(lines) == 1 and "point 1" in lines[0]
+    assert "OUTDRV_S_16MA, route_far on NG" in lines[0]
+    assert failures(figures(3, {(1, name): (passing, passing)}), all_points, COPIES) == []
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_of_unequal_values_in_both_orders(order):
     pair = (2.5, 7.0)[::order]
     table = figures(4, {(1, "overlap_ps"): pair, (3, "overlap_ps"): (4.0, 0.0)})
-    value, index, copy = worst(table, "overlap_ps")
-    assert (value, index) == (7.0, 1) and copy == ("ng" if order == 1 else "pg")
+    value, index, copy = worst(table, "overlap_ps", COPIES)
+    assert (value, index) == (7.0, 1) and copy.gate == ("ng" if order == 1 else "pg")
 
 
 def test_result_names_the_worst_point():
@@ -193,7 +229,7 @@ def test_result_names_the_worst_point():
     text = format_result("PREDRV", race.corner_named("ff"), 100, all_points, table)
     assert text.startswith(race.FIRST_LINE + "\n")
     row = next(line for line in text.splitlines() if line.startswith(all_points[45].sequence.name))
-    assert "12.00" in row and "route_far on NG" in row
+    assert "12.00" in row and "OUTDRV_S_16MA, route_far on NG" in row
     assert text.rstrip().splitlines()[-1].startswith("point 45")
 
 

@@ -9,7 +9,7 @@ import pytest
 from folio.driver import shapes
 from folio.driver.cells import DRIVERS, pad_cell
 from folio.driver.comb import comb_acceptor
-from folio.driver.outdrv import EDGE_MARGIN
+from folio.driver.outdrv import EDGE_MARGIN, Driver
 from folio.driver.slice import SliceSpec
 from folio.kit import Kit
 
@@ -93,6 +93,11 @@ def test_density_limits_the_finger_width():
 @pytest.mark.parametrize("name", sorted(DRIVERS))
 def test_cell_table_holds_the_searched_shapes(name):
     pair, _, _ = shapes.search(name, KIT, comb_acceptor(KIT, pad=pad_cell(name)))
-    assert pair.arrangement == "side by side"
+    # the 30 mA pairs that fit side by side all carry a PMOS comb past 50 ohm
+    assert pair.arrangement == ("stacked" if name.endswith("_30MA") else "side by side")
+    # the search ranks by the height of the drawn driver, plates and bars grown
+    driver = Driver(name, pair.nmos.spec, pair.pmos.spec, KIT, pad_cell(name))
+    driver.build()
+    assert pair.height == driver.outline.height()
     for kind in ("nmos", "pmos"):
         assert getattr(pair, kind).spec == DRIVERS[name][kind], kind

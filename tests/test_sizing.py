@@ -64,13 +64,28 @@ def test_class_takes_the_recommended_width(text):
         assert CLASSES["16MA"]["W"][device] == row["W_um"], device
 
 
-def test_every_cell_shape_meets_the_target(text):
-    sweep = run_sizing.parse_result(text)["sweep"]
+@pytest.mark.parametrize("klass", sorted(CLASSES))
+def test_every_cell_shape_meets_the_target(klass):
+    sizing = run_sizing.Sizing(klass)
+    result = run_sizing.parse_result(sizing.result.read_text())
     for name, slices in DRIVERS.items():
+        if not name.endswith(f"_{klass}"):
+            continue
         for device, spec in slices.items():
-            current = sweep[device].get(spec.w, {}).get(spec.fingers)
-            assert current is not None, f"{name} {device} w = {spec.w} x {spec.fingers} not swept"
-            assert current >= run_sizing.TARGET, f"{name} {device}"
+            w, current = result["shapes"][device][spec.fingers]
+            assert w == spec.w, f"{name} {device}"
+            assert current >= sizing.target, f"{name} {device}"
+            assert CLASSES[klass]["W"][device] == result["recommended"][device]["W_um"]
+
+
+def test_shapes_of_another_width_fail(text):
+    lines = text.splitlines()
+    # the 4-finger row of the 42 um class width, widened to 11 um fingers
+    row = next(index for index, line in enumerate(lines)
+               if line.split()[:4] == ["nmos", "10.5", "4", "42"] and len(line.split()) == 5)
+    lines[row] = lines[row].replace("10.5", "  11", 1).replace("42", "44", 1)
+    with pytest.raises(run_sizing.SizingError, match="one class width"):
+        run_sizing.parse_result("\n".join(lines))
 
 
 def test_recommended_sizes_meet_class_with_margin(text):
@@ -94,13 +109,16 @@ def test_slice_widths_are_drawn_widths(text):
             assert round(row["slice_um"] * 1000) == draw(row["device"], row["w_um"], row["N"]), where
 
 
-def test_recommended_sizes_are_smallest(text):
-    result = run_sizing.parse_result(text)
+@pytest.mark.parametrize("klass", sorted(CLASSES))
+def test_recommended_sizes_are_smallest(klass):
+    sizing = run_sizing.Sizing(klass)
+    result = run_sizing.parse_result(sizing.result.read_text())
 
     for device, row in result["recommended"].items():
-        smallest = run_sizing.smallest_sizes(result["sweep"][device])
+        smallest = run_sizing.smallest_sizes(result["sweep"][device], sizing.target)
         best = run_sizing.recommend(run_sizing.measure(device, smallest, KIT),
-                                    run_sizing.pad_width(KIT), DRIVERS["OUTDRV_S_16MA"][device].w)
+                                    run_sizing.pad_width(KIT, sizing.pad),
+                                    DRIVERS[sizing.cell][device].w)
         assert (row["w_um"], row["N"]) == (best.w, best.fingers)
 
 

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from folio.kit import Kit
+from folio.driver.cells import DRIVERS, STYLES
 from folio.driver.outdrv import EDGE_MARGIN, Driver
 from folio.driver.slice import (RuleError, SliceDrawer, SliceSpec, Rules, check_spec, finger_span, nm,
                                 row_plan)
@@ -183,12 +184,16 @@ def test_width_fit():
     inside = replace(FIT_NMOS, G1=round(FIT_NMOS.G1 + spare / 2000, 3))
     assert side_by_side(inside) == nm(80.0) - 2 * EDGE_MARGIN
     past = replace(inside, G1=round(inside.G1 + 0.005, 3))
-    with pytest.raises(RuleError, match="side by side"):
+    with pytest.raises(RuleError, match="do not fit"):
         Driver("FIT", past, FIT_PMOS, KIT).build()
 
 
+# small rated currents keep the slices at the edge margin, so the height grows with G0
+SMALL = {"nmos": 1.0, "pmos": 1.0}
+
+
 def test_height_fit():
-    driver = Driver("FIT", FIT_NMOS, FIT_PMOS, KIT)
+    driver = Driver("FIT", FIT_NMOS, FIT_PMOS, KIT, rated=SMALL)
     driver.build()
     spare = nm(180.0) - driver.outline.height()
     assert spare > 0 and spare % 10 == 0
@@ -196,14 +201,60 @@ def test_height_fit():
     def grown(step):
         return [replace(spec, G0=round(spec.G0 + step, 3)) for spec in (FIT_NMOS, FIT_PMOS)]
 
-    driver = Driver("FIT", *grown(spare / 2000), KIT)
+    driver = Driver("FIT", *grown(spare / 2000), KIT, rated=SMALL)
     driver.build()
     assert driver.outline.height() == nm(180.0)
     with pytest.raises(RuleError, match="height"):
-        Driver("FIT", *grown(spare / 2000 + 0.005), KIT).build()
+        Driver("FIT", *grown(spare / 2000 + 0.005), KIT, rated=SMALL).build()
 
 
 def test_outline_is_the_pad_width():
     driver = Driver("FIT", FIT_NMOS, FIT_PMOS, KIT)
     driver.build()
     assert driver.outline.width() == nm(KIT.macro_size("sg13g2_IOPadOut16mA")[0])
+
+
+# ----------------------------------------------------------------------------
+# Folding
+# ----------------------------------------------------------------------------
+
+# 44 fingers of 5.25 um, the least W of the 30 mA PMOS, need 86.7 um in one row
+FOLD_PMOS = SliceSpec("pmos", W=231.0, w=5.25, **STYLES["S"])
+
+
+def stacked_fits(steps):
+    """Whether OUTDRV_S_30MA builds with its PMOS G1 grown by steps of 5 nm."""
+    slices = DRIVERS["OUTDRV_S_30MA"]
+    pmos = replace(slices["pmos"], G1=round(slices["pmos"].G1 + 0.005 * steps, 3))
+    try:
+        Driver("FIT", slices["nmos"], pmos, KIT, "sg13g2_IOPadOut30mA").build()
+    except RuleError as error:
+        assert "do not fit" in str(error)
+        return False
+    return True
+
+
+def test_slice_just_fitting_stands_in_one_row():
+    # the widest PMOS row of the stacked 30 mA driver, by bisection over 5 nm steps
+    low, high = 0, 2000
+    assert stacked_fits(low) and not stacked_fits(high)
+    for _ in range(12):
+        middle = (low + high) // 2
+        low, high = (middle, high) if stacked_fits(middle) else (low, middle)
+    assert high == low + 1
+    assert stacked_fits(low) and not stacked_fits(low + 1)
+
+
+def test_slice_needing_a_fold_is_refused_with_its_area():
+    with pytest.raises(RuleError, match="slice area"):
+        Driver("FOLD", DRIVERS["OUTDRV_S_30MA"]["nmos"], FOLD_PMOS, KIT,
+               "sg13g2_IOPadOut30mA").build()
+
+
+@pytest.mark.xfail(strict=True, reason="library:driver:folding: a slice wider than the pad "
+                   "cell is refused, not folded into rows of fingers")
+def test_slice_needing_a_fold_is_folded():
+    driver = Driver("FOLD", DRIVERS["OUTDRV_S_30MA"]["nmos"], FOLD_PMOS, KIT, "sg13g2_IOPadOut30mA")
+    driver.build()
+    rows = [inst for inst in driver.top.each_inst() if "__pmos" in inst.cell.name]
+    assert len(rows) == 2

@@ -11,9 +11,12 @@ from folio.sta import StaError, compare, parse_report, read_values
 
 FIXTURES = Path(__file__).parent / "fixtures/sta"
 
+# the recorded log and values hold the two 16 mA paths
+SIXTEEN = {letter: sta.DRIVERS[letter] for letter in ("s", "t")}
+
 
 def test_report_read():
-    figures, violations = parse_report((FIXTURES / "pull_rc_tt.log.txt").read_text())
+    figures, violations = parse_report((FIXTURES / "pull_rc_tt.log.txt").read_text(), SIXTEEN)
     assert figures["s_rise_delay"] == 2.6176 and figures["s_rise_slew"] == 33.6208
     assert figures["t_fall_delay"] == pytest.approx(2.5389)
     assert len(figures) == 8
@@ -30,15 +33,27 @@ def test_report_read():
 ])
 def test_garbled_report_fails(edit, match):
     with pytest.raises(StaError, match=match):
-        parse_report(edit((FIXTURES / "pull_rc_tt.log.txt").read_text()))
+        parse_report(edit((FIXTURES / "pull_rc_tt.log.txt").read_text()), SIXTEEN)
+
+
+def test_report_without_a_driver_of_the_series_fails():
+    with pytest.raises(StaError, match="no report for pad_s4 rise"):
+        parse_report((FIXTURES / "pull_rc_tt.log.txt").read_text())
 
 
 def test_bench_figures_read():
-    values = read_values(FIXTURES / "values.csv")
+    values = read_values(FIXTURES / "values.csv", SIXTEEN)
     assert set(values) == {"tt", "ss"}
-    assert values["tt"]["s15_rise_delay_ns"] == 2.588056
-    assert values["ss"]["t15_fall_slew_ns"] == 4.238921
+    assert values["tt"]["s_rise_delay_ns"] == 2.588056
+    assert values["ss"]["t_fall_slew_ns"] == 4.238921
     assert len(values["tt"]) == 8
+
+
+def test_each_class_takes_its_predriver_and_load():
+    text = sta.netlist()
+    assert "PREDRV u_s4 " in text and "PREDRV_X2 u_s30 " in text and "PREDRV_X2 u_t30 " in text
+    lines = sta.script("x.lib", "x.v").splitlines()
+    assert "set_load 10 [get_ports pad_t4]" in lines and "set_load 15 [get_ports pad_t30]" in lines
 
 
 @pytest.mark.parametrize("text, match", [
@@ -75,7 +90,7 @@ def bench_and_sta(scale=1.0, name="tt_s_rise_delay"):
 def test_five_percent_either_way(scale, misses):
     figures, bench = bench_and_sta(scale)
     rows, found, stale = compare(figures, bench, set())
-    assert len(rows) == 8 and len(found) == misses and stale == []
+    assert len(rows) == 4 * len(sta.DRIVERS) and len(found) == misses and stale == []
 
 
 @pytest.mark.parametrize("name", ["tt_s_rise_delay", "tt_t_fall_slew"])
@@ -116,8 +131,8 @@ def test_committed_liberty_times_every_edge_without_a_violation(tmp_path, corner
     figures, violations = parse_report(sta.run_sta(sta.ROOT / relative, tmp_path))
     assert violations == []
     # the disable arcs no longer carry the pull's RC, so every PAD slew is an enable
-    # transition of a few ns at 15 pF
-    assert all(0.5 < figures[f"{letter}_{edge}_slew"] < 6.0
+    # transition at 10 or 15 pF, up to 11.5 ns for the 4 mA class at ss
+    assert all(0.5 < figures[f"{letter}_{edge}_slew"] < 15.0
                for letter in sta.DRIVERS for edge in sta.EDGES)
 
 

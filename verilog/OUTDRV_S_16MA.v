@@ -10,7 +10,7 @@ module OUTDRV_S_16MA (PG, NG, PAD);
   bufif1 (PAD, 1'b0, NG);
 
   specify
-    (PG => PAD) = (1.0593, 1.2164);
-    (NG => PAD) = (1.1556, 1.0223);
+    (PG => PAD) = (1.1852, 1.2015);
+    (NG => PAD) = (1.1573, 1.1260);
   endspecify
 endmodule

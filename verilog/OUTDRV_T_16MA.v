@@ -10,7 +10,7 @@ module OUTDRV_T_16MA (PG, NG, PAD);
   bufif1 (PAD, 1'b0, NG);
 
   specify
-    (PG => PAD) = (1.0593, 1.2167);
-    (NG => PAD) = (1.1544, 1.0207);
+    (PG => PAD) = (1.1852, 1.2017);
+    (NG => PAD) = (1.1552, 1.1251);
   endspecify
 endmodule

@@ -90,6 +90,33 @@ foreach w 5 5.25 6 6.3 7 8 10.5 15.75
 end
 
 * ----------------------------------------------------------------------------
+* every finger count of the class width, which the shape search takes
+* ----------------------------------------------------------------------------
+
+* Each row is "shape tt device w N W current_mA".
+foreach n 2 4 6 8 10 12 14 16 20 24 28 30 40 42 48 50 56 60 70 80 84 100 112 120 140
+  let finger = 42/$n
+  set finger = "$&finger"
+  alterparam wn = $finger
+  alterparam nn = $n
+  reset
+  op
+  let current = -i(vsink)*1e3
+  echo "shape tt nmos $finger $n 42 $&current"
+end
+
+foreach n 2 4 6 8 10 12 14 16 18 20 24 28 30 36 40 42 48 50 56 60 70 72 80 84 90 100 112 120 126 140 144 150 168 180 200 210 240 252 280 300 336 350 360 400 420
+  let finger = 126/$n
+  set finger = "$&finger"
+  alterparam wp = $finger
+  alterparam np = $n
+  reset
+  op
+  let current = i(vsource)*1e3
+  echo "shape tt pmos $finger $n 126 $&current"
+end
+
+* ----------------------------------------------------------------------------
 * chosen sizes
 * ----------------------------------------------------------------------------
 

@@ -148,65 +148,82 @@ def drain_section(adpd):
 
 
 def per_width_section(adpd):
+    """Slice area per unit W of each style, per class where both styles were checked."""
     cells = adpd["cells"]
-    if not {"OUTDRV_S_16MA", "OUTDRV_T_16MA"} <= set(cells):
+    rows = []
+    for klass in ("4MA", "16MA", "30MA"):
+        plain, islands = f"OUTDRV_S_{klass}", f"OUTDRV_T_{klass}"
+        if not {plain, islands} <= set(cells):
+            continue
+        results = {(cell, result["device"]): result
+                   for cell in (plain, islands) for result in cells[cell]["slices"]}
+        both = {}
+        for device in sorted({device for _, device in results}):
+            per_w = {}
+            for cell in (plain, islands):
+                result = results[(cell, device)]
+                per_w[cell] = result["area_drawn"] / result["W"]
+                area, width = both.get(cell, (0.0, 0.0))
+                both[cell] = (area + result["area_drawn"], width + result["W"])
+            rows.append((klass.replace("MA", " mA"), device, f"{per_w[plain]:.2f}",
+                         f"{per_w[islands]:.2f}", f"{per_w[islands] / per_w[plain]:.3f}"))
+        per_w = {cell: area / width for cell, (area, width) in both.items()}
+        rows.append((klass.replace("MA", " mA"), "both slices", f"{per_w[plain]:.2f}",
+                     f"{per_w[islands]:.2f}", f"{per_w[islands] / per_w[plain]:.3f}"))
+    if not rows:
         return None
-    results = {(cell, result["device"]): result
-               for cell in ("OUTDRV_S_16MA", "OUTDRV_T_16MA") for result in cells[cell]["slices"]}
-    rows, both = [], {}
-    for device in sorted({device for _, device in results}):
-        per_w = {}
-        for cell in ("OUTDRV_S_16MA", "OUTDRV_T_16MA"):
-            result = results[(cell, device)]
-            per_w[cell] = result["area_drawn"] / result["W"]
-            area, width = both.get(cell, (0.0, 0.0))
-            both[cell] = (area + result["area_drawn"], width + result["W"])
-        rows.append((device, f"{per_w['OUTDRV_S_16MA']:.2f}", f"{per_w['OUTDRV_T_16MA']:.2f}",
-                     f"{per_w['OUTDRV_T_16MA'] / per_w['OUTDRV_S_16MA']:.3f}"))
-    per_w = {cell: area / width for cell, (area, width) in both.items()}
-    rows.append(("both slices", f"{per_w['OUTDRV_S_16MA']:.2f}", f"{per_w['OUTDRV_T_16MA']:.2f}",
-                 f"{per_w['OUTDRV_T_16MA'] / per_w['OUTDRV_S_16MA']:.3f}"))
     return "\n\n".join([
         "## 4 Area per unit width",
-        "Table 4 gives the drawn slice area per um of channel width. It is taken from the "
-        "slice boxes, because the driver outline is the pad cell width for every style.",
+        "Table 4 gives the drawn slice area per um of channel width of each class, OUTDRV_T "
+        "against OUTDRV_S. It is taken from the slice boxes, because the driver outline is the "
+        "pad cell width for every style. Each style has its own least-height shapes, so the "
+        "ratio holds the island cost and the change of shape together.",
         "Table 4. Slice area per unit W",
-        table(("device", "OUTDRV_S_16MA (um2/um)", "OUTDRV_T_16MA (um2/um)", "T / S"), rows)])
+        table(("class", "device", "OUTDRV_S (um2/um)", "OUTDRV_T (um2/um)", "T / S"), rows)])
 
 
-def sizing_sweep(path):
-    """{device: {w: {N: mA}}} of the sizing deck's result file, at tt and Vds = Vgs = VDD."""
+def sizing_results(paths):
+    """{class: parsed result} of the sizing decks' result files (outdrv_4ma.result ...)."""
     script = ROOT / "benches/sizing/run_sizing.py"
     specification = importlib.util.spec_from_file_location("run_sizing", script)
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} not found")
-    try:
-        return module.parse_result(path.read_text())["sweep"]
-    except module.SizingError as error:
-        raise ReportError(f"{path}: {error}") from None
+    results = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise ReportError(f"{path} not found")
+        klass = path.stem.replace("outdrv_", "").upper()
+        try:
+            results[klass] = module.parse_result(path.read_text())
+        except module.SizingError as error:
+            raise ReportError(f"{path}: {error}") from None
+    return results
 
 
-def current_per_area(shape, sweep):
-    """Ids at tt in mA and Ids per drawn slice area in uA/um2 of a shape record."""
+def current_per_area(shape, result):
+    """Ids at tt in mA and Ids per drawn slice area in uA/um2 of a shape record, from the
+    sizing deck's figure of the shape's finger count at the class width."""
     kind = "nmos" if shape["device"].endswith("nmos") else "pmos"
-    current = sweep.get(kind, {}).get(shape["w_um"], {}).get(shape["N"])
-    if current is None:
-        raise ReportError(f"the sizing sweep holds no {kind} w = {shape['w_um']:g} um x {shape['N']}")
+    w, current = result["shapes"].get(kind, {}).get(shape["N"], (None, None))
+    if current is None or abs(w - shape["w_um"]) > 1e-6:
+        raise ReportError(f"the sizing deck holds no {kind} w = {shape['w_um']:g} um x {shape['N']}")
     return current, 1000 * current / shape["area_um2"]
 
 
-def shapes_section(shapes, sweep):
+def shapes_section(shapes, sizing, pads):
     outline_rows, rows = [], []
     for cell, entry in shapes.items():
+        klass = cell.rsplit("_", 1)[1]
+        if klass not in sizing:
+            raise ReportError(f"{cell}: no sizing result of the {klass} class")
         width, height = entry["outline_um"]
-        outline_rows.append((cell, entry["arrangement"], f"{width:.2f} x {height:.2f}"))
+        pad, pad_height = pads[cell]
+        outline_rows.append((cell, entry["arrangement"], f"{width:.2f} x {height:.2f}", pad,
+                             f"{pad_height:.2f}", f"{height / pad_height:.3f}"))
         for choice in ("least_height", "least_area"):
             for kind in ("nmos", "pmos"):
                 shape = entry[choice][kind]
-                current, density = current_per_area(shape, sweep)
+                current, density = current_per_area(shape, sizing[klass])
                 group = f", islands every {shape['group']}" if shape["group"] else ""
                 rows.append((cell, choice.replace("_", " "), shape["device"],
                              f"{shape['w_um']:g} x {shape['N']}{group}",
@@ -215,17 +232,20 @@ def shapes_section(shapes, sweep):
     return "\n\n".join([
         "## 6 Shapes and current per area",
         "The finger shapes come from the shape search (make shapes, build/shapes/shapes.json). "
-        "Each driver takes the pair of least driver height that fits the pad cell, "
-        "side by side where the two slices fit its width, among the shapes that the rules and "
-        "the current-density limits allow and whose gate combs stay within 50 ohm. Table 7 "
-        "gives the outlines.",
-        "Table 7. Driver outline",
-        table(("cell", "slices", "outline (um)"), outline_rows),
+        "Each driver takes the pair of least driver height that fits the pad cell of its class, "
+        "side by side where the two slices fit its width and stacked otherwise, among the "
+        "shapes that the rules and the current-density limits allow, that carry the class "
+        "current with its 15 % margin at tt and whose gate combs stay within 50 ohm. Table 7 "
+        "gives the outlines beside the height of the kit's pad cell of the same class.",
+        "Table 7. Driver outline against the kit pad cell",
+        table(("cell", "slices", "outline (um)", "kit cell", "kit height (um)", "height / kit"),
+              outline_rows),
         "Table 8 sets the shapes of least height beside those of least drawn slice area, which "
         "are the paper's comparison and are not built. Ids is the sizing deck's current at tt, "
-        "25 C and Vds = Vgs = 3.3 V (benches/sizing/outdrv_16ma.result), divided by the drawn "
-        "slice box. A least-area shape is held to the rules and the current-density limits but "
-        "not to the comb limit.",
+        "25 C and Vds = Vgs = 3.3 V for that finger count at the class width "
+        "(benches/sizing/outdrv_*.result), divided by the drawn slice box. A least-area shape "
+        "is held to the rules, the current-density limits and the class current but not to the "
+        "comb limit.",
         "Table 8. Ids per drawn slice area",
         table(("cell", "shape", "device", "w x N (um)", "slice box (um)", "area (um2)",
                "Ids (mA)", "Ids / area (uA/um2)"), rows)])
@@ -281,6 +301,17 @@ capacitance of Table 6 are reported and not modelled. The island column of Table
 project's extension of Eq. 1, and the paper gives no figure to compare it with."""
 
 
+def pad_heights(shapes):
+    """{cell: (kit pad cell, its LEF height in um)} of every driver in the shapes."""
+    from folio.driver.cells import pad_cell
+    from folio.kit import Kit, KitError
+    try:
+        kit = Kit()
+        return {cell: (pad_cell(cell), kit.macro_size(pad_cell(cell))[1]) for cell in shapes}
+    except (KitError, KeyError) as error:
+        raise ReportError(f"pad cell height: {error}") from None
+
+
 def same_run(adpd, drain):
     """Both inputs must come from one commit, tree state and set of netlists."""
     keys = ("commit", "changed", "netlists")
@@ -290,7 +321,7 @@ def same_run(adpd, drain):
                           f"({second}) come from different runs")
 
 
-def render(adpd, drain, shapes=None, sweep=None):
+def render(adpd, drain, shapes=None, sizing=None, pads=None):
     parts = [FIRST_LINE, "# FOLIO area report", run_section(adpd),
              area_section(adpd), drain_section(adpd)]
     per_width = per_width_section(adpd)
@@ -298,7 +329,7 @@ def render(adpd, drain, shapes=None, sweep=None):
         parts.append(per_width)
     parts.append(capacitance_section(drain))
     if shapes is not None:
-        parts.append(shapes_section(shapes, sweep))
+        parts.append(shapes_section(shapes, sizing, pads))
     parts.append(NOT_COMPARED)
     return "\n\n".join(parts) + "\n"
 
@@ -308,7 +339,8 @@ def main(argv=None):
     parser.add_argument("--adpd", default="build/area/adpd.json")
     parser.add_argument("--drain-cap", default="build/area/drain_cap.json")
     parser.add_argument("--shapes", default="build/shapes/shapes.json")
-    parser.add_argument("--sizing", default="benches/sizing/outdrv_16ma.result")
+    parser.add_argument("--sizing", nargs="+", default=sorted(
+        str(path.relative_to(ROOT)) for path in (ROOT / "benches/sizing").glob("outdrv_*.result")))
     parser.add_argument("--out", default="doc/area_report.md")
     args = parser.parse_args(argv)
 
@@ -321,7 +353,7 @@ def main(argv=None):
         shapes = load(args.shapes, ())
         if not shapes:
             raise ReportError(f"{args.shapes}: no driver")
-        text = render(adpd, drain, shapes, sizing_sweep(args.sizing))
+        text = render(adpd, drain, shapes, sizing_results(args.sizing), pad_heights(shapes))
     except (ReportError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# __main__.py: rows and driver routes of the routed padctl block
+# __main__.py: rows, gate nets and gate routes of a routed block
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -9,7 +9,7 @@ from pathlib import Path
 
 from folio.block.deffile import DefError, macro_sizes, read_def
 from folio.block.placement import check_rows
-from folio.block.routes import ROUTE_LIMIT_OHM, route
+from folio.block.routes import ROUTE_LIMIT_OHM, gate_problems, route
 from folio.kit import Kit, KitError
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -27,7 +27,7 @@ def halo(rows_tcl=ROWS_TCL):
     return tgo_e + float(sums["halo_x"]), tgo_e + float(sums["halo_y"])
 
 
-def report(design, rows, routes):
+def report(design, rows, routes, gates=()):
     lines = [f"block {design.name}",
              f"die {design.die[2] / design.units:.2f} x {design.die[3] / design.units:.2f} um",
              f"row cells {rows.cells}, fillers {rows.fillers}",
@@ -43,6 +43,8 @@ def report(design, rows, routes):
                      f"{item.resistance:.1f} ohm, {item.capacitance_ff:.2f} fF")
     for problem in rows.problems:
         lines.append(f"FAIL {problem}")
+    for problem in gates:
+        lines.append(f"FAIL {problem}")
     for item in routes:
         if item.resistance > ROUTE_LIMIT_OHM:
             lines.append(f"FAIL route {item.net}: {item.resistance:.1f} ohm over {ROUTE_LIMIT_OHM:.0f} ohm")
@@ -51,23 +53,25 @@ def report(design, rows, routes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m folio.block",
-                                     description="Rows and driver routes of a routed block.")
+                                     description="Rows, gate nets and gate routes of a routed block.")
     parser.add_argument("definition", help="placed and routed DEF")
     parser.add_argument("--lef", nargs="+", required=True, help="site and cell LEF files")
-    parser.add_argument("--nets", nargs="+", required=True, help="driver gate nets")
+    parser.add_argument("--nets", nargs="+", required=True, help="all driver gate nets of the block")
     parser.add_argument("--report", help="file for the report")
     parser.add_argument("--pdk-root")
     args = parser.parse_args(argv)
 
     try:
         design = read_def(args.definition)
-        rows = check_rows(design, macro_sizes(args.lef), halo())
+        sizes = macro_sizes(args.lef)
+        rows = check_rows(design, sizes, halo())
+        gates = gate_problems(design, sizes, args.nets)
         layers, vias = Kit(root=args.pdk_root).wire_figures()
         routes = [route(design, name, layers, vias) for name in args.nets]
     except (DefError, KitError, OSError) as error:
         print(f"folio.block: error: {error}", file=sys.stderr)
         return 1
-    lines = report(design, rows, routes)
+    lines = report(design, rows, routes, gates)
     text = "\n".join(lines) + "\n"
     if args.report:
         Path(args.report).write_text(text)

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# deffile.py: the parts of a placed or routed DEF that the block checks read
+# deffile.py: what the block checks read of a DEF
 # ----------------------------------------------------------------------------
-# Rows, components, placement blockages and the regular wiring of nets. Anything
-# else in those sections that this reader does not know stops it with DefError.
+# Rows, components, placement blockages, and the connections and regular wiring of
+# nets. Anything else in those sections that this reader does not know stops it
+# with DefError.
 
 import re
 from dataclasses import dataclass, field
@@ -46,6 +47,7 @@ class Segment:
 @dataclass
 class Net:
     name: str
+    pins: list = field(default_factory=list)
     segments: list = field(default_factory=list)
     vias: list = field(default_factory=list)
     patches: int = 0
@@ -166,14 +168,25 @@ def _wiring(net, text):
                 raise DefError(f"net {net.name}: {token!r} in a routing element not read")
 
 
+def _connections(net, head):
+    """The (component, pin) pairs of a net statement's head, PIN for a port."""
+    pairs = re.findall(r"\( (\S+) (\S+) \)", head)
+    if " ".join(f"( {a} {b} )" for a, b in pairs) != head:
+        raise DefError(f"net {net.name}: connections {head[:60]!r} not read")
+    net.pins.extend(pairs)
+
+
 def _nets(text):
     count, body = _section(text, "NETS")
     if count is None:
         raise DefError("no NETS section")
     nets = {}
     for statement in _statements(body):
-        name = statement.split(" ", 1)[0]
+        name, _, rest = statement.partition(" ")
         net = Net(name)
+
+        # connections, up to the first option
+        _connections(net, f" {rest}".split(" + ", 1)[0].strip())
         if "+ NONDEFAULTRULE" in statement:
             raise DefError(f"net {name}: a non-default rule is not read")
         routed = statement.find("+ ROUTED")

@@ -11,7 +11,8 @@ import klayout.db as db
 from folio.kit import LAYER_MAP, TECH_LEF, Kit, KitError
 
 ROOT  = Path(__file__).resolve().parents[2]
-CELLS = ("OUTDRV_S_16MA", "OUTDRV_T_16MA", "INV_X4", "PREDRV", "PREDRV_X2", "FILL2", "FILL3", "FILL4")
+CELLS = ("OUTDRV_S_4MA", "OUTDRV_T_4MA", "OUTDRV_S_16MA", "OUTDRV_T_16MA", "OUTDRV_S_30MA",
+         "OUTDRV_T_30MA", "INV_X4", "PREDRV", "PREDRV_X2", "FILL2", "FILL3", "FILL4")
 
 
 def merge(definition, output, cells=CELLS, gds=ROOT / "build/gds", lef=ROOT / "lef"):

@@ -7,8 +7,10 @@ from dataclasses import dataclass, field
 # index grids: input slew in ns (10 to 90 %), load in pF
 LOGIC_SLEWS  = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0)
 LOGIC_LOADS  = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5)
-DRIVER_SLEWS = (0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 4.0)
-DRIVER_LOADS = (1.0, 2.0, 5.0, 10.0, 15.0, 25.0, 50.0)
+# The drivers' grids are 5 x 5, thinned from 7 x 7 so that six drivers fit the CI time;
+# they keep 10 pF, at which the 4 mA class is compared, and 15 pF
+DRIVER_SLEWS = (0.05, 0.2, 1.0, 2.0, 4.0)
+DRIVER_LOADS = (1.0, 5.0, 10.0, 15.0, 50.0)
 
 # PAD is held by this resistor to the far rail for the disable arcs
 DISABLE_OHMS = 1000.0
@@ -83,8 +85,12 @@ CELLS = {
         ({"A": 0}, {"A": 1})),
     "PREDRV": _predriver("PREDRV"),
     "PREDRV_X2": _predriver("PREDRV_X2"),
+    "OUTDRV_S_4MA": _driver("OUTDRV_S_4MA"),
+    "OUTDRV_T_4MA": _driver("OUTDRV_T_4MA"),
     "OUTDRV_S_16MA": _driver("OUTDRV_S_16MA"),
     "OUTDRV_T_16MA": _driver("OUTDRV_T_16MA"),
+    "OUTDRV_S_30MA": _driver("OUTDRV_S_30MA"),
+    "OUTDRV_T_30MA": _driver("OUTDRV_T_30MA"),
     "FILL2": CellSpec("FILL2", ()),
     "FILL3": CellSpec("FILL3", ()),
     "FILL4": CellSpec("FILL4", ()),

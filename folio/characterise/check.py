@@ -25,7 +25,14 @@ LIMITS = runfiles.LIMITS
 TOLERANCE = 0.05
 
 # bench prefix of each driver
-DRIVERS = {"s": "OUTDRV_S_16MA", "t": "OUTDRV_T_16MA"}
+DRIVERS = {
+    "s":   "OUTDRV_S_16MA",
+    "t":   "OUTDRV_T_16MA",
+    "s4":  "OUTDRV_S_4MA",
+    "t4":  "OUTDRV_T_4MA",
+    "s30": "OUTDRV_S_30MA",
+    "t30": "OUTDRV_T_30MA",
+}
 
 # disable arcs: bench prefix, related pin, delay and transition tables
 DISABLE_ARCS = {"pg": ("PG", "cell_fall", "fall_transition"),

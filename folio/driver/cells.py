@@ -4,15 +4,27 @@
 
 from folio.driver.slice import SliceSpec
 
-# Drive classes: total W of each slice from the sizing deck, the kit pad cell whose
-# footprint a driver fills, and the rated DC current that sets the current-density
-# limit (sink at VOL = 0.4 V, source at VOH = VDD - 0.4 V, tt), rounded up from the
-# drive bench of the sign-off of commit b593744 (8.07 and 6.52 mA)
+# Drive classes: total W of each slice from the class's sizing deck, the kit pad cell
+# whose footprint a driver fills, and the rated DC current that sets the current-density
+# limits (sink at VOL = 0.4 V, source at VOH = VDD - 0.4 V, tt), rounded up over both
+# styles from the drive bench: of the sign-off of commit b593744 for 16 mA (8.07 and
+# 6.52 mA), of a spec run on the tree of the drive series' second step for 4 mA (1.944,
+# and 1.687 and 1.732 mA) and 30 mA (14.480 and 12.270 mA)
 CLASSES = {
+    "4MA": {
+        "pad":      "sg13g2_IOPadOut4mA",
+        "W":        {"nmos": 10.5, "pmos": 31.5},
+        "rated_ma": {"nmos": 2.0, "pmos": 1.8},
+    },
     "16MA": {
         "pad":      "sg13g2_IOPadOut16mA",
         "W":        {"nmos": 42.0, "pmos": 126.0},
         "rated_ma": {"nmos": 8.1, "pmos": 6.6},
+    },
+    "30MA": {
+        "pad":      "sg13g2_IOPadOut30mA",
+        "W":        {"nmos": 77.0, "pmos": 238.0},
+        "rated_ma": {"nmos": 14.5, "pmos": 12.3},
     },
 }
 
@@ -32,14 +44,22 @@ def driver(klass, style, nmos, pmos):
 
 # class and style of every driver
 KINDS = {
+    "OUTDRV_S_4MA":  ("4MA", "S"),
+    "OUTDRV_T_4MA":  ("4MA", "T"),
     "OUTDRV_S_16MA": ("16MA", "S"),
     "OUTDRV_T_16MA": ("16MA", "T"),
+    "OUTDRV_S_30MA": ("30MA", "S"),
+    "OUTDRV_T_30MA": ("30MA", "T"),
 }
 
 # finger widths and groups of least driver height, as python -m folio.driver.shapes finds them
 DRIVERS = {
+    "OUTDRV_S_4MA":  driver("4MA", "S", nmos=(1.75, None), pmos=(2.625, None)),
+    "OUTDRV_T_4MA":  driver("4MA", "T", nmos=(1.75, 2), pmos=(1.575, 2)),
     "OUTDRV_S_16MA": driver("16MA", "S", nmos=(3.5, None), pmos=(5.25, None)),
     "OUTDRV_T_16MA": driver("16MA", "T", nmos=(4.2, 2), pmos=(5.25, 8)),
+    "OUTDRV_S_30MA": driver("30MA", "S", nmos=(2.75, None), pmos=(8.5, None)),
+    "OUTDRV_T_30MA": driver("30MA", "T", nmos=(2.75, 2), pmos=(8.5, 4)),
 }
 
 

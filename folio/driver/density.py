@@ -93,7 +93,7 @@ class Item:
 
     @property
     def share(self):
-        return self.current / self.limit
+        return self.current / self.limit if self.limit > 0 else float("inf")
 
     @property
     def passed(self):
@@ -227,6 +227,49 @@ def _height_at(metal, x):
     return min(part.bbox().height() for part in line.each())
 
 
+def _height_through(metal, x, y):
+    """Vertical extent in nm of the piece of a Metal2 polygon on the line at x that holds
+    the point (x, y)."""
+    frame = metal.bbox()
+    line = metal & db.Region(db.Box(x - 1, frame.bottom, x + 1, frame.top))
+    for part in line.each():
+        box = part.bbox()
+        if box.bottom <= y <= box.top:
+            return box.height()
+    return 0
+
+
+def _width_at(metal, y):
+    """Summed horizontal extent in nm of a Metal2 polygon along the line at y."""
+    frame = metal.bbox()
+    line = metal & db.Region(db.Box(frame.left, y - 1, frame.right, y + 1))
+    return sum(part.bbox().width() for part in line.each())
+
+
+def along_pin(pin, metal, entries, dbu, step=200):
+    """The PAD Metal2 along its pin at the x where it is most loaded. PAD may be tapped
+    anywhere along the pin and one slice is on at a time, whose current enters evenly
+    over (left, right) of entries, so the current across x is the larger share of one
+    slice's entries on either side of x."""
+    worst = None
+    for x in range(pin.left + step // 2, pin.right - step // 2 + 1, step):
+        height = _height_through(metal, x, pin.bottom + 1) * dbu
+        current = 0.0
+        for amount, left, right in entries:
+            if right <= left:
+                raise DensityError("a slice whose current enters PAD over no width")
+            beyond = max(min((right - x) / (right - left), 1.0), 0.0)
+            before = max(min((x - left) / (right - left), 1.0), 0.0)
+            current = max(current, amount * max(beyond, before))
+        item = Item(f"PAD Metal2 along the pin, {height:.2f} um high at x = {x * dbu:.2f} um",
+                    current, height * METAL2_MA_PER_UM)
+        if worst is None or item.share > worst.share:
+            worst = item
+    if worst is None:
+        raise DensityError("the PAD pin is too short to walk along")
+    return worst
+
+
 def measure(path, sink_ma, source_ma):
     """Items of a driver at its rated sink (NMOS) and source (PMOS) current."""
     path = Path(path)
@@ -265,15 +308,47 @@ def measure(path, sink_ma, source_ma):
             raise DensityError(f"layout {path}: no {net} pin on Metal2")
     dbu = layout.dbu
     boxes = sorted((inst.bbox() for inst in top.each_inst()), key=lambda box: box.left)
-    gap = (boxes[0].right + boxes[-1].left) // 2
     pad_box, pad_metal = pins["PAD"]
-    height = _height_at(pad_metal, gap) * dbu
-    result.items.append(Item(f"PAD Metal2 {height:.2f} um high between the slices",
-                             max(sink_ma, source_ma), height * METAL2_MA_PER_UM))
+    slices = {kind: next(inst.bbox() for inst in top.each_inst() if inst.cell.cell_index()
+                         == kinds[kind].cell_index()) for kind in kinds}
+    entries = [(sink_ma, slices["nmos"].left, slices["nmos"].right),
+               (source_ma, slices["pmos"].left, slices["pmos"].right)]
+    if boxes[0].right <= boxes[-1].left:
+        gap = (boxes[0].right + boxes[-1].left) // 2
+        height = _height_at(pad_metal, gap) * dbu
+        result.items.append(Item(f"PAD Metal2 {height:.2f} um high between the slices",
+                                 max(sink_ma, source_ma), height * METAL2_MA_PER_UM))
+    else:
+        # stacked: the PMOS current comes down the PAD column and the NMOS current goes up
+        # the VSS column, both crossing the gap between the slices, and the plates carry
+        # their slice's current along their length to those columns
+        lower, upper = sorted(boxes, key=lambda box: box.bottom)
+        levels = range(lower.top + 50, upper.bottom - 49, 100)
+        # the PMOS current reaches the pin down the PAD column
+        level = min(levels, key=lambda y: _width_at(pad_metal, y))
+        column = (pad_metal & db.Region(db.Box(lower.left, level - 1, upper.right, level + 1))).bbox()
+        entries[1] = (source_ma, column.left, column.right)
+        for net, metal, current in (("PAD", pad_metal, source_ma), ("VSS", pins["VSS"][1], sink_ma)):
+            width = min(_width_at(metal, y) for y in levels) * dbu
+            result.items.append(Item(f"{net} column Metal2 {width:.2f} um wide between the slices",
+                                     current, width * METAL2_MA_PER_UM))
+        for net, metal, y, current, kind in (("VSS", pins["VSS"][1], lower.top - 50, sink_ma, "NMOS"),
+                                             ("PAD", pad_metal, upper.bottom + 50, source_ma, "PMOS")):
+            plate = (metal & db.Region(db.Box(lower.left, y - 1, upper.right, y + 1))).bbox()
+            if plate.empty():
+                raise DensityError(f"layout {path}: no {net} plate along the {kind}")
+            steps = range(plate.left + 100, plate.right - 99, 200)
+            height = min(_height_through(metal, x, y) for x in steps) * dbu
+            result.items.append(Item(f"{net} plate Metal2 {height:.2f} um high along the {kind}",
+                                     current, height * METAL2_MA_PER_UM))
+    result.items.append(along_pin(pad_box, pad_metal, entries, dbu))
     width = pad_box.width() * dbu
     result.items.append(Item(f"PAD pin Metal2 {width:.2f} um", max(sink_ma, source_ma),
                              width * METAL2_MA_PER_UM))
-    for net, current in (("VSS", sink_ma), ("VDD", source_ma)):
+    # the VSS pin of stacked slices tops a column, measured above, not a plate
+    plated = (("VSS", sink_ma), ("VDD", source_ma)) if boxes[0].right <= boxes[-1].left \
+        else (("VDD", source_ma),)
+    for net, current in plated:
         box, metal = pins[net]
         steps = range(box.left + 100, box.right - 99, 200)
         height = min(_height_at(metal, x) for x in steps) * dbu

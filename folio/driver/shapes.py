@@ -12,6 +12,7 @@ import klayout.db as db
 
 from folio.kit import Kit, KitError
 from folio.driver import density
+from folio.driver import outdrv
 from folio.driver.outdrv import EDGE_MARGIN
 from folio.driver.slice import RuleError, SliceDrawer, nm, um
 
@@ -22,6 +23,7 @@ class Slice:
     width: int          # drawn slice box, nm
     height: int
     islands: int
+    plates: object = None   # outdrv.Plates of the drawn slice
 
     @property
     def area(self):
@@ -63,14 +65,40 @@ def finger_counts(W, grid, finger_min):
     return counts
 
 
-def slice_shapes(base, kit, rated_ma, islands=False):
+def sizing(klass):
+    """(target in mA, {device: {N: (w, mA)}}) of the class's sizing result, the current at
+    tt of every finger count of the class width."""
+    from pathlib import Path
+    import importlib.util
+    script = Path(__file__).resolve().parents[2] / "benches/sizing/run_sizing.py"
+    specification = importlib.util.spec_from_file_location("run_sizing", script)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    deck = module.Sizing(klass)
+    if not deck.result.is_file():
+        raise ShapeError(f"{deck.result} not found")
+    try:
+        result = module.parse_result(deck.result.read_text())
+    except module.SizingError as error:
+        raise ShapeError(f"{deck.result}: {error}") from None
+    return deck.target, result["shapes"]
+
+
+def slice_shapes(base, kit, rated_ma, islands=False, currents=None, target=None):
     """Every drawable slice of base's W and spacings that carries rated_ma within the
-    current-density limits: one per finger count, or per finger count and group size."""
+    current-density limits, and that reaches target (mA at tt, by currents {N: (w, mA)})
+    where given: one per finger count, or per finger count and group size."""
     rules = SliceDrawer(base, kit).rules
     finger_min = rules["Cnt.a"] + 2 * rules["Cnt.c"]
     shapes = []
     for fingers in finger_counts(base.W, rules["grid"], finger_min):
         w = um(nm(base.W) // fingers)
+        if currents is not None:
+            if fingers not in currents or abs(currents[fingers][0] - w) > 1e-6:
+                raise ShapeError(f"the sizing deck holds no {base.device} figure for "
+                                 f"w = {w:g} um x {fingers}")
+            if currents[fingers][1] < target:
+                continue
         groups = [g for g in range(2, fingers, 2) if fingers % g == 0] if islands else [None]
         for group in groups:
             spec = replace(base, w=w, group=group)
@@ -84,18 +112,27 @@ def slice_shapes(base, kit, rated_ma, islands=False):
             layout.dbu = 0.001
             geometry = drawer.draw(layout, layout.create_cell("SLICE"))
             shapes.append(Slice(spec, geometry.box.width(), geometry.box.height(),
-                                len(drawer.plan.islands)))
+                                len(drawer.plan.islands), outdrv.plates(geometry)))
     return shapes
 
 
-def arrange(nmos, pmos, pad_width, pad_height, gap):
+def arrange(nmos, pmos, pad_width, pad_height, gap, rated=None, wide_space=None):
     """The pair side by side when it fits the pad width, stacked otherwise; None when
-    neither fits."""
+    neither fits. With the class's rated currents and the slices' plates, the height is
+    that of the drawn driver, whose plates and bars are grown to carry them."""
+    grown = (rated is not None and wide_space is not None and nmos.plates is not None
+             and pmos.plates is not None)
     width = EDGE_MARGIN + nmos.width + gap + pmos.width + EDGE_MARGIN
-    height = EDGE_MARGIN + max(nmos.height, pmos.height) + EDGE_MARGIN
+    if grown:
+        height = outdrv.side_by_side_height(nmos.plates, pmos.plates, rated)
+    else:
+        height = EDGE_MARGIN + max(nmos.height, pmos.height) + EDGE_MARGIN
     if width <= pad_width and height <= pad_height:
         return Pair(nmos, pmos, "side by side", pad_width, height)
-    height = EDGE_MARGIN + nmos.height + gap + pmos.height + EDGE_MARGIN
+    if grown:
+        height = outdrv.stacked_height(nmos.plates, pmos.plates, rated, gap, wide_space)
+    else:
+        height = EDGE_MARGIN + nmos.height + gap + pmos.height + EDGE_MARGIN
     if max(nmos.width, pmos.width) + 2 * EDGE_MARGIN <= pad_width and height <= pad_height:
         return Pair(nmos, pmos, "stacked", pad_width, height)
     return None
@@ -106,11 +143,12 @@ def order(pair):
     return (pair.height, -pair.islands, pair.area, pair.nmos.spec.fingers + pair.pmos.spec.fingers)
 
 
-def least_height(nmos_shapes, pmos_shapes, pad_width, pad_height, gap, accept=None):
+def least_height(nmos_shapes, pmos_shapes, pad_width, pad_height, gap, accept=None, rated=None,
+                 wide_space=None):
     """The pair of least driver height that fits and that accept (a test of the drawn
     driver, such as its comb resistance) takes."""
     pairs = [pair for n in nmos_shapes for p in pmos_shapes
-             if (pair := arrange(n, p, pad_width, pad_height, gap)) is not None]
+             if (pair := arrange(n, p, pad_width, pad_height, gap, rated, wide_space)) is not None]
     if not pairs:
         need = min(n.area for n in nmos_shapes) + min(p.area for p in pmos_shapes) \
             if nmos_shapes and pmos_shapes else 0
@@ -144,10 +182,14 @@ def search(name, kit, accept=None):
     klass = CLASSES[klass]
     width, height = (nm(value) for value in kit.macro_size(klass["pad"]))
     slices = DRIVERS[name]
-    gap = SliceDrawer(slices["nmos"], kit).rules["NW.f1"]
-    shapes = {kind: slice_shapes(slices[kind], kit, klass["rated_ma"][kind], style == "T")
+    rules = SliceDrawer(slices["nmos"], kit).rules
+    gap = rules["NW.f1"]
+    target, currents = sizing(KINDS[name][0])
+    shapes = {kind: slice_shapes(slices[kind], kit, klass["rated_ma"][kind], style == "T",
+                                 currents[kind], target)
               for kind in ("nmos", "pmos")}
-    pair, refused = least_height(shapes["nmos"], shapes["pmos"], width, height, gap, accept)
+    pair, refused = least_height(shapes["nmos"], shapes["pmos"], width, height, gap, accept,
+                                 klass["rated_ma"], rules["Mn.f"])
     smallest = {kind: least_area(shapes[kind], width) for kind in shapes}
     return pair, refused, smallest
 
@@ -168,6 +210,7 @@ def record(shape):
 def main(argv=None):
     from folio.driver.cells import DRIVERS, pad_cell
     from folio.driver.comb import comb_acceptor
+    from folio.driver.outdrv import Driver
     parser = argparse.ArgumentParser(prog="python -m folio.driver.shapes")
     parser.add_argument("cells", nargs="*", default=sorted(DRIVERS))
     parser.add_argument("--json", help="write the shapes found here")
@@ -183,11 +226,16 @@ def main(argv=None):
                 if getattr(pair, kind).spec != DRIVERS[name][kind]:
                     raise ShapeError(f"{name}: the {kind} shape found, {describe(getattr(pair, kind))}, "
                                      "is not the one in folio/driver/cells.py")
+            # the drawn outline, which grows the plates of stacked slices to their columns
+            drawn = Driver(name, pair.nmos.spec, pair.pmos.spec, kit, pad_cell(name))
+            drawn.build()
+            outline = drawn.outline
             found[name] = {"arrangement": pair.arrangement,
-                           "outline_um": [um(pair.width), um(pair.height)],
+                           "outline_um": [um(outline.width()), um(outline.height())],
                            "least_height": {kind: record(getattr(pair, kind)) for kind in ("nmos", "pmos")},
                            "least_area": {kind: record(smallest[kind]) for kind in ("nmos", "pmos")}}
-            print(f"{name}: {pair.arrangement}, outline {um(pair.width):.2f} x {um(pair.height):.2f} um")
+            print(f"{name}: {pair.arrangement}, outline {um(outline.width()):.2f} x "
+                  f"{um(outline.height()):.2f} um")
             for kind in ("nmos", "pmos"):
                 print(f"  least height {kind}: {describe(getattr(pair, kind))}")
             for candidate, reason in refused:

@@ -67,7 +67,7 @@ class Rules:
              "pSD.i1", "pSD.j1", "pSD.k",
              "NW.e1", "NW.f1", "NBL.a", "TGO.a", "LU.a", "LU.b",
              "M1.a", "M1.b", "M1.e", "V1.a", "V1.b", "V1.b1", "V1.c", "V1.c1",
-             "Mn.a", "Mn.b", "Mn.f", "Vn.c1")
+             "Mn.a", "Mn.b", "Mn.f", "Vn.a", "Vn.b1", "Vn.c1")
 
     def __init__(self, kit):
         self.values = {name: nm(kit.rule(name)) for name in self.NAMES}

@@ -4,20 +4,32 @@ FOLIO is a library of 3.3 V output drivers and thick-oxide predriver logic for t
 
 ## 1 Design
 
-A driver is two slices side by side in an outline as wide as the kit pad cell of its class, read from the sg13g2_io LEF, and as high as its taller slice plus 0.5 um at each edge. The NMOS slice stands on the left and the PMOS slice, mirrored, on the right, both on the pad edge. Each slice has N even gate fingers, sources at both outer ends, an inner guard ring tied to its source supply and an outer ring of the other type. ThickGateOx covers both slices.
+A driver is an NMOS and a PMOS slice in an outline as wide as the kit pad cell of its class, read from the sg13g2_io LEF. Each slice has N even gate fingers, sources at both outer ends, an inner guard ring tied to its source supply and an outer ring of the other type. ThickGateOx covers both slices. The slices of the 4 and 16 mA classes stand side by side on the pad edge, the NMOS slice on the left and the PMOS slice, mirrored, on the right. The 30 mA slices are stacked, the NMOS slice on the pad edge and the PMOS slice above it at the right edge, because every 30 mA pair that fits side by side carries a PMOS comb past 50 ohm (design review D12).
 
-Every finger is fed from both ends, by a poly bar above and below the fingers with two contacts over each gate, under a Metal1 bar that covers the contacts. A Metal2 spine at the slice's outer side joins both bars through Via1 arrays, where the Metal1 widens to the ring, and is the gate pin. The Metal1 bars stay narrow elsewhere, because the gate's wiring capacitance slows the predriver (design review D11). Every drain and every inner source column is strapped on Metal1 and joined by a Via1 column to a 1 um Metal2 stripe. The drain stripes run down to a drain plate, and the drain plates of both slices meet in a Metal2 bar along the pad edge, which is the PAD pin. The source stripes run up to a source plate, which is the supply pin at the core edge. The two outer source columns are joined to the inner ring on Metal1, and the ring reaches the source plate through Via1 on its top band. Two Metal2 straps across the gap between the slices tie each outer ring to the other supply.
+Every finger is fed from both ends, by a poly bar above and below the fingers with two contacts over each gate, under a Metal1 bar that covers the contacts. A Metal2 spine at the slice's outer side joins both bars through Via1 arrays, where the Metal1 widens to the ring, and is the gate pin. The Metal1 bars stay narrow elsewhere, because the gate's wiring capacitance slows the predriver (design review D11). Every drain and every inner source column is strapped on Metal1 and joined by a Via1 column to a 1 um Metal2 stripe. The drain stripes run down to a drain plate at the slice's lower edge, and the source stripes run up to a source plate at its upper edge. The two outer source columns are joined to the inner ring on Metal1, and the ring reaches the source plate through Via1 on its top band.
 
-The finger shapes come from a search of the project's own (`make shapes`, folio/driver/shapes.py). For the W of a class it tries every even finger count whose finger width lies on the 5 nm grid and, with islands, every group size, keeps the slices that the generator draws and whose columns carry the rated current (Section 8), and takes the pair of least driver height that fits the pad width, side by side where it fits and stacked otherwise. Ties go to the most islands and then the least slice area. Each candidate pair is drawn as a driver, and one whose gate comb exceeds 50 ohm is passed over. The generator draws side-by-side pairs only, and refuses a pair that needs stacked slices (library:driver:folding). folio/driver/cells.py holds the shapes that the search finds, and a test requires them. The cells built so far are listed in the table below, with the outline and slice boxes of the GDS that `make gds` builds.
+Side by side, the drain plates of both slices meet in a Metal2 bar along the pad edge, which is the PAD pin, and the source plates are the supply pins at the core edge. Two Metal2 straps across the gap between the slices tie each outer ring to the other supply. Stacked, the NMOS drain plate and a bar below and beside it form the PAD pin, and a Metal2 column right of the NMOS slice takes the PMOS drain plate down to it. PG and VDD rise from the PMOS slice to the top edge, and NG and VSS rise in columns left of the PMOS slice. A Metal2 stub from the VSS column ties the PMOS outer ring, and an L of 1 um Metal3 over the PAD column ties the NMOS outer ring to the PMOS inner ring. PAD may be tapped anywhere along its pin, and a plate carries its slice's current along its length to its column or pin, so every plate, bar and column is as high or as wide as the class's rated current needs at the Metal2 limit (Section 8). Where the slice's own plates are too low, the slices stand higher in the outline or the plates are grown.
+
+The finger shapes come from a search of the project's own (`make shapes`, folio/driver/shapes.py). For the W of a class it tries every even finger count whose finger width lies on the 5 nm grid and, with islands, every group size, keeps the slices that the generator draws, whose columns carry the rated current (Section 8) and whose current at tt reaches the sizing deck's target, and takes the pair of least driver height that fits the pad width, side by side where it fits and stacked otherwise. The height is that of the drawn driver, with its plates grown. Ties go to the most islands and then the least slice area. Each candidate pair is drawn as a driver, and one whose gate comb exceeds 50 ohm is passed over. A slice whose fingers do not fit the pad width is refused with its area and not folded into rows (library:driver:folding); no least-height pair of the series needs a fold. folio/driver/cells.py holds the shapes that the search finds, and a test requires them. The cells are listed in the table below, with the outline and slice boxes of the GDS that `make gds` builds.
 
 | cell | class | NMOS (w x N) | PMOS (w x N) | outline | slice boxes (NMOS, PMOS) |
 |---|---|---|---|---|---|
-| OUTDRV_S_16MA | 16 mA, fingers only | 3.5 um x 12 | 5.25 um x 24 | 80.00 x 13.99 um | 28.08 x 12.42 um, 49.34 x 12.99 um |
+| OUTDRV_S_4MA | 4 mA, fingers only | 1.75 um x 6 | 2.625 um x 12 | 80.00 x 11.67 um | 16.86 x 10.67 um, 26.90 x 10.37 um |
+| OUTDRV_T_4MA | 4 mA, tap islands | 1.75 um x 6, island every 2 | 1.575 um x 20, island every 2 | 80.00 x 11.87 um | 18.38 x 10.87 um, 48.70 x 9.52 um |
+| OUTDRV_S_16MA | 16 mA, fingers only | 3.5 um x 12 | 5.25 um x 24 | 80.00 x 14.05 um | 28.08 x 12.42 um, 49.34 x 12.99 um |
 | OUTDRV_T_16MA | 16 mA, tap islands | 4.2 um x 10, island every 2 | 5.25 um x 24, island every 8 | 80.00 x 14.32 um | 27.38 x 13.32 um, 50.86 x 13.19 um |
+| OUTDRV_S_30MA | 30 mA, fingers only | 2.75 um x 28 | 8.5 um x 28 | 80.00 x 40.22 um | 58.00 x 11.67 um, 56.82 x 16.24 um |
+| OUTDRV_T_30MA | 30 mA, tap islands | 2.75 um x 28, island every 2 | 8.5 um x 28, island every 4 | 80.00 x 40.22 um | 67.88 x 11.87 um, 61.38 x 16.44 um |
 
-The first drivers, with 7 um fingers in stacked slices, were 32.28 and 32.68 um high. The kit's sg13g2_IOPadOut16mA holds its output devices in two cells, sg13g2_Clamp_N8N8D and sg13g2_Clamp_P8N8D, 11.14 and 19.62 um high (30.76 um together), as read from the kit's sg13g2_io GDS. At the first drivers' shapes the island style needed 85.1 um side by side, so OUTDRV_T_16MA takes its own least-height shape, with an island after every two NMOS fingers and every eight PMOS fingers. Its NMOS slice holds 10 fingers of 4.2 um where OUTDRV_S_16MA holds 12 of 3.5 um, because a 3.5 um NMOS slice with islands is too wide beside the PMOS slice.
+Every kit pad cell of these classes is 80 um wide and 180 um high. The first drivers, with 7 um fingers in stacked slices, were 32.28 and 32.68 um high. The kit's sg13g2_IOPadOut16mA holds its output devices in two cells, sg13g2_Clamp_N8N8D and sg13g2_Clamp_P8N8D, 11.14 and 19.62 um high (30.76 um together), as read from the kit's sg13g2_io GDS. OUTDRV_S_16MA stands 55 nm above the edge margin, so that the bar under its PMOS drain plate carries the 8.1 mA sink to a tap at the far end of the pin (design review D-S2). At the first drivers' shapes the island style needed 85.1 um side by side, so each OUTDRV_T takes its own least-height shape. OUTDRV_T_16MA's NMOS slice holds 10 fingers of 4.2 um where OUTDRV_S_16MA holds 12 of 3.5 um, because a 3.5 um NMOS slice with islands is too wide beside the PMOS slice. The 30 mA drivers are 40.22 um high, 10.69 um more than their slices, the gap between them and the edge margins. That height is grown for the current: the VSS column of 7.25 um and the PAD column of 6.15 um, and the bar under the NMOS slice, the VSS plate above it, the PAD plate below the PMOS slice and the VDD plate above it, each as high as its column.
 
-All slices use L = 0.6 um, d = 1.0 um, S = 0.11 um and G1 = 1.24 um. G0 is 2.0 um in OUTDRV_S_16MA and 2.1 um in OUTDRV_T_16MA. The class width W, 42 um of NMOS and 126 um of PMOS, comes from the schematic sizing deck benches/sizing/outdrv_16ma.sp (`make sizing`), which picks the least W that gives 18.4 mA at tt, the 16.0 mA class plus 15 % for extraction, and among equal W the finger width of OUTDRV_S_16MA. Its result file, benches/sizing/outdrv_16ma.result, gives 19.05 mA sink and 19.02 mA source at tt, 25 C and Vds = Vgs = 3.3 V for OUTDRV_S_16MA's shapes, and 11.25 mA and 11.22 mA at ss, 125 C and 3.0 V. Every operating point of the deck is bounded by 100 Newton iterations (itl1), with gmin stepping, source stepping and transient op turned off, so a point that does not converge fails the run.
+All slices use L = 0.6 um, d = 1.0 um, S = 0.11 um and G1 = 1.24 um. G0 is 2.0 um in the OUTDRV_S cells and 2.1 um in the OUTDRV_T cells. The class width W comes from the schematic sizing deck of the class, benches/sizing/outdrv_4ma.sp, outdrv_16ma.sp and outdrv_30ma.sp (`make sizing`), which picks the least W that gives the class current plus 15 % for extraction at tt, and among equal W the finger width of the class's OUTDRV_S cell. Each deck also prints the current of every finger count of its class width, which the shape search reads. The result files give the figures below at tt, 25 C and Vds = Vgs = 3.3 V, and at ss, 125 C and 3.0 V, for the OUTDRV_S shapes. Every operating point of the decks is bounded by 100 Newton iterations (itl1), with gmin stepping, source stepping and transient op turned off, so a point that does not converge fails the run.
+
+| class | target, tt | W (NMOS, PMOS) | sink, tt | source, tt | sink, ss | source, ss |
+|---|---|---|---|---|---|---|
+| 4 mA | 4.60 mA | 10.5 um, 31.5 um | 4.70 mA | 4.88 mA | 2.77 mA | 2.86 mA |
+| 16 mA | 18.40 mA | 42 um, 126 um | 19.05 mA | 19.02 mA | 11.25 mA | 11.22 mA |
+| 30 mA | 34.50 mA | 77 um, 238 um | 34.82 mA | 35.51 mA | 20.53 mA | 21.00 mA |
 
 An island is a ptap1 strip in the NMOS slice and an ntap1 strip in the PMOS slice, butted to the uncontacted source strips of the finger groups beside it. The silicide joins source and tap, so the island contact serves both sources. Each island column carries a Via1 column and a Metal2 stripe, as a source column does. The island sizes follow from the kit rules in the table below.
 
@@ -27,16 +39,20 @@ An island is a ptap1 strip in the NMOS slice and an ntap1 strip in the PMOS slic
 | island | 0.34 um | a 0.16 um contact with Cnt.g2 (NMOS) or Cnt.g1 (PMOS) of 0.09 um on each side |
 | island pSD beyond the finger Activ (NMOS) | 0.03 um | pSD.c1 |
 
-An island source is served at 0.40 + 0.09 = 0.49 um from its gate, so the G0 rule asks for G0 above 1.0 + 0.6 + 0.49 = 2.09 um, and OUTDRV_T_16MA takes 2.1 um. signoff's LVS takes ptap1 and ntap1 as wires, so an island that is missing shows as two source strips on nets of their own.
+An island source is served at 0.40 + 0.09 = 0.49 um from its gate, so the G0 rule asks for G0 above 1.0 + 0.6 + 0.49 = 2.09 um, and the OUTDRV_T cells take 2.1 um. signoff's LVS takes ptap1 and ntap1 as wires, so an island that is missing shows as two source strips on nets of their own.
 
-The gate comb's resistance from the pin to the farthest gate is computed from the drawn driver by folio/driver/comb.py (`make comb-check`). The net under the pin label is followed through Via1, Metal1 and Cont into GatPoly and turned into a resistor network by KLayout's R extractor (klayout.pex, square counting), at the technology LEF's RPERSQ of Metal1 and Metal2 and RESISTANCE of Cont (22 ohm) and Via1 (20 ohm), and GatPoly at 7 ohm/sq from the kit's parasitic technology file (libs.tech/parasitics/itf/sg13g2_typ.itf). Nine points along the centre line of every gate are solved against the pin as one node, and the comb figure is the largest. A driver past 50 ohm fails, and so does a comb figure of benches/predrv_bbm.sp below the extraction rounded up to 0.1 ohm. The table below gives the figures of `make comb-check` on the working tree of the commit that adds the drive series' first step. A hand sum over one finger fed from one end and from both ends is kept in tests/test_comb.py and agrees within 0.1 %.
+The gate comb's resistance from the pin to the farthest gate is computed from the drawn driver by folio/driver/comb.py (`make comb-check`). The net under the pin label is followed through Via1, Metal1 and Cont into GatPoly and turned into a resistor network by KLayout's R extractor (klayout.pex, square counting), at the technology LEF's RPERSQ of Metal1 and Metal2 and RESISTANCE of Cont (22 ohm) and Via1 (20 ohm), and GatPoly at 7 ohm/sq from the kit's parasitic technology file (libs.tech/parasitics/itf/sg13g2_typ.itf). Nine points along the centre line of every gate are solved against the pin as one node, and the comb figure is the largest. A driver past 50 ohm fails, and so does a comb figure of benches/predrv_bbm.sp below the extraction rounded up to 0.1 ohm. The table below gives the figures of `make comb-check` on the working tree of the commit that adds the drive series' second step. A hand sum over one finger fed from one end and from both ends is kept in tests/test_comb.py and agrees within 0.1 %.
 
 | cell | PG comb | NG comb |
 |---|---|---|
+| OUTDRV_S_4MA | 17.8 ohm | 14.0 ohm |
+| OUTDRV_T_4MA | 17.0 ohm | 14.0 ohm |
 | OUTDRV_S_16MA | 27.9 ohm | 20.4 ohm |
 | OUTDRV_T_16MA | 28.0 ohm | 22.2 ohm |
+| OUTDRV_S_30MA | 38.5 ohm | 23.3 ohm |
+| OUTDRV_T_30MA | 38.8 ohm | 24.2 ohm |
 
-The driver ports are listed in the next table. PAD is on Metal2 at the bottom edge, the other pins at the top edge.
+The driver ports are listed in the next table. PAD is on Metal2 at the bottom edge, the other pins at the top edge. The driver LEF obstructs Metal3 as well, which the 30 mA drivers use for one ring tie.
 
 | port | direction | function |
 |---|---|---|
@@ -96,7 +112,7 @@ Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The 
 
 lclayout cannot build these cells (on the first interlocked PREDRV of 39 devices its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations). PREDRV (55 devices, 78 sites) and PREDRV_X2 (89 devices, 122 sites) are drawn by folio/logic/fallback.py and stand in signoff/pending as library:lclayout:PREDRV and library:lclayout:PREDRV_X2.
 
-benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S_16MA and OUTDRV_T_16MA, with 15 pF and with 0.1 pF on PAD, and benches/predrv_x2_bbm.sp drives PREDRV_X2 into two OUTDRV_S_16MA in parallel, the gate load of the 30 mA class until its drivers exist, with 15, 30 and 0.1 pF. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path of each copy is a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb of that driver's outgoing gate from its pin to the farthest gate (Section 1), 148.3 to 155.8 ohm. The kit's Magic technology file leaves GatPoly at zero, so the comb comes from the project's own extraction. PREDRV_X2's bench keeps the 230 ohm of the first drivers, and the race sweep takes 178 ohm, the route bound, the pin and the 50 ohm comb limit of the drive series, both above every path of the drive series (design review D1 and D11). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with 30 ohm for the comb. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
+benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S_16MA and OUTDRV_T_16MA, with 15 pF and with 0.1 pF on PAD, and into OUTDRV_S_4MA and OUTDRV_T_4MA, with 10 pF and 0.1 pF, because the kit tables its 4 mA cell up to 10 pF only. benches/predrv_x2_bbm.sp drives PREDRV_X2 into OUTDRV_S_30MA and OUTDRV_T_30MA with 15, 30 and 0.1 pF. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path of each copy is a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb of that driver's outgoing gate from its pin to the farthest gate (Section 1), 148.3 to 155.8 ohm. The kit's Magic technology file leaves GatPoly at zero, so the comb comes from the project's own extraction. PREDRV_X2's bench keeps the 230 ohm of the first drivers, and the race sweep takes 178 ohm, the route bound, the pin and the 50 ohm comb limit of the drive series, both above every path of the drive series (design review D1 and D11). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with 30 ohm for the comb. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
 
 | figure | definition | limit |
 |---|---|---|
@@ -120,7 +136,7 @@ signoff runs both decks at tt and ss. `make predrv-bbm` runs them at ff (3.6 V, 
 | sf, 3.3 V, 25 C | 348.3 ps | 201.5 ps | 545.2 ps | 402.1 ps | 179.1 ps | 117.1 ps |
 | fs, 3.3 V, 25 C | 359.8 ps | 183.8 ps | 560.4 ps | 401.8 ps | 194.9 ps | 96.6 ps |
 
-The PREDRV and PREDRV_X2 columns drive OUTDRV_S_16MA and OUTDRV_T_16MA (PREDRV_X2 two OUTDRV_S_16MA). Their ff, ffh, sf and fs figures come from `make predrv-bbm` on the working tree of the commit that adds the drive series' first step (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), and their tt and ss figures from a sign-off run of the spec check on that tree (build/signoff/folio/spec/values.csv). The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56, into the first drivers.
+The table's PREDRV and PREDRV_X2 columns were taken in the drive series' first step, into OUTDRV_S_16MA and OUTDRV_T_16MA (PREDRV_X2 into two OUTDRV_S_16MA); the figures of the second step, with every driver behind the predriver of its class, are in benches/predrv_bbm.result and benches/predrv_x2_bbm.result (ff, ffh, sf and fs, `make predrv-bbm` on the working tree of the commit that adds the second step) and in doc/drive_report.md (tt and ss). The first step's ff, ffh, sf and fs figures came from `make predrv-bbm` on the working tree of the commit that adds the drive series' first step (benches/predrv_bbm.result and benches/predrv_x2_bbm.result), and their tt and ss figures from a sign-off run of the spec check on that tree (build/signoff/folio/spec/values.csv). The first PREDRV's figures come from .ci/run on a clean clone of commit 9de7d56, into the first drivers.
 
 The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to pad at 15 pF and 0.02 ns input slew, in sg13g2_io_typ_1p2V_3p3V_25C.lib at tt and sg13g2_io_slow_1p08V_3p0V_125C.lib at ss. The kit's figures run through its own level shifter from c2p, and PREDRV's from A at 3.3 V. The table below compares them for OUTDRV_S_16MA, with OUTDRV_T_16MA within 3 ps.
 
@@ -133,7 +149,7 @@ The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to 
 
 The set/reset senses and the drivers of the drive series give 0.27 ns (rise) and 0.18 ns (fall) more A-to-PAD delay at tt than the first PREDRV into the first drivers (2.38 and 2.40 ns), with the fall 0.19 ns inside the kit's.
 
-PREDRV_X2 into two OUTDRV_S_16MA with 30 pF gives an A-to-PAD delay of 4.66 ns (rise) and 4.61 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.33 ns (kit 5.98 and 5.69 ns). At tt it gives 3.04 and 2.94 ns, with transitions of 3.03 and 2.74 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns). At ff, ffh, sf and fs its 30 pF delays are 2.16 to 3.15 ns (rise) and 2.09 to 3.10 ns (fall). These figures come from the runs named above the margin table. PREDRV_X2 drives channel 8 of padctl (Section 7).
+In the first step PREDRV_X2 into two OUTDRV_S_16MA with 30 pF gave an A-to-PAD delay of 4.66 ns (rise) and 4.61 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.33 ns (kit 5.98 and 5.69 ns). At tt it gives 3.04 and 2.94 ns, with transitions of 3.03 and 2.74 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns). At ff, ffh, sf and fs its 30 pF delays are 2.16 to 3.15 ns (rise) and 2.09 to 3.10 ns (fall). These figures come from the runs named above the margin table. PREDRV_X2 drives channel 8 of padctl (Section 7).
 
 The race sweep (folio/logic/race.py) drives each predriver through every pairing of an A edge with an EN edge, the EN edge from 1 ns before to 1 ns after the A edge, in 10 ps steps within 0.8 ns of the first edge and 100 ps steps beyond, and through A and EN pulses from 0.05 to 1 ns in 10 ps steps, each from the state that leads to it (PAD high, PAD low, or Z with PAD left at the level the pairing drives it away from). Input edges take 20 ps. Each point runs two copies with 0.1 pF on PAD, one with route_far on PG and one on NG, so that the gate which the later edge turns off sits behind the longest path. route_far is 178 ohm, the 120 ohm route bound, the pin and the 50 ohm comb limit that every driver of the drive series holds. The table below lists its figures per point and copy.
 
@@ -147,16 +163,16 @@ The race sweep (folio/logic/race.py) drives each predriver through every pairing
 
 ## 4 Drive
 
-benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The figures below come from a sign-off run of the spec check on the working tree of the commit that adds the drive series' first step, on 2026-12-24 (build/signoff/folio/spec/values.csv). The PMOS slices of both drivers hold the same devices and give the same source currents. The NMOS slices differ (12 fingers of 3.5 um and 10 of 4.2 um), and so do their sink currents, by 0.25 % at the far rail.
+benches/drive.sp measures the pad current of each driver on the netlist that `signoff extract` writes. The gates are fully on and the pad is held at the far rail (Vds = Vgs = VDD), at VOL = 0.4 V or at VOH = VDD - 0.4 V. signoff runs the deck at both corners of the specification. The 16 mA figures below come from a sign-off run of the spec check on the working tree of the commit that adds the drive series' first step, and the 4 mA and 30 mA figures from a scratch sign-off run of the spec check on the working tree of the second step, on 2026-12-24. The two 30 mA drivers hold the same devices and give the same currents.
 
-| figure | OUTDRV_S_16MA, tt | OUTDRV_T_16MA, tt | OUTDRV_S_16MA, ss | OUTDRV_T_16MA, ss |
-|---|---|---|---|---|
-| sink at Vds = Vgs = VDD | 19.04 mA | 19.09 mA | 11.25 mA | 11.29 mA |
-| source at Vds = Vgs = VDD | 19.02 mA | 19.02 mA | 11.22 mA | 11.22 mA |
-| sink at VOL = 0.4 V | 7.95 mA | 7.98 mA | 4.83 mA | 4.86 mA |
-| source at VOH = VDD - 0.4 V | 6.57 mA | 6.57 mA | 4.16 mA | 4.16 mA |
+| figure | S_4MA, tt | T_4MA, tt | S_16MA, tt | T_16MA, tt | S/T_30MA, tt | S_4MA, ss | S_16MA, ss | S/T_30MA, ss |
+|---|---|---|---|---|---|---|---|---|
+| sink at Vds = Vgs = VDD | 4.70 mA | 4.70 mA | 19.04 mA | 19.09 mA | 34.80 mA | 2.77 mA | 11.25 mA | 20.53 mA |
+| source at Vds = Vgs = VDD | 4.88 mA | 5.00 mA | 19.02 mA | 19.02 mA | 35.51 mA | 2.86 mA | 11.22 mA | 21.00 mA |
+| sink at VOL = 0.4 V | 1.94 mA | 1.94 mA | 7.95 mA | 7.98 mA | 14.48 mA | | 4.83 mA | |
+| source at VOH = VDD - 0.4 V | 1.69 mA | 1.73 mA | 6.57 mA | 6.57 mA | 12.27 mA | | 4.16 mA | |
 
-The class rows require at least 16.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit is the kit cell of the same class, sg13g2_IOPadOut16mA, measured in one deck with the drivers. benches/kit_drive.sp holds both drivers and the kit cell at the four pad biases and prints the margins, FOLIO less the kit, each a [[spec]] row with a least value of 0 at tt and ss. The kit cell is the kit's own SPICE view. Its gates are driven from c2p through its level shifter on the core supply, 1.2 V at tt and 1.08 V at ss, which `python -m folio.bench` takes from the kit's sg13g2_io Liberty of the corner's IO supply and temperature. A `deck =` bench cannot hold a kit IO cell under the sign-off (design review R4-2), so kit_drive is a `command =` bench. folio/bench.py puts the sign-off's header and its netlist of the extracted drivers, the kit's sg13g2_io SPICE and the core supply above the deck, and runs ngspice in the sign-off's run folder. The kit cell's level shifter takes more than 100 iterations to its operating point at ss, and the deck with the drivers of the drive series more than 400, so the deck allows 1000. The table below gives the figures of the same run for OUTDRV_S_16MA. OUTDRV_T_16MA's margins lie within 0.05 mA of them.
+The class rows require at least 4.0, 16.0 or 30.0 mA of sink and of source current at tt only, because the kit defines its classes there. At ss and at VOL and VOH the limit is the kit cell of the same class, sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA or sg13g2_IOPadOut30mA, measured in one deck with the drivers. benches/kit_drive.sp holds every driver and the three kit cells at the four pad biases and prints the margins, FOLIO less the kit, each a [[spec]] row with a least value of 0 at tt and ss. The kit cell is the kit's own SPICE view. Its gates are driven from c2p through its level shifter on the core supply, 1.2 V at tt and 1.08 V at ss, which `python -m folio.bench` takes from the kit's sg13g2_io Liberty of the corner's IO supply and temperature. A `deck =` bench cannot hold a kit IO cell under the sign-off (design review R4-2), so kit_drive is a `command =` bench. folio/bench.py puts the sign-off's header and its netlist of the extracted drivers, the kit's sg13g2_io SPICE and the core supply above the deck, and runs ngspice in the sign-off's run folder. The kit cell's level shifter takes more than 100 iterations to its operating point at ss, and the deck with the drivers of the drive series more than 400, so the deck allows 1000. The table below gives the 16 mA figures of the same run for OUTDRV_S_16MA. OUTDRV_T_16MA's margins lie within 0.05 mA of them. In the scratch run of the second step the kit's sg13g2_IOPadOut4mA gave 4.00 mA sink and 4.00 mA source at tt and sg13g2_IOPadOut30mA 30.02 and 29.97 mA, and every margin was positive: OUTDRV_S_4MA 0.69, 0.88, 0.27 and 0.31 mA at tt (0.40, 0.50, 0.16 and 0.19 mA at ss), the 30 mA drivers 4.78, 5.54, 1.92 and 1.91 mA at tt (2.78, 3.29, 1.15 and 1.22 mA at ss), for sink, source, VOL and VOH.
 
 | figure | OUTDRV_S_16MA, tt | kit, tt | margin, tt | OUTDRV_S_16MA, ss | kit, ss | margin, ss |
 |---|---|---|---|---|---|---|
@@ -167,7 +183,7 @@ The class rows require at least 16.0 mA of sink and of source current at tt only
 
 The drive figures of drive.sp at ss and at VOL and VOH remain stretch rows, since their limit is the margin rows of kit_drive. doc/drive_report.md sets every figure of this section and of Section 5 beside the kit cell, one table per driver, written by `make drive-report` from a sign-off run.
 
-The deck also simulates bare multi-finger devices sized as each driver, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.05 % of its bare device at the same bias, at both corners. The largest departure is -0.033 % (sink at the far rail, tt, OUTDRV_S_16MA). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 0.16 % apart at tt and 0.23 % at ss with the present shapes, more than twice the bound, which drive_swap needs (design review D-R2).
+The deck also simulates bare kit devices sized as each driver's fingers, one finger multiplied by the finger count with the kit device's own m, outside any cell, at each of the four pad biases. signoff notes them as kit devices in no layout. Each driver's pad current must lie within 0.05 % of its bare devices at the same bias, at both corners; the scratch run gave at most 4e-5 %. A single device of ng fingers departs from its separate fingers by -0.033 % at 12 fingers and -0.079 % at 28, so it no longer serves as the reference (design review D15). At VOL and VOH, sink and source lie 19 % apart, so a bench that exchanges them fails, as the planted fault drive_swap_vol shows. At the far rail they lie only 0.16 % apart at tt and 0.23 % at ss with the present shapes, more than twice the bound, which drive_swap needs (design review D-R2).
 
 ## 5 Liberty and Verilog
 
@@ -175,8 +191,10 @@ lib/folio_tt_3p3V_25C.lib and lib/folio_ss_3p0V_125C.lib hold every cell at the 
 
 | cells | input slew, ns | load, pF |
 |---|---|---|
-| INV_X4, PREDRV | 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2 | 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 |
-| OUTDRV_S_16MA, OUTDRV_T_16MA | 0.05, 0.1, 0.2, 0.5, 1, 2, 4 | 1, 2, 5, 10, 15, 25, 50 |
+| INV_X4, PREDRV, PREDRV_X2 | 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2 | 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 |
+| the six drivers | 0.05, 0.2, 1, 2, 4 | 1, 5, 10, 15, 50 |
+
+The drivers' grids are 5 x 5, thinned from the 7 x 7 of the first step so that six drivers fit the CI time. They keep 10 pF, at which the 4 mA class is compared with its kit cell, 15 pF and the 50 pF of max_capacitance. The sign-off's arcs check re-simulates one grid point of each table and its sharp bends, so the coarser grid is not checked between points.
 
 Each table of PREDRV is taken with the other output at the least load of its grid, 5 fF, which is what the sign-off's arcs deck puts there. With PG waiting for NG, an A-to-PG delay into the real driver, whose NG carries 0.12 pF, is longer, so A-to-PAD timing is taken from the break-before-make bench of Section 3 and not from the tables. Pin capacitance is the charge over swing of a 1 ns ramp, averaged over rise, fall and the legal states of the other inputs. Leakage is given per input state, and internal energy is the supply energy of each edge less the energy that a rising output puts into its load.
 
@@ -225,36 +243,42 @@ benches/drain_cap.sp measures the PAD capacitance of the off driver at 1 MHz, wi
 
 ## 7 Routed block
 
-padctl is a nine-channel output control bank that places, fills and routes every row cell as drawn, and drives two of its channels into an OUTDRV_S_16MA and an OUTDRV_T_16MA. Channels 0 to 7 are PREDRV, and channel 8 is PREDRV_X2, whose 30 mA driver does not exist yet. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows and the driver gate routes of the routed DEF. The ports are listed in the table below.
+padctl is a ten-channel output control bank that places, fills and routes every row cell as drawn, and drives six of its channels into one driver of each class and style. Channels 0 to 3 are PREDRV into OUTDRV_S_4MA, OUTDRV_T_4MA, OUTDRV_S_16MA and OUTDRV_T_16MA, channels 4 and 5 are PREDRV_X2 into OUTDRV_S_30MA and OUTDRV_T_30MA, and channels 6 to 9 are PREDRV with their outputs on ports. Yosys reads block/padctl.v against lib/folio_tt_3p3V_25C.lib (block/synth.ys), and OpenROAD, driven by block/padctl.tcl on the kit's technology LEF and the committed LEF, builds the floorplan, supplies, placement, fillers and routes. `python -m folio.block.merge` merges the cell GDS into build/block/6_final.gds, which the sign-off's routed check runs through the kit's DRC and LVS. `make block` runs these steps and then `python -m folio.block`, which checks the rows, the driver gate nets and their routes in the routed DEF. The ports are listed in the table below.
 
 | port | direction | function |
 |---|---|---|
-| a[8:0] | input | data of channels 0 to 8 |
+| a[9:0] | input | data of channels 0 to 9 |
 | oe | input | output enable of all channels, buffered by three INV_X4 |
-| pg[8:2], ng[8:2] | output | gate drives of channels 2 to 8 |
-| pad_s, pad_t | inout | PAD of OUTDRV_S_16MA (channel 0) and OUTDRV_T_16MA (channel 1) |
+| pg[9:6], ng[9:6] | output | gate drives of channels 6 to 9 |
+| pad_s4, pad_t4, pad_s16, pad_t16, pad_s30, pad_t30 | inout | PAD of the six drivers, channels 0 to 5 |
 | VDD, VSS | supply | Metal4 straps at the die's upper and lower edges |
 
-The core is 366 sites by 9 rows and starts at the die's lower edge. The drivers are placed as fixed macros on that edge, with their origins on the site grid at sites 4 and 190 of the core, so that each PAD pin lies on the die edge. pad_s and pad_t are placed on the PAD pins, 0.02 and 0.03 um right of their centres, where place_pin snaps them to a Metal2 track (PPL-0070). Each PAD pin runs most of the driver's width along the die edge. Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, so the cut rows end on whole sites and the first whole row lies above the halo. It leaves a 12-site segment between the drivers and a 6-site segment right of OUTDRV_T_16MA in each of the lower three rows, and padctl.tcl removes these too. They could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). Six whole rows remain above the drivers. A driver's NG pin lies at its left end and its PG pin at its right end. The predrivers of the two drivers are fixed in the lowest row, at the first site right of the blockage under the driver's VDD strap (sites 82 and 266), because the global placer once left ng_s at 149 ohm. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
+The die is 547.20 x 68.04 um, with a core of 1120 sites by 8 rows on its lower edge. The drivers are placed as fixed macros on that edge in six slots of 186 sites, each origin 4 sites into its slot and on the site grid, the 4 and 16 mA drivers in slots 0 to 3 and the 30 mA drivers, 40.22 um high, in slots 4 and 5, so that each PAD pin lies on the die edge and the rows over the lower drivers run unbroken from the left edge. Each PAD port is placed on its PAD pin one Metal2 track pitch narrower than the pin, because place_pin moves it to a track by up to 0.27 um (PPL-0070); the other ports stand on the upper edge. Each driver has a halo of TGO.e plus the row cells' largest overhang of their outline, 0.86 + 0.62 = 1.48 um across and 0.86 + 0.77 = 1.63 um up and down (block/rows.tcl). `cut_rows` removes every site and row that the halo touches, and padctl.tcl then removes every row segment that has no driver under it. Such segments could hold little more than fillers, and pdngen joined their rails with Metal4 straps of its own, outside every placement blockage (design review K1). The predriver of each driver is fixed in the lowest row over it, at the first site right of the blockage under the driver's VDD strap, because the global placer once left an NG route at 149 ohm. `cut_rows` leaves a row uncut when it already holds a fixed cell, so it runs before any cell is placed.
 
-The rows carry Metal1 rails. One Metal4 strap of each supply, 1.2 um wide, runs the full height of the die over each driver, 2 um inside the ends of its VSS and VDD pins that face each other, and joins every rail it crosses. The pins are the source plates of the slices, so the two straps of a driver stand about 16 um apart. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. After pdngen, padctl.tcl places a blockage of whole sites under every Metal4 strap that it finds on VDD and VSS, from M2.b left of the strap to M2.b right of it, and merges blockages less than 4 sites apart. The Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, so a cell there would break M2.b. Each strap takes 4 or 5 sites, which are left empty. An empty gap between two row cells is clean from 4 sites, because the cells' NWell overhangs their outline by 0.62 um and NW.b needs 0.62 um. The row check fails a narrower one.
+padctl.tcl lays the Metal2 tracks on every second site edge, 0.96 um apart, where the technology LEF's pitch is 0.48 um. PREDRV and PREDRV_X2 bring their pins out on 15 to 56 um of horizontal Metal2, and the detailed router's pin access tries a via on every Metal2 track across a pin. At the LEF's pitch the pin access of PREDRV_X2 alone took 482 s, nearly all of the block's 8.5 min; at every second track it takes 114 s. Pin access runs on three threads.
+
+The rows carry Metal1 rails. One Metal4 strap of each supply, 1.2 um wide, runs the full height of the die over each driver, 2 um inside the ends of its VSS and VDD pins that face each other, and joins every rail it crosses. The pins are the source plates of the slices, so the two straps of a driver stand 13 to 18 um apart. pdngen's macro grid joins a pin only to the next layer up, so padctl.tcl draws the tie of each driver supply pin itself, a stack of 2 x 2 Via2 and Via3 of the kit at a 0.48 um cut pitch with a Metal3 pad, where the strap of the pin's net crosses it. After pdngen, padctl.tcl places a blockage of whole sites under every Metal4 strap that it finds on VDD and VSS, from M2.b left of the strap to M2.b right of it, and merges blockages less than 4 sites apart. The Metal2 of a rail via reaches 0.1 um from the cell edge and INV_X4 draws Metal2 0.15 um inside its own edge, so a cell there would break M2.b. Each strap takes 4 or 5 sites, which are left empty. An empty gap between two row cells is clean from 4 sites, because the cells' NWell overhangs their outline by 0.62 um and NW.b needs 0.62 um. The row check fails a narrower one.
 
 Placement runs with `detailed_placement -disallow_one_site_gaps` and `filler_placement FILL4 FILL3 FILL2`. The flag is deprecated in this OpenROAD. The gap test (tests/test_block.py on tests/cases/block/gaps.def) shows that detailed placement mends a one-site gap between two cells with the flag or without it, and one at the core's edge, but leaves a one-site gap between a cell and the end of a row cut at a halo. Filler placement then stops with DPL-0002, so the build stops rather than leaving the gap. The fixture also fills gaps of 2 to 7 sites and a 131-site remainder at a row end, and fills rows that end at a driver's halo.
 
 Signal wires may cross a driver on Metal4 and above, never on Metal1 to Metal3. The driver LEF obstructs Metal1, Metal2, Metal3, Via1 and Via2 over the whole outline, because a wire on the driver's own metal, or on Metal3 just above it, would run over or beside the drain straps that carry PAD and the gate combs that PREDRV senses. The kit's sg13g2_IOPadOut16mA obstructs every layer up to TopMetal2, which suits a pad ring but would leave no path over a driver placed inside a block. Signals are routed on Metal2 to Metal4, and PG and NG reach the driver pins on Metal2 from above the driver's upper edge. In padctl no signal crosses a driver, so the coupling of a Metal4 crossing to PAD and to the gate combs has not been measured (library:block:crossing).
 
-The break-before-make bench puts on the outgoing gate 120 ohm of route, PREDRV's pin and the driver's gate comb (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` on the working tree of the commit that adds the drive series' first step (build/block/padctl.rpt). The kit DRC and LVS of this block run in the routed check of every signoff run.
+The break-before-make bench puts on the outgoing gate 120 ohm of route, PREDRV's pin and the driver's gate comb (Section 3), so `python -m folio.block` fails a PG or NG route above 120 ohm. It sums l / w squares at the layer's RPERSQ and the RESISTANCE of each via from the technology LEF, and gives the capacitance to ground from CPERSQDIST and EDGECAPACITANCE, with no coupling. The figures of the block are listed in the table below, from `make block` in a copy of the working tree of the drive series' second step, with driver LEF built from the same sources and, for synthesis only, the 16 mA Liberty tables under the new drivers' names (build/block/padctl.rpt). The kit DRC and LVS of this block run in the routed check of every signoff run.
 
 | figure | value |
 |---|---|
-| die | 185.28 x 75.60 um |
-| cells | 2 drivers, 8 PREDRV, 1 PREDRV_X2, 3 INV_X4, 342 fillers |
-| row sites | 2196 in six rows, of which 108 under strap blockages |
-| row cell sites | 764, utilisation 36.6 % of the free row sites |
-| route pg_s, ng_s | 56.8 ohm, 3.01 fF and 80.5 ohm, 7.24 fF |
-| route pg_t, ng_t | 57.5 ohm, 3.14 fF and 80.2 ohm, 7.20 fF |
+| die | 547.20 x 68.04 um |
+| cells | 6 drivers, 8 PREDRV, 2 PREDRV_X2, 3 INV_X4, 952 fillers |
+| row sites | 4844 in six rows, of which 230 under strap blockages |
+| row cell sites | 886, utilisation 19.2 % of the free row sites |
+| route pg_s4, ng_s4 | 84.9 ohm and 70.3 ohm |
+| route pg_t4, ng_t4 | 54.5 ohm and 71.0 ohm |
+| route pg_s16, ng_s16 | 57.0 ohm and 81.0 ohm |
+| route pg_t16, ng_t16 | 57.5 ohm and 79.6 ohm |
+| route pg_s30, ng_s30 | 46.8 ohm and 69.5 ohm |
+| route pg_t30, ng_t30 | 47.0 ohm and 67.0 ohm |
 
-Each route carries two Via2 at 20 ohm, which make most of its resistance. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 3 to 7 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked. Each supply tie carries a driver's supply current through 2 x 2 Via2 and Via3, 1.6 mA at the Via1 figure of 0.4 mA per cut, against the 7.95 mA sink at VOL of OUTDRV_S_16MA, so the ties stand open (library:block:tie_current).
+Each route but pg_s4 carries two vias at 20 ohm, which make most of its resistance; pg_s4 carries four. The bench leaves the route's capacitance out, because PREDRV senses the near end and less capacitance there is the worse case, so the 1 to 7 fF of these routes only add margin. The block's timing, antennas, density and supply drop are not checked. Each supply tie carries a driver's supply current through 2 x 2 Via2 and Via3, 1.6 mA at the Via1 figure of 0.4 mA per cut, against the rated sink at VOL of 2.0, 8.1 and 14.5 mA of the three classes, so the ties stand open (library:block:tie_current).
 
 ## 8 Checks of the project's own
 
@@ -281,7 +305,7 @@ After drawing, `make g0-check` measures every slice on the GDS. It follows the P
 
 After the sign-off, `make current-density` checks every driver at its rated DC current, the sink at VOL and the source at VOH of the drive bench at tt, read from the sign-off's values table. The limits are those of the SG13G2 Process Specification, Section 2.15 (11 years at 105 C): Metal1 1 mA/um, and below 0.36 um of width the lower of that and 0.36 mA, Metal2 2 mA/um, 0.3 mA per contact and 0.4 mA per Via1. Each finger carries an equal share of the rated current, so a column between two gates carries two shares. The check takes every contacted column of each slice from the GDS and compares its contacts, its Via1, its Metal2 stripe and the largest current along its Metal1 strap, which runs between the contact rows and the Via1 rows, with their limits. For an outer source it takes the Metal1 that joins it to the ring, the ring band beside it and the ring's Via1 to the source plate, and for the driver the width of the PAD, VDD and VSS pins. A missing layout, value or pin fails. The shape search applies the same column limits at a rated current of the class, in folio/driver/cells.py, before it draws a shape.
 
-After routing, `python -m folio.block` reads the block's DEF and fails a row cell off a row or off the site grid, two cells on one site, a one-site gap, an unfilled gap outside a placement blockage, an empty gap narrower than 4 sites between two cells, a row within a driver's halo, a driver off the site grid, and a PG or NG route above 120 ohm. A DEF statement that it cannot read stops it.
+After routing, `python -m folio.block` reads the block's DEF and fails a row cell off a row or off the site grid, two cells on one site, a one-site gap, an unfilled gap outside a placement blockage, an empty gap narrower than 4 sites between two cells, a row within a driver's halo, a driver off the site grid, a PG or NG route above 120 ohm, a driver PG or NG pin on no net or on a net that --nets leaves out, and a --nets net that reaches no driver gate pin. A DEF statement that it cannot read stops it.
 
 After characterisation, `make pad-cap` and `make disable-check` compare the built Liberty with benches of their own (Section 5), and `make sta` compares OpenSTA's whole-path figures with the break-before-make bench. Each fails on a figure beyond 5 %, on a missing or unreadable Liberty file, pin, arc or table, and on a bench that printed no figure. A whole-path figure beyond 5 % that stands in signoff/pending as library:sta:NAME is printed and does not fail, and such a row under which nothing misses fails.
 
