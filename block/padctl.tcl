@@ -325,7 +325,9 @@ foreach {name slot} $drivers channel {u_channel0 u_channel1 u_channel2 u_channel
 # -disallow_one_site_gaps is deprecated in this OpenROAD; the gap test shows that
 # detailed placement mends a one-site gap between cells with it or without it, and
 # that filler placement stops (DPL-0002) on a one-site gap at the end of a row.
-global_placement -density 0.8
+# at 0.8 the six-driver die left a one-site gap at the end of a cut row beside
+# u_channel9, which filler placement cannot take
+global_placement -density 0.85
 detailed_placement -disallow_one_site_gaps
 filler_placement {FILL4 FILL3 FILL2}
 check_placement -verbose

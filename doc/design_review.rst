@@ -692,6 +692,11 @@ The findings are listed in the table below.
      - medium
      - PREDRV's race sweep runs copies into OUTDRV_S_16MA and into OUTDRV_S_4MA, each with route_far on either gate; at ff the 4 mA load brought the gates closest on an A pulse high and the 16 mA load in the sequences with A falling. PREDRV_X2's sweep runs into OUTDRV_T_30MA, which came within 5 mV of OUTDRV_S_30MA in every sequence and closer.
      - `make predrv-race` at ff and the predrv_race_* and predrv_x2_race_* rows at tt and ss.
+   * - D19
+     - With the committed Liberty of the new drivers, in place of the stand-in tables of the block's trial, global placement at density 0.8 left a one-site gap between u_channel9 and the end of a cut row, and filler placement stopped with DPL-0002 in the clean-clone CI run of commit 8148e7f.
+     - high
+     - Global placement runs at density 0.85, at which the block places, fills and routes with every gate route as before (the largest 84.9 ohm). Densities 0.7 and 0.75 also passed in a scratch run; the gap test of tests/test_block.py stands.
+     - `make block` in .ci/run.
    * - D-S1
      - In the stacked 30 mA drivers only the 1.5 um PAD bar of the pin joined the NMOS drain plate to the PAD column (3 mA against the 14.8 mA sink), and the NMOS drain plate (4.57 um) carried the sink to either end of the pin. The density check passed, because it measured PAD between the slices only.
      - high

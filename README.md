@@ -228,14 +228,24 @@ folio/area/area_model.py gives Eqs. 1 to 4 of the paper (Section 2) for one slic
 | OUTDRV_T_16MA NMOS | 230.4 (263.5 with islands) | 364.7 | 0.00 %, 0.00 % | 40.06 | 40.53 (+1.19 %) |
 | OUTDRV_T_16MA PMOS | 565.0 (583.1 with islands) | 670.8 | 0.00 %, 0.00 % | 116.27 | 118.11 (+1.59 %) |
 
-Eq. 1 leaves out the ring widths, the NWell of the outer NMOS ring and the gate comb, so it is printed beside the drawn box with no limit. Per unit W, the OUTDRV_T_16MA slices take 1.046 times the area of OUTDRV_S_16MA for the NMOS, 1.047 times for the PMOS and 1.046 times for both, from the slice boxes and not from the outline. The two drivers hold their least-height shapes, so this is the island cost between them and not at equal shapes. The report also gives Ids per drawn slice area, the sizing deck's current at tt over the slice box, for the least-height shapes and for the shapes of least slice area that the search finds (Table 8 of the report). The least-area shapes are held to the rules and the current-density limits but not to the comb limit, and are not built.
+Eq. 1 leaves out the ring widths, the NWell of the outer NMOS ring and the gate comb, so it is printed beside the drawn box with no limit. doc/area_report.md gives the same figures for the 4 and 30 mA drivers (Tables 2, 3 and 5), where every AD and PD error is 0.00 % and every junction lies within 4 % of Eq. 4. The table below gives the drawn slice area per unit W of each class, OUTDRV_T against OUTDRV_S, from the slice boxes and not from the outline. Each style holds its own least-height shapes, so the ratio holds the island cost and the change of shape together; at 4 mA the island PMOS takes 20 fingers of 1.575 um where the plain one takes 12 of 2.625 um.
 
-| cell | shape | NMOS | PMOS |
+| class | OUTDRV_S, both slices (um2/um) | OUTDRV_T, both slices (um2/um) | T / S (NMOS, PMOS, both) |
 |---|---|---|---|
-| OUTDRV_S_16MA | least height | 3.5 um x 12, 54.6 uA/um2 | 5.25 um x 24, 29.7 uA/um2 |
-| OUTDRV_S_16MA | least area | 4.2 um x 10, 59.8 uA/um2 | 15.75 um x 8, 40.8 uA/um2 |
-| OUTDRV_T_16MA | least height | 4.2 um x 10, island every 2, 52.4 uA/um2 | 5.25 um x 24, island every 8, 28.4 uA/um2 |
-| OUTDRV_T_16MA | least area | 3.5 um x 12, island every 6, 52.3 uA/um2 | 15.75 um x 8, island every 4, 39.0 uA/um2 |
+| 4 mA | 10.92 | 15.79 | 1.111, 1.662, 1.446 |
+| 16 mA | 5.89 | 6.16 | 1.046, 1.047, 1.046 |
+| 30 mA | 5.08 | 5.76 | 1.190, 1.094, 1.135 |
+
+The report also gives Ids per drawn slice area, the sizing deck's current at tt for the shape's finger count at the class width over the slice box, for the least-height shapes and for the shapes of least slice area that the search finds (Table 8 of the report), and the driver outlines beside the kit cell's height (Table 7). The least-area shapes are held to the rules, the current-density limits and the class current but not to the comb limit, and are not built. The figures below are those of the least-height shapes, from the report of `make area-report` on commit 8148e7f.
+
+| cell | NMOS | PMOS | height / kit cell (180 um) |
+|---|---|---|---|
+| OUTDRV_S_4MA | 1.75 um x 6, 26.1 uA/um2 | 2.625 um x 12, 17.5 uA/um2 | 0.065 |
+| OUTDRV_T_4MA | 1.75 um x 6, island every 2, 23.5 uA/um2 | 1.575 um x 20, island every 2, 10.8 uA/um2 | 0.066 |
+| OUTDRV_S_16MA | 3.5 um x 12, 54.6 uA/um2 | 5.25 um x 24, 29.7 uA/um2 | 0.078 |
+| OUTDRV_T_16MA | 4.2 um x 10, island every 2, 52.4 uA/um2 | 5.25 um x 24, island every 8, 28.4 uA/um2 | 0.080 |
+| OUTDRV_S_30MA | 2.75 um x 28, 51.4 uA/um2 | 8.5 um x 28, 38.5 uA/um2 | 0.223 |
+| OUTDRV_T_30MA | 2.75 um x 28, island every 2, 43.2 uA/um2 | 8.5 um x 28, island every 4, 35.2 uA/um2 | 0.223 |
 
 AD and PD of Eqs. 2 and 3 are compared per slice with the sum of the PAD-side terminal area and perimeter in the netlist that `signoff extract` writes, within 1 %. That netlist carries no positions, so each device is matched to its record in Magic's .ext file of the same run, and it belongs to the slice whose drawn box holds that record. Every slice must hold exactly N devices.
 
