@@ -4,7 +4,6 @@
 
 import argparse
 import hashlib
-import importlib.util
 import json
 import subprocess
 import sys
@@ -184,10 +183,8 @@ def per_width_section(adpd):
 
 def sizing_results(paths):
     """{class: parsed result} of the sizing decks' result files (outdrv_4ma.result ...)."""
-    script = ROOT / "benches/sizing/run_sizing.py"
-    specification = importlib.util.spec_from_file_location("run_sizing", script)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
+    from folio.driver.shapes import sizing_module
+    module = sizing_module()
     results = {}
     for path in map(Path, paths):
         if not path.is_file():

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from folio.kit import LAYERS
+from folio.driver.density import METAL2_MA_PER_UM
 from folio.driver.slice import RuleError, SliceDrawer, nm, um
 
 PORTS = {
@@ -32,13 +33,10 @@ EDGE_MARGIN = 500
 PAD_OVERLAP = 1000
 COLUMN_MIN  = 2000
 
-# Metal2 limit of the columns of stacked slices, mA per um, as folio.driver.density
-COLUMN_MA_PER_UM = 2.0
-
-
 def column_width(current_ma, grid=10):
-    """Metal2 column width in nm that carries current_ma at the Metal2 limit."""
-    width = int(-(-current_ma * 1000 // COLUMN_MA_PER_UM))
+    """Metal2 column width in nm that carries current_ma at the density check's Metal2
+    limit."""
+    width = int(-(-current_ma * 1000 // METAL2_MA_PER_UM))
     return max(COLUMN_MIN, -(-width // grid) * grid)
 
 
@@ -62,8 +60,9 @@ def side_by_side_rise(nmos, pmos, rated):
 
 
 def stacked_rises(nmos, pmos, rated, gap, wide_space):
-    """(base, between, head) in nm of stacked slices: the NMOS above the outline's bottom
-    edge, the PMOS above the NMOS, the outline's top above the PMOS."""
+    """(base, between, head, lift, drop) in nm of stacked slices: the NMOS above the
+    outline's bottom edge, the PMOS above the NMOS, the outline's top above the PMOS, and
+    the growth of the VSS plate above the NMOS and of the PAD plate below the PMOS."""
     pad_column, vss_column = column_width(rated["pmos"]), column_width(rated["nmos"])
 
     # The NMOS source plate carries the sink current along its length to the VSS
@@ -125,18 +124,11 @@ class Driver:
         grid = self.rules["grid"]
         return (value // grid) * grid
 
-    def _vias(self, box, across=False):
-        """Via1 array where a horizontal Metal2 strap crosses a vertical Metal1 ring band,
-        or a vertical strap a horizontal band (across)."""
-        r = self.rules
-        # array spacing everywhere, so no array needs a second look
-        size, space, grid = r["V1.a"], r["V1.b1"], r["grid"]
-        if across:
-            inner = box.enlarged(-r["V1.c1"], -r["V1.c"])
-        else:
-            inner = box.enlarged(-r["V1.c"], -r["V1.c1"])
+    def _cuts(self, layer, box, size, space, enclose_x, enclose_y):
+        """An array of cuts centred in a box, at the array space."""
+        inner = box.enlarged(-enclose_x, -enclose_y)
         if inner.width() < size or inner.height() < size:
-            raise RuleError(f"{self.name}: no room for Via1 in {box}")
+            raise RuleError(f"{self.name}: no room for {layer} in {box}")
         columns = (inner.width() + space) // (size + space)
         rows = (inner.height() + space) // (size + space)
         x0 = inner.left + self._snap((inner.width() - columns * size - (columns - 1) * space) // 2)
@@ -144,7 +136,20 @@ class Driver:
         for i in range(columns):
             for j in range(rows):
                 x, y = x0 + i * (size + space), y0 + j * (size + space)
-                self._box("Via1", db.Box(x, y, x + size, y + size))
+                self._box(layer, db.Box(x, y, x + size, y + size))
+
+    def _vias(self, box, across=False):
+        """Via1 array where a horizontal Metal2 strap crosses a vertical Metal1 ring band,
+        or a vertical strap a horizontal band (across)."""
+        r = self.rules
+        # array spacing everywhere, so no array needs a second look
+        side, end = (r["V1.c1"], r["V1.c"]) if across else (r["V1.c"], r["V1.c1"])
+        self._cuts("Via1", box, r["V1.a"], r["V1.b1"], side, end)
+
+    def _via2(self, box):
+        """Via2 array in a box that Metal2 and Metal3 both cover."""
+        r = self.rules
+        self._cuts("Via2", box, r["Vn.a"], r["Vn.b1"], r["Vn.c1"], r["Vn.c1"])
 
     def _pin(self, net, box):
         self._box("Metal2", box)
@@ -311,22 +316,6 @@ class Driver:
                                                    upper.top))
         wire += db.Region(db.Box(lower.left, upper.bottom, upper.right, upper.top))
         self.top.shapes(self._layer("Metal3")).insert(wire.merged())
-
-    def _via2(self, box):
-        """Via2 array in a box that Metal2 and Metal3 both cover."""
-        r = self.rules
-        size, space, grid = r["Vn.a"], r["Vn.b1"], r["grid"]
-        inner = box.enlarged(-r["Vn.c1"], -r["Vn.c1"])
-        columns = (inner.width() + space) // (size + space)
-        rows = (inner.height() + space) // (size + space)
-        if columns < 1 or rows < 1:
-            raise RuleError(f"{self.name}: no room for Via2 in {box}")
-        x0 = inner.left + self._snap((inner.width() - columns * size - (columns - 1) * space) // 2)
-        y0 = inner.bottom + self._snap((inner.height() - rows * size - (rows - 1) * space) // 2)
-        for i in range(columns):
-            for j in range(rows):
-                x, y = x0 + i * (size + space), y0 + j * (size + space)
-                self._box("Via2", db.Box(x, y, x + size, y + size))
 
     def _route(self, geometry, ntrans, ptrans):
         r = self.rules

@@ -65,15 +65,20 @@ def finger_counts(W, grid, finger_min):
     return counts
 
 
-def sizing(klass):
-    """(target in mA, {device: {N: (w, mA)}}) of the class's sizing result, the current at
-    tt of every finger count of the class width."""
-    from pathlib import Path
+def sizing_module():
+    """benches/sizing/run_sizing.py as a module, which reads the sizing results."""
     import importlib.util
     script = Path(__file__).resolve().parents[2] / "benches/sizing/run_sizing.py"
     specification = importlib.util.spec_from_file_location("run_sizing", script)
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
+    return module
+
+
+def sizing(klass):
+    """(target in mA, {device: {N: (w, mA)}}) of the class's sizing result, the current at
+    tt of every finger count of the class width."""
+    module = sizing_module()
     deck = module.Sizing(klass)
     if not deck.result.is_file():
         raise ShapeError(f"{deck.result} not found")
