@@ -1,7 +1,7 @@
 FOLIO design review
 ===================
 
-This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth, D1 to D11 from building the first step of the drive series (the 16 mA pair at least height), D-R rows from a review of that step by a ninth reviewer who had not worked on it, D12 onwards from building the second step (the 4 mA and 30 mA classes), and D-S rows from a review of that step by a tenth reviewer who had not worked on it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
+This table holds the findings against the plan, as the project has taken them up. R1 to R10 come from the plan's design review, C1 to C3 from a second review of the plan, Q1 to Q5 from the plan's second review round, F1 onwards were found while building the library, V1 to V9 come from a review of the first built driver (OUTDRV_S) by a reviewer who had not worked on it, W1 to W4 from a review of OUTDRV_T, the drive bench and the bounded sizing run by another such reviewer, F8 onwards again from building (F11 to F16 with the logic cells), A1 to A7 from a review of the area model by a third reviewer who had not worked on it, L1 to L9 from a review of the logic cells by a fourth, P1 to P7 from the plan's third review round, with F17 found by the study that P1 asked for, B1 onwards from a review of the interlocked PREDRV by a fifth reviewer who had not worked on it, F21 onwards from building the routed block, K1 to K9 from a review of the routed block by a sixth reviewer who had not worked on it, R4-1 to R4-5 from the plan's fourth review round, F24 from building the race-closed predrivers, R5 rows from a review of the race-closed predrivers by a seventh reviewer who had not worked on them, R6 rows from a review of the kit-side benches, the disable arcs and the whole-path timing by an eighth, D1 to D11 from building the first step of the drive series (the 16 mA pair at least height), D-R rows from a review of that step by a ninth reviewer who had not worked on it, D12 onwards from building the second step (the 4 mA and 30 mA classes), D-S rows from a review of that step by a tenth reviewer who had not worked on it, and E1 from an issue filed against the README after that step. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and its row in signoff/pending.
 
 1 Findings
 ----------
@@ -752,6 +752,11 @@ The findings are listed in the table below.
      - low
      - None. A driver that holds PAD near the far rail against a load is outside its rated DC use; the ratings are the DC currents at the kit's VOL and VOH, as D3 gives.
      - This row.
+   * - E1
+     - The README kept three stale statements: PREDRV_X2 on channel 8, the 16 mA drivers' off-state PAD current as the largest, and PREDRV 56 sites wide without PREDRV_X2.
+     - low
+     - Rewritten from the clean-clone run of 19c726f.
+     - README.
    * - L3
      - With the overhangs of F13 a one-site gap is clean, and empty gaps of two and three sites fail TGO.e and NW.b, so refusing a one-site gap guarded nothing. The gap test checks the project's own gap filler, not OpenROAD's filler placement.
      - medium

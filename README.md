@@ -82,12 +82,13 @@ Abutted cells and fillers merge their wells, thick oxide, taps and rails, also w
 
 The layouts repeat under one interpreter, the system python3 that .ci/run installs with apt (Python 3.13.5 on Debian 13). The Makefile names it once as PYTHON3 and makes both venvs with it, and the build stops with a message when a venv was made by another version. lclayout keeps its routing nodes in sets and dicts whose order follows the string hash, so it runs with PYTHONHASHSEED = 0 and a fixed environment. Under Python 3.11 its layout also followed memory addresses, because the nodes hold None, whose hash is an address before Python 3.12. Under Python 3.13 two builds with address randomisation on give the same layout, which a test requires.
 
-The cells built so far are listed below, as the build stage of .ci/run built them on a clean clone of commit ff60610 on 2026-12-23, under Python 3.13.5 (build/logic/results.json). The times are lclayout's own CPU time.
+The cells built so far are listed below, with their width from the build stage of .ci/run on a clean clone of commit 19c726f on 2026-12-25, under Python 3.13.5 (build/logic/results.json), and their devices from the netlists in cells/lclayout/. The time is lclayout's own CPU time.
 
 | cell | function | devices | width | made by |
 |---|---|---|---|---|
 | INV_X4 | Y = !A | 2 NMOS 1.0 um, 2 PMOS 2.17 um | 6 sites, 2.88 um | lclayout, 0.7 s |
-| PREDRV | PG = !(A & EN), NG = !A & EN, interlocked | 15 NMOS, 24 PMOS | 56 sites, 26.88 um | fallback (library:lclayout:PREDRV) |
+| PREDRV | PG = !(A & EN), NG = !A & EN, interlocked | 23 NMOS, 32 PMOS | 78 sites, 37.44 um | fallback (library:lclayout:PREDRV) |
+| PREDRV_X2 | as PREDRV, twice its output stages | 35 NMOS, 54 PMOS | 122 sites, 58.56 um | fallback (library:lclayout:PREDRV_X2) |
 | FILL2, FILL3, FILL4 | filler | none | 2, 3 and 4 sites | klayout.db |
 
 The kit's nearest cells, read from its sg13g2_io GDS, are sg13g2_io_inv_x1 (2.44 x 12.70 um) and sg13g2_GateDecode (9.46 x 32.89 um). They sit on a 12.70 um grid of the kit's IO cells, so the comparison is one of footprint only.
@@ -110,7 +111,7 @@ Two predrivers serve the drivers: PREDRV for one 16 mA driver (the 4 and 16 mA c
 
 Fingers are 2.17 um unless given, at L = 0.45 um (NMOS) and 0.40 um (PMOS). The turn-off paths are parallel fingers, so the outgoing device turns off in one stage, and the sensed input of each stack sits next to the output because it arrives last. Disable (EN falling) turns both devices off through the EN and ENB fingers without waiting for a sense. PREDRV_X2 doubles the EN inverter and both driver stages (12 A, 4 EN and 2 NG_OFF fingers on PG, 4 NAND legs, 6 A, 2 ENB and 2 PG_ON fingers on NG, 8 NOR legs), and its PG sense clears through three series NMOS of 0.80 um, so that its clear is slower in step with the doubled comb.
 
-lclayout cannot build these cells (on the first interlocked PREDRV of 39 devices its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations). PREDRV (55 devices, 78 sites) and PREDRV_X2 (89 devices, 122 sites) are drawn by folio/logic/fallback.py and stand in signoff/pending as library:lclayout:PREDRV and library:lclayout:PREDRV_X2.
+lclayout cannot build these cells (on the first interlocked PREDRV of 39 devices its meta placer found no placement in 11 min, and with a placement of the project's own the router did not converge in 60 iterations). PREDRV and PREDRV_X2, whose devices and widths Section 2 lists, are drawn by folio/logic/fallback.py and stand in signoff/pending as library:lclayout:PREDRV and library:lclayout:PREDRV_X2.
 
 benches/predrv_bbm.sp drives the extracted PREDRV into the extracted OUTDRV_S_16MA and OUTDRV_T_16MA, with 15 pF and with 0.1 pF on PAD, and into OUTDRV_S_4MA and OUTDRV_T_4MA, with 10 pF and 0.1 pF, because the kit tables its 4 mA cell up to 10 pF only. benches/predrv_x2_bbm.sp drives PREDRV_X2 into OUTDRV_S_30MA and OUTDRV_T_30MA with 15, 30 and 0.1 pF. The supply and EN rise from 0 V in the first 1 ns, then A rises and falls with EN high, and EN falls and rises with A low and with A high. The driver's gate comb is distributed, so the copies that judge the order put the longest path on the outgoing gate and none on the incoming one, whose nearest finger may sit on a route of no length. The longest path of each copy is a route of up to 120 ohm, PREDRV's own Metal2 pin (up to 7.8 ohm) and the comb of that driver's outgoing gate from its pin to the farthest gate (Section 1), 148.3 to 155.8 ohm. The kit's Magic technology file leaves GatPoly at zero, so the comb comes from the project's own extraction. PREDRV_X2's bench keeps the 230 ohm of the first drivers, and the race sweep takes 178 ohm, the route bound, the pin and the 50 ohm comb limit of the drive series, both above every path of the drive series (design review D1 and D11). The copies that give the delays, the transitions and the EN figures carry 150 ohm on both gates (route_r), the route bound with 30 ohm for the comb. A block must keep its PG and NG routes within 120 ohm. The route's capacitance is left out, because it raises the margins: at ff, 50 fF at the driver end raised the fall margin from 79 to 89 ps, and 25 fF at each end to 99 ps (0.5 V off level, design review B6). A gate counts as off within 0.45 V of its off rail, where a DC sweep in the same deck holds each output device below 0.1 % of its on current. The bench gives the figures below.
 
@@ -149,7 +150,7 @@ The kit's limits are cell_rise and cell_fall of sg13g2_IOPadOut16mA from c2p to 
 
 The set/reset senses and the drivers of the drive series give 0.27 ns (rise) and 0.18 ns (fall) more A-to-PAD delay at tt than the first PREDRV into the first drivers (2.38 and 2.40 ns), with the fall 0.19 ns inside the kit's.
 
-In the first step PREDRV_X2 into two OUTDRV_S_16MA with 30 pF gave an A-to-PAD delay of 4.66 ns (rise) and 4.61 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.33 ns (kit 5.98 and 5.69 ns). At tt it gives 3.04 and 2.94 ns, with transitions of 3.03 and 2.74 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns). At ff, ffh, sf and fs its 30 pF delays are 2.16 to 3.15 ns (rise) and 2.09 to 3.10 ns (fall). These figures come from the runs named above the margin table. PREDRV_X2 drives channel 8 of padctl (Section 7).
+In the first step PREDRV_X2 into two OUTDRV_S_16MA with 30 pF gave an A-to-PAD delay of 4.66 ns (rise) and 4.61 ns (fall) at ss, against cell_rise 5.98 ns and cell_fall 5.60 ns of the kit's sg13g2_IOPadOut30mA at 30 pF in sg13g2_io_slow_1p08V_3p0V_125C.lib, with PAD transitions of 4.66 and 4.33 ns (kit 5.98 and 5.69 ns). At tt it gives 3.04 and 2.94 ns, with transitions of 3.03 and 2.74 ns, against the kit cell's 3.75 and 3.27 ns (transitions 3.92 and 3.64 ns). At ff, ffh, sf and fs its 30 pF delays are 2.16 to 3.15 ns (rise) and 2.09 to 3.10 ns (fall). These figures come from the runs named above the margin table. PREDRV_X2 drives channels 4 and 5 of padctl (Section 7).
 
 The race sweep (folio/logic/race.py) drives each predriver through every pairing of an A edge with an EN edge, the EN edge from 1 ns before to 1 ns after the A edge, in 10 ps steps within 0.8 ns of the first edge and 100 ps steps beyond, and through A and EN pulses from 0.05 to 1 ns in 10 ps steps, each from the state that leads to it (PAD high, PAD low, or Z with PAD left at the level the pairing drives it away from). Input edges take 20 ps. Each point runs two copies with 0.1 pF on PAD, one with route_far on PG and one on NG, so that the gate which the later edge turns off sits behind the longest path. route_far is 178 ohm, the 120 ohm route bound, the pin and the 50 ohm comb limit that every driver of the drive series holds. The table below lists its figures per point and copy.
 
@@ -202,7 +203,7 @@ OUTDRV's PAD is an inout pin with function !PG and three_state PG & !NG, and wit
 
 Two figures of the driver Liberty are simulated again apart from the characteriser, because the sign-off's arcs check does not simulate disable tables and holds a pin capacitance only within a factor of 1.35. `make disable-check` runs benches/disable_arcs.sp, a deck of its own with both drivers, both disable arcs and their held and displacement copies at 0.2 ns input slew and 1 pF, at tt and ss, and fails when a delay or transition of a disable table differs from it by more than 5 % at that point. There the delays of PG's and NG's arcs lie 25 % apart at tt and 34 % at ss, so tables exchanged between the arcs fail, as does a factor of 2. `make pad-cap` runs benches/pad_cap.sp, which takes PAD's capacitance with the driver off as the imaginary part of its admittance at 1 MHz over 2 pi f, at 11 biases from 0 V to VDD, averaged with trapezoid weights. It fails when a driver's figure differs from the PAD capacitance of the Liberty file of that corner, the charge over swing of a ramp from rail to rail, by more than 5 %. Both compare the Liberty under CHAR_DIR (build/char by default) and run through `python -m folio.bench` on build/extracted. The sign-off also runs pad_cap at tt and ss as a `command =` bench, with the kit's sg13g2_IOPadTriOut16mA held off beside the drivers, and prints each figure as a stretch row. The kit's sg13g2_IOPadOut16mA has no off state, and its three-state form holds the same clamp devices and diodes. The [[fault]] pad_cap_doubled doubles the PAD capacitance in the Liberty writer, rewrites the Liberty from the figures that the last characterisation saved (`make liberty`), and `make pad-cap` must fail.
 
-The sign-off's logic check cannot prove that PAD floats with the driver off, because its pull cannot move the 175 to 195 fF on PAD within its step (folio:logic:OUTDRV_S_16MA/* and OUTDRV_T_16MA/* in signoff/pending, with the voltages seen). benches/outdrv_off.sp stands in: with PG at VDD and NG at 0 V, the PAD current with PAD forced to either rail must stay below 1 uA at tt and ss, the project's own bound, three decades below the on current. The largest is 1.71 nA, at ss with PAD at 0 V, in .ci/run on a clean clone of commit 24d69dd on 2026-12-23.
+The sign-off's logic check cannot prove that PAD floats with a 16 mA or 30 mA driver off, because its pull cannot move the 175 to 195 fF or the 331 to 360 fF on their PAD within its step (folio:logic:OUTDRV_S_16MA/*, OUTDRV_T_16MA/*, OUTDRV_S_30MA/* and OUTDRV_T_30MA/* in signoff/pending, with the voltages seen); it passes the 4 mA drivers. benches/outdrv_off.sp stands in: with PG at VDD and NG at 0 V, the PAD current with PAD forced to either rail must stay below 1 uA at tt and ss, the project's own bound, three decades below the on current. The largest over the six drivers is 3.22 nA, at ss with PAD at 0 V, on OUTDRV_S_30MA and OUTDRV_T_30MA (rows outdrv_s30_off_low and outdrv_t30_off_low), where the 16 mA drivers draw 1.72 nA and the 4 mA drivers at most 0.46 nA, in the sign-off stage of .ci/run on a clean clone of commit 19c726f on 2026-12-25.
 
 CharLib was not used. The project's own decks serve every cell with the same ramp, thresholds and side loads as the sign-off's, and they also cover the three-state arcs, which CharLib 1.0.0 writes without characterising. CharLib was not tried on INV_X4.
 
